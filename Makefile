@@ -1,0 +1,48 @@
+# make lib: build PECAN and characterise the typical library into build/lib.
+# make check: unit tests, project checks, signoff run and the pending list.
+
+BUILD ?= build
+# every test and bench runs the binary named here; a planted fault sets BUILD
+PECAN ?= $(BUILD)/pecan
+JOBS ?= $(shell nproc)
+CORNER ?= tt
+CELLS ?= sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nand3_1,sg13g2_buf_8
+STEP = .ci/step
+START := $(shell date +%s)
+
+.PHONY: all deps build lib check unit pending yosys fault-tree signoff print-pecan
+
+all: lib
+
+deps:
+	@$(STEP) "Debian packages" .ci/deps
+
+build: deps
+	@$(STEP) "configure" cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	@$(STEP) "build" cmake --build $(BUILD) -j $(JOBS)
+
+lib: build
+	@$(STEP) "characterise $(CORNER)" $(PECAN) char --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) \
+	  --build $(BUILD) --since $(START)
+
+unit: build
+	@$(STEP) "unit tests" ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
+
+pending: build
+	@$(STEP) "pending list holds no accuracy check" $(PECAN) pending-check signoff/pending signoff/pecan.toml
+
+yosys: lib
+	@$(STEP) "Yosys maps the adder" tests/cases/adder4/run $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib $(BUILD)/yosys
+
+fault-tree: build
+	@$(STEP) "fault build in a copied tree" tests/cases/fault_tree/run
+
+signoff: lib
+	@$(STEP) "signoff run" sh -c 'signoff run signoff/pecan.toml 2>&1 | tee $(BUILD)/signoff.out; exit $$(( $$(tail -n 1 $(BUILD)/signoff.out | grep -c -E "^SIGNOFF (PASS|OPEN)") == 0 ))'
+
+check: lib unit pending yosys fault-tree signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+print-pecan:
+	@echo $(PECAN)

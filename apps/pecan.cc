@@ -1,0 +1,125 @@
+// pecan: characterise SG13G2 cells into NLDM Liberty, and the project checks
+// that go with it.
+#include <chrono>
+#include <cstdlib>
+#include <ctime>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <thread>
+#include <vector>
+
+#include "characterise/characterise.h"
+#include "characterise/report.h"
+#include "liberty/writer.h"
+#include "project/pending.h"
+#include "spice/template.h"
+
+namespace {
+
+const char *version = "pecan 0.1.0";
+
+const char *usage =
+    "usage: pecan char [--corner tt] --cells A,B,... [--jobs N] [--build DIR] [--lib-dir DIR]\n"
+    "                  [--report-dir DIR] [--pdk-root DIR] [--templates DIR] [--since EPOCH]\n"
+    "       pecan pending-check PENDING CONFIG\n"
+    "       pecan --version\n";
+
+std::vector<std::string> split_list(const std::string &text) {
+  std::vector<std::string> items;
+  std::string item;
+  std::istringstream in(text);
+  while (std::getline(in, item, ','))
+    if (!item.empty())
+      items.push_back(item);
+  return items;
+}
+
+std::map<std::string, std::string> parse_options(int argc, char **argv, int first,
+                                                 const std::vector<std::string> &known) {
+  std::map<std::string, std::string> options;
+  for (int k = first; k < argc; ++k) {
+    std::string word = argv[k];
+    bool found = false;
+    for (const std::string &name : known)
+      found = found || word == "--" + name;
+    if (!found || k + 1 >= argc)
+      throw std::runtime_error("unknown option or missing value: " + word + "\n" + usage);
+    options[word.substr(2)] = argv[++k];
+  }
+  return options;
+}
+
+int run_char(int argc, char **argv) {
+  auto options = parse_options(argc, argv, 2,
+                               {"corner", "cells", "jobs", "build", "lib-dir", "report-dir", "pdk-root",
+                                "templates", "since"});
+  auto start = std::chrono::steady_clock::now();
+  pecan::CharOptions char_options;
+  char_options.corner = options.count("corner") ? options["corner"] : "tt";
+  char_options.cells = split_list(options["cells"]);
+  const char *pdk_root = std::getenv("PDK_ROOT");
+  char_options.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
+  char_options.build_dir = options.count("build") ? options["build"] : "build";
+  char_options.template_dir = options.count("templates") ? options["templates"] : "templates";
+  unsigned cores = std::thread::hardware_concurrency();
+  char_options.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : static_cast<int>(cores ? cores : 1);
+  char_options.generated_by = "make lib (pecan char --corner " + char_options.corner + " --cells " +
+                              options["cells"] + ")";
+
+  pecan::CharResult result = pecan::characterise(char_options);
+
+  std::string lib_dir = options.count("lib-dir") ? options["lib-dir"] : char_options.build_dir + "/lib";
+  std::string lib_path = lib_dir + "/" + result.library.name + ".lib";
+  std::filesystem::create_directories(lib_dir);
+  pecan::write_liberty_file(result.library, lib_path);
+  std::cerr << "wrote " << lib_path << "\n";
+
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  std::string label = "Wall time of pecan char";
+  if (options.count("since")) {
+    wall = static_cast<double>(std::time(nullptr) - std::stol(options["since"]));
+    label = "Wall time of make lib (configure, build and characterisation)";
+  }
+  std::string report_dir = options.count("report-dir") ? options["report-dir"] : char_options.build_dir + "/reports";
+  pecan::write_text_file(report_dir + "/characterisation.md",
+                         pecan::cost_report(result.costs, char_options.generated_by, wall, label, char_options.jobs));
+  std::cerr << "wrote " << report_dir << "/characterisation.md\n";
+  return 0;
+}
+
+int run_pending_check(int argc, char **argv) {
+  if (argc != 4)
+    throw std::runtime_error(usage);
+  auto rows = pecan::read_pending(pecan::read_text_file(argv[2]), argv[2]);
+  auto specs = pecan::spec_rows(pecan::read_text_file(argv[3]), argv[3]);
+  auto messages = pecan::forbidden_rows(rows, specs);
+  for (const std::string &message : messages)
+    std::cerr << argv[2] << ": " << message << ", which may never be pending\n";
+  std::cout << argv[2] << ": " << rows.size() << " rows, " << messages.size() << " forbidden\n";
+  return messages.empty() ? 0 : 1;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  try {
+    std::string command = argc > 1 ? argv[1] : "";
+    if (command == "char")
+      return run_char(argc, argv);
+    if (command == "pending-check")
+      return run_pending_check(argc, argv);
+    if (command == "--version" || command == "version") {
+      std::cout << version << "\n";
+      return 0;
+    }
+    std::cerr << usage;
+    return 2;
+  } catch (const std::exception &error) {
+    std::cerr << "pecan: " << error.what() << "\n";
+    return 1;
+  }
+}

@@ -1,0 +1,299 @@
+#include "characterise/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+#include <stdexcept>
+
+#include "cell/analysis.h"
+#include "cell/netlist.h"
+#include "liberty/lef.h"
+#include "spice/inputs.h"
+#include "spice/template.h"
+
+namespace pecan {
+
+namespace fs = std::filesystem;
+
+KitCorner kit_corner(const std::string &pdk_root, const std::string &name) {
+  std::string lib_dir = pdk_root + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/";
+  if (name == "tt")
+    return {"tt", "mos_tt", lib_dir + "sg13g2_stdcell_typ_1p20V_25C.lib"};
+  if (name == "ff")
+    return {"ff", "mos_ff", lib_dir + "sg13g2_stdcell_fast_1p32V_m40C.lib"};
+  if (name == "ss")
+    return {"ss", "mos_ss", lib_dir + "sg13g2_stdcell_slow_1p08V_125C.lib"};
+  throw std::runtime_error("unknown corner '" + name + "' (tt, ff or ss)");
+}
+
+namespace {
+
+std::string with_header(const std::string &deck_without, const std::string &template_dir, const SpiceEnv &env,
+                        const std::string &version, const std::function<std::string(const std::string &)> &fill) {
+  (void)deck_without;
+  std::string bare = fill("");
+  std::vector<InputFile> inputs = deck_inputs(bare, template_dir, env);
+  return deck_header(version, inputs);
+}
+
+}  // namespace
+
+std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, const std::string &template_text,
+                                      const std::vector<std::string> &headers, const DeckRunner &run) {
+  std::vector<SweepOutcome> outcomes(setups.size());
+  std::vector<std::vector<Point>> pending(setups.size());
+  std::vector<Job> jobs;
+
+  // main sessions
+  for (std::size_t c = 0; c < setups.size(); ++c) {
+    std::vector<Point> points = sweep_points(setups[c]);
+    std::vector<CapRun> caps = cap_runs(setups[c]);
+    Job job;
+    job.name = setups[c].cell;
+    job.deck_text = sweep_deck(template_text, setups[c], points, caps, headers.at(c));
+    job.points = static_cast<long>(points.size() + caps.size());
+    jobs.push_back(job);
+  }
+  std::vector<RunResult> results = run(jobs);
+  for (std::size_t c = 0; c < setups.size(); ++c) {
+    std::vector<Point> points = sweep_points(setups[c]);
+    outcomes[c].runs.push_back(results.at(c));
+    outcomes[c].points = read_points(results.at(c).output, setups[c], points);
+    outcomes[c].charges = read_caps(results.at(c).output, setups[c].cell, cap_runs(setups[c]));
+    for (const Point &point : points)
+      if (!outcomes[c].points[point.id].ok)
+        pending[c].push_back(point);
+  }
+
+  // retries at twice the stop time
+  for (int round = 1; round <= max_retries; ++round) {
+    jobs.clear();
+    std::vector<std::size_t> owner;
+    for (std::size_t c = 0; c < setups.size(); ++c) {
+      if (pending[c].empty())
+        continue;
+      for (Point &point : pending[c]) {
+        const PointResult &last = outcomes[c].points[point.id];
+        double tstop = last.tstop > 0 ? last.tstop : (point.tstop ? *point.tstop : 0);
+        double tmax = last.tmax > 0 ? last.tmax : (point.tmax ? *point.tmax : 0);
+        if (!(tstop > 0) || !(tmax > 0))
+          throw std::runtime_error(describe(setups[c], point) + ": the session printed no stop time to retry from");
+        point.tstop = 2 * tstop;
+        point.tmax = tmax;
+      }
+      if (round == 1)
+        outcomes[c].retried_points = static_cast<int>(pending[c].size());
+      Job job;
+      job.name = setups[c].cell + " retry " + std::to_string(round);
+      job.deck_text = sweep_deck(template_text, setups[c], pending[c], {}, headers.at(c));
+      job.points = static_cast<long>(pending[c].size());
+      jobs.push_back(job);
+      owner.push_back(c);
+    }
+    if (jobs.empty())
+      break;
+    results = run(jobs);
+    for (std::size_t k = 0; k < owner.size(); ++k) {
+      std::size_t c = owner[k];
+      outcomes[c].runs.push_back(results.at(k));
+      std::map<std::string, PointResult> again = read_points(results.at(k).output, setups[c], pending[c]);
+      std::vector<Point> still;
+      for (const Point &point : pending[c]) {
+        if (again[point.id].ok)
+          outcomes[c].points[point.id] = again[point.id];
+        else {
+          // keep the stop time this round used, for the next doubling
+          outcomes[c].points[point.id].tstop = *point.tstop;
+          outcomes[c].points[point.id].tmax = *point.tmax;
+          still.push_back(point);
+        }
+      }
+      pending[c] = still;
+    }
+  }
+
+  for (std::size_t c = 0; c < setups.size(); ++c)
+    if (!pending[c].empty())
+      throw std::runtime_error(describe(setups[c], pending[c].front()) + ": measurement failed after " +
+                               std::to_string(max_retries) + " retries at twice the stop time" +
+                               (pending[c].size() > 1 ? " (and " + std::to_string(pending[c].size() - 1) +
+                                                            " more points)"
+                                                      : ""));
+  return outcomes;
+}
+
+CellData assemble_cell(const CellSetup &setup, const SweepOutcome &outcome, const std::string &function,
+                       double area) {
+  CellData cell;
+  cell.name = setup.cell;
+  cell.area = area;
+
+  OutputPin out;
+  out.name = setup.output;
+  out.function = function;
+  out.max_capacitance = setup.grid.loads.back();
+  for (std::size_t a = 0; a < setup.arcs.size(); ++a) {
+    const ArcSweep &arc = setup.arcs[a];
+    TimingArc timing;
+    timing.related_pin = arc.related_pin;
+    timing.timing_sense = arc.sense;
+    for (Table *table : {&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition}) {
+      table->index_1 = setup.grid.slews;
+      table->index_2 = setup.grid.loads;
+      table->values.assign(setup.grid.slews.size() * setup.grid.loads.size(), 0.0);
+    }
+    for (const Point &point : sweep_points(setup)) {
+      if (point.arc != a)
+        continue;
+      const PointResult &result = outcome.points.at(point.id);
+      if (!result.ok)
+        throw std::runtime_error(describe(setup, point) + ": no measured value");
+      Table &delay = point.output_rise ? timing.cell_rise : timing.cell_fall;
+      Table &slew = point.output_rise ? timing.rise_transition : timing.fall_transition;
+      delay.at(point.slew_index, point.load_index) = result.delay;
+      slew.at(point.slew_index, point.load_index) = result.slew;
+    }
+    out.timing.push_back(timing);
+  }
+  cell.outputs.push_back(out);
+
+  // pin capacitance: charge over swing per edge and state
+  std::vector<CapRun> runs = cap_runs(setup);
+  for (const std::string &name : setup.roles.inputs) {
+    InputPin pin;
+    pin.name = name;
+    pin.max_transition = setup.grid.slews.back();
+    std::vector<double> rises, falls;
+    for (const CapRun &run : runs)
+      if (run.pin == name)
+        (run.input_rise ? rises : falls).push_back(outcome.charges.at(run.id) / setup.corner.vdd);
+    if (rises.empty() || falls.empty())
+      throw std::runtime_error(setup.cell + ": pin " + name + " has no capacitance run");
+    auto mean = [](const std::vector<double> &v) {
+      double sum = 0;
+      for (double x : v)
+        sum += x;
+      return sum / static_cast<double>(v.size());
+    };
+    pin.rise_capacitance = mean(rises);
+    pin.fall_capacitance = mean(falls);
+    pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+    pin.rise_min = *std::min_element(rises.begin(), rises.end());
+    pin.rise_max = *std::max_element(rises.begin(), rises.end());
+    pin.fall_min = *std::min_element(falls.begin(), falls.end());
+    pin.fall_max = *std::max_element(falls.begin(), falls.end());
+    cell.inputs.push_back(pin);
+  }
+  return cell;
+}
+
+CharResult characterise(const CharOptions &options) {
+  if (options.cells.empty())
+    throw std::runtime_error("no cells to characterise");
+  KitCorner corner = kit_corner(options.pdk_root, options.corner);
+  SpiceEnv env = kit_spice_env(options.pdk_root);
+  KitHeader header = read_kit_header(corner.kit_library);
+  std::string version = ngspice_version(env);
+  std::string netlist = options.pdk_root + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+  std::string lef = options.pdk_root + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+  std::string levels_template = read_text_file(options.template_dir + "/dc_levels.cir");
+  std::string sweep_template = read_text_file(options.template_dir + "/arc_sweep.cir");
+  std::string deck_dir = fs::absolute(options.build_dir + "/runs").string();
+
+  CornerSpec spec;
+  spec.name = corner.name;
+  spec.section = corner.section;
+  spec.vdd = header.nom_voltage;
+  spec.temperature = header.nom_temperature;
+
+  Cache cache(options.build_dir + "/cache");
+  DeckRunner runner = [&](const std::vector<Job> &jobs) {
+    return run_jobs(jobs, options.jobs, options.build_dir + "/runs", cache, env);
+  };
+
+  // cell analysis
+  std::vector<Subckt> subckts;
+  std::vector<PinRoles> roles;
+  std::vector<Job> level_jobs;
+  for (const std::string &cell : options.cells) {
+    subckts.push_back(read_subckt(netlist, cell));
+    roles.push_back(pin_roles(subckts.back()));
+    if (roles.back().outputs.size() != 1)
+      throw std::runtime_error(cell + ": " + std::to_string(roles.back().outputs.size()) +
+                               " outputs; only single-output cells are characterised");
+    auto fill = [&](const std::string &deck_header_text) {
+      return levels_deck(levels_template, cell, netlist, subckts.back().ports, roles.back(), spec, deck_header_text);
+    };
+    Job job;
+    job.name = cell + " levels";
+    job.deck_text = fill(with_header("", deck_dir, env, version, fill));
+    job.points = 1L << roles.back().inputs.size();
+    level_jobs.push_back(job);
+  }
+  std::vector<RunResult> level_runs = runner(level_jobs);
+
+  std::vector<CellSetup> setups;
+  std::vector<std::string> functions, headers;
+  for (std::size_t c = 0; c < options.cells.size(); ++c) {
+    const std::string &cell = options.cells[c];
+    if (level_runs[c].exit_code != 0)
+      throw std::runtime_error(cell + ": DC session failed (exit " + std::to_string(level_runs[c].exit_code) + ")");
+    auto volts = read_levels(level_runs[c].output, cell, roles[c]);
+    const std::string &output = roles[c].outputs.front();
+    TruthTable table = truth_table_from_levels(cell, roles[c].inputs, output, volts.at(output), spec.vdd);
+    functions.push_back(liberty_function(table));
+
+    CellSetup setup;
+    setup.cell = cell;
+    setup.netlist = netlist;
+    setup.ports = subckts[c].ports;
+    setup.roles = roles[c];
+    setup.output = output;
+    setup.header = header;
+    setup.corner = spec;
+    for (const ArcSpec &arc : find_arcs(table)) {
+      if (arc.states.size() != 1)
+        throw std::runtime_error(cell + ": pin " + arc.related_pin + " has " + std::to_string(arc.states.size()) +
+                                 " side states; conditional arcs are not characterised yet");
+      setup.arcs.push_back({arc.related_pin, arc.states.front().levels, arc.states.front().sense});
+    }
+    int drive = drive_strength(cell);
+    setup.grid = dense_grid(header, drive);
+    check_load_axis(cell, scaled_load_axis(header, drive), kit_load_axis(corner.kit_library, cell),
+                    corner.kit_library);
+    auto fill = [&](const std::string &deck_header_text) {
+      return sweep_deck(sweep_template, setup, sweep_points(setup), cap_runs(setup), deck_header_text);
+    };
+    headers.push_back(with_header("", deck_dir, env, version, fill));
+    setups.push_back(setup);
+  }
+
+  std::vector<SweepOutcome> outcomes = sweep_cells(setups, sweep_template, headers, runner);
+
+  CharResult result;
+  result.library.name = "pecan_sg13g2_" + header.library_name.substr(header.library_name.find("_stdcell_") + 9);
+  result.library.generated_by = options.generated_by;
+  result.library.header = header;
+  result.library.process = header.nom_process;
+  result.library.voltage = header.nom_voltage;
+  result.library.temperature = header.nom_temperature;
+  for (std::size_t c = 0; c < setups.size(); ++c) {
+    result.library.cells.push_back(
+        assemble_cell(setups[c], outcomes[c], functions[c], lef_cell_area(lef, setups[c].cell)));
+    CellCost cost;
+    cost.cell = setups[c].cell;
+    cost.retried_points = outcomes[c].retried_points;
+    for (const RunResult &run : outcomes[c].runs) {
+      cost.cpu_seconds += run.cpu_seconds;
+      cost.peak_rss_kb = std::max(cost.peak_rss_kb, run.peak_rss_kb);
+      cost.cached = cost.cached || run.cached;
+    }
+    cost.transients = static_cast<long>(sweep_points(setups[c]).size() + cap_runs(setups[c]).size()) +
+                      cost.retried_points;
+    result.costs.push_back(cost);
+  }
+  return result;
+}
+
+}  // namespace pecan

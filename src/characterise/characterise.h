@@ -1,0 +1,76 @@
+// The characterisation of a library: cell analysis by DC levels, one sweep
+// session per cell on the dense grid, retries of failed points, and the
+// tables, pin capacitances and areas that the Liberty writer needs.
+#pragma once
+
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/decks.h"
+#include "liberty/library.h"
+#include "spice/runner.h"
+
+namespace pecan {
+
+struct KitCorner {
+  std::string name;          // tt
+  std::string section;       // mos_tt
+  std::string kit_library;   // the kit Liberty of the same corner, read for its header
+};
+
+// The corners PECAN knows, by name; throws for any other.
+KitCorner kit_corner(const std::string &pdk_root, const std::string &name);
+
+struct CharOptions {
+  std::string pdk_root;
+  std::string corner = "tt";
+  std::vector<std::string> cells;
+  int jobs = 1;
+  std::string build_dir = "build";
+  std::string template_dir = "templates";
+  std::string generated_by;
+};
+
+struct CellCost {
+  std::string cell;
+  long transients = 0;       // sweep points and capacitance runs, retries included
+  double cpu_seconds = 0;    // ngspice user and system time of the cell's sessions
+  long peak_rss_kb = 0;      // largest session
+  bool cached = false;
+  int retried_points = 0;
+};
+
+struct CharResult {
+  LibraryData library;
+  std::vector<CellCost> costs;
+};
+
+CharResult characterise(const CharOptions &options);
+
+// Runs a list of decks and returns each one's output; the characteriser's
+// only way to ngspice, so that tests can stand in for it.
+using DeckRunner = std::function<std::vector<RunResult>(const std::vector<Job> &)>;
+
+// Sweeps cells: the main session of each, then up to three retries of every
+// failed point at twice its stop time. A point that still fails throws,
+// naming cell, arc and point.
+struct SweepOutcome {
+  std::map<std::string, PointResult> points;
+  std::map<std::string, double> charges;
+  std::vector<RunResult> runs;
+  int retried_points = 0;
+};
+// All cells' main sessions go to the runner together, then each retry round
+// together, so that the pool stays full.
+std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, const std::string &template_text,
+                                      const std::vector<std::string> &headers, const DeckRunner &run);
+
+constexpr int max_retries = 3;
+
+// Tables and pin capacitances from a cell's results.
+CellData assemble_cell(const CellSetup &setup, const SweepOutcome &outcome, const std::string &function,
+                       double area);
+
+}  // namespace pecan

@@ -1,0 +1,353 @@
+#include "characterise/decks.h"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/measure.h"
+#include "spice/template.h"
+
+namespace pecan {
+
+namespace {
+
+// ngspice folds node and source names to lower case
+std::string lower(std::string text) {
+  for (char &c : text)
+    c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::string num(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.9g", value);
+  return buffer;
+}
+
+std::string source_name(const std::string &pin) { return "vpin_" + lower(pin); }
+
+// Assumed output resistance for the first point of a sweep, which has no
+// neighbour to take its stop time from.
+constexpr double first_point_ohms = 10e3;
+constexpr double step_fraction = 20;
+constexpr double step_floor = 0.05e-12;
+
+std::string pulse(const std::string &pin, double from, double to, double ramp) {
+  return "alter @" + source_name(pin) + "[pulse] = [ " + num(from) + " " + num(to) + " " + num(input_delay) +
+         " " + num(ramp) + " " + num(ramp) + " 1 2 ]\n";
+}
+
+std::string constant(const std::string &pin, double level) {
+  return "alter @" + source_name(pin) + "[pulse] = [ " + num(level) + " " + num(level) + " 0 1e-12 1e-12 1 2 ]\n";
+}
+
+double output_threshold(const KitHeader &h, bool rise) { return rise ? h.output_threshold_rise : h.output_threshold_fall; }
+double input_threshold(const KitHeader &h, bool rise) { return rise ? h.input_threshold_rise : h.input_threshold_fall; }
+
+}  // namespace
+
+double full_ramp(const KitHeader &header, double slew, bool input_rise) {
+  double lower_fraction = input_rise ? header.slew_lower_rise : header.slew_lower_fall;
+  double upper_fraction = input_rise ? header.slew_upper_rise : header.slew_upper_fall;
+  if (!(upper_fraction > lower_fraction))
+    throw std::runtime_error("slew thresholds of " + header.path + " do not leave a window");
+  return slew * header.slew_derate / (upper_fraction - lower_fraction);
+}
+
+bool input_rises(const ArcSweep &arc, bool output_rise) {
+  if (arc.sense == "positive_unate")
+    return output_rise;
+  if (arc.sense == "negative_unate")
+    return !output_rise;
+  throw std::runtime_error("arc " + arc.related_pin + " has sense '" + arc.sense + "', not a state's sense");
+}
+
+std::vector<Point> sweep_points(const CellSetup &setup) {
+  std::vector<Point> points;
+  for (std::size_t a = 0; a < setup.arcs.size(); ++a)
+    for (int rise = 1; rise >= 0; --rise)
+      for (std::size_t s = 0; s < setup.grid.slews.size(); ++s)
+        for (std::size_t l = 0; l < setup.grid.loads.size(); ++l) {
+          Point point;
+          point.arc = a;
+          point.output_rise = rise;
+          point.slew_index = s;
+          point.load_index = l;
+          point.id = "a" + std::to_string(a) + (rise ? "r" : "f") + "s" + std::to_string(s) + "l" + std::to_string(l);
+          points.push_back(point);
+        }
+  return points;
+}
+
+std::vector<CapRun> cap_runs(const CellSetup &setup) {
+  std::vector<CapRun> runs;
+  for (const ArcSweep &arc : setup.arcs)
+    for (int rise = 1; rise >= 0; --rise) {
+      CapRun run;
+      run.pin = arc.related_pin;
+      run.side = arc.side;
+      run.input_rise = rise;
+      run.id = "c" + std::to_string(runs.size());
+      runs.push_back(run);
+    }
+  return runs;
+}
+
+std::string describe(const CellSetup &setup, const Point &point) {
+  const ArcSweep &arc = setup.arcs.at(point.arc);
+  std::ostringstream text;
+  text << setup.cell << " arc " << arc.related_pin << "->" << setup.output;
+  for (const auto &[pin, level] : arc.side)
+    text << " " << pin << "=" << level;
+  text << " output " << (point.output_rise ? "rise" : "fall") << ", transition "
+       << setup.grid.slews.at(point.slew_index) * 1e9 << " ns, load " << setup.grid.loads.at(point.load_index) * 1e12
+       << " pF";
+  return text.str();
+}
+
+std::string point_lines(const CellSetup &setup, const std::vector<Point> &points) {
+  const KitHeader &h = setup.header;
+  const double vdd = setup.corner.vdd;
+  std::ostringstream out;
+  std::string chain;
+  for (const Point &point : points) {
+    const ArcSweep &arc = setup.arcs.at(point.arc);
+    bool in_rise = input_rises(arc, point.output_rise);
+    double slew = setup.grid.slews.at(point.slew_index);
+    double load = setup.grid.loads.at(point.load_index);
+    double ramp = full_ramp(h, slew, in_rise);
+    bool out_rise = point.output_rise;
+    std::string out_dir = out_rise ? "rise" : "fall";
+    std::string in_dir = in_rise ? "rise" : "fall";
+
+    // side inputs and edge direction, once per chain
+    std::string this_chain = std::to_string(point.arc) + (out_rise ? "r" : "f");
+    if (this_chain != chain || point.tstop) {
+      out << "* arc " << arc.related_pin << " output " << out_dir << "\n";
+      for (const std::string &pin : setup.roles.inputs)
+        if (pin != arc.related_pin)
+          out << constant(pin, arc.side.at(pin) ? vdd : 0.0);
+      chain = this_chain;
+    }
+
+    out << "* " << point.id << "\n";
+    out << "alter cload = " << num(load) << "\n";
+    out << pulse(arc.related_pin, in_rise ? 0.0 : vdd, in_rise ? vdd : 0.0, ramp);
+
+    // stop time and step from the neighbouring point, or fixed for a retry
+    if (point.tstop) {
+      out << "let tstop = " << num(*point.tstop) << "\n";
+      out << "let tmax = " << num(*point.tmax) << "\n";
+    } else {
+      double load_step = point.load_index > 0 ? load - setup.grid.loads.at(point.load_index - 1) : 0.0;
+      if (point.load_index == 0 && point.slew_index == 0) {
+        double estimate = first_point_ohms * load;
+        out << "let tstop = " << num(input_delay + ramp + 10 * estimate) << "\n";
+        out << "let tmax = " << num(std::min(ramp, estimate) / step_fraction) << "\n";
+      } else if (point.load_index == 0) {
+        // the same load one transition lower
+        out << "let tstop = " << num(input_delay + ramp) << " + 3 * tend_first\n";
+        out << "let slew_est = slew_first\n";
+      } else if (point.load_index == 1) {
+        // one point to go on: assume the weak driver's resistance for the load step
+        out << "let tstop = " << num(input_delay + ramp) << " + 2 * (tend_prev + " << num(first_point_ohms * load_step)
+            << ")\n";
+        out << "let slew_est = slew_prev\n";
+      } else {
+        // extrapolate the last two points linearly in load
+        double last_step = setup.grid.loads.at(point.load_index - 1) - setup.grid.loads.at(point.load_index - 2);
+        out << "let slope = (tend_prev - tend_prev2) / " << num(last_step) << "\n";
+        out << "if slope < 0\n  let slope = 0\nend\n";
+        out << "let tstop = " << num(input_delay + ramp) << " + 2 * (tend_prev + slope * " << num(load_step) << ")\n";
+        out << "let slope = (slew_prev - slew_prev2) / " << num(last_step) << "\n";
+        out << "if slope < 0\n  let slope = 0\nend\n";
+        out << "let slew_est = slew_prev + slope * " << num(load_step) << "\n";
+      }
+      if (point.load_index > 0 || point.slew_index > 0) {
+        out << "let tmax = " << num(ramp / step_fraction) << "\n";
+        out << "if slew_est > 0\n  if slew_est / " << num(step_fraction) << " < tmax\n"
+            << "    let tmax = slew_est / " << num(step_fraction) << "\n  end\nend\n";
+      }
+      out << "if tmax < " << num(step_floor) << "\n  let tmax = " << num(step_floor) << "\nend\n";
+    }
+
+    double vin = input_threshold(h, in_rise) * vdd;
+    double vout = output_threshold(h, out_rise) * vdd;
+    double lower_v = (out_rise ? h.slew_lower_rise : h.slew_lower_fall) * vdd;
+    double upper_v = (out_rise ? h.slew_upper_rise : h.slew_upper_fall) * vdd;
+    double first_v = out_rise ? lower_v : upper_v;
+    double second_v = out_rise ? upper_v : lower_v;
+    std::string node = lower(setup.output);
+    out << "tran $&tmax $&tstop 0 $&tmax\n";
+    out << "meas tran dly trig v(" << lower(arc.related_pin) << ") val=" << num(vin) << " " << in_dir
+        << "=1 targ v(" << node << ") val=" << num(vout) << " " << out_dir << "=1\n";
+    out << "meas tran ts1 when v(" << node << ")=" << num(first_v) << " " << out_dir << "=1\n";
+    out << "meas tran ts2 when v(" << node << ")=" << num(second_v) << " " << out_dir << "=1\n";
+    out << "echo \"PT " << point.id << " delay=$&dly first=$&ts1 second=$&ts2 tstop=$&tstop tmax=$&tmax\"\n";
+    if (!point.tstop) {
+      out << "let tend_prev2 = tend_prev\nlet slew_prev2 = slew_prev\n";
+      out << "let tend_prev = ts2 - " << num(input_delay) << "\nlet slew_prev = ts2 - ts1\n";
+      if (point.load_index == 0)
+        out << "let tend_first = tend_prev\nlet slew_first = slew_prev\n";
+    }
+    out << "destroy all\nsetplot const\n";
+  }
+  return out.str();
+}
+
+std::string cap_lines(const CellSetup &setup, const std::vector<CapRun> &runs) {
+  const KitHeader &h = setup.header;
+  const double vdd = setup.corner.vdd;
+  std::ostringstream out;
+  for (const CapRun &run : runs) {
+    double ramp = full_ramp(h, setup.grid.slews.front(), run.input_rise);
+    double tstop = input_delay + ramp + 1e-9;
+    out << "* " << run.id << " capacitance of " << run.pin << (run.input_rise ? " rise" : " fall") << "\n";
+    for (const std::string &pin : setup.roles.inputs)
+      if (pin != run.pin)
+        out << constant(pin, run.side.at(pin) ? vdd : 0.0);
+    out << "alter cload = " << num(setup.grid.loads.front()) << "\n";
+    out << pulse(run.pin, run.input_rise ? 0.0 : vdd, run.input_rise ? vdd : 0.0, ramp);
+    out << "tran " << num(ramp / step_fraction) << " " << num(tstop) << " 0 " << num(ramp / step_fraction) << "\n";
+    out << "meas tran q integ i(" << source_name(run.pin) << ") from=0 to=" << num(tstop) << "\n";
+    out << "echo \"PC " << run.id << " charge=$&q\"\n";
+    out << "destroy all\nsetplot const\n";
+  }
+  return out.str();
+}
+
+namespace {
+
+std::string ports_line(const std::vector<std::string> &ports) {
+  std::string line;
+  for (const std::string &port : ports)
+    line += (line.empty() ? "" : " ") + port;
+  return line;
+}
+
+std::string source_lines(const PinRoles &roles) {
+  std::string lines;
+  for (const std::string &pin : roles.inputs)
+    lines += source_name(pin) + " " + pin + " 0 pulse(0 0 0 1e-12 1e-12 1 2)\n";
+  return lines;
+}
+
+}  // namespace
+
+std::string sweep_deck(const std::string &template_text, const CellSetup &setup, const std::vector<Point> &points,
+                       const std::vector<CapRun> &caps, const std::string &header) {
+  std::map<std::string, std::string> values = {
+      {"cell", setup.cell},
+      {"corner", setup.corner.name},
+      {"header", header},
+      {"section", setup.corner.section},
+      {"netlist", setup.netlist},
+      {"temperature", num(setup.corner.temperature)},
+      {"vdd", num(setup.corner.vdd)},
+      {"sources", source_lines(setup.roles)},
+      {"output", setup.output},
+      {"ports", ports_line(setup.ports)},
+      {"points", point_lines(setup, points) + cap_lines(setup, caps)},
+  };
+  return fill_template(template_text, values, "templates/arc_sweep.cir");
+}
+
+std::map<std::string, PointResult> read_points(const std::string &output, const CellSetup &setup,
+                                               const std::vector<Point> &points) {
+  std::map<std::string, const Point *> wanted;
+  for (const Point &point : points)
+    wanted[point.id] = &point;
+  std::map<std::string, PointResult> results;
+  for (const Point &point : points)
+    results[point.id] = PointResult{};
+  for (const Tagged &line : tagged_lines(output, "PT")) {
+    if (line.fields.empty() || !wanted.count(line.fields[0]))
+      continue;
+    const Point &point = *wanted[line.fields[0]];
+    PointResult result;
+    double ts1 = 0, ts2 = 0;
+    // ngspice prints nothing for a failed measure, so each field carries its name
+    auto field = [&](const std::string &name, double &value) {
+      for (std::size_t k = 1; k < line.fields.size(); ++k)
+        if (line.fields[k].compare(0, name.size() + 1, name + "=") == 0)
+          return parse_field(line.fields[k].substr(name.size() + 1), value);
+      return false;
+    };
+    bool stop_known = field("tstop", result.tstop) && field("tmax", result.tmax);
+    result.ok = field("delay", result.delay) && field("first", ts1) && field("second", ts2) && stop_known && ts2 > ts1;
+    if (result.ok)
+      result.slew = (ts2 - ts1) / setup.header.slew_derate;
+    results[point.id] = result;
+  }
+  return results;
+}
+
+std::map<std::string, double> read_caps(const std::string &output, const std::string &cell,
+                                        const std::vector<CapRun> &runs) {
+  std::map<std::string, double> charges;
+  for (const Tagged &line : tagged_lines(output, "PC")) {
+    double charge = 0;
+    if (line.fields.size() == 2 && line.fields[1].compare(0, 7, "charge=") == 0 &&
+        parse_field(line.fields[1].substr(7), charge))
+      charges[line.fields[0]] = std::fabs(charge);
+  }
+  for (const CapRun &run : runs)
+    if (!charges.count(run.id))
+      throw std::runtime_error(cell + ": capacitance run " + run.id + " of pin " + run.pin +
+                               " printed no charge");
+  return charges;
+}
+
+std::string levels_deck(const std::string &template_text, const std::string &cell, const std::string &netlist,
+                        const std::vector<std::string> &ports, const PinRoles &roles, const CornerSpec &corner,
+                        const std::string &header) {
+  std::string sources, vectors;
+  for (const std::string &pin : roles.inputs)
+    sources += source_name(pin) + " " + pin + " 0 dc 0\n";
+  std::size_t rows = std::size_t{1} << roles.inputs.size();
+  for (std::size_t row = 0; row < rows; ++row) {
+    for (std::size_t k = 0; k < roles.inputs.size(); ++k)
+      vectors += "alter " + source_name(roles.inputs[k]) + " dc = " + num(((row >> k) & 1) ? corner.vdd : 0.0) + "\n";
+    vectors += "op\n";
+    for (const std::string &output : roles.outputs)
+      vectors += "let lv = v(" + lower(output) + ")\necho \"LV " + std::to_string(row) + " " + output + " volts=$&lv\"\n";
+    vectors += "destroy all\nsetplot const\n";
+  }
+  std::map<std::string, std::string> values = {
+      {"cell", cell},           {"corner", corner.name},
+      {"header", header},       {"section", corner.section},
+      {"netlist", netlist},     {"temperature", num(corner.temperature)},
+      {"vdd", num(corner.vdd)}, {"sources", sources},
+      {"ports", ports_line(ports)}, {"vectors", vectors},
+  };
+  return fill_template(template_text, values, "templates/dc_levels.cir");
+}
+
+std::map<std::string, std::vector<double>> read_levels(const std::string &output, const std::string &cell,
+                                                       const PinRoles &roles) {
+  std::size_t rows = std::size_t{1} << roles.inputs.size();
+  std::map<std::string, std::vector<double>> volts;
+  std::map<std::string, std::vector<bool>> seen;
+  for (const std::string &out : roles.outputs) {
+    volts[out].assign(rows, 0.0);
+    seen[out].assign(rows, false);
+  }
+  for (const Tagged &line : tagged_lines(output, "LV")) {
+    double row = 0, level = 0;
+    if (line.fields.size() != 3 || !parse_field(line.fields[0], row) || !volts.count(line.fields[1]))
+      continue;
+    std::size_t r = static_cast<std::size_t>(row);
+    if (r >= rows || line.fields[2].compare(0, 6, "volts=") != 0 || !parse_field(line.fields[2].substr(6), level))
+      continue;
+    volts[line.fields[1]][r] = level;
+    seen[line.fields[1]][r] = true;
+  }
+  for (const auto &[out, flags] : seen)
+    for (std::size_t r = 0; r < rows; ++r)
+      if (!flags[r])
+        throw std::runtime_error(cell + ": no DC level of " + out + " for input vector " + std::to_string(r));
+  return volts;
+}
+
+}  // namespace pecan

@@ -1,0 +1,102 @@
+// Sweep decks for one cell: every arc, output edge, input transition and
+// load as one ngspice session, with the stop time and step of each point
+// worked out inside the session from its neighbour's result.
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "cell/analysis.h"
+#include "characterise/grid.h"
+#include "liberty/header.h"
+
+namespace pecan {
+
+struct CornerSpec {
+  std::string name;          // tt
+  std::string section;       // mos_tt
+  double vdd = 0;            // V
+  double temperature = 0;    // C
+};
+
+// One side state of one related pin, swept for both output edges.
+struct ArcSweep {
+  std::string related_pin;
+  std::map<std::string, int> side;
+  std::string sense;         // positive_unate or negative_unate
+};
+
+struct CellSetup {
+  std::string cell;
+  std::string netlist;       // kit cell netlist
+  std::vector<std::string> ports;
+  PinRoles roles;
+  std::string output;
+  std::vector<ArcSweep> arcs;
+  Grid grid;
+  KitHeader header;
+  CornerSpec corner;
+};
+
+struct Point {
+  std::string id;            // a0r1s3l7
+  std::size_t arc = 0;
+  bool output_rise = false;
+  std::size_t slew_index = 0, load_index = 0;
+  // a retry runs with a fixed stop time and step
+  std::optional<double> tstop, tmax;
+};
+
+struct PointResult {
+  bool ok = false;
+  double delay = 0, slew = 0;   // s, slew already divided by the derate
+  double tstop = 0, tmax = 0;   // what the session used, for a retry
+};
+
+struct CapRun {
+  std::string id;            // c<pin><state><edge>
+  std::string pin;
+  std::map<std::string, int> side;
+  bool input_rise = true;
+};
+
+// Time the input ramp starts, and the full rail-to-rail ramp for a table
+// transition: slew * derate / (upper - lower) with the input edge's thresholds.
+constexpr double input_delay = 10e-12;
+double full_ramp(const KitHeader &header, double slew, bool input_rise);
+bool input_rises(const ArcSweep &arc, bool output_rise);
+
+std::vector<Point> sweep_points(const CellSetup &setup);
+std::vector<CapRun> cap_runs(const CellSetup &setup);
+
+// The control lines of the points and capacitance runs, in order.
+std::string point_lines(const CellSetup &setup, const std::vector<Point> &points);
+std::string cap_lines(const CellSetup &setup, const std::vector<CapRun> &runs);
+
+// Fills the arc sweep template; header holds the version and input hashes.
+std::string sweep_deck(const std::string &template_text, const CellSetup &setup,
+                       const std::vector<Point> &points, const std::vector<CapRun> &caps,
+                       const std::string &header);
+
+// Reads PT lines (PT ID delay=.. first=.. second=.. tstop=.. tmax=..) for the given points. A point whose line is missing or whose
+// delay or slew field is empty or garbled is not ok.
+std::map<std::string, PointResult> read_points(const std::string &output, const CellSetup &setup,
+                                               const std::vector<Point> &points);
+// Reads PC lines: charge drawn from the pin's source (C, magnitude). A missing
+// or garbled line throws, naming the cell and run.
+std::map<std::string, double> read_caps(const std::string &output, const std::string &cell,
+                                        const std::vector<CapRun> &runs);
+
+// DC deck over every input vector, and its reader.
+std::string levels_deck(const std::string &template_text, const std::string &cell, const std::string &netlist,
+                        const std::vector<std::string> &ports, const PinRoles &roles, const CornerSpec &corner,
+                        const std::string &header);
+// volts[output][row]; a missing or garbled level throws naming cell, output and row.
+std::map<std::string, std::vector<double>> read_levels(const std::string &output, const std::string &cell,
+                                                       const PinRoles &roles);
+
+std::string describe(const CellSetup &setup, const Point &point);
+
+}  // namespace pecan

@@ -1,0 +1,61 @@
+#include "characterise/grid.h"
+
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+namespace pecan {
+
+std::vector<double> dense_axis(const std::vector<double> &axis) {
+  if (axis.size() < 2)
+    throw std::invalid_argument("an axis needs at least two breakpoints");
+  std::vector<double> dense;
+  for (std::size_t i = 0; i < axis.size(); ++i) {
+    if (i > 0) {
+      if (!(axis[i] > axis[i - 1]))
+        throw std::invalid_argument("axis breakpoints must increase");
+      dense.push_back(0.5 * (axis[i - 1] + axis[i]));
+    }
+    dense.push_back(axis[i]);
+  }
+  return dense;
+}
+
+std::vector<double> scaled_load_axis(const KitHeader &header, int drive) {
+  if (drive < 1)
+    throw std::invalid_argument("drive strength must be at least 1");
+  // the kit keeps its smallest load at the template's value for every drive
+  std::vector<double> loads;
+  for (std::size_t i = 0; i < header.index_2.size(); ++i)
+    loads.push_back(i == 0 ? header.index_2[i] : header.index_2[i] * drive);
+  return loads;
+}
+
+Grid dense_grid(const KitHeader &header, int drive) {
+  Grid grid;
+  grid.slews = dense_axis(header.index_1);
+  grid.loads = dense_axis(scaled_load_axis(header, drive));
+  return grid;
+}
+
+void check_load_axis(const std::string &cell, const std::vector<double> &ours,
+                     const std::vector<double> &kit, const std::string &kit_path) {
+  if (kit.empty())
+    return;
+  bool same = kit.size() == ours.size();
+  for (std::size_t i = 0; same && i < kit.size(); ++i)
+    same = std::fabs(kit[i] - ours[i]) <= 1e-6 * std::fabs(kit[i]);
+  if (same)
+    return;
+  std::ostringstream message;
+  message << cell << ": load axis (";
+  for (std::size_t i = 0; i < ours.size(); ++i)
+    message << (i ? ", " : "") << ours[i] * 1e12;
+  message << " pF) differs from the kit's (";
+  for (std::size_t i = 0; i < kit.size(); ++i)
+    message << (i ? ", " : "") << kit[i] * 1e12;
+  message << " pF) in " << kit_path;
+  throw std::runtime_error(message.str());
+}
+
+}  // namespace pecan

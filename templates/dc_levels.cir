@@ -1,0 +1,19 @@
+PECAN DC levels {{cell}} {{corner}}
+* One operating point per input vector; each prints LV ROW OUTPUT VOLTS.
+{{header}}
+.lib cornerMOSlv.lib {{section}}
+.include {{netlist}}
+.option num_threads=1
+.temp {{temperature}}
+
+vdd VDD 0 {{vdd}}
+vss VSS 0 0
+{{sources}}
+xdut {{ports}} {{cell}}
+
+.control
+set noaskquit
+{{vectors}}
+quit
+.endc
+.end

@@ -1,0 +1,196 @@
+#include <gtest/gtest.h>
+
+#include <regex>
+#include <stdexcept>
+
+#include "characterise/characterise.h"
+#include "characterise/decks.h"
+
+namespace {
+
+pecan::CellSetup small_setup() {
+  pecan::CellSetup setup;
+  setup.cell = "sg13g2_inv_1";
+  setup.netlist = "/nonexistent/cells.spice";
+  setup.ports = {"Y", "A", "VDD", "VSS"};
+  setup.roles.inputs = {"A"};
+  setup.roles.outputs = {"Y"};
+  setup.output = "Y";
+  setup.arcs = {{"A", {}, "negative_unate"}};
+  setup.grid.slews = {18.6e-12, 96.6e-12};
+  setup.grid.loads = {1e-15, 23.4e-15};
+  pecan::KitHeader &h = setup.header;
+  h.input_threshold_rise = h.input_threshold_fall = 0.5;
+  h.output_threshold_rise = h.output_threshold_fall = 0.5;
+  h.slew_lower_rise = h.slew_lower_fall = 0.2;
+  h.slew_upper_rise = h.slew_upper_fall = 0.8;
+  h.slew_derate = 1;
+  setup.corner = {"tt", "mos_tt", 1.2, 25};
+  return setup;
+}
+
+const char *sweep_template =
+    "title {{cell}} {{corner}}\n{{header}}\n.lib x {{section}}\n.include {{netlist}}\n.temp {{temperature}}\n"
+    "vdd VDD 0 {{vdd}}\n{{sources}}cload {{output}} 0 1f\nxdut {{ports}} {{cell}}\n.control\n{{points}}\n.endc\n";
+
+// Answers every PT line of a deck, except the listed points, which fail
+// `failures` times before they pass.
+struct FakeSpice {
+  std::map<std::string, int> failures;
+  std::vector<std::string> decks;
+
+  std::vector<pecan::RunResult> operator()(const std::vector<pecan::Job> &jobs) {
+    std::vector<pecan::RunResult> results;
+    static const std::regex pt(R"(echo "PT (\S+) )");
+    static const std::regex pc(R"(echo "PC (\S+) )");
+    for (const pecan::Job &job : jobs) {
+      decks.push_back(job.deck_text);
+      pecan::RunResult result;
+      for (auto it = std::sregex_iterator(job.deck_text.begin(), job.deck_text.end(), pt);
+           it != std::sregex_iterator(); ++it) {
+        std::string id = (*it)[1];
+        if (failures.count(id) && failures[id] > 0) {
+          --failures[id];
+          result.output += "PT " + id + " delay= first= second= tstop=1e-09 tmax=5e-13\n";
+        } else {
+          result.output += "PT " + id + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13\n";
+        }
+      }
+      for (auto it = std::sregex_iterator(job.deck_text.begin(), job.deck_text.end(), pc);
+           it != std::sregex_iterator(); ++it)
+        result.output += "PC " + std::string((*it)[1]) + " charge=-3.6e-15\n";
+      results.push_back(result);
+    }
+    return results;
+  }
+};
+
+TEST(Decks, FullRampFromThresholds) {
+  pecan::CellSetup setup = small_setup();
+  // 18.6 ps between 20% and 80% is a 31 ps ramp from rail to rail
+  EXPECT_NEAR(pecan::full_ramp(setup.header, 18.6e-12, true), 31e-12, 1e-18);
+  setup.header.slew_lower_fall = 0.3;
+  setup.header.slew_upper_fall = 0.7;
+  EXPECT_NEAR(pecan::full_ramp(setup.header, 18.6e-12, false), 46.5e-12, 1e-18);
+  setup.header.slew_upper_fall = 0.3;
+  EXPECT_THROW(pecan::full_ramp(setup.header, 18.6e-12, false), std::runtime_error);
+}
+
+TEST(Decks, NegativeUnateEdges) {
+  pecan::ArcSweep arc{"A", {}, "negative_unate"};
+  EXPECT_FALSE(pecan::input_rises(arc, true));
+  EXPECT_TRUE(pecan::input_rises(arc, false));
+  arc.sense = "positive_unate";
+  EXPECT_TRUE(pecan::input_rises(arc, true));
+  arc.sense = "non_unate";
+  EXPECT_THROW(pecan::input_rises(arc, true), std::runtime_error);
+}
+
+TEST(Decks, PointLinesMeasureTheRightEdges) {
+  pecan::CellSetup setup = small_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  ASSERT_EQ(points.size(), 8u);
+  std::string lines = pecan::point_lines(setup, points);
+  // output rise of an inverter comes from an input fall
+  EXPECT_NE(lines.find("trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1"), std::string::npos);
+  EXPECT_NE(lines.find("trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1"), std::string::npos);
+  // a falling output crosses 80% before 20%
+  EXPECT_NE(lines.find("meas tran ts1 when v(y)=0.96 fall=1"), std::string::npos);
+  EXPECT_NE(lines.find("meas tran ts1 when v(y)=0.24 rise=1"), std::string::npos);
+}
+
+TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
+  pecan::CellSetup setup = small_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  std::string output = "PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13\n"
+                       "PT a0rs0l1 delay= first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13\n"
+                       "PT a0rs1l0 delay=3e-11 first=nan second=4.5e-11 tstop=1e-09 tmax=5e-13\n"
+                       "PT a0rs1l1 delay=3e-11 first=5e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13\n";
+  auto results = pecan::read_points(output, setup, points);
+  EXPECT_TRUE(results["a0rs0l0"].ok);
+  EXPECT_NEAR(results["a0rs0l0"].slew, 25e-12, 1e-20);
+  EXPECT_FALSE(results["a0rs0l1"].ok);
+  EXPECT_FALSE(results["a0rs1l0"].ok);
+  // the second threshold before the first is not a slew
+  EXPECT_FALSE(results["a0rs1l1"].ok);
+  EXPECT_FALSE(results["a0fs0l0"].ok);
+}
+
+TEST(Decks, SlewIsDividedByDerate) {
+  pecan::CellSetup setup = small_setup();
+  setup.header.slew_derate = 0.5;
+  auto results = pecan::read_points("PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13\n",
+                                    setup, pecan::sweep_points(setup));
+  EXPECT_NEAR(results["a0rs0l0"].slew, 50e-12, 1e-20);
+}
+
+TEST(Decks, CapacitanceLinesMustBePresent) {
+  pecan::CellSetup setup = small_setup();
+  auto runs = pecan::cap_runs(setup);
+  ASSERT_EQ(runs.size(), 2u);
+  EXPECT_THROW(pecan::read_caps("PC c0 charge=-3e-15\n", setup.cell, runs), std::runtime_error);
+  EXPECT_THROW(pecan::read_caps("PC c0 charge=-3e-15\nPC c1 charge=garbage\n", setup.cell, runs), std::runtime_error);
+  EXPECT_THROW(pecan::read_caps("PC c0 charge=-3e-15\nPC c1 charge=\n", setup.cell, runs), std::runtime_error);
+  auto charges = pecan::read_caps("PC c0 charge=-3e-15\nPC c1 charge=2e-15\n", setup.cell, runs);
+  EXPECT_DOUBLE_EQ(charges["c0"], 3e-15);
+}
+
+TEST(Sweep, RetriedPointPassesOnItsThirdRetry) {
+  pecan::CellSetup setup = small_setup();
+  FakeSpice spice;
+  spice.failures["a0fs1l1"] = 3;
+  auto outcomes = pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice));
+  ASSERT_EQ(outcomes.size(), 1u);
+  EXPECT_TRUE(outcomes[0].points["a0fs1l1"].ok);
+  ASSERT_EQ(spice.decks.size(), 4u);
+  // each retry doubles the stop time of the one before
+  EXPECT_NE(spice.decks[1].find("let tstop = 2e-09"), std::string::npos);
+  EXPECT_NE(spice.decks[2].find("let tstop = 4e-09"), std::string::npos);
+  EXPECT_NE(spice.decks[3].find("let tstop = 8e-09"), std::string::npos);
+  EXPECT_EQ(spice.decks[3].find("a0fs1l0"), std::string::npos);
+}
+
+TEST(Sweep, PointFailingFourTimesStopsTheCell) {
+  pecan::CellSetup setup = small_setup();
+  FakeSpice spice;
+  spice.failures["a0fs1l1"] = 4;
+  try {
+    pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice));
+    FAIL() << "a point that failed four times gave a value";
+  } catch (const std::runtime_error &error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("sg13g2_inv_1"), std::string::npos) << message;
+    EXPECT_NE(message.find("arc A->Y"), std::string::npos) << message;
+    EXPECT_NE(message.find("output fall"), std::string::npos) << message;
+    EXPECT_NE(message.find("load 0.0234 pF"), std::string::npos) << message;
+  }
+}
+
+TEST(Sweep, AssembledTablesPutEdgesInTheirTables) {
+  pecan::CellSetup setup = small_setup();
+  FakeSpice spice;
+  auto outcomes = pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice));
+  pecan::CellData cell = pecan::assemble_cell(setup, outcomes[0], "!A", 3.6);
+  ASSERT_EQ(cell.outputs.size(), 1u);
+  ASSERT_EQ(cell.outputs[0].timing.size(), 1u);
+  EXPECT_DOUBLE_EQ(cell.outputs[0].timing[0].cell_rise.at(1, 1), 3e-11);
+  EXPECT_DOUBLE_EQ(cell.outputs[0].max_capacitance, 23.4e-15);
+  ASSERT_EQ(cell.inputs.size(), 1u);
+  EXPECT_NEAR(cell.inputs[0].capacitance, 3.0e-15, 1e-21);
+}
+
+TEST(Levels, MissingLevelFails) {
+  pecan::PinRoles roles;
+  roles.inputs = {"A", "B"};
+  roles.outputs = {"Y"};
+  std::string good = "LV 0 Y volts=1.2\nLV 1 Y volts=1.2\nLV 2 Y volts=1.2\nLV 3 Y volts=2e-07\n";
+  auto volts = pecan::read_levels(good, "sg13g2_nand2_1", roles);
+  EXPECT_DOUBLE_EQ(volts["Y"][3], 2e-07);
+  EXPECT_THROW(pecan::read_levels("LV 0 Y volts=1.2\nLV 1 Y volts=1.2\nLV 3 Y volts=0\n", "sg13g2_nand2_1", roles),
+               std::runtime_error);
+  EXPECT_THROW(pecan::read_levels("LV 0 Y volts=1.2\nLV 1 Y volts=1.2\nLV 2 Y volts=\nLV 3 Y volts=0\n",
+                                  "sg13g2_nand2_1", roles),
+               std::runtime_error);
+}
+
+}  // namespace

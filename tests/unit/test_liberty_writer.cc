@@ -1,0 +1,322 @@
+#include <gtest/gtest.h>
+
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+#include "liberty/header.h"
+#include "liberty/parser.h"
+#include "liberty/writer.h"
+
+namespace pecan {
+namespace {
+
+const std::string kit_liberty =
+    "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+
+class TempDir {
+ public:
+  TempDir() {
+    char name[] = "/tmp/pecan_writer_XXXXXX";
+    if (!mkdtemp(name)) throw std::runtime_error("mkdtemp failed");
+    path_ = name;
+  }
+  ~TempDir() { std::filesystem::remove_all(path_); }
+  std::string file(const std::string &name) const { return path_ + "/" + name; }
+
+ private:
+  std::string path_;
+};
+
+struct ToolRun {
+  int status = -1;
+  std::string output;
+};
+
+ToolRun run_tool(const std::string &command) {
+  ToolRun result;
+  FILE *pipe = popen((command + " 2>&1").c_str(), "r");
+  if (!pipe) throw std::runtime_error("cannot run " + command);
+  char buffer[4096];
+  std::size_t count;
+  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) result.output.append(buffer, count);
+  int status = pclose(pipe);
+  result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  return result;
+}
+
+std::vector<std::string> complaint_lines(const std::string &output) {
+  std::vector<std::string> lines;
+  std::istringstream in(output);
+  std::string line;
+  while (std::getline(in, line)) {
+    std::string lower = line;
+    std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
+    if (lower.find("warning") != std::string::npos || lower.find("error") != std::string::npos) lines.push_back(line);
+  }
+  return lines;
+}
+
+// A table in SI units whose values follow a made-up linear delay model.
+Table make_table(std::vector<double> index_1, std::vector<double> index_2, double intrinsic, double slope_weight,
+                 double resistance) {
+  Table table;
+  table.index_1 = std::move(index_1);
+  table.index_2 = std::move(index_2);
+  for (double slew : table.index_1)
+    for (double load : table.index_2) table.values.push_back(intrinsic + slope_weight * slew + resistance * load);
+  return table;
+}
+
+TimingArc make_arc(const std::string &related_pin, const std::string &sense, std::vector<double> index_1,
+                   std::vector<double> index_2) {
+  TimingArc arc;
+  arc.related_pin = related_pin;
+  arc.timing_sense = sense;
+  arc.cell_rise = make_table(index_1, index_2, 20e-12, 0.2, 4e3);
+  arc.rise_transition = make_table(index_1, index_2, 10e-12, 0.1, 6e3);
+  arc.cell_fall = make_table(index_1, index_2, 18e-12, 0.15, 3e3);
+  arc.fall_transition = make_table(index_1, index_2, 8e-12, 0.08, 5e3);
+  return arc;
+}
+
+InputPin make_input(const std::string &name, double capacitance) {
+  InputPin pin;
+  pin.name = name;
+  pin.rise_capacitance = capacitance * 1.02;
+  pin.fall_capacitance = capacitance * 0.98;
+  pin.capacitance = capacitance;
+  pin.rise_min = capacitance * 0.9;
+  pin.rise_max = capacitance * 1.1;
+  pin.fall_min = capacitance * 0.88;
+  pin.fall_max = capacitance * 1.08;
+  pin.max_transition = 2.5e-9;
+  return pin;
+}
+
+LibraryData two_cell_library() {
+  LibraryData library;
+  library.name = "pecan_test_typ_1p20V_25C";
+  library.generated_by = "pecan characterise --cells inv,nand2";
+  library.header = read_kit_header(kit_liberty);
+  library.process = 1;
+  library.voltage = 1.2;
+  library.temperature = 25;
+
+  CellData inverter;
+  inverter.name = "pecan_inv";
+  inverter.area = 5.4432;
+  inverter.inputs.push_back(make_input("A", 2.9e-15));
+  OutputPin y;
+  y.name = "Y";
+  y.function = "!A";
+  y.max_capacitance = 0.3e-12;
+  y.timing.push_back(make_arc("A", "negative_unate", {20e-12, 200e-12, 2e-9}, {1e-15, 50e-15, 300e-15}));
+  inverter.outputs.push_back(y);
+
+  CellData nand;
+  nand.name = "pecan_nand2";
+  nand.area = 7.2576;
+  nand.inputs.push_back(make_input("A", 3.1e-15));
+  nand.inputs.push_back(make_input("B", 3.3e-15));
+  OutputPin z;
+  z.name = "Y";
+  z.function = "!(A&B)";
+  z.max_capacitance = 0.25e-12;
+  std::vector<double> slews = {20e-12, 2e-9};
+  std::vector<double> loads = {1e-15, 20e-15, 80e-15, 250e-15};
+  z.timing.push_back(make_arc("A", "negative_unate", slews, loads));
+  z.timing.back().when = "B";
+  z.timing.back().sdf_cond = "B == 1'b1";
+  z.timing.push_back(make_arc("B", "negative_unate", slews, loads));
+  nand.outputs.push_back(z);
+
+  library.cells = {inverter, nand};
+  return library;
+}
+
+std::string written(const LibraryData &library) {
+  std::ostringstream out;
+  write_liberty(library, out);
+  return out.str();
+}
+
+TEST(LibertyWriter, StartsWithGeneratedComment) {
+  std::string text = written(two_cell_library());
+  EXPECT_EQ(text.substr(0, text.find('\n')),
+            "/* Generated by PECAN: pecan characterise --cells inv,nand2. Do not edit. */");
+  EXPECT_NE(text.find("\nlibrary (pecan_test_typ_1p20V_25C) {\n"), std::string::npos);
+  EXPECT_NE(text.find("  capacitive_load_unit (1,pf);\n"), std::string::npos);
+  EXPECT_NE(text.find("  time_unit : \"1ns\";\n"), std::string::npos);
+  EXPECT_NE(text.find("  slew_lower_threshold_pct_rise : 20;\n"), std::string::npos);
+  EXPECT_NE(text.find("  input_threshold_pct_fall : 50;\n"), std::string::npos);
+  EXPECT_NE(text.find("  voltage_map (VDD, 1.2);\n"), std::string::npos);
+}
+
+TEST(LibertyWriter, OpenStaAndYosysReadItSilently) {
+  TempDir dir;
+  std::string lib = dir.file("two_cells.lib");
+  write_liberty_file(two_cell_library(), lib);
+
+  std::string script = dir.file("read.tcl");
+  std::ofstream(script) << "read_liberty " << lib << "\n"
+                        << "puts \"cells [llength [get_lib_cells pecan_test_typ_1p20V_25C/*]]\"\n"
+                        << "exit\n";
+  ToolRun sta = run_tool("sta -no_init -no_splash " + script);
+  EXPECT_EQ(sta.status, 0) << sta.output;
+  EXPECT_EQ(complaint_lines(sta.output), std::vector<std::string>{}) << sta.output;
+  EXPECT_NE(sta.output.find("cells 2"), std::string::npos) << sta.output;
+
+  ToolRun yosys = run_tool("yosys -p 'read_liberty -lib " + lib + "'");
+  EXPECT_EQ(yosys.status, 0) << yosys.output;
+  EXPECT_EQ(complaint_lines(yosys.output), std::vector<std::string>{}) << yosys.output;
+  EXPECT_NE(yosys.output.find("Imported 2 cell types"), std::string::npos) << yosys.output;
+}
+
+TEST(LibertyWriter, OpenStaReportsABrokenFile) {
+  TempDir dir;
+  std::string lib = dir.file("broken.lib");
+  std::string text = written(two_cell_library());
+  text.erase(text.rfind('}'));
+  std::ofstream(lib) << text;
+
+  std::string script = dir.file("read.tcl");
+  std::ofstream(script) << "read_liberty " << lib << "\nexit\n";
+  ToolRun sta = run_tool("sta -no_init -no_splash " + script);
+  EXPECT_FALSE(sta.status == 0 && complaint_lines(sta.output).empty()) << sta.output;
+}
+
+TEST(LibertyWriter, RoundTripInKitUnits) {
+  TempDir dir;
+  std::string lib = dir.file("two_cells.lib");
+  LibraryData library = two_cell_library();
+  write_liberty_file(library, lib);
+
+  liberty::Group root = liberty::parse_file(lib);
+  const liberty::Group *written_library = root.group("library", "pecan_test_typ_1p20V_25C");
+  ASSERT_NE(written_library, nullptr);
+
+  // one template per table size
+  EXPECT_NE(written_library->group("lu_table_template", "pecan_delay_3x3"), nullptr);
+  EXPECT_NE(written_library->group("lu_table_template", "pecan_delay_2x4"), nullptr);
+  EXPECT_EQ(written_library->groups_of("lu_table_template").size(), 2u);
+
+  const liberty::Group *nand = written_library->group("cell", "pecan_nand2");
+  ASSERT_NE(nand, nullptr);
+  EXPECT_EQ(nand->attribute("area")->values.front(), "7.2576");
+  const liberty::Group *y = nand->group("pin", "Y");
+  ASSERT_NE(y, nullptr);
+  EXPECT_EQ(y->attribute("max_capacitance")->values.front(), "0.25");
+
+  std::vector<const liberty::Group *> arcs = y->groups_of("timing");
+  ASSERT_EQ(arcs.size(), 2u);
+  EXPECT_EQ(arcs[0]->attribute("when")->values.front(), "B");
+  EXPECT_EQ(arcs[0]->attribute("sdf_cond")->values.front(), "B == 1'b1");
+  EXPECT_EQ(arcs[1]->attribute("when"), nullptr);
+  EXPECT_EQ(arcs[1]->attribute("sdf_cond"), nullptr);
+
+  // cell_rise at slew 2 ns and load 80 fF: 20 ps + 0.2*2 ns + 4 kohm*80 fF = 0.02 + 0.4 + 0.32 = 0.74 ns
+  const liberty::Group *cell_rise = arcs[0]->groups_of("cell_rise").front();
+  EXPECT_EQ(cell_rise->names.front(), "pecan_delay_2x4");
+  std::vector<double> index_2 = liberty::parse_number_list(cell_rise->attribute("index_2")->values.front(), lib);
+  EXPECT_EQ(index_2, (std::vector<double>{0.001, 0.02, 0.08, 0.25}));
+  const liberty::Attribute *values = cell_rise->attribute("values");
+  ASSERT_EQ(values->values.size(), 2u);
+  EXPECT_NEAR(liberty::parse_number_list(values->values[1], lib)[2], 0.74, 1e-6);
+
+  // input capacitance in pF: 3.3 fF * 1.02 = 0.003366 pF
+  const liberty::Group *b = nand->group("pin", "B");
+  EXPECT_NEAR(std::stod(b->attribute("rise_capacitance")->values.front()), 0.003366, 1e-9);
+  EXPECT_EQ(b->attribute("rise_capacitance_range")->values.size(), 2u);
+  EXPECT_EQ(b->attribute("max_transition")->values.front(), "2.5");
+}
+
+TEST(LibertyWriter, OtherUnitsScaleTheValues) {
+  LibraryData library = two_cell_library();
+  library.header.time_unit = {"1ps", 1e-12};
+  library.header.capacitive_load_unit = {"1,ff", 1e-15};
+  std::string text = written(library);
+  EXPECT_NE(text.find("  time_unit : \"1ps\";\n"), std::string::npos);
+  EXPECT_NE(text.find("  capacitive_load_unit (1,ff);\n"), std::string::npos);
+  EXPECT_NE(text.find("      max_capacitance : 300;\n"), std::string::npos);
+  EXPECT_NE(text.find("index_1 (\"20, 200, 2000\");"), std::string::npos);
+}
+
+void expect_rejected(const LibraryData &library, const std::string &part) {
+  try {
+    written(library);
+    ADD_FAILURE() << "written although " << part;
+  } catch (const std::invalid_argument &error) {
+    EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+  }
+}
+
+TEST(LibertyWriter, RejectsBadData) {
+  LibraryData library = two_cell_library();
+  library.cells[1].outputs[0].timing[1].cell_fall.values.pop_back();
+  expect_rejected(library, "cell pecan_nand2 pin Y arc from B");
+
+  library = two_cell_library();
+  library.cells[0].area = 0;
+  expect_rejected(library, "area");
+
+  library = two_cell_library();
+  library.header.time_unit.si = 0;
+  expect_rejected(library, "time_unit");
+
+  library = two_cell_library();
+  library.cells[0].outputs[0].timing[0].related_pin = "B";
+  expect_rejected(library, "related_pin B");
+
+  library = two_cell_library();
+  library.cells[0].outputs[0].timing[0].timing_sense = "unate";
+  expect_rejected(library, "timing_sense");
+
+  library = two_cell_library();
+  library.cells[1].name = library.cells[0].name;
+  expect_rejected(library, "twice");
+
+  library = two_cell_library();
+  library.generated_by = "";
+  expect_rejected(library, "generated_by");
+
+  library = two_cell_library();
+  library.cells[0].outputs[0].function = "";
+  expect_rejected(library, "function");
+
+  library = two_cell_library();
+  library.cells.clear();
+  expect_rejected(library, "no cells");
+}
+
+TEST(LibertyWriter, CapacitanceRangeLimits) {
+  // minimum equal to the nominal value is accepted
+  LibraryData library = two_cell_library();
+  library.cells[0].inputs[0].rise_min = library.cells[0].inputs[0].rise_capacitance;
+  EXPECT_NO_THROW(written(library));
+
+  // just below the minimum, then just above the maximum
+  library = two_cell_library();
+  InputPin &pin = library.cells[0].inputs[0];
+  pin.rise_min = pin.rise_capacitance * (1 + 1e-9);
+  expect_rejected(library, "rise_capacitance");
+
+  library = two_cell_library();
+  library.cells[0].inputs[0].fall_max = library.cells[0].inputs[0].fall_capacitance * (1 - 1e-9);
+  expect_rejected(library, "fall_capacitance");
+}
+
+TEST(LibertyWriter, UnwritablePathThrows) {
+  EXPECT_THROW(write_liberty_file(two_cell_library(), "/nonexistent/dir/out.lib"), std::runtime_error);
+}
+
+}  // namespace
+}  // namespace pecan

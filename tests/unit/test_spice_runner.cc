@@ -1,0 +1,185 @@
+#include <gtest/gtest.h>
+
+#include <sys/stat.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <filesystem>
+#include <set>
+#include <stdexcept>
+#include <string>
+
+#include "spice/cache.h"
+#include "spice/measure.h"
+#include "spice/runner.h"
+#include "spice/template.h"
+
+namespace fs = std::filesystem;
+using namespace pecan;
+
+namespace {
+
+struct TempDir {
+  fs::path path;
+  TempDir() {
+    std::string pattern = (fs::temp_directory_path() / "pecan-runner-XXXXXX").string();
+    path = fs::canonical(::mkdtemp(pattern.data()));
+  }
+  ~TempDir() {
+    std::error_code error;
+    fs::remove_all(path, error);
+  }
+};
+
+// RC step response: the 50 % delay is R C ln 2 (693 ps at 1 kOhm, 1 pF).
+std::string rc_deck(const std::string &resistance) {
+  return fill_template(
+      "rc step {{r}}\n"
+      "V1 in 0 PULSE(0 1 1n 1p 1p 20n 40n)\n"
+      "R1 in out {{r}}\n"
+      "C1 out 0 1p\n"
+      ".control\n"
+      "tran 1p 8n\n"
+      "meas tran tdelay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1\n"
+      "echo RCDELAY $&tdelay\n"
+      ".endc\n"
+      ".end\n",
+      {{"r", resistance}}, "rc_deck");
+}
+
+double tagged_delay(const std::string &output) {
+  auto lines = tagged_lines(output, "RCDELAY");
+  if (lines.size() != 1 || lines[0].fields.size() != 1)
+    throw std::runtime_error("no single RCDELAY line in output:\n" + output);
+  double value = 0;
+  if (!parse_field(lines[0].fields[0], value))
+    throw std::runtime_error("RCDELAY field '" + lines[0].fields[0] + "' is not a number");
+  return value;
+}
+
+std::set<std::string> entries(const fs::path &dir) {
+  std::set<std::string> names;
+  for (const auto &entry : fs::directory_iterator(dir))
+    names.insert(entry.path().filename().string());
+  return names;
+}
+
+}  // namespace
+
+TEST(SpiceRunner, RunDeckReturnsTaggedValue) {
+  SpiceEnv env = kit_spice_env("/opt/pdk");
+  TempDir temp;
+  fs::path run = temp.path / "run";
+  RunResult result = run_deck(run.string(), rc_deck("1k"), env);
+  EXPECT_EQ(result.exit_code, 0) << result.output;
+  EXPECT_FALSE(result.cached);
+  EXPECT_NEAR(tagged_delay(result.output), 1e3 * 1e-12 * std::log(2.0), 5e-12);
+  EXPECT_GE(result.cpu_seconds, 0);
+  EXPECT_GT(result.peak_rss_kb, 0);
+
+  EXPECT_EQ(read_text_file((run / "deck.cir").string()), rc_deck("1k"));
+  EXPECT_EQ(read_text_file((run / ".spiceinit").string()), read_text_file(env.spiceinit));
+  EXPECT_EQ(read_text_file((run / "ngspice.out").string()), result.output);
+
+  std::string script = read_text_file((run / "run").string());
+  EXPECT_EQ(script.rfind("#!/bin/sh\n", 0), 0u) << script;
+  EXPECT_NE(script.find("export PDK_ROOT='/opt/pdk'"), std::string::npos) << script;
+  EXPECT_NE(script.find("export PDK='ihp-sg13g2'"), std::string::npos) << script;
+  EXPECT_NE(script.find("export OMP_NUM_THREADS=1"), std::string::npos) << script;
+  EXPECT_NE(script.find("exec 'ngspice' -b deck.cir"), std::string::npos) << script;
+  struct stat info {};
+  ASSERT_EQ(::stat((run / "run").c_str(), &info), 0);
+  EXPECT_TRUE(info.st_mode & S_IXUSR);
+}
+
+TEST(SpiceRunner, FailingDeckIsReturnedNotThrown) {
+  SpiceEnv env = kit_spice_env("/opt/pdk");
+  TempDir temp;
+  RunResult result = run_deck(temp.path.string(), "broken\nV1 1 0 1\n.end\n", env);
+  EXPECT_NE(result.exit_code, 0) << result.output;
+  EXPECT_NE(result.output.find("Error"), std::string::npos) << result.output;
+}
+
+TEST(SpiceRunner, MissingNgspiceThrows) {
+  SpiceEnv env = kit_spice_env("/opt/pdk");
+  env.ngspice = "nongspice-on-path";
+  TempDir temp;
+  try {
+    run_deck(temp.path.string(), rc_deck("1k"), env);
+    FAIL() << "run_deck did not throw";
+  } catch (const std::runtime_error &error) {
+    EXPECT_NE(std::string(error.what()).find("nongspice-on-path"), std::string::npos) << error.what();
+  }
+}
+
+TEST(SpiceRunner, MissingSpiceinitThrowsNamingIt) {
+  SpiceEnv env = kit_spice_env("/opt/pdk");
+  TempDir temp;
+  env.spiceinit = (temp.path / "absent" / ".spiceinit").string();
+  try {
+    run_deck((temp.path / "run").string(), rc_deck("1k"), env);
+    FAIL() << "run_deck did not throw";
+  } catch (const std::runtime_error &error) {
+    EXPECT_NE(std::string(error.what()).find(env.spiceinit), std::string::npos) << error.what();
+  }
+}
+
+TEST(SpiceRunner, JobsInOrderOnTwoWorkersAndCached) {
+  SpiceEnv env = kit_spice_env("/opt/pdk");
+  TempDir temp;
+  Cache cache((temp.path / "cache").string());
+  fs::path runs = temp.path / "runs";
+  std::vector<Job> jobs = {{"rc_3k", rc_deck("3k"), 1}, {"rc_1k", rc_deck("1k"), 1},
+                           {"rc_2k", rc_deck("2k"), 1}};
+  const double ln2 = std::log(2.0);
+
+  auto results = run_jobs(jobs, 2, runs.string(), cache, env);
+  ASSERT_EQ(results.size(), 3u);
+  EXPECT_NEAR(tagged_delay(results[0].output), 3e-9 * ln2, 1e-11);
+  EXPECT_NEAR(tagged_delay(results[1].output), 1e-9 * ln2, 1e-11);
+  EXPECT_NEAR(tagged_delay(results[2].output), 2e-9 * ln2, 1e-11);
+  for (const RunResult &result : results)
+    EXPECT_FALSE(result.cached);
+  EXPECT_EQ(entries(runs), (std::set<std::string>{"w0", "w1"}));
+
+  auto again = run_jobs(jobs, 2, runs.string(), cache, env);
+  ASSERT_EQ(again.size(), 3u);
+  for (size_t i = 0; i < again.size(); ++i) {
+    EXPECT_TRUE(again[i].cached) << jobs[i].name;
+    EXPECT_EQ(again[i].output, results[i].output) << jobs[i].name;
+  }
+}
+
+TEST(SpiceRunner, FailedJobIsNotCached) {
+  SpiceEnv env = kit_spice_env("/opt/pdk");
+  TempDir temp;
+  Cache cache((temp.path / "cache").string());
+  std::vector<Job> jobs = {{"broken", "broken\nV1 1 0 1\n.end\n", 1}};
+  auto results = run_jobs(jobs, 1, (temp.path / "runs").string(), cache, env);
+  ASSERT_EQ(results.size(), 1u);
+  EXPECT_NE(results[0].exit_code, 0);
+  EXPECT_FALSE(cache.lookup(jobs[0].deck_text));
+}
+
+TEST(SpiceRunner, JobErrorNamesJob) {
+  SpiceEnv env = kit_spice_env("/opt/pdk");
+  env.ngspice = "nongspice-on-path";
+  TempDir temp;
+  Cache cache((temp.path / "cache").string());
+  std::vector<Job> jobs = {{"rc_1k", rc_deck("1k"), 1}};
+  try {
+    run_jobs(jobs, 1, (temp.path / "runs").string(), cache, env);
+    FAIL() << "run_jobs did not throw";
+  } catch (const std::runtime_error &error) {
+    EXPECT_NE(std::string(error.what()).find("job rc_1k"), std::string::npos) << error.what();
+  }
+}
+
+TEST(SpiceRunner, FewerThanOneWorkerThrows) {
+  SpiceEnv env;
+  TempDir temp;
+  Cache cache((temp.path / "cache").string());
+  EXPECT_THROW(run_jobs({}, 0, temp.path.string(), cache, env), std::runtime_error);
+  EXPECT_THROW(run_jobs({}, -1, temp.path.string(), cache, env), std::runtime_error);
+  EXPECT_TRUE(run_jobs({}, 1, temp.path.string(), cache, env).empty());
+}
