@@ -14,6 +14,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <tuple>
+#include <unordered_map>
 
 namespace pecan {
 
@@ -133,16 +134,66 @@ size_t literal_chars(const Cube &cube, const std::vector<std::string> &inputs) {
   return chars;
 }
 
+Cost operator+(const Cost &a, const Cost &b) {
+  return {a.terms + b.terms, a.literals + b.literals, a.chars + b.chars};
+}
+
+bool no_worse(const Cost &a, const Cost &b) { return a.literals <= b.literals && a.chars <= b.chars; }
+
+// Exact minimum cover by branch and bound. Every branch takes one of the
+// primes over the uncovered row that the fewest primes cover, since one of
+// them must be in every cover, so essential primes fall out as single
+// branches. Three prunings keep the search short: a prime whose uncovered
+// rows another no dearer prime also covers is skipped, a set of rows that no
+// prime shares bounds the terms still needed, and an uncovered set already
+// reached at no greater cost is not searched again.
 struct CoverSearch {
   std::vector<Cube> primes;
   std::vector<uint64_t> covers;   // rows each prime covers
   std::vector<Cost> costs;
+  std::vector<uint64_t> neighbours;   // rows sharing a prime with each row
+  std::unordered_map<uint64_t, Cost> reached;
   std::vector<size_t> chosen;
   std::vector<size_t> best;
   Cost best_cost{std::numeric_limits<size_t>::max(), 0, 0};
 
-  // Branches on the uncovered row that the fewest primes cover, since one of
-  // them must be in every cover. Essential primes fall out as single branches.
+  void run(uint64_t target) {
+    neighbours.assign(64, 0);
+    for (uint64_t cover : covers)
+      for (size_t r = 0; r < 64; ++r)
+        if ((cover >> r) & 1)
+          neighbours[r] |= cover;
+    search(target, Cost{});
+  }
+
+  size_t primes_over(size_t row) const {
+    size_t count = 0;
+    for (uint64_t cover : covers)
+      count += (cover >> row) & 1;
+    return count;
+  }
+
+  // Greedy set of uncovered rows that no prime shares, each time taking the
+  // row with the fewest uncovered neighbours.
+  size_t terms_needed(uint64_t uncovered) const {
+    size_t count = 0;
+    while (uncovered != 0) {
+      size_t row = 64;
+      int fewest = 65;
+      for (uint64_t rest = uncovered; rest != 0; rest &= rest - 1) {
+        size_t r = static_cast<size_t>(__builtin_ctzll(rest));
+        int degree = __builtin_popcountll(neighbours[r] & uncovered);
+        if (degree < fewest) {
+          fewest = degree;
+          row = r;
+        }
+      }
+      uncovered &= ~neighbours[row];
+      ++count;
+    }
+    return count;
+  }
+
   void search(uint64_t uncovered, Cost cost) {
     if (uncovered == 0) {
       if (cost < best_cost) {
@@ -151,24 +202,52 @@ struct CoverSearch {
       }
       return;
     }
+    auto seen = reached.find(uncovered);
+    if (seen != reached.end() && !(cost < seen->second))
+      return;
+    reached[uncovered] = cost;
+    if (cost.terms + terms_needed(uncovered) > best_cost.terms)
+      return;
+
+    // branching row
     size_t row = 64;
     size_t fewest = std::numeric_limits<size_t>::max();
     for (size_t r = 0; r < 64; ++r) {
       if (!((uncovered >> r) & 1))
         continue;
-      size_t count = 0;
-      for (uint64_t cover : covers)
-        count += (cover >> r) & 1;
+      size_t count = primes_over(r);
       if (count < fewest) {
         fewest = count;
         row = r;
       }
     }
 
-    for (size_t p = 0; p < primes.size(); ++p) {
-      if (!((covers[p] >> row) & 1))
-        continue;
-      Cost next{cost.terms + 1, cost.literals + costs[p].literals, cost.chars + costs[p].chars};
+    // candidates, most rows first
+    std::vector<size_t> candidates;
+    for (size_t p = 0; p < primes.size(); ++p)
+      if ((covers[p] >> row) & 1)
+        candidates.push_back(p);
+    std::vector<size_t> kept;
+    for (size_t p : candidates) {
+      uint64_t gain = covers[p] & uncovered;
+      bool dominated = false;
+      for (size_t q : candidates) {
+        uint64_t other = covers[q] & uncovered;
+        if (q == p || (gain & ~other) != 0 || !no_worse(costs[q], costs[p]))
+          continue;
+        bool same = other == gain && no_worse(costs[p], costs[q]);
+        if (!same || q < p)
+          dominated = true;
+      }
+      if (!dominated)
+        kept.push_back(p);
+    }
+    std::stable_sort(kept.begin(), kept.end(), [&](size_t a, size_t b) {
+      return __builtin_popcountll(covers[a] & uncovered) > __builtin_popcountll(covers[b] & uncovered);
+    });
+
+    for (size_t p : kept) {
+      Cost next = cost + costs[p];
       if (!(next < best_cost))
         continue;
       chosen.push_back(p);
@@ -210,7 +289,9 @@ std::string sum_of_products(const std::vector<std::string> &inputs, const std::v
   uint64_t target = 0;
   for (size_t row : minterms)
     target |= uint64_t(1) << row;
-  cover.search(target, Cost{});
+  cover.run(target);
+  if (cover.best.empty())
+    throw std::runtime_error("liberty_function: no cover found for output level " + std::to_string(level));
 
   std::vector<Cube> terms;
   for (size_t p : cover.best)

@@ -29,12 +29,11 @@ KitCorner kit_corner(const std::string &pdk_root, const std::string &name) {
 
 namespace {
 
-std::string with_header(const std::string &deck_without, const std::string &template_dir, const SpiceEnv &env,
-                        const std::string &version, const std::function<std::string(const std::string &)> &fill) {
-  (void)deck_without;
-  std::string bare = fill("");
-  std::vector<InputFile> inputs = deck_inputs(bare, template_dir, env);
-  return deck_header(version, inputs);
+// The header depends on the files the deck reads, so it is worked out from
+// the deck filled with an empty header.
+std::string header_for(const std::function<std::string(const std::string &)> &fill, const std::string &run_dir,
+                       const SpiceEnv &env, const std::string &version) {
+  return deck_header(version, deck_inputs(fill(""), run_dir, env));
 }
 
 }  // namespace
@@ -199,7 +198,8 @@ CharResult characterise(const CharOptions &options) {
   std::string lef = options.pdk_root + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
   std::string levels_template = read_text_file(options.template_dir + "/dc_levels.cir");
   std::string sweep_template = read_text_file(options.template_dir + "/arc_sweep.cir");
-  std::string deck_dir = fs::absolute(options.build_dir + "/runs").string();
+  // every worker folder resolves the deck's names alike, so w0 stands for all
+  std::string deck_dir = fs::absolute(options.build_dir + "/runs/w0").string();
 
   CornerSpec spec;
   spec.name = corner.name;
@@ -227,7 +227,7 @@ CharResult characterise(const CharOptions &options) {
     };
     Job job;
     job.name = cell + " levels";
-    job.deck_text = fill(with_header("", deck_dir, env, version, fill));
+    job.deck_text = fill(header_for(fill, deck_dir, env, version));
     job.points = 1L << roles.back().inputs.size();
     level_jobs.push_back(job);
   }
@@ -265,7 +265,7 @@ CharResult characterise(const CharOptions &options) {
     auto fill = [&](const std::string &deck_header_text) {
       return sweep_deck(sweep_template, setup, sweep_points(setup), cap_runs(setup), deck_header_text);
     };
-    headers.push_back(with_header("", deck_dir, env, version, fill));
+    headers.push_back(header_for(fill, deck_dir, env, version));
     setups.push_back(setup);
   }
 

@@ -1,0 +1,310 @@
+Design review table
+===================
+
+Each finding against the plan is listed here with the case that fails, its
+severity, what was done about it and the test or run that covers it. A finding
+whose part is not built yet names its row in ``signoff/pending``. The rows S1
+to S9 and M1 to M16 come from the first review of the plan. The rows from R2.1
+on come from a second reading of the plan and specification, and the rows from
+P1 on were found while building Release 1.
+
+Serious findings of the first review
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Unbuilt benches could be neither listed as pending nor left off the list,
+       because an accuracy check may never be pending and signoff rejects a row
+       with nothing failing under it.
+     - serious
+     - Parts not built are listed under our own ``plan:`` keys. ``make check``
+       runs ``pecan pending-check``, which fails on any row naming ``arcs``,
+       ``reference``, ``rebuilt`` or a configured ``[[spec]]`` row.
+     - ``Pending.AccuracyChecksAreRefused`` (each forbidden form),
+       ``Pending.PartsNotBuiltAreAllowed``, ``Pending.GarbledInputFails``,
+       and the ``pending`` step of ``make check``.
+   * - S2
+     - The solver's step was zero for a step input and at the driver pin.
+     - serious
+     - Step from the net's slowest time constant with a floor, settling stop,
+       backward-Euler starts.
+     - Not built: ``plan:rc:mna_solver``, ``plan:bench:elmore_bound``.
+   * - S3
+     - One 300 fF load axis for every cell would rate sg13g2_buf_8 at an
+       eighth of its load.
+     - serious
+     - The template's load axis times the drive strength, checked against the
+       kit's axis for every cell the kit ships. See P1 for the first breakpoint.
+     - ``Grid.Buf8LoadAxisReachesKitAxis`` (2.4 pF), ``Grid.DriveOneLoadAxisMatchesKit``,
+       ``Grid.LoadAxisCheckLimits``, and signoff ``reference`` in ``make check``.
+   * - S4
+     - The CI budget left out a refinement round and costed every cell as the
+       6-transistor nand3_1.
+     - serious
+     - One dense session per cell, cost per transient measured for every cell.
+       The ``make lib`` run that wrote the committed
+       ``reports/characterisation.md`` measured a mean of 0.033 core-seconds
+       per transient on the four cells, below the 0.1 s target.
+     - ``reports/characterisation.md`` and the step times printed by
+       ``.ci/step`` in the CI log. The remaining cells are measured when they
+       are added (``pecan:liberty:*/tt/present`` rows).
+   * - S5
+     - The cache key missed nested model includes, the ``.spiceinit``, the OSDI
+       files and the ngspice version.
+     - serious
+     - The deck header holds the ngspice version and a SHA-256 of every file
+       the run reads, following ``.include`` and ``.lib`` into the files they
+       name, plus the ``.spiceinit`` and its OSDI files.
+     - ``SpiceInputs.HeaderChangesWithNestedLibrary``,
+       ``HeaderChangesWithSpiceinit``, ``HeaderChangesWithOsdiFile``,
+       ``HeaderChangesWithVersion``, ``MissingIncludeThrowsNamingFileAndIncluder``,
+       ``UnreadableIncludeThrowsNamingFileAndIncluder``,
+       ``SpiceCache.NoHitWhenStoredDeckDiffersUnderSameKey``.
+   * - S6
+     - The XOR's default slew table jumped where the slowest state changes.
+     - serious
+     - Point-wise worst delay and separately worst slew, extra load points, a
+       signoff run on xor2_1 and mux2_1.
+     - Not built: ``plan:char:conditional_arcs``,
+       ``pecan:liberty:sg13g2_xor2_1/tt/present``,
+       ``pecan:liberty:sg13g2_mux2_1/tt/present``.
+   * - S7
+     - A planted fault rebuilt the original sources, because a copied CMake
+       tree holds absolute paths.
+     - serious
+     - A fault configures a fresh tree inside the copy by a relative path
+       (``cmake -S . -B build/fault``), and every test and bench runs the binary
+       named by the Makefile's ``PECAN``, set through ``BUILD``.
+     - ``tests/cases/fault_tree/run`` in ``make check``: it changes the version
+       string in a copy, builds ``build/fault`` there, and checks that
+       ``make print-pecan BUILD=build/fault`` names a binary that prints the
+       copy's string. The four faults are not built (``plan:fault:*``).
+   * - S8
+     - Taking the slew slope as Rd made the driver 1.39 times too slow.
+     - serious
+     - Divide the slope by ln((1 - lower)/(1 - upper)) and multiply by the
+       derate.
+     - Not built: ``plan:dcalc:thevenin_driver``.
+   * - S9
+     - A 1% solver bound per sink had no usable reference on a short stub.
+     - serious
+     - Normalise by the net's largest delay at the same threshold.
+     - Not built: ``plan:bench:solver``.
+
+Minor findings of the first review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Nominal PVT was read from the typical header for every corner.
+     - minor
+     - ``kit_corner`` names the kit Liberty of the same corner, and the supply
+       and temperature of the decks come from that header.
+     - ``KitHeader.ReadsEveryFieldOfTheKit``, ``KitHeader.OtherValuesAreReadBack``.
+       The fast and slow corners are not built (``pecan:liberty:ff/present``,
+       ``pecan:liberty:ss/present``).
+   * - M2
+     - A run folder handed to a scheduler had no ``PDK``.
+     - minor
+     - Each run folder holds the deck, the ``.spiceinit`` and a ``run`` script
+       that sets ``PDK``, ``PDK_ROOT`` and ``OMP_NUM_THREADS``.
+     - ``SpiceRunner.RunDeckReturnsTaggedValue``. ``pecan char --plan`` and
+       ``--collect`` are not built (``plan:char:plan_collect``).
+   * - M3
+     - On the a21oi_2 A1 arc rise and fall come within 2 ps.
+     - minor
+     - Plant the swap on the B1 arc.
+     - Not built: ``plan:fault:a21oi_rise_fall_swap``.
+   * - M4
+     - A ``[[fault]]`` names one check and the pi playback has no bound.
+     - minor
+     - ``pi_swap.patch`` runs the hand calculation with ``says``.
+     - Not built: ``plan:fault:pi_swap``.
+   * - M5
+     - An exactly single-pole node gives 0/0 in the Padé fit.
+     - minor
+     - Test for finite coefficients first.
+     - Not built: ``plan:rc:two_pole``.
+   * - M6
+     - The kit comparison needs signoff's csv, which ``make lib`` never has.
+     - minor
+     - ``pecan histogram`` after ``signoff run`` in ``make check``.
+     - Not built: ``plan:report:kit_histograms``.
+   * - M7
+     - A stage timed on a default arc can be 43% slow (mux2_1 S).
+     - minor
+     - Time the conditional arc of the tied state.
+     - Not built: ``plan:bench:stage``.
+   * - M8
+     - line_long exceeded the driver's load axis.
+     - minor
+     - Nets sized inside the driver's own axis.
+     - Not built: ``plan:cases:test_nets``.
+   * - M9
+     - The uniform-line pi values hold only for a distributed line.
+     - minor
+     - A ladder of thousands of segments or the discrete formulas.
+     - Not built: ``plan:rc:pi_model``, ``plan:fault:pi_swap``.
+   * - M10
+     - Thresholds in percent would make an 18.6 ps index a 0.31 ps ramp.
+     - minor
+     - Fractions everywhere inside PECAN.
+     - ``Decks.FullRampFromThresholds`` (18.6 ps gives a 31 ps ramp, and
+       30/70 thresholds 46.5 ps), ``KitHeader.ReadsEveryFieldOfTheKit``.
+   * - M11
+     - Two ngspice threads were credited with 1.3 times the speed.
+     - minor
+     - One thread per session: ``.option num_threads=1`` in both templates and
+       ``OMP_NUM_THREADS=1`` in the run script.
+     - ``SpiceRunner.RunDeckReturnsTaggedValue`` reads ``OMP_NUM_THREADS=1``
+       in the run script. No test counts the threads of a running session.
+   * - M12
+     - Wire benches would run twice.
+     - minor
+     - They run only as signoff benches.
+     - Not built: ``plan:bench:*``.
+   * - M13
+     - Session memory was never measured, and ngspice keeps every plot.
+     - minor
+     - Each point ends with ``destroy all``. Peak memory per session is in the
+       cost report (30 MB for nand3_1 with 1,020 transients).
+     - ``reports/characterisation.md`` from ``make lib``.
+   * - M14
+     - The first point of a sweep has no neighbour for its stop time.
+     - minor
+     - Ramp plus ten times the load times 10 kOhm.
+     - ``Sweep.RetriedPointPassesOnItsThirdRetry`` and
+       ``Sweep.PointFailingFourTimesStopsTheCell`` for the retry rule, and the
+       retried-points column of ``reports/characterisation.md``.
+   * - M15
+     - No ``internal_power`` although signoff compares energy.
+     - minor
+     - Supply charge in the same transients.
+     - Not built: ``plan:char:internal_power``.
+   * - M16
+     - Tables can exceed 13 breakpoints per axis.
+     - minor
+     - Pruning keeps only the needed breakpoints.
+     - Not built: ``plan:char:pruning``. The library holds 13 x 13 tables.
+
+Second reading of the plan
+--------------------------
+
+These cases were found by reading the plan and the specification, with no
+simulation. Each held for the plan as read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2.1
+     - Rd taken from the load slope of a bilinear slew table jumps at every
+       load breakpoint. With a breakpoint at 100 fF, slopes of 2.0 and
+       2.6 ps/fF either side give Rd of 1.44 or 1.88 kOhm, and on a pi of
+       C1 = 44.5 fF, R = 1 kOhm, C2 = 80 fF the equal-charge update sends Ceff
+       to the other side of the breakpoint each round, so round 20 ends in an
+       error on a valid net.
+     - serious
+     - Rd continuous in load (slopes interpolated between interval centres),
+       Ceff solved by bracketing, and a test net whose Ceff lies on a load
+       breakpoint. The rule stands in the pending row until the part is built.
+     - Not built: ``plan:dcalc:ceff``.
+   * - R2.2
+     - Leakage, internal power, pin capacitance and the two-pole response had
+       no one-point value check, so each could ship at twice its value with
+       every row passing.
+     - serious
+     - Pin capacitance of sg13g2_inv_1 A is compared with the thin-oxide area
+       it drives (4.03 fF by hand, 3.75 fF measured). Leakage, internal energy
+       and the two-pole crossing get their comparisons when they are built.
+     - ``PinCapacitance.Inv1AgainstGateArea`` (bounds 0.6 and 1.5 of the hand
+       value). Not built: ``plan:char:leakage``, ``plan:char:internal_power``,
+       ``plan:rc:two_pole``.
+
+Found while building Release 1
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The kit keeps the smallest load of every drive strength at 1 fF
+       (sg13g2_buf_8 runs 0.001, 0.1872, ... 2.4 pF), so the template axis
+       times 8 starts at 8 fF and the axis check stopped the first
+       characterisation of buf_8.
+     - serious
+     - The first breakpoint stays the template's, the others are scaled.
+     - ``Grid.Buf8LoadAxisReachesKitAxis`` and the axis check on every
+       ``make lib``.
+   * - P2
+     - ngspice 45 resolves a relative ``.include`` in the folder it runs in,
+       then on the ``.spiceinit`` source path, and only then beside the
+       including file, so a walk that looks beside the including file first
+       can hash a different copy than the one simulated.
+     - minor
+     - The walk follows ngspice's order.
+     - ``SpiceInputs.RunFolderComesBeforeSourcePath``,
+       ``SourcePathComesBeforeIncludingFolder``, ``IncludingFolderIsTheLastResort``.
+   * - P3
+     - A failed ``.measure`` prints an empty value, so a whitespace split of
+       ``PT`` lines shifted the next field into its place and a failed delay
+       would have read the stop time.
+     - serious
+     - Every printed field carries its name (``delay=``, ``first=``).
+     - ``Decks.ReadPointsRejectsMissingAndGarbledFields``,
+       ``Decks.CapacitanceLinesMustBePresent``, ``Levels.MissingLevelFails``.
+   * - P4
+     - A stop time scaled by the load ratio of neighbouring points gave
+       sg13g2_buf_8, whose first load interval is 1 to 94 fF, 0.40
+       core-seconds per transient.
+     - minor
+     - Linear extrapolation of the last two end times and slews in load, with
+       an assumed 10 kOhm for the second load. buf_8 then cost 0.036 s in a
+       ``pecan char`` run on this machine, and 0.045 s in the ``make lib`` run
+       of the committed report, while other runs shared the cores.
+     - ``reports/characterisation.md`` from ``make lib``.
+   * - P5
+     - Yosys's ``synth`` and ``abc`` run ABC's ``scorr``, which warns that a
+       design without registers is combinational, so the adder test could not
+       pass the no-warning rule.
+     - minor
+     - ``synth -noabc`` and ABC's default Liberty script without ``scorr``.
+     - ``tests/cases/adder4/run`` in ``make check``.
+   * - P6
+     - The signoff run of the four cells picks a between-grid point of
+       sg13g2_nand3_1 A to Y fall at 2196 ps and 6.6 fF, where the 13 x 13
+       table is 4.0% (delay) and 4.1% (slew) below ngspice. That is inside the
+       5% bound but the closest of the 63 arc items, in the last transition
+       interval and the first load interval.
+     - minor
+     - None yet. The extra load points and the pruning rule, which measures
+       every added breakpoint, come with the multi-state cells.
+     - ``signoff run`` in ``make check`` (arcs item
+       ``sg13g2_nand3_1/tt/delay/A-Y/fall/between``). ``plan:char:pruning``.

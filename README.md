@@ -1,0 +1,27 @@
+# PECAN
+
+PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standard cells into NLDM Liberty from the kit's plain netlists, and will then check how those tables hold when a cell drives a resistive net. It generates ngspice decks from `templates/`, runs one session per cell, measures with `.measure` and writes Liberty that OpenSTA and Yosys read.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make lib` | builds PECAN and characterises the typical library into `build/lib/`, with its cost report in `build/reports/` |
+| `make check` | the tests: `make lib`, the unit tests, the pending-list check, the Yosys mapping test, the fault-build test, `signoff run signoff/pecan.toml`, then prints `signoff/pending` |
+
+Both install missing Debian packages first when run as root. `JOBS=N` sets the number of ngspice workers (default: the core count), and `BUILD=DIR` the build tree, whose `pecan` binary every test and bench runs.
+
+The committed `lib/` and `reports/` are copies of a `make lib` output. Signoff's `rebuilt` check holds `lib/` equal to what `make check` has just built.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation |
+| the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, `cornerMOSlv.lib`, `.spiceinit`, the kit Liberty header and LEF |
+| `sta` (OpenSTA) | reading the written Liberty |
+| `yosys` | mapping a small design onto the written Liberty |
+| `signoff` | the project's sign-off; CI runs `signoff run signoff/pecan.toml` on what it has just built |
+| cmake, g++, Eigen, GoogleTest | the build and the unit tests |
+
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the plan not yet built.
