@@ -36,7 +36,7 @@ yosys: lib
 	@$(STEP) "Yosys maps the adder" tests/cases/adder4/run $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib $(BUILD)/yosys
 
 fault-tree: build
-	@$(STEP) "fault build in a copied tree" env PECAN=$(abspath $(PECAN)) tests/cases/fault_tree/run
+	@$(STEP) "fault build in a copied tree" env ORIGINAL_PECAN=$(abspath $(PECAN)) tests/cases/fault_tree/run
 
 signoff: lib
 	@$(STEP) "signoff run" sh -c 'signoff run signoff/pecan.toml 2>&1 | tee $(BUILD)/signoff.out; exit $$(( $$(tail -n 1 $(BUILD)/signoff.out | grep -c -E "^SIGNOFF (PASS|OPEN)") == 0 ))'

@@ -5,8 +5,9 @@ Each finding against the plan is listed here with the case that fails, its
 severity, what was done about it and the test or run that covers it. A finding
 whose part is not built yet names its row in ``signoff/pending``. The rows S1
 to S9 and M1 to M16 come from the first review of the plan. The rows from R2.1
-on come from a second reading of the plan and specification, and the rows from
-P1 on were found while building Release 1.
+on come from a second reading of the plan and specification, the rows from
+P1 on were found while building Release 1, and the rows from D1 on come from a
+review of the changes P1 to P4 and R2.1 by a reviewer who had no part in them.
 
 Serious findings of the first review
 ------------------------------------
@@ -51,7 +52,7 @@ Serious findings of the first review
      - serious
      - One dense session per cell, cost per transient measured for every cell.
        The ``make lib`` run that wrote the committed
-       ``reports/characterisation.md`` measured a mean of 0.033 core-seconds
+       ``reports/characterisation.md`` measured a mean of 0.025 core-seconds
        per transient on the four cells, below the 0.1 s target.
      - ``reports/characterisation.md`` and the step times printed by
        ``.ci/step`` in the CI log. The remaining cells are measured when they
@@ -183,7 +184,7 @@ Minor findings of the first review
      - Session memory was never measured, and ngspice keeps every plot.
      - minor
      - Each point ends with ``destroy all``. Peak memory per session is in the
-       cost report (30 MB for nand3_1 with 1,020 transients).
+       cost report (43 MB for nand3_1 with 1,488 transients in the committed report).
      - ``reports/characterisation.md`` from ``make lib``.
    * - M14
      - The first point of a sweep has no neighbour for its stop time.
@@ -201,7 +202,8 @@ Minor findings of the first review
      - Tables can exceed 13 breakpoints per axis.
      - minor
      - Pruning keeps only the needed breakpoints.
-     - Not built: ``plan:char:pruning``. The library holds 13 x 13 tables.
+     - Not built: ``plan:char:pruning``. The library holds tables of 13
+       transitions and 19 loads (D1).
 
 Second reading of the plan
 --------------------------
@@ -236,7 +238,7 @@ simulation. Each held for the plan as read.
        every row passing.
      - serious
      - Pin capacitance of sg13g2_inv_1 A is compared with the thin-oxide area
-       it drives (4.03 fF by hand, 3.75 fF measured). Leakage, internal energy
+       it drives (4.03 fF by hand, 3.75 fF in the committed library). Leakage, internal energy
        and the two-pole crossing get their comparisons when they are built.
      - ``PinCapacitance.Inv1AgainstGateArea`` (bounds 0.6 and 1.5 of the hand
        value). Not built: ``plan:char:leakage``, ``plan:char:internal_power``,
@@ -287,8 +289,8 @@ Found while building Release 1
      - minor
      - Linear extrapolation of the last two end times and slews in load, with
        an assumed 10 kOhm for the second load. buf_8 then cost 0.036 s in a
-       ``pecan char`` run on this machine, and 0.045 s in the ``make lib`` run
-       of the committed report, while other runs shared the cores.
+       ``pecan char`` run on this machine, and 0.033 s on the 19-load grid of
+       D1 in the ``make lib`` run of the committed report.
      - ``reports/characterisation.md`` from ``make lib``.
    * - P5
      - Yosys's ``synth`` and ``abc`` run ABC's ``scorr``, which warns that a
@@ -298,13 +300,128 @@ Found while building Release 1
      - ``synth -noabc`` and ABC's default Liberty script without ``scorr``.
      - ``tests/cases/adder4/run`` in ``make check``.
    * - P6
-     - The signoff run of the four cells picks a between-grid point of
-       sg13g2_nand3_1 A to Y fall at 2196 ps and 6.6 fF, where the 13 x 13
-       table is 4.0% (delay) and 4.1% (slew) below ngspice. That is inside the
-       5% bound but the closest of the 63 arc items, in the last transition
-       interval and the first load interval.
+     - The signoff run of the four cells on 13 x 13 tables picked a
+       between-grid point of sg13g2_nand3_1 A to Y fall at 2196 ps and
+       6.6 fF, where the table was 4.0% (delay) and 4.1% (slew) below ngspice,
+       inside the 5% bound but the closest of the 63 arc items. It lies in the
+       last transition interval and the first load interval.
      - minor
-     - None yet. The extra load points and the pruning rule, which measures
-       every added breakpoint, come with the multi-state cells.
-     - ``signoff run`` in ``make check`` (arcs item
-       ``sg13g2_nand3_1/tt/delay/A-Y/fall/between``). ``plan:char:pruning``.
+     - The quarter-spaced loads of D1. In the signoff run on the 19-load
+       tables the nearest between-grid point of that arc (2196 ps, 5.2 fF)
+       is 0.5% (delay) and 1.0% (slew) below ngspice.
+     - ``signoff run`` in ``make check`` (arcs items of
+       ``sg13g2_nand3_1/tt/*/A-Y/fall/between``).
+
+Review of the Release 1 changes
+-------------------------------
+
+The reviewer was given the requirements and the changes P1 (first load
+breakpoint), P4 (stop time and step in the session), P2 (include search
+order) and R2.1 (the rule for Ceff), and worked cases with ngspice runs on the
+kit cells, strace of a trimmed deck and a small simulation of the driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With the first load interval of sg13g2_buf_8 split once (1, 94.1 and
+       187.2 fF), cell_fall at 18.6 ps and 24.3 fF interpolates 3.21 ps
+       (5.03%) below ngspice, 1.01 times the 5% or 2 ps bound. A 33-load
+       ngspice sweep of that interval (a scratch deck, not committed) gave 0.59
+       of the bound with the interval split in four and 0.28 split in eight.
+       The same sweep on sg13g2_nand3_1 A fall at 2196 ps (P6) gave 0.85,
+       0.36 and 0.13.
+     - serious
+     - Every arc gets quarter spacing in the first two dense load intervals,
+       so the first kit interval is split in eight and a table has 19 loads.
+       The plan had these points for multi-state arcs only.
+     - ``Grid.DenseLoadAxisQuartersFirstTwoIntervals``, and signoff ``arcs``
+       in ``make check``.
+   * - D2
+     - A point whose crossings were not found left the chain's end time at
+       its old value, so every later load of that row stopped at the ramp's
+       end and failed its three retries. ``pecan char`` stopped on
+       sg13g2_dlygate4sd3_1. mux2_1 with S rising reaches its second slew
+       threshold 160 ps after the ramp starts, beyond the 131 ps that the
+       first point's rule allows.
+     - serious
+     - The crossings are set to -1 before each measure, the reader refuses
+       anything not after the ramp's start, and a failed point hands its own
+       stop time to the next, so the chain keeps growing and the retry
+       doubles it.
+     - ``Decks.FailedPointMovesTheChainOn``,
+       ``Decks.ReadPointsRejectsMissingAndGarbledFields``. A ``pecan char``
+       run on sg13g2_dlygate4sd3_1 completed with 4 retried points.
+   * - D3
+     - A chain whose first point failed took the previous chain's last end
+       time, so one point of sg13g2_dlygate4sd1_1 ran to 8.16 ns at 1.55 ps
+       steps for an output that settled by 202 ps.
+     - minor
+     - The fix of D2.
+     - ``Decks.FailedPointMovesTheChainOn``.
+   * - D4
+     - No measure was found to pass on a wrong crossing and no step too
+       coarse. buf_8 at 2507 ps and 1 fF with the session's 3.3 ps step gave
+       332.061 ps against 332.037 ps at 0.2 ps.
+     - none
+     - None needed.
+     - The reviewer's ngspice runs.
+   * - D5
+     - ngspice looks for a relative include in the folder it runs in first. A
+       stray copy of sg13g2_moslv_parm.lib in a worker folder was simulated
+       while the walk hashed the kit's file, so a stale cache entry could be
+       reused.
+     - serious
+     - ``run_deck`` empties its folder before it writes the deck, so nothing
+       can be found there, and the walk is given that worker folder.
+     - ``SpiceRunner.RunDeckEmptiesRunFolderFirst``,
+       ``SpiceRunner.StaleIncludeInRunFolderIsNotFound``,
+       ``SpiceRunner.RunFolderHoldingCurrentFolderIsRefused``.
+   * - D6
+     - Every run also reads ngspice's own spinit and the code models it
+       loads, and ngspice's scripts folder comes first on the source path,
+       while the walk hashed none of them and hard-coded two of the five
+       source folders of the kit's ``.spiceinit``.
+     - minor
+     - The walk hashes spinit and its code models, and builds the source path
+       from ngspice's scripts folder and the ``sourcepath`` lines of spinit
+       and the ``.spiceinit``. The run script sets ``SPICE_SCRIPTS`` to the
+       folder of the hashed spinit.
+     - ``SpiceInputs.HeaderChangesWithCodeModel``, ``HeaderChangesWithSpinit``,
+       ``MissingCodeModelThrowsNamingItAndSpinitLine``,
+       ``SourcePathFollowsSetcsLinesInEitherOrder``,
+       ``RealKitSourcePathStartsWithScriptsFolder``,
+       ``SpiceRunner.RealKitSourcePathMatchesNgspiceList``.
+   * - D7
+     - The R2.1 example holds only if each model's charge is counted to its
+       own 50% crossing (101.7 and 98.4 fF); counted to the pi's 50% time
+       both values lie below 100 fF. With slopes interpolated between interval
+       centres the iteration converges to 100.63 fF.
+     - minor
+     - The rule and the test value are in the pending row.
+     - Not built: ``plan:dcalc:ceff``.
+   * - D8
+     - The bracket [C1, C1 + C2] always changes sign, so bracketing fails only
+       where the driver cannot be fitted: a table slew below the step response
+       of Rd into C, which holds at 766 points of the kit's ebufn, einvn and
+       dllr cells and at none of our eight cells. A Ceff below 1 fF needs a C1
+       below 1 fF.
+     - minor
+     - A named error at such a bracket end, and extrapolation with a flag
+       below the table, written into the pending row.
+     - Not built: ``plan:dcalc:ceff``.
+   * - D9
+     - Found while fixing D6. ngspice 45 also appends the folder of every file
+       it has read to the source path. A deck that included ``/h/h.inc`` and
+       then ``/g/top.inc``, whose ``y.inc`` exists in both folders, read
+       ``/h/y.inc`` while the walk would hash ``/g/y.inc``.
+     - minor
+     - None yet. Every include of the kit resolves through the source path
+       before such folders are reached, so the cell decks are not affected.
+     - Open: ``plan:spice:read_folders``.

@@ -180,14 +180,21 @@ std::string point_lines(const CellSetup &setup, const std::vector<Point> &points
     double second_v = out_rise ? upper_v : lower_v;
     std::string node = lower(setup.output);
     out << "tran $&tmax $&tstop 0 $&tmax\n";
+    // a crossing that is not found leaves this -1, which the reader refuses
+    out << "let ts1 = -1\nlet ts2 = -1\n";
     out << "meas tran dly trig v(" << lower(arc.related_pin) << ") val=" << num(vin) << " " << in_dir
         << "=1 targ v(" << node << ") val=" << num(vout) << " " << out_dir << "=1\n";
     out << "meas tran ts1 when v(" << node << ")=" << num(first_v) << " " << out_dir << "=1\n";
     out << "meas tran ts2 when v(" << node << ")=" << num(second_v) << " " << out_dir << "=1\n";
     out << "echo \"PT " << point.id << " delay=$&dly first=$&ts1 second=$&ts2 tstop=$&tstop tmax=$&tmax\"\n";
     if (!point.tstop) {
+      // A failed point still moves the chain on: the output had not finished by
+      // its stop time, so the next point starts from that.
       out << "let tend_prev2 = tend_prev\nlet slew_prev2 = slew_prev\n";
-      out << "let tend_prev = ts2 - " << num(input_delay) << "\nlet slew_prev = ts2 - ts1\n";
+      out << "if ts1 > 0\n  if ts2 > ts1\n"
+          << "    let tend_prev = ts2 - " << num(input_delay) << "\n    let slew_prev = ts2 - ts1\n"
+          << "  else\n    let tend_prev = tstop - " << num(input_delay) << "\n  end\n"
+          << "else\n  let tend_prev = tstop - " << num(input_delay) << "\nend\n";
       if (point.load_index == 0)
         out << "let tend_first = tend_prev\nlet slew_first = slew_prev\n";
     }
@@ -275,7 +282,8 @@ std::map<std::string, PointResult> read_points(const std::string &output, const 
       return false;
     };
     bool stop_known = field("tstop", result.tstop) && field("tmax", result.tmax);
-    result.ok = field("delay", result.delay) && field("first", ts1) && field("second", ts2) && stop_known && ts2 > ts1;
+    result.ok = field("delay", result.delay) && field("first", ts1) && field("second", ts2) && stop_known &&
+                ts1 > 0 && ts2 > ts1;
     if (result.ok)
       result.slew = (ts2 - ts1) / setup.header.slew_derate;
     results[point.id] = result;

@@ -21,6 +21,18 @@ std::vector<double> dense_axis(const std::vector<double> &axis) {
   return dense;
 }
 
+std::vector<double> dense_load_axis(const std::vector<double> &axis) {
+  std::vector<double> dense = dense_axis(axis);
+  std::vector<double> loads;
+  for (std::size_t i = 0; i < dense.size(); ++i) {
+    if (i > 0 && i <= 2)
+      for (int quarter = 1; quarter < 4; ++quarter)
+        loads.push_back(dense[i - 1] + 0.25 * quarter * (dense[i] - dense[i - 1]));
+    loads.push_back(dense[i]);
+  }
+  return loads;
+}
+
 std::vector<double> scaled_load_axis(const KitHeader &header, int drive) {
   if (drive < 1)
     throw std::invalid_argument("drive strength must be at least 1");
@@ -34,7 +46,7 @@ std::vector<double> scaled_load_axis(const KitHeader &header, int drive) {
 Grid dense_grid(const KitHeader &header, int drive) {
   Grid grid;
   grid.slews = dense_axis(header.index_1);
-  grid.loads = dense_axis(scaled_load_axis(header, drive));
+  grid.loads = dense_load_axis(scaled_load_axis(header, drive));
   return grid;
 }
 

@@ -10,6 +10,10 @@ namespace pecan {
 // The template's breakpoints plus the midpoint of every interval (7 -> 13).
 std::vector<double> dense_axis(const std::vector<double> &axis);
 
+// The dense load axis with quarter spacing in its first two intervals, where
+// delay bends most with load.
+std::vector<double> dense_load_axis(const std::vector<double> &axis);
+
 struct Grid {
   std::vector<double> slews;   // table index, s (threshold-to-threshold time)
   std::vector<double> loads;   // F

@@ -1,8 +1,9 @@
 // Collects every file an ngspice run reads and hashes it. We read each
 // .include, .inc and .lib line the way ngspice 45 resolves it, follow the
-// named file recursively, and add the .spiceinit and the OSDI binaries it
-// loads. Every section of a library is followed, not only the named one, so
-// the list can hold files ngspice skips but never misses one it reads.
+// named file recursively, and add ngspice's spinit with the code models it
+// loads and the kit's .spiceinit with the OSDI binaries it loads. Every
+// section of a library is followed, not only the named one, so the list can
+// hold files ngspice skips but never misses one it reads.
 #include "spice/inputs.h"
 
 #include <fcntl.h>
@@ -10,6 +11,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cstdlib>
@@ -136,6 +138,9 @@ struct InputWalk {
 
   // ngspice 45 tries a relative name in the folder it runs in (the deck's),
   // then in each sourcepath folder, and only then beside the including file.
+  // ngspice also appends the folder of every file it reads to sourcepath,
+  // behind the kit's folders. We leave that out, so a name found in none of
+  // the folders here, but beside a file read earlier, can resolve differently.
   fs::path resolve(const std::string &name, const fs::path &including_dir,
                    const std::string &included_from) const {
     fs::path named(name);
@@ -195,14 +200,33 @@ struct InputWalk {
     }
   }
 
-  void add_spiceinit() {
-    if (env.spiceinit.empty())
-      throw std::runtime_error("no .spiceinit given in the ngspice environment");
-    std::string path = identity(env.spiceinit);
+  // A file that an osdi or codemodel line of a start-up script loads.
+  void add_loaded(const std::string &word, const std::string &kind, const std::string &where) {
+    fs::path file = expand(word, env, where);
+    // ngspice resolves a relative path against a folder that depends on how
+    // the script was sourced, so we refuse one rather than guess.
+    if (!file.is_absolute())
+      throw std::runtime_error(where + ": " + kind + " path '" + file.string() + "' is not absolute");
+    std::error_code error;
+    if (!fs::exists(file, error))
+      throw std::runtime_error("cannot find " + kind + " file " + file.string() + " loaded by " + where);
+    std::string path = identity(file);
+    if (!found.count(path))
+      found[path] = sha256_hex(read(path, where));
+  }
+
+  std::string add_script(const std::string &script, const std::string &what) {
+    if (script.empty())
+      throw std::runtime_error("no " + what + " given in the ngspice environment");
+    std::string path = identity(script);
     std::string text = read(path, "the ngspice environment");
     found[path] = sha256_hex(text);
+    return text;
+  }
 
-    std::istringstream lines(text);
+  void add_spiceinit() {
+    std::istringstream lines(add_script(env.spiceinit, ".spiceinit"));
+    std::string path = identity(env.spiceinit);
     std::string line;
     int number = 0;
     while (std::getline(lines, line)) {
@@ -213,23 +237,170 @@ struct InputWalk {
         continue;
       if (words.size() < 2)
         throw std::runtime_error(where + ": 'osdi' without a file name");
+      for (size_t i = 1; i < words.size(); ++i)
+        add_loaded(words[i], "OSDI", where);
+    }
+  }
 
-      for (size_t i = 1; i < words.size(); ++i) {
-        fs::path osdi = expand(words[i], env, where);
-        // ngspice resolves a relative OSDI path against a folder that depends on
-        // how the script was sourced, so we refuse one rather than guess.
-        if (!osdi.is_absolute())
-          throw std::runtime_error(where + ": OSDI path '" + osdi.string() + "' is not absolute");
-        std::error_code error;
-        if (!fs::exists(osdi, error))
-          throw std::runtime_error("cannot find OSDI file " + osdi.string() + " loaded by " + where);
-        std::string osdi_path = identity(osdi);
-        if (!found.count(osdi_path))
-          found[osdi_path] = sha256_hex(read(osdi_path, where));
+  // The spinit's osdi lines sit inside `if $?osdi_enabled` after `unset
+  // osdi_enabled`, so ngspice never loads them and we leave them out. We skip
+  // an osdi line only under that guard, so one outside it is still hashed.
+  void add_spinit() {
+    std::istringstream lines(add_script(env.spinit, "spinit"));
+    std::string path = identity(env.spinit);
+    std::string line;
+    int number = 0;
+    bool osdi_enabled = true;
+    std::vector<bool> osdi_skipped;   // one per open block
+
+    while (std::getline(lines, line)) {
+      ++number;
+      std::string where = at(path, number);
+      std::vector<std::string> words = split_words(line, where);
+      if (words.empty() || words[0].empty() || words[0][0] == '*')
+        continue;
+      std::string command = lower(words[0]);
+
+      // osdi_enabled and blocks
+      if (command == "unset" || command == "set") {
+        for (size_t i = 1; i < words.size(); ++i)
+          if (words[i] == "osdi_enabled" || words[i].rfind("osdi_enabled=", 0) == 0)
+            osdi_enabled = command == "set";
+      } else if (command == "if") {
+        osdi_skipped.push_back(!osdi_enabled && words.size() == 2 && words[1] == "$?osdi_enabled");
+      } else if (command == "while" || command == "dowhile" || command == "repeat" ||
+                 command == "foreach") {
+        osdi_skipped.push_back(false);
+      } else if (command == "else" || command == "end") {
+        if (osdi_skipped.empty())
+          throw std::runtime_error(where + ": '" + words[0] + "' outside any block");
+        if (command == "else")
+          osdi_skipped.back() = false;
+        else
+          osdi_skipped.pop_back();
+      }
+
+      // loaded files
+      bool skipped = std::find(osdi_skipped.begin(), osdi_skipped.end(), true) != osdi_skipped.end();
+      if (command == "codemodel" || (command == "osdi" && !skipped)) {
+        if (words.size() < 2)
+          throw std::runtime_error(where + ": '" + words[0] + "' without a file name");
+        for (size_t i = 1; i < words.size(); ++i)
+          add_loaded(words[i], command == "osdi" ? "OSDI" : "code model", where);
       }
     }
   }
 };
+
+// Applies the `set sourcepath` and `setcs sourcepath` lines of a start-up
+// script to folders. Only the list form is understood, in which $sourcepath
+// stands for the folders so far. Duplicates stay in place, as in ngspice's
+// own list, which it searches in order.
+void apply_sourcepath(const std::string &text, const std::string &origin, const SpiceEnv &env,
+                      std::vector<std::string> &folders) {
+  const std::string variable = "sourcepath";
+  std::istringstream lines(text);
+  std::string line;
+  int number = 0;
+  while (std::getline(lines, line)) {
+    ++number;
+    std::string where = at(origin, number);
+    std::string statement = trim(line);
+    if (statement.empty() || statement[0] == '*')
+      continue;
+    size_t gap = statement.find_first_of(" \t");
+    std::string command = lower(statement.substr(0, gap));
+    if ((command != "set" && command != "setcs") || gap == std::string::npos)
+      continue;
+    std::string rest = trim(statement.substr(gap));
+    if (lower(rest.substr(0, variable.size())) != variable)
+      continue;
+    if (rest.size() > variable.size() && rest[variable.size()] != '=' &&
+        !std::isspace(static_cast<unsigned char>(rest[variable.size()])))
+      continue;
+
+    size_t open = rest.find('(');
+    size_t close = rest.rfind(')');
+    if (open == std::string::npos || close == std::string::npos || close < open ||
+        trim(rest.substr(variable.size(), open - variable.size())) != "=" ||
+        !trim(rest.substr(close + 1)).empty())
+      throw std::runtime_error(where + ": garbled sourcepath line '" + statement +
+                               "', expected '" + command + " sourcepath = ( $sourcepath FOLDER ... )'");
+
+    std::vector<std::string> updated;
+    for (const std::string &word : split_words(rest.substr(open + 1, close - open - 1), where)) {
+      if (word == "$sourcepath" || word == "${sourcepath}") {
+        updated.insert(updated.end(), folders.begin(), folders.end());
+        continue;
+      }
+      fs::path folder = expand(word, env, where);
+      if (!folder.is_absolute())
+        throw std::runtime_error(where + ": sourcepath folder '" + folder.string() + "' is not absolute");
+      updated.push_back(folder.lexically_normal().string());
+    }
+    folders = updated;
+  }
+}
+
+// The program the shell runs for name.
+fs::path find_program(const std::string &name) {
+  if (name.empty())
+    throw std::runtime_error("no ngspice program given");
+  if (name.find('/') != std::string::npos) {
+    if (::access(name.c_str(), X_OK) != 0)
+      throw std::runtime_error("ngspice program " + name + " is not executable");
+    return name;
+  }
+
+  const char *path = std::getenv("PATH");
+  std::string folders = path ? path : "";
+  size_t start = 0;
+  while (start <= folders.size()) {
+    size_t stop = folders.find(':', start);
+    if (stop == std::string::npos)
+      stop = folders.size();
+    fs::path candidate = fs::path(stop == start ? "." : folders.substr(start, stop - start)) / name;
+    std::error_code error;
+    if (fs::is_regular_file(candidate, error) && ::access(candidate.c_str(), X_OK) == 0)
+      return candidate;
+    start = stop + 1;
+  }
+  throw std::runtime_error("cannot find ngspice program '" + name + "' on PATH (" + folders + ")");
+}
+
+// ngspice reads $SPICE_SCRIPTS/spinit, else $SPICE_LIB_DIR/scripts/spinit,
+// else the spinit under the prefix it was built for, which we take to be the
+// one it is installed in.
+std::string find_spinit(const std::string &ngspice) {
+  auto variable = [](const char *name) {
+    const char *value = std::getenv(name);
+    return std::string(value ? value : "");
+  };
+
+  fs::path spinit;
+  std::string origin;
+  std::error_code error;
+  if (!variable("SPICE_SCRIPTS").empty()) {
+    spinit = fs::path(variable("SPICE_SCRIPTS")) / "spinit";
+    origin = "$SPICE_SCRIPTS";
+  } else if (!variable("SPICE_LIB_DIR").empty()) {
+    spinit = fs::path(variable("SPICE_LIB_DIR")) / "scripts" / "spinit";
+    origin = "$SPICE_LIB_DIR";
+  } else {
+    fs::path program = find_program(ngspice);
+    fs::path binary = fs::canonical(program, error);
+    if (error)
+      throw std::runtime_error("cannot resolve ngspice program " + program.string() + ": " +
+                               error.message());
+    spinit = binary.parent_path().parent_path() / "share" / "ngspice" / "scripts" / "spinit";
+    origin = "ngspice at " + binary.string();
+  }
+
+  if (!fs::is_regular_file(spinit, error))
+    throw std::runtime_error("cannot find ngspice's spinit: tried " + spinit.string() + " (from " +
+                             origin + ")");
+  return fs::absolute(spinit).lexically_normal().string();
+}
 
 }  // namespace
 
@@ -250,11 +421,12 @@ SpiceEnv kit_spice_env(const std::string &pdk_root, const std::string &pdk) {
   if (!fs::is_regular_file(spiceinit, error))
     throw std::runtime_error("kit .spiceinit " + spiceinit.string() + " not found");
   env.spiceinit = spiceinit.string();
+  env.spinit = find_spinit(env.ngspice);
 
-  // the two folders the kit .spiceinit puts on sourcepath for the standard cells
-  env.source_path = {(kit / "libs.tech" / "ngspice" / "models").string(),
-                     (fs::path(env.pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice")
-                         .string()};
+  // sourcepath
+  env.source_path = {fs::path(env.spinit).parent_path().string()};
+  apply_sourcepath(read_text_file(env.spinit), env.spinit, env, env.source_path);
+  apply_sourcepath(read_text_file(env.spiceinit), env.spiceinit, env, env.source_path);
   return env;
 }
 
@@ -262,6 +434,7 @@ std::vector<InputFile> deck_inputs(const std::string &deck_text, const std::stri
                                    const SpiceEnv &env) {
   InputWalk walk{env, fs::absolute(deck_dir).lexically_normal(), {}};
   walk.walk(deck_text, "deck", walk.deck_dir);
+  walk.add_spinit();
   walk.add_spiceinit();
 
   std::vector<InputFile> inputs;

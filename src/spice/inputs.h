@@ -12,12 +12,19 @@ struct SpiceEnv {
   std::string pdk_root;          // /opt/pdk
   std::string pdk = "ihp-sg13g2";
   std::string spiceinit;         // the kit's .spiceinit, copied beside every deck
+  std::string spinit;            // ngspice's own start-up script
   std::string ngspice = "ngspice";
-  std::vector<std::string> source_path;   // folders .lib and .include search, after the including file's own
+  std::vector<std::string> source_path;   // ngspice's sourcepath, scripts folder first
 };
 
-// The environment for the kit under $PDK_ROOT (default /opt/pdk). Throws
-// when the kit folder or its .spiceinit is missing.
+// The environment for the kit under $PDK_ROOT (default /opt/pdk). The spinit
+// is taken from $SPICE_SCRIPTS, else $SPICE_LIB_DIR/scripts, else
+// <prefix>/share/ngspice/scripts for the ngspice found at <prefix>/bin on PATH,
+// which is where ngspice itself looks. source_path is the spinit's folder
+// followed by the folders of every `set sourcepath` or `setcs sourcepath` line
+// of the spinit and then the .spiceinit, in order, duplicates kept. Throws when
+// the kit folder, its .spiceinit or the spinit is missing, or when a sourcepath
+// line is garbled or names a relative folder.
 SpiceEnv kit_spice_env(const std::string &pdk_root, const std::string &pdk = "ihp-sg13g2");
 
 struct InputFile {
@@ -26,9 +33,13 @@ struct InputFile {
 };
 
 // Follows .include, .inc and .lib (file and section form) from the deck text
-// into the files they name, recursively, and adds the .spiceinit and the OSDI
-// files that its osdi lines load ($PDK_ROOT and $PDK expanded). Sorted by
-// path, each once. A file that cannot be read throws std::runtime_error.
+// into the files they name, recursively. A relative name is looked up in
+// deck_dir (the folder ngspice runs in, which run_deck empties before every
+// run), then in each env.source_path folder, and only then in the including
+// file's own folder. Adds the spinit with the code models its codemodel lines
+// load, and the .spiceinit with the OSDI files its osdi lines load ($PDK_ROOT
+// and $PDK expanded). Sorted by path, each once. A file that cannot be read
+// throws std::runtime_error.
 std::vector<InputFile> deck_inputs(const std::string &deck_text, const std::string &deck_dir,
                                    const SpiceEnv &env);
 

@@ -59,26 +59,82 @@ void require_program(const std::string &program) {
   throw std::runtime_error("cannot start ngspice: '" + program + "' not found on PATH");
 }
 
+// SPICE_SCRIPTS is set to the spinit's folder so that ngspice reads the
+// spinit that was hashed, whatever its own default or our caller's
+// environment would pick.
 std::string run_script(const SpiceEnv &env) {
   return "#!/bin/sh\n"
          "cd \"$(dirname \"$0\")\" || exit 1\n"
          "export PDK_ROOT=" + shell_quote(env.pdk_root) + "\n"
          "export PDK=" + shell_quote(env.pdk) + "\n"
+         "export SPICE_SCRIPTS=" + shell_quote(fs::path(env.spinit).parent_path().string()) + "\n"
          "export OMP_NUM_THREADS=1\n"
          "exec " + shell_quote(env.ngspice) + " -b deck.cir\n";
+}
+
+// Throws unless dir can be emptied without losing the current folder.
+void require_apart_from_current_folder(const fs::path &dir) {
+  std::error_code error;
+  fs::path here = fs::current_path(error);
+  if (!error)
+    here = fs::weakly_canonical(here, error);
+  fs::path target;
+  if (!error)
+    target = fs::weakly_canonical(dir, error);
+  if (error)
+    throw std::runtime_error("cannot run deck in " + dir.string() +
+                             ": cannot compare it with the current folder: " + error.message());
+
+  fs::path relative = here.lexically_relative(target);
+  if (!relative.empty() && *relative.begin() != "..")
+    throw std::runtime_error("cannot run deck in " + dir.string() +
+                             ": the run folder is emptied first and it holds the current folder " +
+                             here.string());
+}
+
+// Removes every entry of a reused run folder, dot files and subfolders
+// included, because ngspice looks for a relative include name there first.
+void empty_folder(const fs::path &dir) {
+  std::error_code error;
+  fs::create_directories(dir, error);
+  if (error)
+    throw std::runtime_error("cannot create run folder " + dir.string() + ": " + error.message());
+
+  std::vector<fs::path> stale;
+  fs::directory_iterator entry(dir, error);
+  for (; !error && entry != fs::directory_iterator(); entry.increment(error))
+    stale.push_back(entry->path());
+  if (error)
+    throw std::runtime_error("cannot list run folder " + dir.string() + ": " + error.message());
+
+  for (const fs::path &path : stale) {
+    fs::remove_all(path, error);
+    if (error)
+      throw std::runtime_error("cannot empty run folder: cannot remove " + path.string() + ": " +
+                               error.message());
+  }
 }
 
 }  // namespace
 
 RunResult run_deck(const std::string &run_dir, const std::string &deck_text, const SpiceEnv &env) {
+  if (run_dir.empty())
+    throw std::runtime_error("cannot run deck: no run folder given");
   fs::path dir = fs::absolute(run_dir).lexically_normal();
+  require_apart_from_current_folder(dir);
   if (env.spiceinit.empty())
     throw std::runtime_error("cannot run deck in " + dir.string() + ": no .spiceinit given");
+  if (env.spinit.empty())
+    throw std::runtime_error("cannot run deck in " + dir.string() + ": no spinit given");
   require_program(env.ngspice);
+
+  // The .spiceinit is read before the folder is emptied, which may hold it.
+  std::string spiceinit = read_text_file(env.spiceinit);
+  empty_folder(dir);
 
   // run folder
   write_text_file((dir / "deck.cir").string(), deck_text);
-  write_text_file((dir / ".spiceinit").string(), read_text_file(env.spiceinit));
+  write_text_file((dir / ".spiceinit").string(), spiceinit);
   std::string script = (dir / "run").string();
   write_text_file(script, run_script(env));
   if (::chmod(script.c_str(), 0755) != 0)

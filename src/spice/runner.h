@@ -17,9 +17,11 @@ struct RunResult {
   bool cached = false;
 };
 
-// Runs one deck in run_dir: writes deck.cir, a copy of the kit .spiceinit and
-// a `run` script that sets PDK, PDK_ROOT and OMP_NUM_THREADS=1 before it calls
-// `ngspice -b deck.cir`, then executes the script.
+// Runs one deck in run_dir: empties the folder, so that no stale file can be
+// found by a relative include, then writes deck.cir, a copy of the kit
+// .spiceinit and a `run` script that sets PDK, PDK_ROOT, SPICE_SCRIPTS (the
+// folder of the hashed spinit) and OMP_NUM_THREADS=1 before it calls
+// `ngspice -b deck.cir`, and executes the script.
 RunResult run_deck(const std::string &run_dir, const std::string &deck_text, const SpiceEnv &env);
 
 struct Job {

@@ -99,6 +99,16 @@ TEST(Decks, PointLinesMeasureTheRightEdges) {
   EXPECT_NE(lines.find("meas tran ts1 when v(y)=0.24 rise=1"), std::string::npos);
 }
 
+TEST(Decks, FailedPointMovesTheChainOn) {
+  pecan::CellSetup setup = small_setup();
+  std::string lines = pecan::point_lines(setup, pecan::sweep_points(setup));
+  // a point without its crossings hands its own stop time to the next
+  EXPECT_NE(lines.find("let ts1 = -1\nlet ts2 = -1\nmeas tran dly"), std::string::npos);
+  EXPECT_NE(lines.find("else\n  let tend_prev = tstop - 1e-11\nend\n"), std::string::npos);
+  // the second load of a row takes its stop time from the first
+  EXPECT_NE(lines.find("let tstop = 4.1e-11 + 2 * (tend_prev + 2.24e-10)"), std::string::npos) << lines;
+}
+
 TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
   pecan::CellSetup setup = small_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
@@ -113,6 +123,9 @@ TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
   EXPECT_FALSE(results["a0rs1l0"].ok);
   // the second threshold before the first is not a slew
   EXPECT_FALSE(results["a0rs1l1"].ok);
+  // a crossing the session did not find keeps the -1 set before the measure
+  auto missed = pecan::read_points("PT a0rs0l0 delay=3e-11 first=-1 second=-1 tstop=1e-09 tmax=5e-13\n", setup, points);
+  EXPECT_FALSE(missed["a0rs0l0"].ok);
   EXPECT_FALSE(results["a0fs0l0"].ok);
 }
 

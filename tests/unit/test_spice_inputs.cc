@@ -3,8 +3,10 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <cstdlib>
 #include <filesystem>
 #include <functional>
+#include <optional>
 #include <stdexcept>
 #include <string>
 
@@ -37,14 +39,40 @@ struct TempDir {
   }
 };
 
+// Sets or unsets an environment variable and puts the old value back.
+struct ScopedVariable {
+  std::string name;
+  std::optional<std::string> saved;
+
+  ScopedVariable(const std::string &variable, const std::optional<std::string> &value) : name(variable) {
+    if (const char *old = std::getenv(name.c_str()))
+      saved = old;
+    if (value)
+      ::setenv(name.c_str(), value->c_str(), 1);
+    else
+      ::unsetenv(name.c_str());
+  }
+  ~ScopedVariable() {
+    if (saved)
+      ::setenv(name.c_str(), saved->c_str(), 1);
+    else
+      ::unsetenv(name.c_str());
+  }
+};
+
 // A small kit of our own: deck -> a.lib (section tt) -> b.lib -> sub/c.lib,
-// and a .spiceinit that loads one OSDI file.
+// a .spiceinit that loads one OSDI file, and a scripts folder whose spinit
+// loads one code model.
 struct FakeKit {
   TempDir temp;
   fs::path root = temp.path / "pdk";
   fs::path ngspice = root / "ihp-sg13g2" / "libs.tech" / "ngspice";
   fs::path models = ngspice / "models";
   fs::path run = temp.path / "run";
+  fs::path scripts = temp.path / "scripts";
+  fs::path spinit = scripts / "spinit";
+  fs::path codemodel = temp.path / "lib" / "fake.cm";
+  ScopedVariable spice_scripts{"SPICE_SCRIPTS", scripts.string()};
   SpiceEnv env;
 
   FakeKit() {
@@ -57,8 +85,23 @@ struct FakeKit {
                     "* corners\n.LIB tt\n  .include b.lib\n.ENDL tt\n.lib ss\n.endl ss\n");
     write_text_file((models / "b.lib").string(), ".INC 'sub/c.lib'\n");
     write_text_file((models / "sub" / "c.lib").string(), ".param vth0=0.4\n");
+    write_text_file(spinit.string(), spinit_text(true));
+    write_text_file(codemodel.string(), "\x7f" "ELF code model");
     fs::create_directories(run);
     env = kit_spice_env(root.string());
+  }
+
+  // Lines 5 and 8 load files; the second under the osdi_enabled guard.
+  std::string spinit_text(bool unset_osdi) const {
+    return "* fake spinit\n"
+           "alias exit quit\n" +
+           std::string(unset_osdi ? "unset osdi_enabled\n" : "* unset osdi_enabled\n") +
+           "if $?xspice_enabled\n"
+           " codemodel " + codemodel.string() + "\n"
+           "end\n"
+           "if $?osdi_enabled\n"
+           " osdi " + (temp.path / "lib" / "absent.osdi").string() + "\n"
+           "end\n";
   }
 
   std::string header(const std::string &deck, const std::string &version = "ngspice-45") {
@@ -87,7 +130,7 @@ TEST(SpiceInputs, FollowsNestedLibrariesAndSpiceinit) {
   std::vector<std::string> expected = {
       (kit.ngspice / ".spiceinit").string(), (kit.models / "a.lib").string(),
       (kit.models / "b.lib").string(), (kit.models / "sub" / "c.lib").string(),
-      (kit.ngspice / "osdi" / "fake.osdi").string()};
+      (kit.ngspice / "osdi" / "fake.osdi").string(), kit.spinit.string(), kit.codemodel.string()};
   std::sort(expected.begin(), expected.end());
   EXPECT_EQ(paths_of(inputs), expected);
   for (const InputFile &input : inputs)
@@ -98,7 +141,7 @@ TEST(SpiceInputs, HeaderNamesVersionAndEveryInput) {
   FakeKit kit;
   std::string header = kit.header(fake_deck);
   EXPECT_EQ(header.rfind("* ngspice: ngspice-45\n", 0), 0u) << header;
-  EXPECT_EQ(std::count(header.begin(), header.end(), '\n'), 6);
+  EXPECT_EQ(std::count(header.begin(), header.end(), '\n'), 8);
   EXPECT_NE(header.find("* sha256 "), std::string::npos);
   EXPECT_NE(header.find((kit.models / "sub" / "c.lib").string() + "\n"), std::string::npos);
 }
@@ -171,21 +214,23 @@ TEST(SpiceInputs, QuotedAndUpperCaseForms) {
   FakeKit kit;
   auto inputs = deck_inputs("t\n.LIB \"a.lib\" tt\n.Include 'b.lib' $ inline comment\n",
                             kit.run.string(), kit.env);
-  EXPECT_EQ(inputs.size(), 5u);
+  EXPECT_EQ(inputs.size(), 7u);
 }
 
 TEST(SpiceInputs, SectionHeaderAloneIsNotAnInclude) {
   FakeKit kit;
   auto inputs = deck_inputs("t\n.lib mos_tt\n.endl mos_tt\n", kit.run.string(), kit.env);
-  ASSERT_EQ(inputs.size(), 2u);
-  EXPECT_TRUE(ends_with(inputs[0].path, ".spiceinit"));
-  EXPECT_TRUE(ends_with(inputs[1].path, "fake.osdi"));
+  std::vector<std::string> expected = {(kit.ngspice / ".spiceinit").string(),
+                                       (kit.ngspice / "osdi" / "fake.osdi").string(), kit.spinit.string(),
+                                       kit.codemodel.string()};
+  std::sort(expected.begin(), expected.end());
+  EXPECT_EQ(paths_of(inputs), expected);
 }
 
 TEST(SpiceInputs, IncludeCycleListsEachFileOnce) {
   FakeKit kit;
   write_text_file((kit.models / "sub" / "c.lib").string(), ".include ../a.lib\n");
-  EXPECT_EQ(deck_inputs(fake_deck, kit.run.string(), kit.env).size(), 5u);
+  EXPECT_EQ(deck_inputs(fake_deck, kit.run.string(), kit.env).size(), 7u);
 }
 
 // ngspice 45 searches the folder it runs in, then sourcepath, then the
@@ -265,10 +310,8 @@ TEST(SpiceInputs, KitEnvironmentOfFakeKit) {
   EXPECT_EQ(kit.env.pdk_root, kit.root.string());
   EXPECT_EQ(kit.env.pdk, "ihp-sg13g2");
   EXPECT_EQ(kit.env.spiceinit, (kit.ngspice / ".spiceinit").string());
-  ASSERT_EQ(kit.env.source_path.size(), 2u);
-  EXPECT_EQ(kit.env.source_path[0], kit.models.string());
-  EXPECT_EQ(kit.env.source_path[1],
-            (kit.root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice").string());
+  EXPECT_EQ(kit.env.spinit, kit.spinit.string());
+  EXPECT_EQ(kit.env.source_path, (std::vector<std::string>{kit.scripts.string(), kit.models.string()}));
 }
 
 TEST(SpiceInputs, UnknownKitThrowsNamingFolder) {
@@ -285,6 +328,197 @@ TEST(SpiceInputs, KitWithoutSpiceinitThrowsNamingIt) {
       << message;
 }
 
+TEST(SpiceInputs, SpinitAndItsCodeModelAreListed) {
+  FakeKit kit;
+  auto paths = paths_of(deck_inputs(fake_deck, kit.run.string(), kit.env));
+  EXPECT_EQ(std::count(paths.begin(), paths.end(), kit.spinit.string()), 1);
+  EXPECT_EQ(std::count(paths.begin(), paths.end(), kit.codemodel.string()), 1);
+}
+
+TEST(SpiceInputs, HeaderChangesWithCodeModel) {
+  FakeKit kit;
+  std::string before = kit.header(fake_deck);
+  write_text_file(kit.codemodel.string(), "\x7f" "ELF code model 2");
+  EXPECT_NE(kit.header(fake_deck), before);
+}
+
+TEST(SpiceInputs, HeaderChangesWithSpinit) {
+  FakeKit kit;
+  std::string before = kit.header(fake_deck);
+  write_text_file(kit.spinit.string(), kit.spinit_text(true) + "*set ngdebug\n");
+  EXPECT_NE(kit.header(fake_deck), before);
+}
+
+TEST(SpiceInputs, MissingCodeModelThrowsNamingItAndSpinitLine) {
+  FakeKit kit;
+  fs::remove(kit.codemodel);
+  std::string message = error_of([&] { deck_inputs(fake_deck, kit.run.string(), kit.env); });
+  EXPECT_NE(message.find(kit.codemodel.string()), std::string::npos) << message;
+  EXPECT_NE(message.find(kit.spinit.string() + ":5"), std::string::npos) << message;
+}
+
+TEST(SpiceInputs, UnreadableCodeModelThrowsNamingItAndSpinitLine) {
+  FakeKit kit;
+  fs::remove(kit.codemodel);
+  fs::create_directories(kit.codemodel);
+  std::string message = error_of([&] { deck_inputs(fake_deck, kit.run.string(), kit.env); });
+  EXPECT_NE(message.find(kit.codemodel.string()), std::string::npos) << message;
+  EXPECT_NE(message.find(kit.spinit.string() + ":5"), std::string::npos) << message;
+}
+
+TEST(SpiceInputs, SpinitOsdiLinesAreLeftOutOnlyUnderTheirGuard) {
+  FakeKit kit;
+  auto paths = paths_of(deck_inputs(fake_deck, kit.run.string(), kit.env));
+  EXPECT_EQ(std::count_if(paths.begin(), paths.end(), [](const std::string &p) { return ends_with(p, ".osdi"); }),
+            1);
+
+  // osdi_enabled left set, so ngspice would load the file
+  write_text_file(kit.spinit.string(), kit.spinit_text(false));
+  std::string message = error_of([&] { deck_inputs(fake_deck, kit.run.string(), kit.env); });
+  EXPECT_NE(message.find("absent.osdi"), std::string::npos) << message;
+  EXPECT_NE(message.find(kit.spinit.string() + ":8"), std::string::npos) << message;
+
+  // osdi line outside the guard
+  write_text_file(kit.spinit.string(), "unset osdi_enabled\nosdi " + kit.codemodel.string() + "\n");
+  paths = paths_of(deck_inputs(fake_deck, kit.run.string(), kit.env));
+  EXPECT_EQ(std::count(paths.begin(), paths.end(), kit.codemodel.string()), 1);
+}
+
+TEST(SpiceInputs, SpinitBlockEndWithoutIfThrows) {
+  FakeKit kit;
+  write_text_file(kit.spinit.string(), "* fake spinit\nend\n");
+  std::string message = error_of([&] { deck_inputs(fake_deck, kit.run.string(), kit.env); });
+  EXPECT_NE(message.find(kit.spinit.string() + ":2"), std::string::npos) << message;
+}
+
+TEST(SpiceInputs, MissingSpinitThrowsNamingIt) {
+  FakeKit kit;
+  fs::remove(kit.spinit);
+  std::string message = error_of([&] { deck_inputs(fake_deck, kit.run.string(), kit.env); });
+  EXPECT_NE(message.find(kit.spinit.string()), std::string::npos) << message;
+
+  message = error_of([&] { kit_spice_env(kit.root.string()); });
+  EXPECT_NE(message.find(kit.spinit.string()), std::string::npos) << message;
+  EXPECT_NE(message.find("$SPICE_SCRIPTS"), std::string::npos) << message;
+
+  kit.env.spinit.clear();
+  message = error_of([&] { deck_inputs(fake_deck, kit.run.string(), kit.env); });
+  EXPECT_NE(message.find("no spinit"), std::string::npos) << message;
+}
+
+TEST(SpiceInputs, SpinitFromSpiceLibDir) {
+  FakeKit kit;
+  fs::path lib = kit.temp.path / "share";
+  write_text_file((lib / "scripts" / "spinit").string(), "* other spinit\n");
+  ScopedVariable no_scripts("SPICE_SCRIPTS", std::nullopt);
+  ScopedVariable lib_dir("SPICE_LIB_DIR", lib.string());
+  EXPECT_EQ(kit_spice_env(kit.root.string()).spinit, (lib / "scripts" / "spinit").string());
+}
+
+TEST(SpiceInputs, SpiceScriptsWinsOverSpiceLibDir) {
+  FakeKit kit;
+  fs::path lib = kit.temp.path / "share";
+  write_text_file((lib / "scripts" / "spinit").string(), "* other spinit\n");
+  ScopedVariable lib_dir("SPICE_LIB_DIR", lib.string());
+  EXPECT_EQ(kit_spice_env(kit.root.string()).spinit, kit.spinit.string());
+
+  ScopedVariable scripts("SPICE_SCRIPTS", (lib / "scripts").string());
+  EXPECT_EQ(kit_spice_env(kit.root.string()).spinit, (lib / "scripts" / "spinit").string());
+}
+
+TEST(SpiceInputs, SpinitBesideNgspiceFoundThroughPathAndLink) {
+  FakeKit kit;
+  fs::path prefix = kit.temp.path / "prefix";
+  fs::path binary = prefix / "bin" / "ngspice";
+  fs::path spinit = prefix / "share" / "ngspice" / "scripts" / "spinit";
+  fs::path links = kit.temp.path / "links";
+  write_text_file(binary.string(), "#!/bin/sh\nexit 0\n");
+  fs::permissions(binary, fs::perms::owner_all);
+  write_text_file(spinit.string(), "* installed spinit\n");
+  fs::create_directories(links);
+  fs::create_symlink(binary, links / "ngspice");
+
+  ScopedVariable no_scripts("SPICE_SCRIPTS", std::nullopt);
+  ScopedVariable no_lib_dir("SPICE_LIB_DIR", std::nullopt);
+  ScopedVariable path("PATH", (kit.temp.path / "empty").string() + ":" + links.string());
+  SpiceEnv env = kit_spice_env(kit.root.string());
+  EXPECT_EQ(env.spinit, spinit.string());
+  EXPECT_EQ(env.source_path.front(), spinit.parent_path().string());
+
+  fs::remove(spinit);
+  std::string message = error_of([&] { kit_spice_env(kit.root.string()); });
+  EXPECT_NE(message.find(spinit.string()), std::string::npos) << message;
+  EXPECT_NE(message.find(binary.string()), std::string::npos) << message;
+
+  ScopedVariable bare_path("PATH", (kit.temp.path / "empty").string());
+  message = error_of([&] { kit_spice_env(kit.root.string()); });
+  EXPECT_NE(message.find("'ngspice' on PATH"), std::string::npos) << message;
+}
+
+TEST(SpiceInputs, SourcePathFollowsSetcsLinesInEitherOrder) {
+  FakeKit kit;
+  fs::path kit_dir = kit.root / "ihp-sg13g2";
+  std::string line_b = "setcs sourcepath = ( $sourcepath $PDK_ROOT/$PDK/b )\n";
+  std::string line_ac = "setcs sourcepath = (  $sourcepath ${PDK_ROOT}/$PDK/a $PDK_ROOT/ihp-sg13g2/c )\n";
+  std::string comment = "*setcs sourcepath = ( $sourcepath /nowhere )\n";
+  std::string a = (kit_dir / "a").string(), b = (kit_dir / "b").string(), c = (kit_dir / "c").string();
+
+  write_text_file(kit.env.spiceinit, comment + line_b + line_ac);
+  EXPECT_EQ(kit_spice_env(kit.root.string()).source_path,
+            (std::vector<std::string>{kit.scripts.string(), b, a, c}));
+
+  write_text_file(kit.env.spiceinit, line_ac + comment + line_b);
+  EXPECT_EQ(kit_spice_env(kit.root.string()).source_path,
+            (std::vector<std::string>{kit.scripts.string(), a, c, b}));
+}
+
+TEST(SpiceInputs, SourcePathLineCanPrependAndKeepsDuplicates) {
+  FakeKit kit;
+  write_text_file(kit.env.spiceinit, "set sourcepath = ( /first $sourcepath /first )\n");
+  EXPECT_EQ(kit_spice_env(kit.root.string()).source_path,
+            (std::vector<std::string>{"/first", kit.scripts.string(), "/first"}));
+}
+
+TEST(SpiceInputs, SpinitSourcePathLinesComeBeforeSpiceinitOnes) {
+  FakeKit kit;
+  write_text_file(kit.spinit.string(), "setcs sourcepath = ( $sourcepath /from/spinit )\n");
+  EXPECT_EQ(kit_spice_env(kit.root.string()).source_path,
+            (std::vector<std::string>{kit.scripts.string(), "/from/spinit", kit.models.string()}));
+}
+
+TEST(SpiceInputs, GarbledSourcePathLineThrowsNamingLine) {
+  FakeKit kit;
+  for (const char *line : {"setcs sourcepath = $sourcepath /x", "setcs sourcepath = ( $sourcepath /x",
+                           "setcs sourcepath ( $sourcepath /x )", "setcs sourcepath = ( $sourcepath ) /x"}) {
+    write_text_file(kit.env.spiceinit, std::string("* kit\n") + line + "\n");
+    std::string message = error_of([&] { kit_spice_env(kit.root.string()); });
+    EXPECT_NE(message.find(".spiceinit:2: garbled sourcepath line"), std::string::npos) << line << ": " << message;
+  }
+}
+
+TEST(SpiceInputs, SourcePathFolderMustBeAbsoluteAndKnown) {
+  FakeKit kit;
+  write_text_file(kit.env.spiceinit, "setcs sourcepath = ( $sourcepath models )\n");
+  std::string message = error_of([&] { kit_spice_env(kit.root.string()); });
+  EXPECT_NE(message.find(".spiceinit:1: sourcepath folder 'models' is not absolute"), std::string::npos)
+      << message;
+
+  write_text_file(kit.env.spiceinit, "setcs sourcepath = ( $sourcepath $HOME/models )\n");
+  message = error_of([&] { kit_spice_env(kit.root.string()); });
+  EXPECT_NE(message.find("$HOME"), std::string::npos) << message;
+  EXPECT_NE(message.find(".spiceinit:1"), std::string::npos) << message;
+}
+
+TEST(SpiceInputs, RealKitSourcePathStartsWithScriptsFolder) {
+  SpiceEnv env = kit_spice_env("/opt/pdk");
+  ASSERT_GE(env.source_path.size(), 5u);
+  EXPECT_TRUE(fs::is_regular_file(env.spinit)) << env.spinit;
+  EXPECT_EQ(env.source_path.front(), fs::path(env.spinit).parent_path().string());
+  for (const char *folder : {"/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models",
+                             "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice"})
+    EXPECT_NE(std::find(env.source_path.begin(), env.source_path.end(), folder), env.source_path.end()) << folder;
+}
+
 TEST(SpiceInputs, RealKitDeckFragment) {
   SpiceEnv env = kit_spice_env("/opt/pdk");
   TempDir run;
@@ -296,7 +530,7 @@ TEST(SpiceInputs, RealKitDeckFragment) {
   for (const char *name : {"/models/cornerMOSlv.lib", "/models/sg13g2_moslv_mod.lib",
                            "/models/sg13g2_moslv_parm.lib", "/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
                            "/libs.tech/ngspice/.spiceinit", "/osdi/psp103.osdi", "/osdi/psp103_nqs.osdi",
-                           "/osdi/r3_cmc.osdi", "/osdi/mosvar.osdi"}) {
+                           "/osdi/r3_cmc.osdi", "/osdi/mosvar.osdi", "/scripts/spinit", "/analog.cm"}) {
     EXPECT_EQ(std::count_if(paths.begin(), paths.end(), [&](const std::string &p) { return ends_with(p, name); }), 1)
         << name;
   }

@@ -6,10 +6,10 @@ Each cell is swept in one ngspice session, with one more session per retry round
 
 | cell | transients | retried points | core-seconds | per transient (s) | peak session memory (MB) |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | 340 | 0 | 5.9 | 0.017 | 19 |
-| sg13g2_nand2_1 | 680 | 0 | 19.3 | 0.028 | 25 |
-| sg13g2_nand3_1 | 1020 | 0 | 37.4 | 0.037 | 30 |
-| sg13g2_buf_8 | 340 | 0 | 15.4 | 0.045 | 19 |
-| all simulated | 2380 | | 78.0 | 0.033 | 30 |
+| sg13g2_inv_1 | 496 | 0 | 5.4 | 0.011 | 23 |
+| sg13g2_nand2_1 | 992 | 0 | 25.1 | 0.025 | 33 |
+| sg13g2_nand3_1 | 1488 | 0 | 40.3 | 0.027 | 43 |
+| sg13g2_buf_8 | 496 | 0 | 16.3 | 0.033 | 24 |
+| all simulated | 3472 | | 87.0 | 0.025 | 43 |
 
-Wall time of make lib (configure, build and characterisation): 39 s with 8 workers on 8 cores.
+Wall time of make lib (configure, build and characterisation): 41 s with 8 workers on 8 cores.
