@@ -238,7 +238,8 @@ simulation. Each held for the plan as read.
        every row passing.
      - serious
      - Pin capacitance of sg13g2_inv_1 A is compared with the thin-oxide area
-       it drives (4.03 fF by hand, 3.75 fF in the committed library). Leakage, internal energy
+       it drives (4.03 fF in the hand calculation written out in the test,
+       3.75 fF in the committed library). Leakage, internal energy
        and the two-pole crossing get their comparisons when they are built.
      - ``PinCapacitance.Inv1AgainstGateArea`` (bounds 0.6 and 1.5 of the hand
        value). Not built: ``plan:char:leakage``, ``plan:char:internal_power``,

@@ -342,31 +342,6 @@ void apply_sourcepath(const std::string &text, const std::string &origin, const 
   }
 }
 
-// The program the shell runs for name.
-fs::path find_program(const std::string &name) {
-  if (name.empty())
-    throw std::runtime_error("no ngspice program given");
-  if (name.find('/') != std::string::npos) {
-    if (::access(name.c_str(), X_OK) != 0)
-      throw std::runtime_error("ngspice program " + name + " is not executable");
-    return name;
-  }
-
-  const char *path = std::getenv("PATH");
-  std::string folders = path ? path : "";
-  size_t start = 0;
-  while (start <= folders.size()) {
-    size_t stop = folders.find(':', start);
-    if (stop == std::string::npos)
-      stop = folders.size();
-    fs::path candidate = fs::path(stop == start ? "." : folders.substr(start, stop - start)) / name;
-    std::error_code error;
-    if (fs::is_regular_file(candidate, error) && ::access(candidate.c_str(), X_OK) == 0)
-      return candidate;
-    start = stop + 1;
-  }
-  throw std::runtime_error("cannot find ngspice program '" + name + "' on PATH (" + folders + ")");
-}
 
 // ngspice reads $SPICE_SCRIPTS/spinit, else $SPICE_LIB_DIR/scripts/spinit,
 // else the spinit under the prefix it was built for, which we take to be the
@@ -403,6 +378,32 @@ std::string find_spinit(const std::string &ngspice) {
 }
 
 }  // namespace
+
+// The program the shell runs for name.
+std::string find_program(const std::string &name) {
+  if (name.empty())
+    throw std::runtime_error("no ngspice program given");
+  if (name.find('/') != std::string::npos) {
+    if (::access(name.c_str(), X_OK) != 0)
+      throw std::runtime_error("ngspice program " + name + " is not executable");
+    return name;
+  }
+
+  const char *path = std::getenv("PATH");
+  std::string folders = path ? path : "";
+  size_t start = 0;
+  while (start <= folders.size()) {
+    size_t stop = folders.find(':', start);
+    if (stop == std::string::npos)
+      stop = folders.size();
+    fs::path candidate = fs::path(stop == start ? "." : folders.substr(start, stop - start)) / name;
+    std::error_code error;
+    if (fs::is_regular_file(candidate, error) && ::access(candidate.c_str(), X_OK) == 0)
+      return candidate.string();
+    start = stop + 1;
+  }
+  throw std::runtime_error("cannot find ngspice program '" + name + "' on PATH (" + folders + ")");
+}
 
 SpiceEnv kit_spice_env(const std::string &pdk_root, const std::string &pdk) {
   SpiceEnv env;

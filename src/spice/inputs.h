@@ -43,6 +43,10 @@ struct InputFile {
 std::vector<InputFile> deck_inputs(const std::string &deck_text, const std::string &deck_dir,
                                    const SpiceEnv &env);
 
+// The program the shell runs for name: name itself when it holds a slash,
+// else the first executable file of that name on PATH. Throws when there is none.
+std::string find_program(const std::string &name);
+
 // First line of `ngspice -v` that names the version ("ngspice-45 : ...").
 std::string ngspice_version(const SpiceEnv &env);
 

@@ -36,27 +36,11 @@ std::string shell_quote(const std::string &text) {
 // Throws unless program names an executable file, directly or on PATH. The
 // script would only report a missing ngspice as exit code 127.
 void require_program(const std::string &program) {
-  if (program.empty())
-    throw std::runtime_error("cannot start ngspice: no program name given");
-  if (program.find('/') != std::string::npos) {
-    if (::access(program.c_str(), X_OK) != 0)
-      throw std::runtime_error("cannot start ngspice: " + program + " is not executable");
-    return;
+  try {
+    find_program(program);
+  } catch (const std::runtime_error &error) {
+    throw std::runtime_error(std::string("cannot start ngspice: ") + error.what());
   }
-  const char *path = std::getenv("PATH");
-  std::string folders = path ? path : "";
-  size_t start = 0;
-  while (start <= folders.size()) {
-    size_t stop = folders.find(':', start);
-    if (stop == std::string::npos)
-      stop = folders.size();
-    std::string folder = folders.substr(start, stop - start);
-    std::string candidate = (folder.empty() ? std::string(".") : folder) + "/" + program;
-    if (::access(candidate.c_str(), X_OK) == 0)
-      return;
-    start = stop + 1;
-  }
-  throw std::runtime_error("cannot start ngspice: '" + program + "' not found on PATH");
 }
 
 // SPICE_SCRIPTS is set to the spinit's folder so that ngspice reads the
