@@ -7,23 +7,16 @@
 #include <vector>
 
 #include "cell/analysis.h"
+#include "support.h"
 
 namespace pecan {
 namespace {
 
+using pecan::test_support::expect_error;
+
 using Names = std::vector<std::string>;
 using Levels = std::map<std::string, int>;
 
-void expect_error(const std::function<void()> &action, const std::vector<std::string> &fragments) {
-  try {
-    action();
-    ADD_FAILURE() << "no exception";
-  } catch (const std::runtime_error &error) {
-    for (const std::string &fragment : fragments)
-      EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos)
-          << "'" << error.what() << "' does not name " << fragment;
-  }
-}
 
 TruthTable table(const Names &inputs, const std::vector<int> &values, const std::string &output = "Y") {
   return TruthTable{inputs, output, values};

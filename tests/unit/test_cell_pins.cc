@@ -7,9 +7,12 @@
 #include <vector>
 
 #include "cell/analysis.h"
+#include "support.h"
 
 namespace pecan {
 namespace {
+
+using pecan::test_support::expect_error;
 
 using Names = std::vector<std::string>;
 
@@ -20,16 +23,6 @@ std::string kit_netlist() {
   return std::string(root ? root : "/opt/pdk") + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
 }
 
-void expect_error(const std::function<void()> &action, const std::vector<std::string> &fragments) {
-  try {
-    action();
-    ADD_FAILURE() << "no exception";
-  } catch (const std::runtime_error &error) {
-    for (const std::string &fragment : fragments)
-      EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos)
-          << "'" << error.what() << "' does not name " << fragment;
-  }
-}
 
 // synthetic cells
 

@@ -9,23 +9,15 @@
 #include "spice/cache.h"
 #include "spice/hash.h"
 #include "spice/template.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace pecan;
 
 namespace {
 
-struct TempDir {
-  fs::path path;
-  TempDir() {
-    std::string pattern = (fs::temp_directory_path() / "pecan-cache-XXXXXX").string();
-    path = ::mkdtemp(pattern.data());
-  }
-  ~TempDir() {
-    std::error_code error;
-    fs::remove_all(path, error);
-  }
-};
+using pecan::test_support::TempDir;
+
 
 const std::string deck = "rc\nR1 a 0 1k\n.end\n";
 

@@ -12,11 +12,15 @@
 
 #include "spice/inputs.h"
 #include "spice/template.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace pecan;
 
 namespace {
+
+using pecan::test_support::TempDir;
+using pecan::test_support::ScopedVariable;
 
 std::string error_of(const std::function<void()> &action) {
   try {
@@ -27,38 +31,7 @@ std::string error_of(const std::function<void()> &action) {
   return "";
 }
 
-struct TempDir {
-  fs::path path;
-  TempDir() {
-    std::string pattern = (fs::temp_directory_path() / "pecan-inputs-XXXXXX").string();
-    path = fs::canonical(::mkdtemp(pattern.data()));
-  }
-  ~TempDir() {
-    std::error_code error;
-    fs::remove_all(path, error);
-  }
-};
 
-// Sets or unsets an environment variable and puts the old value back.
-struct ScopedVariable {
-  std::string name;
-  std::optional<std::string> saved;
-
-  ScopedVariable(const std::string &variable, const std::optional<std::string> &value) : name(variable) {
-    if (const char *old = std::getenv(name.c_str()))
-      saved = old;
-    if (value)
-      ::setenv(name.c_str(), value->c_str(), 1);
-    else
-      ::unsetenv(name.c_str());
-  }
-  ~ScopedVariable() {
-    if (saved)
-      ::setenv(name.c_str(), saved->c_str(), 1);
-    else
-      ::unsetenv(name.c_str());
-  }
-};
 
 // A small kit of our own: deck -> a.lib (section tt) -> b.lib -> sub/c.lib,
 // a .spiceinit that loads one OSDI file, and a scripts folder whose spinit

@@ -16,23 +16,16 @@
 #include "spice/measure.h"
 #include "spice/runner.h"
 #include "spice/template.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace pecan;
 
 namespace {
 
-struct TempDir {
-  fs::path path;
-  TempDir() {
-    std::string pattern = (fs::temp_directory_path() / "pecan-runner-XXXXXX").string();
-    path = fs::canonical(::mkdtemp(pattern.data()));
-  }
-  ~TempDir() {
-    std::error_code error;
-    fs::remove_all(path, error);
-  }
-};
+using pecan::test_support::TempDir;
+using pecan::test_support::ScopedVariable;
+
 
 // RC step response: the 50 % delay is R C ln 2 (693 ps at 1 kOhm, 1 pF).
 std::string rc_deck(const std::string &resistance) {
@@ -60,26 +53,6 @@ double tagged_delay(const std::string &output) {
   return value;
 }
 
-// Sets or unsets an environment variable and puts the old value back.
-struct ScopedVariable {
-  std::string name;
-  std::optional<std::string> saved;
-
-  ScopedVariable(const std::string &variable, const std::optional<std::string> &value) : name(variable) {
-    if (const char *old = std::getenv(name.c_str()))
-      saved = old;
-    if (value)
-      ::setenv(name.c_str(), value->c_str(), 1);
-    else
-      ::unsetenv(name.c_str());
-  }
-  ~ScopedVariable() {
-    if (saved)
-      ::setenv(name.c_str(), saved->c_str(), 1);
-    else
-      ::unsetenv(name.c_str());
-  }
-};
 
 std::string run_error(const std::string &run_dir, const std::string &deck_text, const SpiceEnv &env) {
   try {

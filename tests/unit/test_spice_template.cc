@@ -9,11 +9,14 @@
 #include <string>
 
 #include "spice/template.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace pecan;
 
 namespace {
+
+using pecan::test_support::TempDir;
 
 std::string error_of(const std::function<void()> &action) {
   try {
@@ -24,17 +27,6 @@ std::string error_of(const std::function<void()> &action) {
   return "";
 }
 
-struct TempDir {
-  fs::path path;
-  TempDir() {
-    std::string pattern = (fs::temp_directory_path() / "pecan-template-XXXXXX").string();
-    path = ::mkdtemp(pattern.data());
-  }
-  ~TempDir() {
-    std::error_code error;
-    fs::remove_all(path, error);
-  }
-};
 
 }  // namespace
 
