@@ -19,7 +19,7 @@
 #include "characterise/report.h"
 #include "liberty/writer.h"
 #include "project/pending.h"
-#include "rc/solver_bench.h"
+#include "bench/solver.h"
 #include "report/histogram.h"
 #include "spice/template.h"
 
@@ -187,6 +187,7 @@ int run_solver_bench(int argc, char **argv) {
       worst = std::max(worst, error);
   std::cout << rows.size() << " net and source pairs compared at 20, 50 and 80%\n";
   std::cout << "worst_error_pct = " << worst * 100 << "\n";
+  std::cout << "median_speedup = " << pecan::median_speedup(rows) << "\n";
   return 0;
 }
 

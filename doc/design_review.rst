@@ -960,16 +960,36 @@ at most 650,000 steps and 8.2 s, so the fault is caught on a value.
        the plan's step rule holds the step to a two-thousandth of the net's
        time scale for the whole ramp.
      - minor
-     - None. The step rule is the plan's. The report gives both times and
-       says that the solver's is wall time and ngspice's process time.
-     - ``reports/solver_bench.md``.
+     - The plan was changed. The step is now set by the trapezoidal rule's
+       local truncation error, held to 10⁻⁵ of the swing at every node, and
+       taken from powers of two of a base step of a millionth of the run, so
+       that each size is factored once (sparse LDLT). A ``make solver-bench``
+       run on 2 workers gave a median of 49 times and at the slowest 31
+       times ngspice's speed, with 66 to 209 steps and at most 36
+       factorisations per pair over both runs. The worst error rose from
+       0.0004% to 0.034% of the net's largest delay.
+     - ``TruncationError.*`` (the estimate on a cubic, a step just under the
+       tolerance kept and one just over retaken, three quiet steps doubling
+       the size), ``Transient.SlowRampOnAHundredSegmentLineTakesAFewHundredSteps``
+       (132 steps), ``Transient.EachStepSizeIsFactoredOnce``, and the
+       ``solver_speedup`` spec row at 10 or more in the signoff run of
+       ``make check``, with ``reports/solver_bench.md`` from that run.
    * - X8
      - A 10 um sink beside a 2 mm branch that ends at no sink failed the
        half-step check at 6.2% under a step source, and ramps took 24 to
        38 s.
      - minor
-     - The open row of the time-scale estimate names such branches too.
-     - ``plan:rc:lopsided_time_scale``.
+     - The step follows each node as it moves, so a fast stub is integrated
+       finely only while it moves. The half-step check also judged every
+       node against the sinks' largest delay, so a branch that ends at no
+       sink was held to the stub sink's femtosecond delay. Each node is now
+       judged against the larger of that delay and its own.
+     - ``Transient.StubBesideALongBranchMatchesItsEigenmodes`` (a step and
+       the seven template ramps against the net's exact modal response,
+       every node within 0.1%), ``Transient.LopsidedStepMatchesBothSingleRcs``
+       (1 Ohm to 1 pF beside 1 kOhm to 1 fF), and
+       ``Transient.HalfStepDisagreementNamesTheNet`` (the check still fails
+       at a tolerance of 0.1).
    * - X9
      - line_buf8's wire-to-driver ratio is 3.65, above about 2.
      - minor

@@ -11,15 +11,9 @@
 #include "cell/analysis.h"
 #include "characterise/grid.h"
 #include "liberty/header.h"
+#include "spice/kit.h"
 
 namespace pecan {
-
-struct CornerSpec {
-  std::string name;          // tt
-  std::string section;       // mos_tt
-  double vdd = 0;            // V
-  double temperature = 0;    // C
-};
 
 // One side state of one related pin, swept for both output edges.
 struct ArcSweep {

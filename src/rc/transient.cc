@@ -1,12 +1,14 @@
 // Builds the MNA system G·v + C·dv/dt = b of one net and integrates it with the
-// trapezoidal rule, taking two backward-Euler steps after each corner of the
-// source to damp the ringing the trapezoidal rule leaves there. The network starts
-// at rest and is linear, so we solve for the share of the swing and one run serves
-// rising and falling edges alike.
+// trapezoidal rule, the step set by the local truncation error and taken from
+// powers of two of a base step, so that each size is factored once. Two
+// backward-Euler steps at the base follow each corner of the source to damp the
+// ringing the trapezoidal rule leaves there. The network starts at rest and is
+// linear, so we solve for the share of the swing and one run serves rising and
+// falling edges alike.
 #include "rc/transient.h"
 
 #include <Eigen/Sparse>
-#include <Eigen/SparseLU>
+#include <Eigen/SparseCholesky>
 
 #include <algorithm>
 #include <cmath>
@@ -25,13 +27,12 @@ namespace {
 
 using Matrix = Eigen::SparseMatrix<double>;
 using Vector = Eigen::VectorXd;
-using Factor = Eigen::SparseLU<Matrix, Eigen::COLAMDOrdering<int>>;
+using Factor = Eigen::SimplicialLDLT<Matrix>;
 
 constexpr double infinite = std::numeric_limits<double>::infinity();
-constexpr double steps_per_scale = 2000;
-constexpr double steps_per_ramp = 100;
-constexpr double least_step_share = 1e-6;   // of the run length
-constexpr long euler_steps = 2;              // after each breakpoint
+constexpr double base_share = 1e-6;   // of the run length
+constexpr int top_level = 20;          // 2^20 base steps, the whole run
+constexpr long euler_steps = 2;        // after each breakpoint
 
 std::string number(double value) {
   std::ostringstream text;
@@ -146,6 +147,8 @@ void check_options(const RcNetwork &net, const TransientOptions &options) {
     refuse(net, "max_steps is " + std::to_string(options.max_steps));
   if (!(options.settle > 0 && options.settle < 1))
     refuse(net, "settle share " + number(options.settle) + " is not inside the swing");
+  if (!(options.truncation_tolerance > 0 && options.truncation_tolerance < 1))
+    refuse(net, "truncation tolerance " + number(options.truncation_tolerance) + " is not inside the swing");
 }
 
 // MNA system of the unknown nodes
@@ -231,86 +234,168 @@ struct Tracker {
   }
 };
 
-struct Run {
-  long steps = 0;
-  double stop = 0;                                // from the start of the edge
-  std::vector<std::vector<double>> crossings;     // from the start of the edge
+// Third divided difference of four points, for doubles and for arrays of nodes.
+template <typename Values>
+Values third_difference(const std::array<double, 4> &t, const Values &v0, const Values &v1, const Values &v2,
+                        const Values &v3) {
+  Values d01 = (v1 - v0) / (t[1] - t[0]);
+  Values d12 = (v2 - v1) / (t[2] - t[1]);
+  Values d23 = (v3 - v2) / (t[3] - t[2]);
+  Values d012 = (d12 - d01) / (t[2] - t[0]);
+  Values d123 = (d23 - d12) / (t[3] - t[1]);
+  return (d123 - d012) / (t[3] - t[0]);
+}
+
+int level_within(long long ticks) {
+  int level = 0;
+  while (level < top_level && (2LL << level) <= ticks)
+    ++level;
+  return level;
+}
+
+struct Step {
+  long long begin = 0, ticks = 0;   // in base steps
+  bool euler = false;
 };
 
-// Trapezoidal integration of one net, times measured from the start of the edge.
+struct Run {
+  long steps = 0, retaken = 0, factorisations = 0;
+  double stop = 0;                                // from the start of the edge
+  std::vector<std::vector<double>> crossings;     // from the start of the edge
+  std::vector<Step> taken;
+};
+
+// Integration of one net in whole base steps, times measured from the start of
+// the edge. The ramp ends on a whole number of base steps.
 class Integration {
  public:
-  Integration(const RcNetwork &net, const System &system, const Source &source, const TransientOptions &options,
-              long limit)
-      : net_(net), system_(system), ramp_(edge_ramp(source)), settle_(options.settle), limit_(limit),
-        tracker_(options.thresholds, net.nodes.size()), state_(Vector::Zero(system.drive.size())) {}
+  Integration(const RcNetwork &net, const System &system, const TransientOptions &options, long long ramp_ticks,
+              double base)
+      : net_(net), system_(system), options_(options), ramp_ticks_(ramp_ticks), base_(base),
+        tracker_(options.thresholds, net.nodes.size()) {}
 
-  Run run(double step) {
-    tracker_.record(0, shares(0));
-    if (ramp_ > 0) {
-      long count = static_cast<long>(std::ceil(ramp_ / step * (1 - 1e-12)));
-      segment(0, ramp_, ramp_ / count, count);
+  Run run() {
+    Run out;
+    Vector state = Vector::Zero(system_.drive.size());
+    long long tick = 0;
+    tracker_.record(0, shares(state, 0));
+
+    std::vector<long long> breakpoints = {0};
+    if (ramp_ticks_ > 0)
+      breakpoints.push_back(ramp_ticks_);
+    StepControl control(top_level);
+    long tried = 0;
+    for (std::size_t segment = 0; segment < breakpoints.size(); ++segment) {
+      long long end = segment + 1 < breakpoints.size() ? breakpoints[segment + 1] : -1;
+      control.reset();
+      std::vector<std::pair<double, Vector>> history = {{0.0, state}};
+      long euler_left = euler_steps;
+
+      while (end < 0 || tick < end) {
+        if (tried >= options_.max_steps)
+          throw std::runtime_error(net_label(net_.name) + ": the transient has not settled after " +
+                                   std::to_string(tried) + " steps, the last of " +
+                                   number(base_ * double(1LL << control.level())) + " s");
+        bool euler = euler_left > 0;
+        if (end >= 0)
+          control.limit(level_within(end - tick));
+        long long ticks = euler ? 1 : 1LL << control.level();
+        Vector next = advance(state, double(tick), double(ticks), euler);
+        ++tried;
+
+        double time = double(tick + ticks) * base_;
+        if (!euler && history.size() == 3) {
+          std::array<double, 4> times = {history[0].first, history[1].first, history[2].first, time};
+          Eigen::ArrayXd third = third_difference<Eigen::ArrayXd>(times, history[0].second.array(),
+                                                                  history[1].second.array(),
+                                                                  history[2].second.array(), next.array());
+          double step = times[3] - times[2];
+          double error = third.size() ? step * step * step / 2 * third.abs().maxCoeff() : 0;
+          if (!control.judge(error, options_.truncation_tolerance)) {
+            ++out.retaken;
+            continue;
+          }
+        }
+
+        if (euler)
+          --euler_left;
+        out.taken.push_back({tick, ticks, euler});
+        ++out.steps;
+        state = next;
+        tick += ticks;
+        history.emplace_back(time, state);
+        if (history.size() > 3)
+          history.erase(history.begin());
+        Vector all = shares(state, double(tick));
+        tracker_.record(time, all);
+        if (end < 0 && settled(all))
+          break;
+      }
     }
-    segment(ramp_, infinite, step, -1);
-    return {steps_, time_, tracker_.times};
+
+    out.stop = double(tick) * base_;
+    out.crossings = tracker_.times;
+    out.factorisations = static_cast<long>(factors_.size());
+    return out;
+  }
+
+  // every step of an earlier run as two halves by the same rule
+  Run replay(const std::vector<Step> &taken) {
+    Run out;
+    Vector state = Vector::Zero(system_.drive.size());
+    tracker_.record(0, shares(state, 0));
+    double tick = 0;
+    for (const Step &step : taken)
+      for (int half = 0; half < 2; ++half) {
+        double begin = double(step.begin) + half * double(step.ticks) / 2;
+        state = advance(state, begin, double(step.ticks) / 2, step.euler);
+        tick = begin + double(step.ticks) / 2;
+        tracker_.record(tick * base_, shares(state, tick));
+        ++out.steps;
+      }
+    out.stop = tick * base_;
+    out.crossings = tracker_.times;
+    out.factorisations = static_cast<long>(factors_.size());
+    return out;
   }
 
  private:
   const RcNetwork &net_;
   const System &system_;
-  double ramp_, settle_;
-  long limit_;
+  const TransientOptions &options_;
+  long long ramp_ticks_;
+  double base_;
   Tracker tracker_;
-  Vector state_;
-  double time_ = 0;
-  long steps_ = 0;
   std::map<double, std::unique_ptr<Factor>> factors_;   // by coefficient of C
 
-  double source(double time) const { return ramp_ > 0 ? std::clamp(time / ramp_, 0.0, 1.0) : 1.0; }
+  double source(double tick) const { return ramp_ticks_ > 0 ? std::min(tick / double(ramp_ticks_), 1.0) : 1.0; }
 
-  Vector shares(double time) const {
+  Vector shares(const Vector &state, double tick) const {
     Vector all(net_.nodes.size());
     for (std::size_t k = 0; k < net_.nodes.size(); ++k)
-      all[k] = system_.unknown[k] >= 0 ? state_[system_.unknown[k]] : source(time);
+      all[k] = system_.unknown[k] >= 0 ? state[system_.unknown[k]] : source(tick);
     return all;
   }
 
   bool settled(const Vector &all) const {
-    return tracker_.missing == 0 && ((all.array() - 1).abs() <= settle_).all();
+    return tracker_.missing == 0 && ((all.array() - 1).abs() <= options_.settle).all();
   }
 
-  // count steps from begin, the last landing on end; count < 0 runs until settled
-  void segment(double begin, double end, double step, long count) {
-    for (long i = 1; count < 0 || i <= count; ++i) {
-      if (steps_ >= limit_)
-        throw std::runtime_error(net_label(net_.name) + ": the transient has not settled after " +
-                                 std::to_string(steps_) + " steps of " + number(step) + " s");
-      double next = i == count ? end : begin + step * i;
-      advance(step, next, i <= euler_steps);
-      ++steps_;
-      Vector all = shares(next);
-      tracker_.record(next, all);
-      if (count < 0 && settled(all))
-        return;
-    }
-  }
-
-  void advance(double step, double next, bool euler) {
-    Vector charge = system_.capacitance.cwiseProduct(state_);
-    Vector right;
-    double coefficient;
+  Vector advance(const Vector &state, double begin, double ticks, bool euler) {
+    double step = ticks * base_;
+    Vector charge = system_.capacitance.cwiseProduct(state);
     if (euler) {
-      coefficient = 1 / step;
-      right = coefficient * charge + system_.drive * source(next);
-    } else {
-      coefficient = 2 / step;
-      right = coefficient * charge - system_.conductance * state_ + system_.drive * (source(time_) + source(next));
+      double coefficient = 1 / step;
+      return factor(coefficient).solve(coefficient * charge + system_.drive * source(begin + ticks));
     }
-    state_ = factor(coefficient).solve(right);
-    time_ = next;
+    double coefficient = 2 / step;
+    return factor(coefficient)
+        .solve(coefficient * charge - system_.conductance * state +
+               system_.drive * (source(begin) + source(begin + ticks)));
   }
 
-  // LU of G + coefficient·C, once per coefficient
+  // LDLT of G + coefficient·C, once per coefficient. With the driver forced the
+  // matrix is symmetric positive definite, and behind a Thevenin resistance too.
   const Factor &factor(double coefficient) {
     auto found = factors_.find(coefficient);
     if (found != factors_.end())
@@ -320,11 +405,11 @@ class Integration {
     for (long k = 0; k < matrix.rows(); ++k)
       matrix.coeffRef(k, k) += coefficient * system_.capacitance[k];
     matrix.makeCompressed();
-    auto lu = std::make_unique<Factor>();
-    lu->compute(matrix);
-    if (lu->info() != Eigen::Success)
-      throw std::runtime_error(net_label(net_.name) + ": sparse LU failed: " + lu->lastErrorMessage());
-    return *factors_.emplace(coefficient, std::move(lu)).first->second;
+    auto ldlt = std::make_unique<Factor>();
+    ldlt->compute(matrix);
+    if (ldlt->info() != Eigen::Success)
+      throw std::runtime_error(net_label(net_.name) + ": the sparse LDLT factorisation failed");
+    return *factors_.emplace(coefficient, std::move(ldlt)).first->second;
   }
 };
 
@@ -351,14 +436,17 @@ std::vector<double> largest_delays(const RcNetwork &net, const Source &source, c
   return largest;
 }
 
-// Largest share of the largest delay by which the two runs differ; throws above tolerance.
+// Largest share by which the two runs differ; throws above tolerance. Each node
+// is judged against the larger of the net's largest delay and its own, so that
+// a branch that ends at no sink is held to its own delay and not to a stub's.
 double compare_runs(const RcNetwork &net, const Source &source, const TransientOptions &options, const Run &full,
                     const Run &half) {
   std::vector<double> largest = largest_delays(net, source, options.thresholds, half.crossings);
   double worst = 0;
   for (std::size_t k = 0; k < net.nodes.size(); ++k)
     for (std::size_t j = 0; j < options.thresholds.size(); ++j) {
-      double share = std::fabs(full.crossings[k][j] - half.crossings[k][j]) / largest[j];
+      double own = half.crossings[k][j] - options.thresholds[j] * edge_ramp(source);
+      double share = std::fabs(full.crossings[k][j] - half.crossings[k][j]) / std::max(largest[j], own);
       if (!(share <= options.half_step_tolerance))
         throw std::runtime_error(net_label(net.name) + ": the " + number(100 * options.thresholds[j]) +
                                  "% crossing of node " + net.nodes[k] + " moves by " + number(100 * share) +
@@ -383,41 +471,68 @@ double time_scale(const RcNetwork &net, double source_ohms) {
   return (farthest + source_ohms) * total_capacitance(net);
 }
 
-double choose_step(const RcNetwork &net, const Source &source, double run_length) {
+double run_length(const RcNetwork &net, const Source &source, double settle) {
   check_source(net, source);
+  if (!(settle > 0 && settle < 1))
+    refuse(net, "settle share " + number(settle) + " is not inside the swing");
   double scale = time_scale(net, edge_ohms(source));
   if (!(scale > 0))
     refuse(net, "no resistance between the source and the sinks");
-
-  double step = scale / steps_per_scale;
-  if (edge_ramp(source) > 0)
-    step = std::min(step, edge_ramp(source) / steps_per_ramp);
-  return std::max(step, run_length * least_step_share);
+  return edge_ramp(source) + std::log(1 / settle) * scale;
 }
 
 double source_crossing(const Source &source, double fraction) {
   return source.start + fraction * edge_ramp(source);
 }
 
-TransientResult simulate(const RcNetwork &net, const Source &source, const TransientOptions &options) {
-  check_source(net, source);
-  check_options(net, options);
-  double scale = time_scale(net, edge_ohms(source));
-  double run_length = edge_ramp(source) + std::log(1 / options.settle) * scale;
-  double step = choose_step(net, source, run_length);
+double trapezoidal_error(const std::array<double, 4> &times, const std::array<double, 4> &values) {
+  double step = times[3] - times[2];
+  double third = third_difference<double>(times, values[0], values[1], values[2], values[3]);
+  return step * step * step / 2 * std::fabs(third);
+}
 
-  // full step, then half of it
+void StepControl::limit(int level) { level_ = std::min(level_, level); }
+
+bool StepControl::judge(double error, double tolerance) {
+  if (error > tolerance && level_ > 0) {
+    --level_;
+    quiet_ = 0;
+    return false;
+  }
+  quiet_ = error < tolerance / 4 ? quiet_ + 1 : 0;
+  if (quiet_ == 3) {
+    level_ = std::min(level_ + 1, top_);
+    quiet_ = 0;
+  }
+  return true;
+}
+
+TransientResult simulate(const RcNetwork &net, const Source &source, const TransientOptions &options) {
+  check_options(net, options);
+  double length = run_length(net, source, options.settle);
+
+  // base step, shortened so that the ramp ends on a whole number of them
+  double base = length * base_share;
+  long long ramp_ticks = 0;
+  if (edge_ramp(source) > 0) {
+    ramp_ticks = std::max(1LL, static_cast<long long>(std::ceil(edge_ramp(source) / base * (1 - 1e-12))));
+    base = edge_ramp(source) / double(ramp_ticks);
+  }
+
   System system = build_system(net, source);
-  Run full = Integration(net, system, source, options, options.max_steps).run(step);
+  Run full = Integration(net, system, options, ramp_ticks, base).run();
   TransientResult result;
   if (options.check_half_step) {
-    Run half = Integration(net, system, source, options, 2 * options.max_steps).run(step / 2);
+    Run half = Integration(net, system, options, ramp_ticks, base).replay(full.taken);
     result.half_step_error = compare_runs(net, source, options, full, half);
+    result.replay_factorisations = half.factorisations;
   }
 
   // absolute times
-  result.step = step;
+  result.base_step = base;
   result.steps = full.steps;
+  result.retaken = full.retaken;
+  result.factorisations = full.factorisations;
   result.stop = source.start + full.stop;
   result.crossings = full.crossings;
   for (std::vector<double> &node : result.crossings)

@@ -1,6 +1,7 @@
 // Transient response of an RC network to a ramp, for the wire-delay solvers.
 #pragma once
 
+#include <array>
 #include <string>
 #include <vector>
 
@@ -20,15 +21,19 @@ struct Source {
 
 struct TransientOptions {
   std::vector<double> thresholds = {0.2, 0.5, 0.8};   // fractions of the swing from v0 to v1
-  long max_steps = 2000000;
+  long max_steps = 2000000;          // steps tried, retaken ones included
   double settle = 1e-3;              // share of the swing
+  double truncation_tolerance = 1e-5;   // share of the swing, per step and node
   bool check_half_step = true;
   double half_step_tolerance = 1e-3; // share of the largest delay
 };
 
 struct TransientResult {
-  double step = 0;    // s
-  long steps = 0;
+  double base_step = 0;   // s; every step is a power-of-two multiple of it
+  long steps = 0;         // accepted steps of the first run
+  long retaken = 0;       // steps of the first run over the tolerance, taken again
+  long factorisations = 0;          // first run
+  long replay_factorisations = 0;   // second run, 0 without it
   double stop = 0;    // s
   std::vector<std::vector<double>> crossings;   // [node][threshold], s
   double half_step_error = 0;   // largest share of the largest delay, 0 without the check
@@ -38,11 +43,37 @@ struct TransientResult {
 // sink plus source_ohms, times the total capacitance.
 double time_scale(const RcNetwork &net, double source_ohms);
 
-// run_length is the expected run time from the start of the edge.
-double choose_step(const RcNetwork &net, const Source &source, double run_length);
+// The run length that the base step divides, from the start of the edge: the
+// ramp plus ln(1/settle) time scales.
+double run_length(const RcNetwork &net, const Source &source, double settle);
 
 // Time at which the source itself crosses fraction of its swing.
 double source_crossing(const Source &source, double fraction);
+
+// Local truncation error of the trapezoidal step from times[2] to times[3],
+// h³/12 times the third derivative, which the third divided difference of the
+// four points gives as six times itself.
+double trapezoidal_error(const std::array<double, 4> &times, const std::array<double, 4> &values);
+
+// Step size as a power of two of the base step. A step over the tolerance is
+// taken again one level down, and three steps in a row under a quarter of it
+// raise the level by one. The base step is the floor, so a step there is kept.
+class StepControl {
+ public:
+  explicit StepControl(int top_level) : top_(top_level) {}
+
+  int level() const { return level_; }
+  void reset() { level_ = 0, quiet_ = 0; }
+  void limit(int level);   // a step that must land on a breakpoint
+
+  // true to keep the step just taken
+  bool judge(double error, double tolerance);
+
+ private:
+  int top_;
+  int level_ = 0;
+  int quiet_ = 0;
+};
 
 TransientResult simulate(const RcNetwork &net, const Source &source, const TransientOptions &options = {});
 

@@ -135,10 +135,12 @@ TEST(Prune, EveryAddedBreakpointIsNeeded) {
   for (bool row_axis : {true, false}) {
     const std::vector<double> &kept = row_axis ? table.index_1 : table.index_2;
     const std::vector<double> &base = row_axis ? base_rows : base_cols;
-    for (double value : kept)
-      if (std::find(base.begin(), base.end(), value) == base.end())
+    for (double value : kept) {
+      if (std::find(base.begin(), base.end(), value) == base.end()) {
         EXPECT_GT(pecan::worst_miss(smaller_without(row_axis, value), dense), 1.0)
             << (row_axis ? "row " : "column ") << value;
+      }
+    }
   }
 }
 

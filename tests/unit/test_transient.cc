@@ -2,10 +2,14 @@
 
 #include <Eigen/Dense>
 
+#include <algorithm>
+#include <array>
+
 #include <chrono>
 #include <cmath>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <stdexcept>
 
 #include "rc/transient.h"
@@ -127,7 +131,7 @@ TEST(Transient, TheveninSourceEqualsTheSingleRcWithBothResistances) {
 
   // The driver pin has no capacitance and jumps halfway at once. The first sample
   // after the start shows the jump, so its 20% crossing is read within one step.
-  EXPECT_LE(result.crossings[0][0], result.step);
+  EXPECT_LE(result.crossings[0][0], result.base_step);
   EXPECT_NEAR(result.crossings[0][2], rc * std::log(5.0 / 2), 1e-3 * rc);
 }
 
@@ -145,55 +149,266 @@ TEST(Transient, LadderStepMatchesTwoExponentials) {
   EXPECT_LE(result.half_step_error, 1e-3);
 }
 
-// step rule
-TEST(Transient, StubAndLongBranchStepFollowsTheSlowestTimeConstant) {
-  RcNetwork net;
-  net.name = "stub_and_branch";
-  net.nodes = {"drv", "stub", "far"};
-  net.sinks = {1, 2};
-  net.resistors = {{0, 1, 20.7}, {0, 2, 2e3}};
-  net.capacitors = {{1, 5e-15}, {2, 170e-15}};
-  double scale = pecan::time_scale(net, 0);
-  EXPECT_NEAR(scale, 2e3 * 175e-15, 1e-18);
+// Exact response of a net with a forced driver and a capacitor at every other
+// node, from the eigenmodes of C^-1/2 G C^-1/2. The error e = u - v obeys
+// e' = u'·1 - C^-1 G e, and a ramp of length T gives each mode
+// q = a (1 - exp(-λt)) / (λT) during the ramp and a decay after it.
+class Modes {
+ public:
+  Modes(const RcNetwork &net, double ramp) : net_(net), ramp_(ramp) {
+    std::size_t count = net.nodes.size();
+    for (std::size_t k = 0; k < count; ++k)
+      if (k != net.driver)
+        index_[k] = unknowns_++;
+    Eigen::MatrixXd conductance = Eigen::MatrixXd::Zero(unknowns_, unknowns_);
+    Eigen::VectorXd capacitance = Eigen::VectorXd::Zero(unknowns_);
+    for (const auto &resistor : net.resistors) {
+      double g = 1 / resistor.ohms;
+      bool a = resistor.a != net.driver, b = resistor.b != net.driver;
+      if (a)
+        conductance(index_[resistor.a], index_[resistor.a]) += g;
+      if (b)
+        conductance(index_[resistor.b], index_[resistor.b]) += g;
+      if (a && b) {
+        conductance(index_[resistor.a], index_[resistor.b]) -= g;
+        conductance(index_[resistor.b], index_[resistor.a]) -= g;
+      }
+    }
+    for (const auto &capacitor : net.capacitors)
+      if (capacitor.node != net.driver)
+        capacitance[index_[capacitor.node]] += capacitor.farads;
+    root_ = capacitance.cwiseSqrt();
+    Eigen::MatrixXd scaled = root_.cwiseInverse().asDiagonal() * conductance * root_.cwiseInverse().asDiagonal();
+    modes_.compute(scaled);
+    weights_ = modes_.eigenvectors().transpose() * root_;
+  }
 
-  auto result = pecan::simulate(net, edge(Source::Kind::ramp, 4e-9));
-  EXPECT_NEAR(result.step, scale / 2000, 1e-3 * scale / 2000);
-  EXPECT_LT(result.steps, 100000);
-  for (const std::vector<double> &node : result.crossings)
-    for (double time : node)
-      EXPECT_TRUE(std::isfinite(time));
-  EXPECT_LT(result.crossings[1][1], result.crossings[2][1]);
+  double share(std::size_t node, double t) const {
+    double input = ramp_ > 0 ? std::clamp(t / ramp_, 0.0, 1.0) : 1.0;
+    if (node == net_.driver)
+      return input;
+    Eigen::ArrayXd lambda = modes_.eigenvalues().array();
+    Eigen::ArrayXd q;
+    if (ramp_ == 0)
+      q = weights_.array() * (-lambda * t).exp();
+    else if (t <= ramp_)
+      q = weights_.array() * (1 - (-lambda * t).exp()) / (lambda * ramp_);
+    else
+      q = weights_.array() * (1 - (-lambda * ramp_).exp()) / (lambda * ramp_) * (-lambda * (t - ramp_)).exp();
+    long i = index_.at(node);
+    return input - modes_.eigenvectors().row(i).dot(q.matrix()) / root_[i];
+  }
+
+  double crossing(std::size_t node, double fraction, double high) const {
+    return bisect([&](double t) { return share(node, t); }, fraction, high);
+  }
+
+ private:
+  const RcNetwork &net_;
+  double ramp_;
+  std::map<std::size_t, long> index_;
+  long unknowns_ = 0;
+  Eigen::VectorXd root_, weights_;
+  Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd> modes_;
+};
+
+// the kit template's seven input transitions, 20 to 80%, as full ramps
+std::vector<double> template_ramps() {
+  std::vector<double> ramps;
+  for (double transition : {18.6e-12, 96.6e-12, 174e-12, 329.4e-12, 640.8e-12, 1263e-12, 2507.4e-12})
+    ramps.push_back(transition / 0.6);
+  return ramps;
 }
 
-TEST(Transient, StepSourceTakesAPositiveStep) {
-  RcNetwork net = single_rc(1e3, 100e-15);
-  Source ramp_zero = edge(Source::Kind::ramp, 0);
-  Source step = edge(Source::Kind::step, 1e-9);   // a step ignores its ramp
-  double rc = 100e-12;
-  for (const Source &source : {ramp_zero, step}) {
-    auto result = pecan::simulate(net, source);
-    EXPECT_NEAR(result.step, rc / 2000, 1e-18);
-    expect_close(result.crossings[1][1], rc * std::log(2.0), rc * std::log(2.0));
+// A 10 um stub with its sink beside a 2 mm branch of Metal2 that ends at no
+// sink, in segments with half of each segment's capacitance at either end.
+RcNetwork stub_beside_branch() {
+  RcNetwork net;
+  net.name = "stub_beside_branch";
+  net.nodes = {"drv"};
+  auto segments = [&](int count, double ohms, double farads) {
+    std::size_t from = 0;
+    for (int k = 0; k < count; ++k) {
+      std::size_t to = net.nodes.size();
+      net.nodes.push_back("n" + std::to_string(to));
+      net.resistors.push_back({from, to, ohms});
+      net.capacitors.push_back({from, farads / 2});
+      net.capacitors.push_back({to, farads / 2});
+      from = to;
+    }
+    return from;
+  };
+  std::size_t sink = segments(2, 0.515 * 5, 0.0930e-15 * 5);
+  net.capacitors.push_back({sink, 2e-15});
+  net.sinks = {sink};
+  segments(40, 0.515 * 50, 0.0930e-15 * 50);
+  return net;
+}
+
+// every node but the driver at 20, 50 and 80%, within 0.1% of the larger of
+// the sinks' largest delay and the node's own
+void expect_modes(const RcNetwork &net, double ramp, const std::string &label) {
+  Modes exact(net, ramp);
+  auto result = pecan::simulate(net, edge(Source::Kind::ramp, ramp));
+  EXPECT_LE(result.half_step_error, 1e-3) << label;
+  const std::vector<double> thresholds = pecan::TransientOptions().thresholds;
+  std::vector<std::vector<double>> reference(net.nodes.size());
+  for (std::size_t k = 0; k < net.nodes.size(); ++k)
+    for (double fraction : thresholds)
+      reference[k].push_back(exact.crossing(k, fraction, ramp + 1e-8));
+  for (std::size_t j = 0; j < thresholds.size(); ++j) {
+    double sinks = 0;
+    for (std::size_t sink : net.sinks)
+      sinks = std::max(sinks, reference[sink][j] - thresholds[j] * ramp);
+    for (std::size_t k = 0; k < net.nodes.size(); ++k) {
+      if (k == net.driver)
+        continue;
+      double scale = std::max(sinks, reference[k][j] - thresholds[j] * ramp);
+      EXPECT_NEAR(result.crossings[k][j], reference[k][j], 1e-3 * scale)
+          << label << " node " << net.nodes[k] << " at " << thresholds[j];
+    }
   }
 }
 
-TEST(Transient, StepIsNeverBelowAMillionthOfTheRun) {
-  RcNetwork net = single_rc(1e3, 100e-15);
-  EXPECT_DOUBLE_EQ(pecan::choose_step(net, edge(Source::Kind::ramp, 1e-3), 1e-3), 1e-9);
-  EXPECT_DOUBLE_EQ(pecan::choose_step(net, edge(Source::Kind::ramp, 1e-12), 1e-9), 1e-14);
+// step rule
+TEST(Transient, BaseStepIsAMillionthOfTheRunAndDividesTheRamp) {
+  RcNetwork net = ladder(500, 40e-15, 1500, 120e-15);
+  double rc = pecan::time_scale(net, 0);
+  EXPECT_NEAR(rc, 2000 * 160e-15, 1e-20);
+
+  auto step = pecan::simulate(net, edge(Source::Kind::step, 1e-9));   // a step ignores its ramp
+  EXPECT_DOUBLE_EQ(step.base_step, std::log(1e3) * rc * 1e-6);
+  EXPECT_DOUBLE_EQ(pecan::run_length(net, edge(Source::Kind::step, 1e-9), 1e-3), std::log(1e3) * rc);
+
+  double ramp = 100e-12;
+  auto ramped = pecan::simulate(net, edge(Source::Kind::ramp, ramp));
+  double length = ramp + std::log(1e3) * rc;
+  EXPECT_LE(ramped.base_step, length * 1e-6);
+  EXPECT_GT(ramped.base_step, length * 1e-6 * (1 - 1e-3));
+  double ticks = ramp / ramped.base_step;
+  EXPECT_NEAR(ticks, std::round(ticks), 1e-6);
 }
 
-// A heavy node close to the driver makes the scale far longer than the light far
-// sink's delay, and a step into it is then too coarse to agree with its half.
-TEST(Transient, HalfStepDisagreementNamesTheNet) {
+TEST(Transient, EachStepSizeIsFactoredOnce) {
+  auto result = pecan::simulate(line(100, 10, 2e-15), edge(Source::Kind::ramp, 2507.4e-12 / 0.6));
+  // trapezoidal levels up to 2^20 and one backward-Euler size, which shares a matrix with level 1
+  EXPECT_GE(result.factorisations, 2);
+  EXPECT_LE(result.factorisations, 21);
+  EXPECT_LE(result.replay_factorisations, 22);
+}
+
+// A heavy node close to the driver beside a light far sink: the time scale is a
+// thousand times the delay, and the step must still follow each node.
+TEST(Transient, LopsidedStepMatchesBothSingleRcs) {
   RcNetwork net;
   net.name = "lopsided";
   net.nodes = {"drv", "heavy", "light"};
   net.sinks = {1, 2};
   net.resistors = {{0, 1, 1.0}, {0, 2, 1e3}};
   net.capacitors = {{1, 1e-12}, {2, 1e-15}};
-  expect_error([&] { pecan::simulate(net, edge(Source::Kind::step, 0)); },
-               {"net lopsided", "half the step"});
+  auto result = pecan::simulate(net, edge(Source::Kind::step, 0));
+  EXPECT_LE(result.half_step_error, 1e-3);
+  double rc = 1e-12;
+  for (std::size_t node : {1, 2}) {
+    expect_close(result.crossings[node][0], rc * std::log(1 / 0.8), rc * std::log(5.0));
+    expect_close(result.crossings[node][1], rc * std::log(2.0), rc * std::log(5.0));
+    expect_close(result.crossings[node][2], rc * std::log(5.0), rc * std::log(5.0));
+  }
+}
+
+TEST(Transient, StubBesideALongBranchMatchesItsEigenmodes) {
+  RcNetwork net = stub_beside_branch();
+  expect_modes(net, 0, "step");
+  for (double ramp : template_ramps())
+    expect_modes(net, ramp, "ramp " + std::to_string(ramp * 1e12) + " ps");
+}
+
+TEST(Transient, SlowRampOnAHundredSegmentLineTakesAFewHundredSteps) {
+  RcNetwork net = line(100, 10, 2e-15);
+  double ramp = 2507.4e-12 / 0.6;
+  auto result = pecan::simulate(net, edge(Source::Kind::ramp, ramp));
+  std::cout << "100-segment line under a " << ramp * 1e12 << " ps ramp: " << result.steps << " steps, "
+            << result.retaken << " retaken, " << result.factorisations << " factorisations\n";
+  EXPECT_LE(result.steps, 400);
+  expect_modes(net, ramp, "slow ramp");
+}
+
+// the truncation error estimate and the step control
+TEST(TruncationError, CubicGivesItsThirdDerivative) {
+  // x = 2t³ has x''' = 12, so a step of 0.5 errs by 0.5³/12·12 = 0.125
+  std::array<double, 4> times = {0, 1, 1.5, 2}, values;
+  for (std::size_t k = 0; k < 4; ++k)
+    values[k] = 2 * times[k] * times[k] * times[k];
+  EXPECT_NEAR(pecan::trapezoidal_error(times, values), 0.125, 1e-12);
+  for (double &value : values)
+    value = -value;
+  EXPECT_NEAR(pecan::trapezoidal_error(times, values), 0.125, 1e-12);
+
+  // a parabola is integrated exactly
+  for (std::size_t k = 0; k < 4; ++k)
+    values[k] = 3 * times[k] * times[k] - times[k];
+  EXPECT_NEAR(pecan::trapezoidal_error(times, values), 0, 1e-12);
+}
+
+TEST(TruncationError, StepJustUnderTheToleranceIsKeptAndJustOverIsRetaken) {
+  // x = t³, whose step h errs by h³/2
+  double tolerance = 1e-5;
+  double limit = std::cbrt(2 * tolerance);
+  auto error = [](double step) {
+    std::array<double, 4> times = {0, step, 2 * step, 3 * step}, values;
+    for (std::size_t k = 0; k < 4; ++k)
+      values[k] = times[k] * times[k] * times[k];
+    return pecan::trapezoidal_error(times, values);
+  };
+
+  pecan::StepControl control(20);
+  for (int k = 0; k < 12; ++k)
+    control.judge(0, tolerance);
+  ASSERT_EQ(control.level(), 4);
+  EXPECT_TRUE(control.judge(error(limit * 0.999), tolerance));
+  EXPECT_EQ(control.level(), 4);
+  EXPECT_FALSE(control.judge(error(limit * 1.001), tolerance));
+  EXPECT_EQ(control.level(), 3);
+}
+
+TEST(TruncationError, ThreeQuietStepsInARowDoubleTheStep) {
+  double tolerance = 1e-5;
+  pecan::StepControl control(20);
+  control.judge(0.24 * tolerance, tolerance);
+  control.judge(0.24 * tolerance, tolerance);
+  control.judge(0.26 * tolerance, tolerance);   // not under a quarter: the count starts again
+  EXPECT_EQ(control.level(), 0);
+  control.judge(0.24 * tolerance, tolerance);
+  control.judge(0.24 * tolerance, tolerance);
+  EXPECT_EQ(control.level(), 0);
+  control.judge(0.24 * tolerance, tolerance);
+  EXPECT_EQ(control.level(), 1);
+
+  // the base step is the floor, and the top level the ceiling
+  pecan::StepControl floor(20);
+  EXPECT_TRUE(floor.judge(10 * tolerance, tolerance));
+  EXPECT_EQ(floor.level(), 0);
+  pecan::StepControl ceiling(2);
+  for (int k = 0; k < 30; ++k)
+    ceiling.judge(0, tolerance);
+  EXPECT_EQ(ceiling.level(), 2);
+
+  // a breakpoint lowers the level and a reset returns it to the base
+  ceiling.limit(1);
+  EXPECT_EQ(ceiling.level(), 1);
+  ceiling.limit(2);
+  EXPECT_EQ(ceiling.level(), 1);
+  ceiling.reset();
+  EXPECT_EQ(ceiling.level(), 0);
+}
+
+// With a tolerance ten thousand times too loose the steps are too coarse to
+// agree with their halves, and the check names the net.
+TEST(Transient, HalfStepDisagreementNamesTheNet) {
+  pecan::TransientOptions options;
+  options.truncation_tolerance = 1e-1;
+  expect_error([&] { pecan::simulate(stub_beside_branch(), edge(Source::Kind::ramp, 31e-12), options); },
+               {"net stub_beside_branch", "half the step"});
 }
 
 TEST(Transient, TinyStepLimitNamesTheNet) {
@@ -261,8 +476,8 @@ TEST(Transient, HundredSegmentLineMatchesItsEigenmodes) {
   auto result = pecan::simulate(net, edge(Source::Kind::step, 0));
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
   expect_close(result.crossings[segments][1], exact, exact);
-  std::cout << "100-segment line: " << result.steps << " steps of " << result.step << " s and the half-step run in "
-            << seconds << " s\n";
+  std::cout << "100-segment line: " << result.steps << " steps from " << result.base_step
+            << " s and the half-step run in " << seconds << " s\n";
 }
 
 // validation

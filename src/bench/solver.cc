@@ -1,4 +1,4 @@
-#include "rc/solver_bench.h"
+#include "bench/solver.h"
 
 #include <algorithm>
 #include <atomic>
@@ -11,10 +11,10 @@
 #include <thread>
 
 #include "cell/netlist.h"
-#include "characterise/characterise.h"
 #include "characterise/decks.h"
 #include "rc/spef.h"
 #include "spice/cache.h"
+#include "spice/kit.h"
 #include "spice/measure.h"
 #include "spice/runner.h"
 #include "spice/template.h"
@@ -250,7 +250,8 @@ std::vector<BenchRow> run_solver_bench(const BenchOptions &options) {
         throw std::runtime_error(where + ": ngspice failed (exit " + std::to_string(run.exit_code) + ")");
       std::vector<std::vector<double>> reference = read_bench(run.output, where, item.sinks.size(), thresholds.size());
 
-      BenchRow row{item.net, source.label, {}, solver_seconds, run.cpu_seconds};
+      BenchRow row{item.net, source.label, {}, solver_seconds, run.cpu_seconds, result.steps, result.retaken,
+                   result.factorisations + result.replay_factorisations};
       for (std::size_t j = 0; j < thresholds.size(); ++j) {
         std::vector<double> solver, ngspice;
         double source_time = source_crossing(source.source, thresholds[j]);
@@ -265,6 +266,20 @@ std::vector<BenchRow> run_solver_bench(const BenchOptions &options) {
   return rows;
 }
 
+double median_speedup(const std::vector<BenchRow> &rows) {
+  if (rows.empty())
+    throw std::runtime_error("solver bench: no runs to take a median speed over");
+  std::vector<double> ratios;
+  for (const BenchRow &row : rows) {
+    if (!(row.solver_seconds > 0) || !(row.ngspice_seconds > 0))
+      throw std::runtime_error("solver bench: " + row.net + " " + row.source + " has a time that is not positive");
+    ratios.push_back(row.ngspice_seconds / row.solver_seconds);
+  }
+  std::sort(ratios.begin(), ratios.end());
+  std::size_t middle = ratios.size() / 2;
+  return ratios.size() % 2 ? ratios[middle] : (ratios[middle - 1] + ratios[middle]) / 2;
+}
+
 std::string solver_bench_report(const std::vector<BenchRow> &rows, const std::string &command) {
   std::ostringstream out;
   out << "# Transient solver against ngspice\n\n";
@@ -273,23 +288,33 @@ std::string solver_bench_report(const std::vector<BenchRow> &rows, const std::st
          "Thevenin resistance. PECAN's solver reads the net's SPEF, and ngspice simulates the generator's SPICE "
          "twin of the same net at tight tolerances. The error at each threshold is the largest difference in "
          "crossing time over the sinks, divided by the net's largest delay from the source's crossing to a sink's "
-         "at that threshold. The solver's time is the wall time of both of its runs (the second at half the "
-         "step), and ngspice's the user and system time of its process, start-up included, on the same net and "
-         "source in the same run.\n\n";
-  out << "| net | source | error at 20% | error at 50% | error at 80% | solver (ms) | ngspice (ms) |\n";
-  out << "|---|---|---|---|---|---|---|\n";
-  char line[256];
-  double worst = 0;
+         "at that threshold. The solver's step is set by its local truncation error. Steps are those the first "
+         "run kept (retaken ones in parentheses), and factorisations count both runs, the second replaying the "
+         "first at half of every step. The solver's time is the wall time of both of its runs, and ngspice's the "
+         "user and system time of its process, start-up included, on the same net and source in the same run. "
+         "Speed is ngspice's time divided by the solver's.\n\n";
+  out << "| net | source | error at 20% | error at 50% | error at 80% | steps | factorisations | solver (ms) | "
+         "ngspice (ms) | speed |\n";
+  out << "|---|---|---|---|---|---|---|---|---|---|\n";
+  char line[320];
+  double worst = 0, slowest = 0;
+  bool first = true;
   for (const BenchRow &row : rows) {
-    std::snprintf(line, sizeof line, "| %s | %s | %.4f%% | %.4f%% | %.4f%% | %.1f | %.1f |\n", row.net.c_str(),
-                  row.source.c_str(), row.error_share.at(0) * 100, row.error_share.at(1) * 100,
-                  row.error_share.at(2) * 100, row.solver_seconds * 1e3, row.ngspice_seconds * 1e3);
+    double speed = row.ngspice_seconds / row.solver_seconds;
+    std::snprintf(line, sizeof line, "| %s | %s | %.4f%% | %.4f%% | %.4f%% | %ld (%ld) | %ld | %.2f | %.1f | %.1f |\n",
+                  row.net.c_str(), row.source.c_str(), row.error_share.at(0) * 100, row.error_share.at(1) * 100,
+                  row.error_share.at(2) * 100, row.steps, row.retaken, row.factorisations, row.solver_seconds * 1e3,
+                  row.ngspice_seconds * 1e3, speed);
     out << line;
     for (double error : row.error_share)
       worst = std::max(worst, error);
+    slowest = first ? speed : std::min(slowest, speed);
+    first = false;
   }
-  std::snprintf(line, sizeof line, "\nThe worst error is %.4f%% of the net's largest delay, against a bound of 1%%.\n",
-                worst * 100);
+  std::snprintf(line, sizeof line,
+                "\nThe worst error is %.4f%% of the net's largest delay, against a bound of 1%%. The solver is a "
+                "median of %.1f times as fast as ngspice, against a floor of 10, and %.1f times at the slowest.\n",
+                worst * 100, median_speedup(rows), slowest);
   out << line;
   return out.str();
 }

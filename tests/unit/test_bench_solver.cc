@@ -1,9 +1,11 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <stdexcept>
 
-#include "rc/solver_bench.h"
+#include "bench/solver.h"
 #include "support.h"
 
 namespace {
@@ -83,6 +85,34 @@ TEST(SolverBench, SinksMapToTwinPorts) {
   EXPECT_THROW(pecan::twin_port("drv:Y"), std::runtime_error);
   EXPECT_THROW(pecan::twin_port("rcvx:A"), std::runtime_error);
   EXPECT_THROW(pecan::twin_port("rcv:A"), std::runtime_error);
+}
+
+pecan::BenchRow timed(double solver, double ngspice) {
+  pecan::BenchRow row;
+  row.net = "line_mid";
+  row.source = "ramp 96.6 ps";
+  row.solver_seconds = solver;
+  row.ngspice_seconds = ngspice;
+  return row;
+}
+
+TEST(SolverBench, MedianSpeedupInEitherOrder) {
+  // ratios 2, 40 and 10
+  std::vector<pecan::BenchRow> rows = {timed(1e-3, 2e-3), timed(1e-3, 40e-3), timed(2e-3, 20e-3)};
+  EXPECT_DOUBLE_EQ(pecan::median_speedup(rows), 10);
+  std::reverse(rows.begin(), rows.end());
+  EXPECT_DOUBLE_EQ(pecan::median_speedup(rows), 10);
+
+  // an even count takes the mean of the middle two
+  rows.push_back(timed(1e-3, 11e-3));
+  EXPECT_DOUBLE_EQ(pecan::median_speedup(rows), 10.5);
+}
+
+TEST(SolverBench, MedianSpeedupRefusesNoRunsOrATimeOfZero) {
+  EXPECT_THROW(pecan::median_speedup({}), std::runtime_error);
+  EXPECT_THROW(pecan::median_speedup({timed(0, 1e-3)}), std::runtime_error);
+  EXPECT_THROW(pecan::median_speedup({timed(1e-3, 0)}), std::runtime_error);
+  EXPECT_THROW(pecan::median_speedup({timed(NAN, 1e-3)}), std::runtime_error);
 }
 
 }  // namespace

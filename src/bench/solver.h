@@ -51,7 +51,13 @@ struct BenchRow {
   std::string net, source;
   std::vector<double> error_share;      // per threshold, worst over the sinks
   double solver_seconds = 0, ngspice_seconds = 0;
+  long steps = 0, retaken = 0;          // first run
+  long factorisations = 0;              // both runs
 };
+
+// Median over the rows of ngspice's time divided by the solver's; throws for
+// no rows or a time that is not positive.
+double median_speedup(const std::vector<BenchRow> &rows);
 
 struct BenchOptions {
   std::string nets_dir = "tests/cases/nets";
