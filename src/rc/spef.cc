@@ -523,6 +523,17 @@ std::vector<RcNetwork> read_spef(const std::string &path) {
   return parse_spef(read_text_file(path), path);
 }
 
+RcNetwork read_spef_net(const std::string &path, const std::string &net) {
+  std::vector<RcNetwork> networks = read_spef(path);
+  for (const RcNetwork &network : networks)
+    if (network.name == net)
+      return network;
+  std::string names;
+  for (const RcNetwork &network : networks)
+    names += (names.empty() ? "" : ", ") + network.name;
+  throw std::runtime_error(path + ": no net " + net + " (the file holds " + (names.empty() ? "none" : names) + ")");
+}
+
 SpefUnits spef_units(const std::string &text, const std::string &origin) {
   Reader reader(origin);
   reader.read(text);

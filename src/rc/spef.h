@@ -19,6 +19,9 @@ struct SpefUnits {
 std::vector<RcNetwork> parse_spef(const std::string &text, const std::string &origin);
 std::vector<RcNetwork> read_spef(const std::string &path);
 
+// One net of a SPEF file by name; throws naming the file and the net when it is absent.
+RcNetwork read_spef_net(const std::string &path, const std::string &net);
+
 // The header units of a SPEF text, which is read and checked whole.
 SpefUnits spef_units(const std::string &text, const std::string &origin);
 

@@ -58,7 +58,7 @@ inline void expect_error(const std::function<void()> &action, const std::vector<
   try {
     action();
     ADD_FAILURE() << "no exception";
-  } catch (const std::runtime_error &error) {
+  } catch (const std::exception &error) {
     for (const std::string &fragment : fragments)
       EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos)
           << "'" << error.what() << "' does not name " << fragment;

@@ -317,4 +317,12 @@ TEST(Spef, GarbledStructureFails) {
   expect_parse_error(replaced(wire_pF, "*DESIGN", "*DESIGNER"), {"test.spef:2:", "unknown keyword *DESIGNER"});
 }
 
+TEST(Spef, NetByNameOrAClearError) {
+  std::string path = std::string(PECAN_SOURCE_DIR) + "/tests/cases/nets/line_long.spef";
+  pecan::RcNetwork net = pecan::read_spef_net(path, "drv_net");
+  EXPECT_EQ(net.name, "drv_net");
+  expect_error([&] { pecan::read_spef_net(path, "clk_net"); }, {"line_long.spef", "no net clk_net", "drv_net"});
+  expect_error([&] { pecan::read_spef_net(path + ".absent", "drv_net"); }, {"line_long.spef.absent"});
+}
+
 }  // namespace
