@@ -10,6 +10,7 @@
 #include <stdexcept>
 #include <thread>
 
+#include "bench/nets.h"
 #include "cell/netlist.h"
 #include "characterise/decks.h"
 #include "rc/spef.h"
@@ -31,11 +32,6 @@ constexpr double thevenin_ohms = 1e3;
 std::string number(double value) { return deck_number(value); }
 
 }  // namespace
-
-std::vector<std::string> bench_nets() {
-  return {"line_short",     "line_mid",       "line_long",   "line_buf8",  "fanout3_balanced",
-          "fanout3_skewed", "fanout3_deep",   "branch_near", "branch_far", "branch_unbalanced"};
-}
 
 std::vector<BenchSource> bench_sources(const std::vector<double> &transitions, double lower, double upper,
                                        double derate) {

@@ -12,9 +12,6 @@
 
 namespace pecan {
 
-// The ten nets of tests/cases/nets, by name.
-std::vector<std::string> bench_nets();
-
 struct BenchSource {
   std::string label;                    // "ramp 96.6 ps"
   Source source;
