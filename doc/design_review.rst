@@ -125,7 +125,8 @@ Serious findings of the first review
      - ``CrossingErrorShare.*`` (the normaliser picked in both orders
        of the sinks, 0.99% and 1.01%, bad input), and the ``solver_error``
        spec row. After the fix of X1 the bench's own run gave a worst error
-       of 0.0004% of the net's largest delay (``reports/solver_bench.md``).
+       of 0.0004% of the net's largest delay, and 0.034% after the step
+       change of X7 (``reports/solver_bench.md``).
 
 Minor findings of the first review
 ----------------------------------
@@ -963,11 +964,14 @@ at most 650,000 steps and 8.2 s, so the fault is caught on a value.
      - The plan was changed. The step is now set by the trapezoidal rule's
        local truncation error, held to 10⁻⁵ of the swing at every node, and
        taken from powers of two of a base step of a millionth of the run, so
-       that each size is factored once (sparse LDLT). A ``make solver-bench``
-       run on 2 workers gave a median of 49 times and at the slowest 31
-       times ngspice's speed, with 66 to 209 steps and at most 36
-       factorisations per pair over both runs. The worst error rose from
-       0.0004% to 0.034% of the net's largest delay.
+       that each size is factored once (sparse LDLT). In the signoff run of
+       ``make check`` on 2 cores at this change, the bench's three runs (one
+       per corner of the specification, at the same time) gave medians of
+       45.9, 40.9 and 40.2 times ngspice's speed, and signoff took 40.2. The
+       slowest pair was 4.1 times (line_mid behind 1 kOhm, 13 ms of wall time
+       for 168 steps while the three runs shared two cores). Each pair took
+       66 to 209 steps and at most 36 factorisations over both runs. The
+       worst error rose from 0.0004% to 0.034% of the net's largest delay.
      - ``TruncationError.*`` (the estimate on a cubic, a step just under the
        tolerance kept and one just over retaken, three quiet steps doubling
        the size), ``Transient.SlowRampOnAHundredSegmentLineTakesAFewHundredSteps``
