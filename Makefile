@@ -10,7 +10,7 @@ CELLS ?= sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nand3_1,sg13g2_buf_8,sg13g2_a21oi_2,
 STEP = .ci/step
 START := $(shell date +%s)
 
-.PHONY: all deps build lib relib fault-binary solver-bench check unit pending yosys nets-sta fault-tree equivalence signoff print-pecan
+.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench check unit pending yosys nets-sta fault-tree equivalence signoff print-pecan
 
 all: lib
 
@@ -42,6 +42,12 @@ fault-binary: build
 solver-bench:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
 	  $(PECAN) solver-bench --report $$out/solver_bench.md --work $$out --jobs $(JOBS)
+
+# Run by signoff as the Elmore-bound bench; it prints largest_ratio and writes
+# the moments and pi report.
+elmore-bench:
+	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; mkdir -p $$out; \
+	  $(PECAN) elmore-bench --lib build/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/rc_models.md
 
 unit: build
 	@$(STEP) "build unit tests" cmake --build $(BUILD) --target pecan_tests -j $(JOBS)

@@ -19,6 +19,7 @@
 #include "characterise/report.h"
 #include "liberty/writer.h"
 #include "project/pending.h"
+#include "bench/elmore.h"
 #include "bench/solver.h"
 #include "report/histogram.h"
 #include "spice/template.h"
@@ -35,6 +36,7 @@ const char *usage =
     "                  [--jobs N] [--pdk-root DIR] [--templates DIR]\n"
     "       pecan histogram --csv FILE --report FILE\n"
     "       pecan solver-bench --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
+    "       pecan elmore-bench --lib FILE --report FILE [--nets DIR]\n"
     "       pecan --version\n";
 
 std::vector<std::string> split_list(const std::string &text) {
@@ -191,6 +193,26 @@ int run_solver_bench(int argc, char **argv) {
   return 0;
 }
 
+int run_elmore_bench(int argc, char **argv) {
+  auto options = parse_options(argc, argv, 2, {"lib", "report", "nets"});
+  for (const char *required : {"lib", "report"})
+    if (!options.count(required))
+      throw std::runtime_error(std::string("elmore-bench needs --") + required + "\n" + usage);
+  std::string nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
+
+  std::vector<pecan::NetModels> nets = pecan::run_elmore_bench(nets_dir, options["lib"]);
+  std::string command = "signoff run signoff/pecan.toml (bench elmore, make elmore-bench)";
+  pecan::write_text_file(options["report"], pecan::rc_models_report(nets, command));
+  pecan::ElmoreRatio largest = pecan::largest_ratio(nets);
+  std::size_t count = 0;
+  for (const pecan::NetModels &net : nets)
+    count += net.nodes.size();
+  std::cout << count << " nodes of " << nets.size() << " nets; the largest ratio is at " << largest.net << " "
+            << largest.node << "\n";
+  std::cout << "largest_ratio = " << largest.ratio << "\n";
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -204,6 +226,8 @@ int main(int argc, char **argv) {
       return run_delay_equivalence(argc, argv);
     if (command == "solver-bench")
       return run_solver_bench(argc, argv);
+    if (command == "elmore-bench")
+      return run_elmore_bench(argc, argv);
     if (command == "histogram")
       return run_histogram(argc, argv);
     if (command == "--version" || command == "version") {

@@ -155,8 +155,10 @@ TwoPole two_pole(const std::array<double, 3> &moments) {
     return fall_back("a coefficient is not finite");
 
   double discriminant = fit.b1 * fit.b1 - 4 * fit.b2;
-  if (!(fit.b2 > 0 && fit.b1 > 0 && discriminant > 0))
-    return fall_back("the poles are not real, negative and distinct");
+  if (!(discriminant > 0))
+    return fall_back(discriminant < 0 ? "complex poles" : "a double pole");
+  if (!(fit.b2 > 0 && fit.b1 > 0))
+    return fall_back("a pole that is not negative");
   double root = std::sqrt(discriminant);
   fit.p1 = (-fit.b1 + root) / (2 * fit.b2);
   fit.p2 = (-fit.b1 - root) / (2 * fit.b2);

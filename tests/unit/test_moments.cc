@@ -157,8 +157,13 @@ TEST(TwoPole, ComplexOrPositivePolesFallBack) {
   // b1 = 1, b2 = 1 from m1 = -1, m2 = 0: complex poles
   auto complex = pecan::two_pole({-1e-12, 0, 1e-36});
   EXPECT_TRUE(complex.fallback);
-  EXPECT_NE(complex.reason.find("not real"), std::string::npos) << complex.reason;
+  EXPECT_NE(complex.reason.find("complex"), std::string::npos) << complex.reason;
   expect_relative(pecan::two_pole_crossing(complex, 0.5), 1e-12 * std::log(2.0), 1e-9);
+
+  // m1 = -1, m2 = 0.9, m3 = -0.9 (in ps): b1 = 0 and b2 = -0.9 ps², so one pole is positive
+  auto positive = pecan::two_pole({-1e-12, 0.9e-24, -0.9e-36});
+  EXPECT_TRUE(positive.fallback);
+  EXPECT_NE(positive.reason.find("not negative"), std::string::npos) << positive.reason;
 }
 
 TEST(TwoPole, LadderWithoutAZeroIsExact) {
