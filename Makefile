@@ -37,7 +37,8 @@ relib: build
 fault-binary: build
 	cp $(BUILD)/pecan build/pecan
 
-# Run by signoff as the solver bench; it prints worst_error_pct. Signoff gives
+# Run by signoff as the solver bench; it prints worst_error_pct and
+# median_speedup. Signoff gives
 # each run its own folder in SIGNOFF_DIR, and runs may overlap.
 solver-bench:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \

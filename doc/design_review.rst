@@ -13,7 +13,8 @@ another reviewer who had no part in them, the rows from V1 on from a review of
 the input capacitance change by a third, the rows from W1 on from a review of
 the power, linear-fit, histogram and fault changes by a fourth, and the rows
 from X1 on from a review of the SPEF reader, test nets, solver and solver bench
-by a fifth.
+by a fifth, and the rows from Y1 on from a review of the solver's step control
+by a sixth.
 
 Serious findings of the first review
 ------------------------------------
@@ -993,7 +994,9 @@ at most 650,000 steps and 8.2 s, so the fault is caught on a value.
        every node within 0.1%), ``Transient.LopsidedStepMatchesBothSingleRcs``
        (1 Ohm to 1 pF beside 1 kOhm to 1 fF), and
        ``Transient.HalfStepDisagreementNamesTheNet`` (the check still fails
-       at a tolerance of 0.1).
+       at a tolerance of 0.1). The replay checks the step sequence that was
+       taken, not the step control itself (Y3), and rows Y1 and Y2 found two
+       more cases that the first version of this change missed.
    * - X9
      - line_buf8's wire-to-driver ratio is 3.65, above about 2.
      - minor
@@ -1005,3 +1008,96 @@ at most 650,000 steps and 8.2 s, so the fault is caught on a value.
      - minor
      - None yet.
      - Open: ``plan:cases:sta_read_resistance``.
+
+Review of the solver's step control
+-----------------------------------
+
+The reviewer was given the requirements for the step set by the local
+truncation error and the change that built it. It compared the solver with an
+exact modal solution of its own (nodes without capacitance eliminated, a
+Thevenin source as a resistor) on hand-made nets and 3000 random RC trees,
+swept the truncation tolerance and ran ``make solver-bench``. It did not run
+``make check``, signoff or the fault builds. The judging of each node against
+the larger of the sinks' largest delay and its own was found sound, since only
+nodes that no sink figure reads are judged more loosely.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - A node between the driver and a 1 pF load on 0.5 Ohm segments, beside
+       1 kOhm to a 1 fF sink, failed the half-step check under a step (0.61%)
+       and was 1.1 to 1.5% off the exact response. The run length follows
+       the 1 kOhm path times the whole 1 pF, so the base step was 6.9 fs, and
+       the node crossed 20% inside the first backward-Euler step.
+     - serious
+     - The base step is also held to 10⁻⁴ of the largest Elmore delay to a
+       sink (with the source resistance), and the top step level reaches the
+       run length from there.
+     - ``Transient.HeavyLoadBehindTwoSegmentsMatchesItsEigenmodes`` (middle
+       node of 0.1, 1 and 10 fF, every node within 0.1% of the exact
+       response). It fails with the base step of the run length alone.
+   * - Y2
+     - Crossings taken on the chord between steps sized for the truncation
+       error erred by up to 0.12% of the delay (0.506 Ohm to 292 fF, then
+       1.24 Ohm to a 0.099 fF sink, under a step), and three of 3000 random
+       trees failed the half-step check.
+     - serious
+     - Crossings are taken on the parabola through the last three points of
+       the same smooth stretch of the source, and on the chord where the
+       parabola leaves the interval or the stretch has just begun. The plan
+       says linear interpolation.
+     - ``Transient.CrossingsBetweenStepsFollowTheCurve`` (within 0.05%; it
+       fails on the chord).
+   * - Y3
+     - With the step control switched off (tolerance 0.99) a 100-segment line
+       under a step was 1.30% off, and the replay read 0.149%. The replay
+       reads a coarse run low, by a margin of 1.4 to 1.5 times at 1% true
+       error.
+     - minor
+     - Stated in row X8. The replay guards the step sequence that was taken.
+     - ``Transient.UncontrolledStepsFailTheHalfStepCheck``.
+   * - Y4
+     - The run computed its error estimate inline while the tests called
+       ``trapezoidal_error``, and the history after the ramp's end began at
+       time 0 instead of the ramp's end (no result changed in 24 probes).
+     - minor
+     - The run calls ``trapezoidal_error`` for every node, and each stretch
+       begins at its own corner.
+     - ``TruncationError.StepJustUnderTheToleranceIsKeptAndJustOverIsRetaken``
+       now covers the function the run uses.
+   * - Y5
+     - A 1 Ohm, 1 fF sink beside a 100 kOhm, 1 pF branch that ends at no sink
+       took 95,409 steps, because the run length and the top step level came
+       from the sinks alone.
+     - minor
+     - The time scale takes the largest path resistance to any node, and the
+       top level reaches the run length. The net now takes 263 steps.
+     - ``Transient.SlowBranchWithoutASinkTakesFewSteps`` (at most 400 steps,
+       every node against the exact response).
+   * - Y6
+     - The replay factored again the matrices of the first run (36 per pair
+       where about 19 would do), and the test counted map entries, so it
+       could not see a repeated factorisation.
+     - minor
+     - Both runs share one set of factors, and each run counts its own
+       factorisations. A ``make solver-bench`` run on 2 workers gave 16 to 23
+       per pair over both runs, a worst error of 0.026% and a median of 59.7
+       times ngspice's speed.
+     - ``Transient.EachStepSizeIsFactoredOnce`` (both runs at most the top
+       level plus two, for a ramp and a step).
+   * - Y7
+     - The committed solver report predated the change, the Makefile comment
+       named one printed figure, two comments in the solver's header still
+       named the old normaliser, and the plan still names sparse LU.
+     - minor
+     - The report is copied from the ``make check`` run, and the comments
+       are updated. The plan is not ours to edit, and its "Transient solver"
+       section should say LDLT.
+     - ``reports/solver_bench.md``.

@@ -7,6 +7,8 @@
 // falling edges alike.
 #include "rc/transient.h"
 
+#include "rc/moments.h"
+
 #include <Eigen/Sparse>
 #include <Eigen/SparseCholesky>
 
@@ -30,8 +32,9 @@ using Vector = Eigen::VectorXd;
 using Factor = Eigen::SimplicialLDLT<Matrix>;
 
 constexpr double infinite = std::numeric_limits<double>::infinity();
-constexpr double base_share = 1e-6;   // of the run length
-constexpr int top_level = 20;          // 2^20 base steps, the whole run
+constexpr double base_share = 1e-6;     // of the run length
+constexpr double elmore_share = 1e-4;   // of the largest Elmore delay to a sink
+constexpr int deepest_level = 40;
 constexpr long euler_steps = 2;        // after each breakpoint
 
 std::string number(double value) {
@@ -206,19 +209,49 @@ System build_system(const RcNetwork &net, const Source &source) {
   return system;
 }
 
-// First crossing of every threshold at every node, by linear interpolation.
+// Crossing of fraction between (t1, v1) and (t2, v2) on the parabola through
+// those and (t0, v0), or on the chord when the parabola leaves the interval.
+double crossing_between(double t0, double v0, double t1, double v1, double t2, double v2, double fraction,
+                        bool parabola) {
+  double step = t2 - t1;
+  double linear = t1 + step * (fraction - v1) / (v2 - v1);
+  if (!parabola)
+    return linear;
+
+  // v1 + d12·x + d012·x·(x - h) = fraction, with x = t - t1
+  double d01 = (v1 - v0) / (t1 - t0), d12 = (v2 - v1) / step;
+  double d012 = (d12 - d01) / (t2 - t0);
+  double a = d012, b = d12 - d012 * step, c = v1 - fraction;
+  if (!(std::fabs(a) * step > 1e-9 * std::fabs(b)))
+    return linear;
+  double discriminant = b * b - 4 * a * c;
+  if (discriminant < 0)
+    return linear;
+  double q = -(b + std::copysign(std::sqrt(discriminant), b)) / 2;
+  for (double x : {c / q, q / a})
+    if (std::isfinite(x) && x >= 0 && x <= step)
+      return t1 + x;
+  return linear;
+}
+
+// First crossing of every threshold at every node, on the parabola through the
+// last three points of the same smooth stretch.
 struct Tracker {
   std::vector<double> thresholds;
   std::vector<std::vector<double>> times;   // NaN until crossed
   long missing = 0;
-  Vector last;
-  double last_time = 0;
+  Vector earlier, last;
+  double earlier_time = 0, last_time = 0;
+  bool smooth = false;   // earlier and last lie on one side of every corner
 
   Tracker(const std::vector<double> &fractions, std::size_t nodes)
       : thresholds(fractions),
         times(nodes, std::vector<double>(fractions.size(), std::nan(""))),
         missing(static_cast<long>(nodes * fractions.size())),
-        last(Vector::Zero(nodes)) {}
+        earlier(Vector::Zero(nodes)), last(Vector::Zero(nodes)) {}
+
+  // a corner of the source at the last point
+  void corner() { smooth = false; }
 
   void record(double time, const Vector &shares) {
     for (long k = 0; k < shares.size(); ++k)
@@ -226,11 +259,15 @@ struct Tracker {
         double fraction = thresholds[j];
         if (!std::isnan(times[k][j]) || !(last[k] < fraction && shares[k] >= fraction))
           continue;
-        times[k][j] = last_time + (time - last_time) * (fraction - last[k]) / (shares[k] - last[k]);
+        times[k][j] = crossing_between(earlier_time, earlier[k], last_time, last[k], time, shares[k], fraction,
+                                       smooth);
         --missing;
       }
+    earlier = last;
+    earlier_time = last_time;
     last = shares;
     last_time = time;
+    smooth = true;
   }
 };
 
@@ -248,7 +285,7 @@ Values third_difference(const std::array<double, 4> &t, const Values &v0, const 
 
 int level_within(long long ticks) {
   int level = 0;
-  while (level < top_level && (2LL << level) <= ticks)
+  while (level < deepest_level && (2LL << level) <= ticks)
     ++level;
   return level;
 }
@@ -267,12 +304,14 @@ struct Run {
 
 // Integration of one net in whole base steps, times measured from the start of
 // the edge. The ramp ends on a whole number of base steps.
+using Factors = std::map<double, std::unique_ptr<Factor>>;   // by coefficient of C
+
 class Integration {
  public:
   Integration(const RcNetwork &net, const System &system, const TransientOptions &options, long long ramp_ticks,
-              double base)
-      : net_(net), system_(system), options_(options), ramp_ticks_(ramp_ticks), base_(base),
-        tracker_(options.thresholds, net.nodes.size()) {}
+              double base, int top, Factors &factors)
+      : net_(net), system_(system), options_(options), ramp_ticks_(ramp_ticks), base_(base), top_(top),
+        factors_(factors), tracker_(options.thresholds, net.nodes.size()) {}
 
   Run run() {
     Run out;
@@ -283,12 +322,13 @@ class Integration {
     std::vector<long long> breakpoints = {0};
     if (ramp_ticks_ > 0)
       breakpoints.push_back(ramp_ticks_);
-    StepControl control(top_level);
+    StepControl control(top_);
     long tried = 0;
     for (std::size_t segment = 0; segment < breakpoints.size(); ++segment) {
       long long end = segment + 1 < breakpoints.size() ? breakpoints[segment + 1] : -1;
       control.reset();
-      std::vector<std::pair<double, Vector>> history = {{0.0, state}};
+      tracker_.corner();
+      std::vector<std::pair<double, Vector>> history = {{double(tick) * base_, state}};
       long euler_left = euler_steps;
 
       while (end < 0 || tick < end) {
@@ -306,11 +346,10 @@ class Integration {
         double time = double(tick + ticks) * base_;
         if (!euler && history.size() == 3) {
           std::array<double, 4> times = {history[0].first, history[1].first, history[2].first, time};
-          Eigen::ArrayXd third = third_difference<Eigen::ArrayXd>(times, history[0].second.array(),
-                                                                  history[1].second.array(),
-                                                                  history[2].second.array(), next.array());
-          double step = times[3] - times[2];
-          double error = third.size() ? step * step * step / 2 * third.abs().maxCoeff() : 0;
+          double error = 0;
+          for (long k = 0; k < next.size(); ++k)
+            error = std::max(error, trapezoidal_error(times, {history[0].second[k], history[1].second[k],
+                                                              history[2].second[k], next[k]}));
           if (!control.judge(error, options_.truncation_tolerance)) {
             ++out.retaken;
             continue;
@@ -335,7 +374,7 @@ class Integration {
 
     out.stop = double(tick) * base_;
     out.crossings = tracker_.times;
-    out.factorisations = static_cast<long>(factors_.size());
+    out.factorisations = computed_;
     return out;
   }
 
@@ -345,7 +384,9 @@ class Integration {
     Vector state = Vector::Zero(system_.drive.size());
     tracker_.record(0, shares(state, 0));
     double tick = 0;
-    for (const Step &step : taken)
+    for (const Step &step : taken) {
+      if (step.begin == 0 || step.begin == ramp_ticks_)
+        tracker_.corner();
       for (int half = 0; half < 2; ++half) {
         double begin = double(step.begin) + half * double(step.ticks) / 2;
         state = advance(state, begin, double(step.ticks) / 2, step.euler);
@@ -353,9 +394,10 @@ class Integration {
         tracker_.record(tick * base_, shares(state, tick));
         ++out.steps;
       }
+    }
     out.stop = tick * base_;
     out.crossings = tracker_.times;
-    out.factorisations = static_cast<long>(factors_.size());
+    out.factorisations = computed_;
     return out;
   }
 
@@ -365,8 +407,10 @@ class Integration {
   const TransientOptions &options_;
   long long ramp_ticks_;
   double base_;
+  int top_;
+  Factors &factors_;
+  long computed_ = 0;
   Tracker tracker_;
-  std::map<double, std::unique_ptr<Factor>> factors_;   // by coefficient of C
 
   double source(double tick) const { return ramp_ticks_ > 0 ? std::min(tick / double(ramp_ticks_), 1.0) : 1.0; }
 
@@ -394,8 +438,9 @@ class Integration {
                system_.drive * (source(begin) + source(begin + ticks)));
   }
 
-  // LDLT of G + coefficient·C, once per coefficient. With the driver forced the
-  // matrix is symmetric positive definite, and behind a Thevenin resistance too.
+  // LDLT of G + coefficient·C, once per coefficient for both runs. With the
+  // driver forced the matrix is symmetric positive definite, and behind a
+  // Thevenin resistance too.
   const Factor &factor(double coefficient) {
     auto found = factors_.find(coefficient);
     if (found != factors_.end())
@@ -407,6 +452,7 @@ class Integration {
     matrix.makeCompressed();
     auto ldlt = std::make_unique<Factor>();
     ldlt->compute(matrix);
+    ++computed_;
     if (ldlt->info() != Eigen::Success)
       throw std::runtime_error(net_label(net_.name) + ": the sparse LDLT factorisation failed");
     return *factors_.emplace(coefficient, std::move(ldlt)).first->second;
@@ -456,18 +502,25 @@ double compare_runs(const RcNetwork &net, const Source &source, const TransientO
   return worst;
 }
 
+// Largest Elmore delay to a sink, or to any node without sinks, with the
+// source resistance driving the whole net.
+double largest_elmore(const RcNetwork &net, double source_ohms) {
+  NetMoments moments = net_moments(net);
+  double largest = 0;
+  for (std::size_t sink : net.sinks)
+    largest = std::max(largest, moments.elmore[sink]);
+  if (net.sinks.empty())
+    largest = *std::max_element(moments.elmore.begin(), moments.elmore.end());
+  return largest + source_ohms * moments.y1;
+}
+
 }  // namespace
 
 double time_scale(const RcNetwork &net, double source_ohms) {
   std::vector<double> ohms = checked_paths(net);
   if (!std::isfinite(source_ohms) || source_ohms < 0)
     refuse(net, "source resistance " + number(source_ohms) + " ohms");
-
-  double farthest = 0;
-  for (std::size_t sink : net.sinks)
-    farthest = std::max(farthest, ohms[sink]);
-  if (net.sinks.empty())
-    farthest = *std::max_element(ohms.begin(), ohms.end());
+  double farthest = *std::max_element(ohms.begin(), ohms.end());
   return (farthest + source_ohms) * total_capacitance(net);
 }
 
@@ -511,25 +564,33 @@ TransientResult simulate(const RcNetwork &net, const Source &source, const Trans
   check_options(net, options);
   double length = run_length(net, source, options.settle);
 
-  // base step, shortened so that the ramp ends on a whole number of them
-  double base = length * base_share;
+  // Base step: a millionth of the run, and at most 10^-4 of the largest Elmore
+  // delay to a sink, because the run length can be a thousand times a sink's
+  // delay when a heavy load sits beside it. It is shortened so that the ramp
+  // ends on a whole number of base steps, and the top level reaches the run.
+  double base = std::min(length * base_share, elmore_share * largest_elmore(net, edge_ohms(source)));
   long long ramp_ticks = 0;
   if (edge_ramp(source) > 0) {
     ramp_ticks = std::max(1LL, static_cast<long long>(std::ceil(edge_ramp(source) / base * (1 - 1e-12))));
     base = edge_ramp(source) / double(ramp_ticks);
   }
+  int top = 1;
+  while (top < deepest_level && base * std::ldexp(1.0, top) < length)
+    ++top;
 
   System system = build_system(net, source);
-  Run full = Integration(net, system, options, ramp_ticks, base).run();
+  Factors factors;
+  Run full = Integration(net, system, options, ramp_ticks, base, top, factors).run();
   TransientResult result;
   if (options.check_half_step) {
-    Run half = Integration(net, system, options, ramp_ticks, base).replay(full.taken);
+    Run half = Integration(net, system, options, ramp_ticks, base, top, factors).replay(full.taken);
     result.half_step_error = compare_runs(net, source, options, full, half);
     result.replay_factorisations = half.factorisations;
   }
 
   // absolute times
   result.base_step = base;
+  result.top_level = top;
   result.steps = full.steps;
   result.retaken = full.retaken;
   result.factorisations = full.factorisations;

@@ -25,22 +25,23 @@ struct TransientOptions {
   double settle = 1e-3;              // share of the swing
   double truncation_tolerance = 1e-5;   // share of the swing, per step and node
   bool check_half_step = true;
-  double half_step_tolerance = 1e-3; // share of the largest delay
+  double half_step_tolerance = 1e-3; // share of the larger of the sinks' largest delay and the node's own
 };
 
 struct TransientResult {
   double base_step = 0;   // s; every step is a power-of-two multiple of it
+  int top_level = 0;      // the largest step is base_step · 2^top_level
   long steps = 0;         // accepted steps of the first run
   long retaken = 0;       // steps of the first run over the tolerance, taken again
   long factorisations = 0;          // first run
-  long replay_factorisations = 0;   // second run, 0 without it
+  long replay_factorisations = 0;   // sizes the second run adds, 0 without it
   double stop = 0;    // s
   std::vector<std::vector<double>> crossings;   // [node][threshold], s
-  double half_step_error = 0;   // largest share of the largest delay, 0 without the check
+  double half_step_error = 0;   // largest share, as for half_step_tolerance; 0 without the check
 };
 
-// Slowest-time-constant estimate: largest path resistance from the driver to a
-// sink plus source_ohms, times the total capacitance.
+// Slowest-time-constant estimate: largest path resistance from the driver to
+// any node plus source_ohms, times the total capacitance.
 double time_scale(const RcNetwork &net, double source_ohms);
 
 // The run length that the base step divides, from the start of the edge: the

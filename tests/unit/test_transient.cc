@@ -199,6 +199,8 @@ class Modes {
     return input - modes_.eigenvectors().row(i).dot(q.matrix()) / root_[i];
   }
 
+  double slowest() const { return 1 / modes_.eigenvalues().minCoeff(); }
+
   double crossing(std::size_t node, double fraction, double high) const {
     return bisect([&](double t) { return share(node, t); }, fraction, high);
   }
@@ -247,15 +249,15 @@ RcNetwork stub_beside_branch() {
 
 // every node but the driver at 20, 50 and 80%, within 0.1% of the larger of
 // the sinks' largest delay and the node's own
-void expect_modes(const RcNetwork &net, double ramp, const std::string &label) {
+void expect_modes(const RcNetwork &net, double ramp, const std::string &label, double share = 1e-3) {
   Modes exact(net, ramp);
-  auto result = pecan::simulate(net, edge(Source::Kind::ramp, ramp));
+  auto result = pecan::simulate(net, ramp > 0 ? edge(Source::Kind::ramp, ramp) : edge(Source::Kind::step, 0));
   EXPECT_LE(result.half_step_error, 1e-3) << label;
   const std::vector<double> thresholds = pecan::TransientOptions().thresholds;
   std::vector<std::vector<double>> reference(net.nodes.size());
   for (std::size_t k = 0; k < net.nodes.size(); ++k)
     for (double fraction : thresholds)
-      reference[k].push_back(exact.crossing(k, fraction, ramp + 1e-8));
+      reference[k].push_back(exact.crossing(k, fraction, ramp + 20 * exact.slowest()));
   for (std::size_t j = 0; j < thresholds.size(); ++j) {
     double sinks = 0;
     for (std::size_t sink : net.sinks)
@@ -264,7 +266,7 @@ void expect_modes(const RcNetwork &net, double ramp, const std::string &label) {
       if (k == net.driver)
         continue;
       double scale = std::max(sinks, reference[k][j] - thresholds[j] * ramp);
-      EXPECT_NEAR(result.crossings[k][j], reference[k][j], 1e-3 * scale)
+      EXPECT_NEAR(result.crossings[k][j], reference[k][j], share * scale)
           << label << " node " << net.nodes[k] << " at " << thresholds[j];
     }
   }
@@ -290,11 +292,13 @@ TEST(Transient, BaseStepIsAMillionthOfTheRunAndDividesTheRamp) {
 }
 
 TEST(Transient, EachStepSizeIsFactoredOnce) {
-  auto result = pecan::simulate(line(100, 10, 2e-15), edge(Source::Kind::ramp, 2507.4e-12 / 0.6));
-  // trapezoidal levels up to 2^20 and one backward-Euler size, which shares a matrix with level 1
-  EXPECT_GE(result.factorisations, 2);
-  EXPECT_LE(result.factorisations, 21);
-  EXPECT_LE(result.replay_factorisations, 22);
+  for (const Source &source : {edge(Source::Kind::ramp, 2507.4e-12 / 0.6), edge(Source::Kind::step, 0)}) {
+    auto result = pecan::simulate(line(100, 10, 2e-15), source);
+    // one matrix per trapezoidal level, the backward-Euler base step sharing
+    // level 1's, and the replay adding only its half of the base step
+    EXPECT_GE(result.factorisations, 2);
+    EXPECT_LE(result.factorisations + result.replay_factorisations, result.top_level + 2);
+  }
 }
 
 // A heavy node close to the driver beside a light far sink: the time scale is a
@@ -321,6 +325,56 @@ TEST(Transient, StubBesideALongBranchMatchesItsEigenmodes) {
   expect_modes(net, 0, "step");
   for (double ramp : template_ramps())
     expect_modes(net, ramp, "ramp " + std::to_string(ramp * 1e12) + " ps");
+}
+
+// A node between a driver and a heavy load beside a light sink on 1 kOhm: the
+// run length is a thousand times the delays, and the node moves within the
+// first femtoseconds.
+TEST(Transient, HeavyLoadBehindTwoSegmentsMatchesItsEigenmodes) {
+  for (double middle : {0.1e-15, 1e-15, 10e-15}) {
+    RcNetwork net;
+    net.name = "heavy_behind_two";
+    net.nodes = {"drv", "mid", "heavy", "light"};
+    net.sinks = {2, 3};
+    net.resistors = {{0, 1, 0.5}, {1, 2, 0.5}, {0, 3, 1e3}};
+    net.capacitors = {{1, middle}, {2, 1e-12}, {3, 1e-15}};
+    expect_modes(net, 0, "step, mid " + std::to_string(middle * 1e15) + " fF");
+  }
+}
+
+// Crossings between steps sized for the truncation error lie on a parabola,
+// not a chord; on a chord this net read 0.12% late.
+TEST(Transient, CrossingsBetweenStepsFollowTheCurve) {
+  RcNetwork net;
+  net.name = "heavy_then_light";
+  net.nodes = {"drv", "heavy", "light"};
+  net.sinks = {2};
+  net.resistors = {{0, 1, 0.506}, {1, 2, 1.24}};
+  net.capacitors = {{1, 292e-15}, {2, 0.099e-15}};
+  expect_modes(net, 0, "step", 5e-4);
+}
+
+// A fast sink beside a slow branch that ends at no sink: the run follows the
+// branch, and the step grows to it.
+TEST(Transient, SlowBranchWithoutASinkTakesFewSteps) {
+  RcNetwork net;
+  net.name = "fast_sink_slow_branch";
+  net.nodes = {"drv", "sink", "branch"};
+  net.sinks = {1};
+  net.resistors = {{0, 1, 1.0}, {0, 2, 1e5}};
+  net.capacitors = {{1, 1e-15}, {2, 1e-12}};
+  auto result = pecan::simulate(net, edge(Source::Kind::step, 0));
+  std::cout << "fast sink beside a slow branch: " << result.steps << " steps\n";
+  EXPECT_LE(result.steps, 400);
+  expect_modes(net, 0, "step");
+}
+
+// With the step control switched off the replay must still see a coarse run.
+TEST(Transient, UncontrolledStepsFailTheHalfStepCheck) {
+  pecan::TransientOptions options;
+  options.truncation_tolerance = 0.99;
+  expect_error([&] { pecan::simulate(line(100, 10, 2e-15), edge(Source::Kind::step, 0), options); },
+               {"net line", "half the step"});
 }
 
 TEST(Transient, SlowRampOnAHundredSegmentLineTakesAFewHundredSteps) {
