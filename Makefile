@@ -10,7 +10,7 @@ CELLS ?= sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nand3_1,sg13g2_buf_8,sg13g2_a21oi_2,
 STEP = .ci/step
 START := $(shell date +%s)
 
-.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench check unit pending yosys nets-sta fault-tree equivalence signoff print-pecan
+.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check check unit pending yosys nets-sta fault-tree equivalence signoff print-pecan
 
 all: lib
 
@@ -49,6 +49,12 @@ solver-bench:
 elmore-bench:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; mkdir -p $$out; \
 	  $(PECAN) elmore-bench --lib build/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/rc_models.md
+
+# The pi model's hand calculation on a fine uniform line, which a planted
+# fault runs as its own test.
+pi-hand-check: build
+	@$(STEP) "build unit tests" cmake --build $(BUILD) --target pecan_tests -j $(JOBS)
+	@$(STEP) "pi model of a uniform line" $(BUILD)/pecan_tests --gtest_filter=PiModel.FineUniformLineGivesTheDistributedValues
 
 unit: build
 	@$(STEP) "build unit tests" cmake --build $(BUILD) --target pecan_tests -j $(JOBS)

@@ -48,8 +48,10 @@ Serious findings of the first review
        Thevenin source, a two-segment ladder, a 100-segment line, the step
        rule on a 20.7 Ohm stub beside a 2 kOhm branch, a step source, the
        half-step check and the step limit. The solver bench in ``signoff
-       run``. Not built: ``plan:bench:elmore_bound``. Open:
-       ``plan:rc:lopsided_time_scale``.
+       run``. The driver pin is left out of the Elmore-bound bench
+       (``elmore_bound`` spec row), which ``elmore_upstream.patch`` fails on
+       its value. The step is now set by the truncation error (rows X7, X8,
+       Y1 to Y7).
    * - S3
      - One 300 fF load axis for every cell would rate sg13g2_buf_8 at an
        eighth of its load.
@@ -169,12 +171,18 @@ Minor findings of the first review
      - A ``[[fault]]`` names one check and the pi playback has no bound.
      - minor
      - ``pi_swap.patch`` runs the hand calculation with ``says``.
-     - Not built: ``plan:fault:pi_swap``.
+     - The ``pi_swap`` fault in ``signoff/pecan.toml``: its command
+       ``make pi-hand-check`` runs ``PiModel.FineUniformLineGivesTheDistributedValues``,
+       which prints "uniform line pi model off the distributed values" when
+       C1 and C2 are exchanged. The pi playback bench reports its
+       differences with no bound.
    * - M5
      - An exactly single-pole node gives 0/0 in the Padé fit.
      - minor
      - Test for finite coefficients first.
-     - Not built: ``plan:rc:two_pole``.
+     - ``TwoPole.SingleRcFallsBackToItsOnePole`` (m2 = m1² is taken as 0/0
+       before the poles are looked at), ``TwoPole.ComplexOrPositivePolesFallBack``,
+       and the fallback table of ``reports/rc_models.md``.
    * - M6
      - The kit comparison needs signoff's csv, which ``make lib`` never has.
      - minor
@@ -199,7 +207,10 @@ Minor findings of the first review
      - The uniform-line pi values hold only for a distributed line.
      - minor
      - A ladder of thousands of segments or the discrete formulas.
-     - Not built: ``plan:rc:pi_model``, ``plan:fault:pi_swap``.
+     - ``PiModel.FineUniformLineGivesTheDistributedValues`` (4000 segments,
+       C/6, 5C/6 and 12R/25 within 0.1%) and
+       ``PiModel.TenSegmentLadderGivesTheDiscreteValues`` (0.1708 C,
+       0.4836 R, 0.8292 C).
    * - M10
      - Thresholds in percent would make an 18.6 ps index a 0.31 ps ramp.
      - minor
@@ -1101,3 +1112,28 @@ nodes that no sink figure reads are judged more loosely.
        are updated. The plan is not ours to edit, and its "Transient solver"
        section should say LDLT.
      - ``reports/solver_bench.md``.
+
+Third review of the plan
+------------------------
+
+These rows of the plan's third review apply to parts built since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q7
+     - No test net takes the lumped branch of the pi model, and the
+       10-segment figure assumed end-loaded segments.
+     - minor
+     - The lumped branch is taken when the net's R·C is below 1% of the
+       driver slew, because the wire then shields nothing. The 10-segment
+       check uses half capacitors at the segment ends.
+     - ``PiModel.NetOfAFewMicronsIsLumped`` (5 um of Metal2 to a 2 fF pin
+       under a 20 ps slew, and a 10 ps R·C at slews just either side of
+       1 ns), ``PiModel.TenSegmentLadderGivesTheDiscreteValues``.

@@ -206,9 +206,10 @@ TEST(TwoPole, FiftyPercentCrossingMatchesTheSolver) {
 TEST(PiModel, FineUniformLineGivesTheDistributedValues) {
   double ohms = 618, farads = 112e-15;
   auto pi = pecan::pi_model(pecan::net_moments(uniform_line(4000, ohms, farads)));
-  expect_relative(pi.c1, farads / 6, 1e-3);
-  expect_relative(pi.c2, 5 * farads / 6, 1e-3);
-  expect_relative(pi.r, 12 * ohms / 25, 1e-3);
+  const char *hand = "uniform line pi model off the distributed values";
+  EXPECT_NEAR(pi.c1, farads / 6, 1e-3 * farads / 6) << hand;
+  EXPECT_NEAR(pi.c2, 5 * farads / 6, 1e-3 * 5 * farads / 6) << hand;
+  EXPECT_NEAR(pi.r, 12 * ohms / 25, 1e-3 * 12 * ohms / 25) << hand;
 }
 
 TEST(PiModel, TenSegmentLadderGivesTheDiscreteValues) {

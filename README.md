@@ -9,11 +9,13 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | `make lib` | builds PECAN and characterises the typical library into `build/lib/`, with its cost report in `build/reports/` |
 | `make check` | the tests: `make lib`, the unit tests, the pending-list check, the Yosys mapping test, the delay-equivalence check of the input capacitance, OpenSTA reading every test net's SPEF, the fault-build test, `signoff run signoff/pecan.toml` and the histograms of its comparison with the kit (`pecan histogram`), then prints `signoff/pending` |
 | `make solver-bench` | the solver bench, which `signoff run` calls as its `[[bench]]`; it prints `worst_error_pct` and `median_speedup` and writes its report into `SIGNOFF_DIR` or `$(BUILD)/bench` |
+| `make elmore-bench` | the Elmore-bound bench, which `signoff run` calls as its `[[bench]]`; it prints `largest_ratio` and writes the moments and pi report `rc_models.md` beside the solver bench's |
+| `make pi-hand-check` | the pi model's hand calculation on a fine uniform line, which the `pi_swap` fault runs as its own test |
 | `make relib BUILD=DIR` | rewrites `build/lib/` with the binary built in `DIR` from the results cached under `build/`; a planted fault builds its copy this way |
 
 Both install missing Debian packages first when run as root. `JOBS=N` sets the number of ngspice workers (default: the core count), and `BUILD=DIR` the build tree, whose `pecan` binary every test and bench runs.
 
-The committed `lib/` and `reports/` are copies of a `make lib` and `make check` output. `reports/characterisation.md` holds the cost per cell, `reports/linear_fit.md` the plane fitted to every table with its playback against direct ngspice runs and the delay tables that fall with rising input transition, `reports/delay_equivalence.md` the input capacitance check, and `reports/kit_comparison.md` the error against the kit's tables. Signoff's `rebuilt` check holds `lib/` equal to what `make check` has just built.
+The committed `lib/` and `reports/` are copies of a `make lib` and `make check` output. `reports/characterisation.md` holds the cost per cell, `reports/linear_fit.md` the plane fitted to every table with its playback against direct ngspice runs and the delay tables that fall with rising input transition, `reports/delay_equivalence.md` the input capacitance check, and `reports/kit_comparison.md` the error against the kit's tables, `reports/solver_bench.md` the transient solver against ngspice, and `reports/rc_models.md` the moments, pi model and Elmore bound of the test nets. Signoff's `rebuilt` check holds `lib/` equal to what `make check` has just built.
 
 ## Tools
 
