@@ -53,8 +53,12 @@ pending: build
 yosys: lib
 	@$(STEP) "Yosys maps the adder" tests/cases/adder4/run $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib $(BUILD)/yosys
 
+# The planted test needs the written library, so it runs here and not under ctest.
 nets-sta: lib
-	@$(STEP) "OpenSTA reads the test nets" tests/cases/nets/sta_read $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib $(BUILD)/nets
+	@$(STEP) "OpenSTA reads the test nets" tests/cases/nets/sta_read $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib \
+	  $(BUILD)/nets $(PECAN)
+	@$(STEP) "sta_read fails on a planted resistance-unit error" tests/cases/nets/resistance_unit_fault \
+	  $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib $(BUILD)/nets-fault $(PECAN)
 
 equivalence: lib
 	@$(STEP) "delay equivalence of the input capacitance" $(PECAN) delay-equivalence \

@@ -2,10 +2,12 @@
 // that go with it.
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdlib>
 #include <ctime>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <iostream>
 #include <map>
 #include <regex>
@@ -19,7 +21,9 @@
 #include "characterise/report.h"
 #include "liberty/writer.h"
 #include "project/pending.h"
+#include "bench/nets.h"
 #include "bench/solver.h"
+#include "rc/moments.h"
 #include "report/histogram.h"
 #include "spice/template.h"
 
@@ -35,6 +39,7 @@ const char *usage =
     "                  [--jobs N] [--pdk-root DIR] [--templates DIR]\n"
     "       pecan histogram --csv FILE --report FILE\n"
     "       pecan solver-bench --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
+    "       pecan elmore --nets DIR --net NAME --lib FILE\n"
     "       pecan --version\n";
 
 std::vector<std::string> split_list(const std::string &text) {
@@ -191,6 +196,36 @@ int run_solver_bench(int argc, char **argv) {
   return 0;
 }
 
+// Each sink's Elmore delay on drv_net, loaded with the receivers' written pin
+// capacitance, one "sink ps" line per sink for tests/cases/nets/sta_read.
+int run_elmore(int argc, char **argv) {
+  auto options = parse_options(argc, argv, 2, {"nets", "net", "lib"});
+  for (const char *required : {"nets", "net", "lib"})
+    if (!options.count(required))
+      throw std::runtime_error(std::string("elmore needs --") + required + "\n" + usage);
+  pecan::TestNet net = pecan::read_test_net(options["nets"], options["net"]);
+  pecan::RcNetwork network = pecan::loaded_network(net, options["lib"]);
+
+  // The twin is written in plain ohms, so comparing totals catches a wrong
+  // *R_UNIT, which our reader and OpenSTA would both follow.
+  double ohms = 0;
+  for (const pecan::Resistor &resistor : network.resistors)
+    ohms += resistor.ohms;
+  double twin_ohms = pecan::twin_totals(net.twin).ohms;
+  if (!(std::fabs(ohms - twin_ohms) <= 1e-3 * twin_ohms)) {
+    std::ostringstream message;
+    message << net.name << ": drv_net has " << ohms << " Ohm in " << net.spef << " and " << twin_ohms
+            << " Ohm in its SPICE twin " << net.twin;
+    throw std::runtime_error(message.str());
+  }
+
+  pecan::NetMoments moments = pecan::net_moments(network);
+  std::cout << std::fixed << std::setprecision(6);
+  for (std::size_t sink : network.sinks)
+    std::cout << network.nodes[sink] << " " << moments.elmore[sink] * 1e12 << "\n";
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -206,6 +241,8 @@ int main(int argc, char **argv) {
       return run_solver_bench(argc, argv);
     if (command == "histogram")
       return run_histogram(argc, argv);
+    if (command == "elmore")
+      return run_elmore(argc, argv);
     if (command == "--version" || command == "version") {
       std::cout << version << "\n";
       return 0;

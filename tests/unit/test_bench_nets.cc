@@ -1,8 +1,16 @@
 #include <gtest/gtest.h>
 
+#include <sys/wait.h>
+
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
 #include <fstream>
+#include <sstream>
 
 #include "bench/nets.h"
+#include "characterise/equivalence.h"
+#include "spice/template.h"
 #include "support.h"
 
 namespace {
@@ -48,6 +56,65 @@ TEST(BenchNets, GarbledOrIncompleteVerilogFails) {
   write(dir + "/cut.v", "module cut (in, out1);\n  sg13g2_inv_1 drv (.A(in), .Y(drv_net)\n");
   expect_error([&] { pecan::read_test_net(dir, "cut"); }, {"cut.v:2"});
   expect_error([&] { pecan::read_test_net(dir, "absent"); }, {"absent.v"});
+}
+
+struct CommandRun {
+  int status = -1;
+  std::string output;
+};
+
+CommandRun run_command(const std::string &command) {
+  CommandRun result;
+  FILE *pipe = popen((command + " 2>&1").c_str(), "r");
+  if (!pipe)
+    throw std::runtime_error("cannot run " + command);
+  char buffer[4096];
+  std::size_t count;
+  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
+    result.output.append(buffer, count);
+  int status = pclose(pipe);
+  result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  return result;
+}
+
+// line_long is 100 equal segments with half a segment's capacitance at each
+// end, so its Elmore delay is R (C / 2 + Cpin) exactly.
+TEST(BenchNets, ElmoreCommandOnLineLong) {
+  const char *binary = std::getenv("PECAN");
+  ASSERT_NE(binary, nullptr) << "PECAN is not set";
+  const std::string committed = std::string(PECAN_SOURCE_DIR) + "/lib/pecan_sg13g2_typ_1p20V_25C.lib";
+  auto [rise, fall] = pecan::written_capacitance(committed, "sg13g2_o21ai_1", "A1");
+  double expected = 618.0 * (111.624e-15 / 2 + (rise + fall) / 2) * 1e12;
+
+  CommandRun run = run_command(std::string(binary) + " elmore --nets " + nets_dir + " --net line_long --lib " + committed);
+  ASSERT_EQ(run.status, 0) << run.output;
+  std::istringstream lines(run.output);
+  std::string sink, extra;
+  double picoseconds = 0;
+  ASSERT_TRUE(lines >> sink >> picoseconds) << run.output;
+  EXPECT_EQ(sink, "rcv1:A1");
+  EXPECT_NEAR(picoseconds, expected, 1e-5 * expected);
+  EXPECT_FALSE(lines >> extra) << run.output;
+}
+
+TEST(BenchNets, ElmoreCommandRefusesAResistanceUnitTheTwinDoesNotShare) {
+  const char *binary = std::getenv("PECAN");
+  ASSERT_NE(binary, nullptr) << "PECAN is not set";
+  TempDir temp;
+  std::string dir = temp.path.string();
+  for (const char *suffix : {".v", ".sp"})
+    std::filesystem::copy_file(nets_dir + "/line_long" + suffix, dir + "/line_long" + suffix);
+  std::string spef = pecan::read_text_file(nets_dir + "/line_long.spef");
+  std::size_t unit = spef.find("*R_UNIT 1 KOHM\n");
+  ASSERT_NE(unit, std::string::npos);
+  write(dir + "/line_long.spef", spef.replace(unit, 14, "*R_UNIT 1 OHM"));
+
+  const std::string committed = std::string(PECAN_SOURCE_DIR) + "/lib/pecan_sg13g2_typ_1p20V_25C.lib";
+  CommandRun run = run_command(std::string(binary) + " elmore --nets " + dir + " --net line_long --lib " + committed);
+  EXPECT_EQ(run.status, 1);
+  EXPECT_NE(run.output.find("pecan: line_long: drv_net has 0.618 Ohm in " + dir + "/line_long.spef and 618 Ohm in its SPICE twin"),
+            std::string::npos)
+      << run.output;
 }
 
 }  // namespace

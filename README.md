@@ -7,7 +7,7 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | command | what it does |
 |---|---|
 | `make lib` | builds PECAN and characterises the typical library into `build/lib/`, with its cost report in `build/reports/` |
-| `make check` | the tests: `make lib`, the unit tests, the pending-list check, the Yosys mapping test, the delay-equivalence check of the input capacitance, OpenSTA reading every test net's SPEF, the fault-build test, `signoff run signoff/pecan.toml` and the histograms of its comparison with the kit (`pecan histogram`), then prints `signoff/pending` |
+| `make check` | the tests: `make lib`, the unit tests, the pending-list check, the Yosys mapping test, the delay-equivalence check of the input capacitance, OpenSTA reading every test net's SPEF (wire capacitance and each sink's Elmore delay against PECAN's) and the same check on a planted resistance-unit error, the fault-build test, `signoff run signoff/pecan.toml` and the histograms of its comparison with the kit (`pecan histogram`), then prints `signoff/pending` |
 | `make solver-bench` | the solver bench, which `signoff run` calls as its `[[bench]]`; it prints `worst_error_pct` and `median_speedup` and writes its report into `SIGNOFF_DIR` or `$(BUILD)/bench` |
 | `make relib BUILD=DIR` | rewrites `build/lib/` with the binary built in `DIR` from the results cached under `build/`; a planted fault builds its copy this way |
 
