@@ -1017,8 +1017,21 @@ at most 650,000 steps and 8.2 s, so the fault is caught on a value.
      - ``sta_read`` compares only the wire capacitance OpenSTA annotates, so
        a resistance-unit error in a SPEF would pass it.
      - minor
-     - None yet.
-     - Open: ``plan:cases:sta_read_resistance``.
+     - ``sta_read`` compares the Elmore delay that OpenSTA's
+       ``dmp_ceff_elmore`` calculator keeps for each sink
+       (``sta::find_elmore``, which ``help`` does not list) with
+       ``pecan elmore``. PECAN's figure must lie between the mean of
+       OpenSTA's rise and fall figures at min and at max, within 0.1%,
+       because OpenSTA loads each sink with the bounds of the pin
+       capacitance ranges and PECAN with the mean of the written values. The
+       widest bracket is 1.23 to 1, and one wider than 2 to 1 fails, so a
+       factor of 10 is caught. Both readers follow ``*R_UNIT``, so
+       ``pecan elmore`` also refuses a SPEF whose total resistance differs
+       from its SPICE twin's, which is written in plain ohms.
+     - ``tests/cases/nets/resistance_unit_fault`` in ``make nets-sta``
+       (``*R_UNIT 1 OHM`` planted in a copy of line_long, and Elmore delays
+       times 10 and 0.1 on every net), ``StaRead.MissingLibraryFails``,
+       ``StaRead.MissingStaFails`` and ``BenchNets.ElmoreCommand*``.
 
 Review of the solver's step control
 -----------------------------------
