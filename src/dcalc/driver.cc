@@ -100,14 +100,19 @@ TheveninDriver fit_driver(const ArcEdge &edge, double input_slew, double load, c
                   target * 1e12, step_window * 1e12, driver.rd);
     throw std::runtime_error(where + text);
   }
-  double low = 0, high = target / (edge.upper - edge.lower) + tau;
-  while (window(high) < target)
-    high *= 2;
-  for (int i = 0; i < 100 && target > step_window; ++i) {
-    double middle = (low + high) / 2;
-    (window(middle) < target ? low : high) = middle;
+  // A ramp much shorter than R·C moves the slew by only a few parts in a
+  // million, so a slew within that of the step response is taken as a step.
+  driver.ramp = 0;
+  if (target > step_window * (1 + 1e-6)) {
+    double low = 0, high = target / (edge.upper - edge.lower) + tau;
+    while (window(high) < target)
+      high *= 2;
+    for (int i = 0; i < 100; ++i) {
+      double middle = (low + high) / 2;
+      (window(middle) < target ? low : high) = middle;
+    }
+    driver.ramp = (low + high) / 2;
   }
-  driver.ramp = target > step_window ? (low + high) / 2 : 0;
   driver.start = driver.delay - ramp_crossing(driver.ramp, tau, 0.5);
   return driver;
 }
