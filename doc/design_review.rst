@@ -1113,7 +1113,10 @@ nodes that no sink figure reads are judged more loosely.
      - Both runs share one set of factors, and each run counts its own
        factorisations. A ``make solver-bench`` run on 2 workers gave 16 to 23
        per pair over both runs, a worst error of 0.026% and a median of 59.7
-       times ngspice's speed.
+       times ngspice's speed. In the signoff run of ``make check`` on 2 cores
+       after rows Y1 to Y7 the three runs gave medians of 54.0, 51.3 and
+       50.6 times (signoff took 50.6) and a worst error of 0.026%
+       (``reports/solver_bench.md``).
      - ``Transient.EachStepSizeIsFactoredOnce`` (both runs at most the top
        level plus two, for a ramp and a step).
    * - Y7
