@@ -24,6 +24,8 @@
 #include "bench/elmore.h"
 #include "bench/nets.h"
 #include "bench/solver.h"
+#include "dcalc/stage.h"
+#include "rc/spef.h"
 #include "rc/moments.h"
 #include "report/histogram.h"
 #include "spice/template.h"
@@ -42,6 +44,7 @@ const char *usage =
     "       pecan solver-bench --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
     "       pecan elmore-bench --lib FILE --report FILE [--nets DIR]\n"
     "       pecan elmore --nets DIR --net NAME --lib FILE\n"
+    "       pecan stage --lib FILE --verilog FILE --spef FILE --input-transition TIME [--net NAME]\n"
     "       pecan --version\n";
 
 std::vector<std::string> split_list(const std::string &text) {
@@ -248,6 +251,31 @@ int run_elmore(int argc, char **argv) {
   return 0;
 }
 
+// Both input edges of one stage at one input transition (50ps, 0.05ns).
+int run_stage(int argc, char **argv) {
+  auto options = parse_options(argc, argv, 2, {"lib", "verilog", "spef", "input-transition", "net"});
+  for (const char *required : {"lib", "verilog", "spef", "input-transition"})
+    if (!options.count(required))
+      throw std::runtime_error(std::string("stage needs --") + required + "\n" + usage);
+  double transition = pecan::parse_time(options["input-transition"]);
+  if (!(transition > 0))
+    throw std::runtime_error("--input-transition " + options["input-transition"] + " is not a positive time");
+
+  std::vector<pecan::RcNetwork> nets = pecan::read_spef(options["spef"]);
+  if (!options.count("net") && nets.size() != 1)
+    throw std::runtime_error(options["spef"] + " holds " + std::to_string(nets.size()) + " nets; name one with --net");
+  pecan::RcNetwork wire = options.count("net") ? pecan::read_spef_net(options["spef"], options["net"]) : nets[0];
+  pecan::TimingLibrary library = pecan::read_timing_library(options["lib"]);
+  std::vector<pecan::VerilogInstance> verilog = pecan::read_verilog(options["verilog"]);
+  pecan::Stage stage = pecan::stage_of(verilog, options["verilog"], wire, options["spef"]);
+
+  std::vector<pecan::StageTiming> edges;
+  for (bool rise : {true, false})
+    edges.push_back(pecan::time_stage(library, stage, transition, rise));
+  std::cout << pecan::stage_text(edges);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -261,6 +289,8 @@ int main(int argc, char **argv) {
       return run_delay_equivalence(argc, argv);
     if (command == "solver-bench")
       return run_solver_bench(argc, argv);
+    if (command == "stage")
+      return run_stage(argc, argv);
     if (command == "elmore-bench")
       return run_elmore_bench(argc, argv);
     if (command == "histogram")

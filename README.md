@@ -11,6 +11,7 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | `make solver-bench` | the solver bench, which `signoff run` calls as its `[[bench]]`; it prints `worst_error_pct` and `median_speedup` and writes its report into `SIGNOFF_DIR` or `$(BUILD)/bench` |
 | `make elmore-bench` | the Elmore-bound bench, which `signoff run` calls as its `[[bench]]`; it prints `largest_ratio` and writes the moments and pi report `rc_models.md` beside the solver bench's |
 | `make pi-hand-check` | the pi model's hand calculation on a fine uniform line, which the `pi_swap` fault runs as its own test |
+| `build/pecan stage --lib LIB --verilog NET.v --spef NET.spef --input-transition 50ps` | times one stage for both input edges: the arc of the driver's tied side state, the net's pi model, Ceff, Rd, the pin delay and every sink's delay and slew |
 | `make relib BUILD=DIR` | rewrites `build/lib/` with the binary built in `DIR` from the results cached under `build/`; a planted fault builds its copy this way |
 
 Both install missing Debian packages first when run as root. `JOBS=N` sets the number of ngspice workers (default: the core count), and `BUILD=DIR` the build tree, whose `pecan` binary every test and bench runs.
