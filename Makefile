@@ -10,7 +10,7 @@ CELLS ?= sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nand3_1,sg13g2_buf_8,sg13g2_a21oi_2,
 STEP = .ci/step
 START := $(shell date +%s)
 
-.PHONY: all deps build lib relib fault-binary solver-bench check unit pending yosys nets-sta fault-tree equivalence signoff print-pecan
+.PHONY: all deps build lib relib fault-binary solver-bench pi-playback check unit pending yosys nets-sta fault-tree equivalence signoff print-pecan
 
 all: lib
 
@@ -42,6 +42,13 @@ fault-binary: build
 solver-bench:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
 	  $(PECAN) solver-bench --report $$out/solver_bench.md --work $$out --jobs $(JOBS)
+
+# Run by signoff as the pi playback bench; it prints the largest differences
+# between the driver into the pi model and into the full tree.
+pi-playback:
+	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
+	  $(PECAN) pi-playback --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/pi_playback.md \
+	  --work $$out --jobs $(JOBS)
 
 unit: build
 	@$(STEP) "build unit tests" cmake --build $(BUILD) --target pecan_tests -j $(JOBS)

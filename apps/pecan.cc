@@ -2,6 +2,7 @@
 // that go with it.
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdlib>
 #include <ctime>
 #include <filesystem>
@@ -19,6 +20,7 @@
 #include "characterise/report.h"
 #include "liberty/writer.h"
 #include "project/pending.h"
+#include "bench/pi_playback.h"
 #include "bench/solver.h"
 #include "report/histogram.h"
 #include "spice/template.h"
@@ -35,6 +37,8 @@ const char *usage =
     "                  [--jobs N] [--pdk-root DIR] [--templates DIR]\n"
     "       pecan histogram --csv FILE --report FILE\n"
     "       pecan solver-bench --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
+    "       pecan pi-playback --lib FILE --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
+    "                  [--templates DIR]\n"
     "       pecan --version\n";
 
 std::vector<std::string> split_list(const std::string &text) {
@@ -191,6 +195,33 @@ int run_solver_bench(int argc, char **argv) {
   return 0;
 }
 
+int run_pi_playback(int argc, char **argv) {
+  auto options = parse_options(argc, argv, 2, {"lib", "report", "nets", "work", "jobs", "pdk-root", "templates"});
+  for (const char *required : {"lib", "report"})
+    if (!options.count(required))
+      throw std::runtime_error(std::string("pi-playback needs --") + required + "\n" + usage);
+  pecan::PiPlaybackOptions bench;
+  bench.library = options["lib"];
+  bench.nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
+  const char *pdk_root = std::getenv("PDK_ROOT");
+  bench.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
+  bench.template_dir = options.count("templates") ? options["templates"] : "templates";
+  bench.work_dir = options.count("work") ? options["work"] : "build/bench";
+  bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
+
+  pecan::PiPlaybackRun run = pecan::run_pi_playback(bench);
+  std::string command = "signoff run signoff/pecan.toml (bench pi_playback, make pi-playback)";
+  pecan::write_text_file(options["report"], pecan::pi_playback_report(run, command));
+  auto percent = [](double pi, double tree) { return std::fabs(pecan::playback_difference(pi, tree)) * 100; };
+  const pecan::PiPlaybackRow &delay = pecan::largest_difference(run.rows, false);
+  const pecan::PiPlaybackRow &slew = pecan::largest_difference(run.rows, true);
+  std::cout << run.rows.size() << " net and edge pairs, the driver into the pi model and into the tree; "
+            << "the plan sets no bound\n";
+  std::cout << "largest_delay_difference_pct = " << percent(delay.into_pi.delay, delay.into_tree.delay) << "\n";
+  std::cout << "largest_slew_difference_pct = " << percent(slew.into_pi.slew, slew.into_tree.slew) << "\n";
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -204,6 +235,8 @@ int main(int argc, char **argv) {
       return run_delay_equivalence(argc, argv);
     if (command == "solver-bench")
       return run_solver_bench(argc, argv);
+    if (command == "pi-playback")
+      return run_pi_playback(argc, argv);
     if (command == "histogram")
       return run_histogram(argc, argv);
     if (command == "--version" || command == "version") {

@@ -9,6 +9,7 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | `make lib` | builds PECAN and characterises the typical library into `build/lib/`, with its cost report in `build/reports/` |
 | `make check` | the tests: `make lib`, the unit tests, the pending-list check, the Yosys mapping test, the delay-equivalence check of the input capacitance, OpenSTA reading every test net's SPEF, the fault-build test, `signoff run signoff/pecan.toml` and the histograms of its comparison with the kit (`pecan histogram`), then prints `signoff/pending` |
 | `make solver-bench` | the solver bench, which `signoff run` calls as its `[[bench]]`; it prints `worst_error_pct` and `median_speedup` and writes its report into `SIGNOFF_DIR` or `$(BUILD)/bench` |
+| `make pi-playback` | the pi playback bench, which `signoff run` calls as its `[[bench]]`. Each test net's transistor driver drives the net's pi model and, in a separate run, the full tree on both input edges. It prints `largest_delay_difference_pct` and `largest_slew_difference_pct`, which two stretch rows show without a limit because the plan sets no bound, and writes its report into `SIGNOFF_DIR` or `$(BUILD)/bench` |
 | `make relib BUILD=DIR` | rewrites `build/lib/` with the binary built in `DIR` from the results cached under `build/`; a planted fault builds its copy this way |
 
 Both install missing Debian packages first when run as root. `JOBS=N` sets the number of ngspice workers (default: the core count), and `BUILD=DIR` the build tree, whose `pecan` binary every test and bench runs.
