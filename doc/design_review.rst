@@ -1153,3 +1153,65 @@ These rows of the plan's third review apply to parts built since.
      - ``PiModel.NetOfAFewMicronsIsLumped`` (5 um of Metal2 to a 2 fF pin
        under a 20 ps slew, and a 10 ps R·C at slews just either side of
        1 ns), ``PiModel.TenSegmentLadderGivesTheDiscreteValues``.
+
+Found while building the wire benches
+-------------------------------------
+
+These cases were found while building the Elmore-bound and pi playback
+benches, from their own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - Signoff 1.6c skips a ``[[bench]]`` that no ``[[spec]]`` row uses, so
+       the pi playback, which the plan gives no bound, would not run.
+     - minor
+     - Two ``stretch = true`` rows with no limit, ``pi_playback_delay`` and
+       ``pi_playback_slew``, whose ``about`` says the plan sets no bound.
+     - The signoff run of ``make check`` prints both as measured with no
+       limit.
+   * - B2
+     - Signoff 1.6c runs a ``no_corners`` command once per corner of the
+       specification, so the solver and Elmore benches run three times in
+       every signoff run, and the solver's speed figure is the worst of
+       three runs that share the cores.
+     - minor
+     - None. The figure is the harder one to meet, and the extra runs take
+       seconds. The pi playback, which simulates mos_tt, runs once with
+       ``corners = ["tt"]`` on its rows.
+     - The signoff log of ``make check`` (three command folders per bench).
+   * - B3
+     - On line_buf8 (sg13g2_buf_8 on 2.5 mm, pi R 625 Ohm) the transistor
+       driver's pin slew into the pi model is 2.6% (rise) and 5.3% (fall)
+       faster than into the full tree, while the delays agree within
+       0.12%.
+     - minor
+     - None in the pi model, which the plan fixes. Ceff is solved on the pi
+       model, so pin slews on strongly resistive nets with strong drivers
+       can be that much optimistic; the stage bench measures what reaches
+       the sinks.
+     - ``reports/pi_playback.md``.
+   * - B4
+     - The pi playback decides lumped or pi from the pin slew measured into
+       the tree, and the stage timing from the table's slew into the whole
+       load, so near the 1% limit the two could decide differently
+       (line_short: R·C 0.6 ps against a limit of 0.29 ps).
+     - minor
+     - None. No test net lies within a factor of two of the limit.
+     - ``reports/rc_models.md`` (R·C per net).
+   * - B5
+     - A playback run needs a positive delay, so a fast driver under a slow
+       input that crossed 50% before its input would stop the bench rather
+       than be reported; its stop time assumes no driver weaker than
+       5 kOhm, and a run cut short fails its measurement.
+     - minor
+     - None. Both stop the bench with the net and edge named, never with a
+       number.
+     - ``PiPlayback.*`` reader tests.
