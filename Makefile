@@ -10,7 +10,7 @@ CELLS ?= sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nand3_1,sg13g2_buf_8,sg13g2_a21oi_2,
 STEP = .ci/step
 START := $(shell date +%s)
 
-.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check pi-playback check unit pending \
+.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check pi-playback ceff-playback check unit pending \
 	yosys nets-sta fault-tree equivalence signoff print-pecan
 
 all: lib
@@ -63,6 +63,14 @@ pi-playback:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
 	  $(PECAN) pi-playback --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/pi_playback.md \
 	  --work $$out --jobs $(JOBS)
+
+# Run by signoff as the Ceff playback bench; it prints the largest differences
+# between the driver into Ceff and into the full tree, and writes the stage
+# delay report beside its own.
+ceff-playback:
+	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
+	  $(PECAN) ceff-playback --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/ceff_playback.md \
+	  --stage-report $$out/stage_delay.md --work $$out --jobs $(JOBS)
 
 unit: build
 	@$(STEP) "build unit tests" cmake --build $(BUILD) --target pecan_tests -j $(JOBS)

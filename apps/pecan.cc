@@ -21,6 +21,7 @@
 #include "characterise/report.h"
 #include "liberty/writer.h"
 #include "project/pending.h"
+#include "bench/ceff_playback.h"
 #include "bench/elmore.h"
 #include "bench/nets.h"
 #include "bench/pi_playback.h"
@@ -48,6 +49,8 @@ const char *usage =
     "       pecan stage --lib FILE --verilog FILE --spef FILE --input-transition TIME [--net NAME]\n"
     "       pecan pi-playback --lib FILE --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
     "                  [--templates DIR]\n"
+    "       pecan ceff-playback --lib FILE --report FILE --stage-report FILE [--nets DIR] [--work DIR] [--jobs N]\n"
+    "                  [--pdk-root DIR] [--templates DIR]\n"
     "       pecan --version\n";
 
 std::vector<std::string> split_list(const std::string &text) {
@@ -306,6 +309,32 @@ int run_pi_playback(int argc, char **argv) {
   return 0;
 }
 
+int run_ceff_playback(int argc, char **argv) {
+  auto options = parse_options(argc, argv, 2,
+                               {"lib", "report", "stage-report", "nets", "work", "jobs", "pdk-root", "templates"});
+  for (const char *required : {"lib", "report", "stage-report"})
+    if (!options.count(required))
+      throw std::runtime_error(std::string("ceff-playback needs --") + required + "\n" + usage);
+  pecan::PiPlaybackOptions bench;
+  bench.library = options["lib"];
+  bench.nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
+  const char *pdk_root = std::getenv("PDK_ROOT");
+  bench.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
+  bench.template_dir = options.count("templates") ? options["templates"] : "templates";
+  bench.work_dir = options.count("work") ? options["work"] : "build/bench";
+  bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
+
+  pecan::CeffPlaybackRun run = pecan::run_ceff_playback(bench);
+  std::string command = "signoff run signoff/pecan.toml (bench ceff_playback, make ceff-playback)";
+  pecan::write_text_file(options["report"], pecan::ceff_playback_report(run, command));
+  pecan::write_text_file(options["stage-report"], pecan::stage_delay_report(run, command));
+  std::cout << run.rows.size() << " net and edge pairs, the driver into Ceff and into the tree; "
+            << "the plan sets no bound\n";
+  std::cout << "largest_delay_difference_pct = " << pecan::largest_ceff_difference(run.rows, false) * 100 << "\n";
+  std::cout << "largest_slew_difference_pct = " << pecan::largest_ceff_difference(run.rows, true) * 100 << "\n";
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -323,6 +352,8 @@ int main(int argc, char **argv) {
       return run_stage(argc, argv);
     if (command == "elmore-bench")
       return run_elmore_bench(argc, argv);
+    if (command == "ceff-playback")
+      return run_ceff_playback(argc, argv);
     if (command == "pi-playback")
       return run_pi_playback(argc, argv);
     if (command == "histogram")

@@ -120,7 +120,10 @@ Serious findings of the first review
      - serious
      - Divide the slope by ln((1 - lower)/(1 - upper)) and multiply by the
        derate.
-     - Not built: ``plan:dcalc:thevenin_driver``.
+     - ``TheveninDriver.RampIntoAKnownRcComesBack`` (tables made from a
+       20 ps ramp behind 2.87 kOhm give Rd within 1% at 110 fF; behind
+       500 Ohm with a 40 ps ramp at 100 fF the slope rule gives 464 Ohm,
+       because the slope then carries the ramp's share of the slew).
    * - S9
      - A 1% solver bound per sink had no usable reference on a short stub.
      - serious
@@ -195,7 +198,10 @@ Minor findings of the first review
      - A stage timed on a default arc can be 43% slow (mux2_1 S).
      - minor
      - Time the conditional arc of the tied state.
-     - Not built: ``plan:bench:stage``.
+     - PECAN: ``Stage.TiedStateTakesItsConditionalArc`` (branch_far's xor2_1
+       with B tied low takes the arc when !B, positive unate) and
+       ``LibertyTiming.ArcOfTheTiedStateIsTheConditionalOne``. OpenSTA's side
+       is not built: ``plan:bench:stage``.
    * - M8
      - line_long exceeded the driver's load axis.
      - minor
@@ -347,9 +353,14 @@ simulation. Each held for the plan as read.
        error on a valid net.
      - serious
      - Rd continuous in load (slopes interpolated between interval centres),
-       Ceff solved by bracketing, and a test net whose Ceff lies on a load
-       breakpoint. The rule stands in the pending row until the part is built.
-     - Not built: ``plan:dcalc:ceff``.
+       Ceff solved by bracketing, and a test whose Ceff lies across a load
+       breakpoint.
+     - ``TheveninDriver.RdIsContinuousAcrossALoadBreakpoint`` and
+       ``EffectiveCapacitance.OnALoadBreakpointItMatchesAnIndependentRun``
+       (the pi of this row under tables with those slopes converges in 6
+       steps to 101.82 fF, inside the 75 to 125 fF span where Rd blends the
+       two slopes, against 101.81 fF from an independent run with its own
+       slopes and 0.01 ps Runge-Kutta steps).
    * - R2.2
      - Leakage, internal power, pin capacitance and the two-pole response had
        no one-point value check, so each could ship at twice its value with
@@ -629,8 +640,11 @@ kit cells, strace of a trimmed deck and a small simulation of the driver.
        both values lie below 100 fF. With slopes interpolated between interval
        centres the iteration converges to 100.63 fF.
      - minor
-     - The rule and the test value are in the pending row.
-     - Not built: ``plan:dcalc:ceff``.
+     - The plan then changed the rule to equal 50% crossings at the driver
+       pin (Q2), so the 100.63 fF of the charge rule is no longer the
+       figure. The test's tables (slews of 70 ps plus 2.0 ps/fF up to 100 fF,
+       and 2.6 ps/fF after) give 101.82 fF.
+     - ``EffectiveCapacitance.OnALoadBreakpointItMatchesAnIndependentRun``.
    * - D8
      - The bracket [C1, C1 + C2] always changes sign, so bracketing fails only
        where the driver cannot be fitted: a table slew below the step response
@@ -1143,6 +1157,23 @@ These rows of the plan's third review apply to parts built since.
      - severity
      - fix
      - covered by
+   * - Q2
+     - Ceff from equal charge up to each model's own 50% crossing leaves the
+       driver pin early: on line_long under sg13g2_a21oi_2 (pi 19.1 fF,
+       305 Ohm, 95.7 fF, Rd 2.87 kOhm, 20 ps ramp) it gives 106.2 fF and a
+       pin crossing 8.3 ps before the pi model's.
+     - serious
+     - Ceff is the root, by Brent's method on [C1, C1 + C2] to 0.01 fF, of
+       the difference between the fitted driver's pin crossings into Ceff and
+       into the pi model, and each sink's delay comes from that driver into
+       the full tree.
+     - ``EffectiveCapacitance.LineLongPinCrossingMatchesThePi`` (tables made
+       from 2.87 kOhm behind a 20 ps ramp give 110.36 fF in 3 steps, where the
+       plan gives 110.4 fF, and a pin crossing within 0.5 ps of the pi
+       model's), ``Stage.SinkDelayIsTheSolversOwnCrossing``, and
+       ``reports/stage_delay.md`` (PECAN's pin delay beside ngspice's
+       transistor driver into the same tree, within 2.6% on every net and
+       edge in the bench's run).
    * - Q7
      - No test net takes the lumped branch of the pi model, and the
        10-segment figure assumed end-loaded segments.
