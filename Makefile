@@ -10,7 +10,7 @@ CELLS ?= sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nand3_1,sg13g2_buf_8,sg13g2_a21oi_2,
 STEP = .ci/step
 START := $(shell date +%s)
 
-.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check pi-playback ceff-playback check unit pending \
+.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check pi-playback ceff-playback stage-bench check unit pending \
 	yosys nets-sta fault-tree equivalence signoff print-pecan
 
 all: lib
@@ -71,6 +71,13 @@ ceff-playback:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
 	  $(PECAN) ceff-playback --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/ceff_playback.md \
 	  --stage-report $$out/stage_delay.md --work $$out --jobs $(JOBS)
+
+# Run by signoff as the stage bench; it prints stage_error, PECAN's worst
+# stage delay error against transistor-level ngspice as a share of the bound.
+stage-bench:
+	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
+	  $(PECAN) stage-bench --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/stage_bench.md \
+	  --work $$out --jobs $(JOBS)
 
 unit: build
 	@$(STEP) "build unit tests" cmake --build $(BUILD) --target pecan_tests -j $(JOBS)

@@ -26,6 +26,7 @@
 #include "bench/nets.h"
 #include "bench/pi_playback.h"
 #include "bench/solver.h"
+#include "bench/stage_bench.h"
 #include "dcalc/stage.h"
 #include "rc/spef.h"
 #include "rc/moments.h"
@@ -51,6 +52,8 @@ const char *usage =
     "                  [--templates DIR]\n"
     "       pecan ceff-playback --lib FILE --report FILE --stage-report FILE [--nets DIR] [--work DIR] [--jobs N]\n"
     "                  [--pdk-root DIR] [--templates DIR]\n"
+    "       pecan stage-bench --lib FILE --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
+    "                  [--templates DIR]\n"
     "       pecan --version\n";
 
 std::vector<std::string> split_list(const std::string &text) {
@@ -335,6 +338,29 @@ int run_ceff_playback(int argc, char **argv) {
   return 0;
 }
 
+int run_stage_bench(int argc, char **argv) {
+  auto options = parse_options(argc, argv, 2, {"lib", "report", "nets", "work", "jobs", "pdk-root", "templates"});
+  for (const char *required : {"lib", "report"})
+    if (!options.count(required))
+      throw std::runtime_error(std::string("stage-bench needs --") + required + "\n" + usage);
+  pecan::StageBenchOptions bench;
+  bench.library = options["lib"];
+  bench.nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
+  const char *pdk_root = std::getenv("PDK_ROOT");
+  bench.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
+  bench.template_dir = options.count("templates") ? options["templates"] : "templates";
+  bench.work_dir = options.count("work") ? options["work"] : "build/bench";
+  bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
+
+  std::vector<pecan::StageBenchRow> rows = pecan::run_stage_bench(bench);
+  std::string command = "signoff run signoff/pecan.toml (bench stage, make stage-bench)";
+  pecan::write_text_file(options["report"], pecan::stage_bench_report(rows, command));
+  const pecan::StageBenchRow &worst = pecan::worst_stage(rows);
+  std::cout << rows.size() << " sinks compared; the worst is " << worst.net << " " << worst.sink << "\n";
+  std::cout << "stage_error = " << worst.error << "\n";
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -354,6 +380,8 @@ int main(int argc, char **argv) {
       return run_elmore_bench(argc, argv);
     if (command == "ceff-playback")
       return run_ceff_playback(argc, argv);
+    if (command == "stage-bench")
+      return run_stage_bench(argc, argv);
     if (command == "pi-playback")
       return run_pi_playback(argc, argv);
     if (command == "histogram")

@@ -3,7 +3,8 @@
 #include <cstdio>
 #include <stdexcept>
 
-#include "rc/transient.h"
+#include <cmath>
+#include <vector>
 
 namespace pecan {
 
@@ -19,29 +20,55 @@ std::string femtofarads(double farads) {
 
 }  // namespace
 
+// Response at the driver pin to a unit ramp of length T through Rd into the pi
+// model, in closed form because Brent's method needs the difference of two
+// nearly equal crossings without a solver's noise. With
+// H(s) = (1 + a1·s) / (1 + b1·s + b2·s²), a unit ramp t·u(t) gives
+// r(t) = t + (a1 - b1) + sum k_i·exp(p_i·t), and the saturated ramp (r(t) - r(t - T)) / T.
+double pi_response(const TheveninDriver &driver, const PiModel &pi, double time) {
+  double rd = driver.rd, c1 = pi.c1, r = pi.r, c2 = pi.c2;
+  double a1 = r * c2, b1 = rd * (c1 + c2) + r * c2, b2 = rd * c1 * r * c2;
+  std::vector<double> poles, residues;
+  if (b2 > 0) {
+    double root = std::sqrt(b1 * b1 - 4 * b2);
+    for (double pole : {(-b1 + root) / (2 * b2), (-b1 - root) / (2 * b2)})
+      poles.push_back(pole);
+    for (int i = 0; i < 2; ++i)
+      residues.push_back((1 + a1 * poles[i]) / (b2 * poles[i] * poles[i] * (poles[i] - poles[1 - i])));
+  } else {
+    poles.push_back(-1 / b1);
+    residues.push_back(b1 - a1);
+  }
+  auto unit_ramp = [&](double t) {
+    if (t <= 0)
+      return 0.0;
+    double value = t + a1 - b1;
+    for (std::size_t i = 0; i < poles.size(); ++i)
+      value += residues[i] * std::exp(poles[i] * t);
+    return value;
+  };
+  if (!(driver.ramp > 0)) {
+    // a step: the derivative of the ramp response
+    if (time <= 0)
+      return 0;
+    double value = 1;
+    for (std::size_t i = 0; i < poles.size(); ++i)
+      value += residues[i] * poles[i] * std::exp(poles[i] * time);
+    return value;
+  }
+  return (unit_ramp(time) - unit_ramp(time - driver.ramp)) / driver.ramp;
+}
+
 double pi_crossing(const TheveninDriver &driver, const PiModel &pi) {
   if (pi.lumped || !(pi.r > 0) || !(pi.c2 > 0))
     return driver.start + ramp_crossing(driver.ramp, driver.rd * (pi.c1 + pi.c2), 0.5);
-
-  // pin (C1) and far (C2) behind R, driven through Rd
-  RcNetwork net;
-  net.name = "pi model";
-  net.nodes = {"pin", "far"};
-  net.driver = 0;
-  net.sinks.push_back(1);
-  net.resistors.push_back({0, 1, pi.r});
-  if (pi.c1 > 0)
-    net.capacitors.push_back({0, pi.c1});
-  net.capacitors.push_back({1, pi.c2});
-
-  Source source;
-  source.kind = Source::Kind::thevenin;
-  source.v1 = 1;
-  source.ramp = driver.ramp;
-  source.ohms = driver.rd;
-  TransientOptions options;
-  options.thresholds = {0.5};
-  return driver.start + simulate(net, source, options).crossings[0][0];
+  double slowest = driver.rd * (pi.c1 + pi.c2) + pi.r * pi.c2;
+  double low = 0, high = driver.ramp + 50 * slowest;
+  for (int i = 0; i < 200; ++i) {
+    double middle = (low + high) / 2;
+    (pi_response(driver, pi, middle) < 0.5 ? low : high) = middle;
+  }
+  return driver.start + (low + high) / 2;
 }
 
 EffectiveCapacitance effective_capacitance(const ArcEdge &edge, double input_slew, const PiModel &pi,

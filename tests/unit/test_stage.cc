@@ -92,10 +92,10 @@ TEST(Stage, BadInputNamesTheFile) {
   // the SPEF net is not in the Verilog
   std::string renamed = dir + "/renamed.v";
   std::string text = body;
-  for (std::size_t at; (at = text.find("n1")) != std::string::npos;)
-    text.replace(at, 2, "n9");
+  for (std::size_t at; (at = text.find("drv_net")) != std::string::npos;)
+    text.replace(at, 7, "other_net");
   write(renamed, text);
-  expect_error([&] { stage_from(renamed, tiny_spef); }, {"tiny.spef", "net n1 is not named in", "renamed.v"});
+  expect_error([&] { stage_from(renamed, tiny_spef); }, {"tiny.spef", "net drv_net is not named in", "renamed.v"});
 
   // a cell missing from the Liberty
   std::string unknown = dir + "/unknown.v";
@@ -108,8 +108,8 @@ TEST(Stage, BadInputNamesTheFile) {
 
   // a tie that leaves no arc: a nand2 driver with its other input low
   std::string held = dir + "/held.v";
-  write(held, "module held (in, out1);\n  sg13g2_nand2_1 drv (.A(in), .B(1'b0), .Y(n1));\n"
-              "  sg13g2_nand2_1 rcv1 (.A(n1), .B(1'b1), .Y(out1));\nendmodule\n");
+  write(held, "module held (in, out1);\n  sg13g2_nand2_1 drv (.A(in), .B(1'b0), .Y(drv_net));\n"
+              "  sg13g2_nand2_1 rcv1 (.A(drv_net), .B(1'b1), .Y(out1));\nendmodule\n");
   std::string held_spef = dir + "/held.spef";
   text = pecan::read_text_file(tiny_spef);
   for (std::size_t at; (at = text.find("drv:Y")) != std::string::npos;)
@@ -124,13 +124,13 @@ TEST(Stage, BadInputNamesTheFile) {
 
   // two switching inputs
   std::string loose = dir + "/loose.v";
-  write(loose, "module loose (in, out1);\n  sg13g2_nand2_1 drv (.A(in), .B(other), .Y(n1));\n"
-               "  sg13g2_nand2_1 rcv1 (.A(n1), .B(1'b1), .Y(out1));\nendmodule\n");
+  write(loose, "module loose (in, out1);\n  sg13g2_nand2_1 drv (.A(in), .B(other), .Y(drv_net));\n"
+               "  sg13g2_nand2_1 rcv1 (.A(drv_net), .B(1'b1), .Y(out1));\nendmodule\n");
   expect_error([&] { stage_from(loose, tiny_spef); }, {"loose.v:2", "two switching inputs"});
 
   // a garbled line
   std::string garbled = dir + "/garbled.v";
-  write(garbled, "module g (in);\n  sg13g2_inv_1 drv .A(in), .Y(n1);\nendmodule\n");
+  write(garbled, "module g (in);\n  sg13g2_inv_1 drv .A(in), .Y(drv_net);\nendmodule\n");
   expect_error([&] { pecan::read_verilog(garbled); }, {"garbled.v:2"});
 }
 

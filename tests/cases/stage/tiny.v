@@ -2,8 +2,8 @@
 module tiny (in, out1);
   input in;
   output out1;
-  wire n1;
+  wire drv_net;
 
-  sg13g2_inv_1 drv (.A(in), .Y(n1));
-  sg13g2_nand2_1 rcv1 (.A(n1), .B(1'b1), .Y(out1));
+  sg13g2_inv_1 drv (.A(in), .Y(drv_net));
+  sg13g2_nand2_1 rcv1 (.A(drv_net), .B(1'b1), .Y(out1));
 endmodule
