@@ -374,10 +374,10 @@ std::string find_spinit(const std::string &ngspice) {
 // The program the shell runs for name.
 std::string find_program(const std::string &name) {
   if (name.empty())
-    throw std::runtime_error("no ngspice program given");
+    throw std::runtime_error("no program given");
   if (name.find('/') != std::string::npos) {
     if (::access(name.c_str(), X_OK) != 0)
-      throw std::runtime_error("ngspice program " + name + " is not executable");
+      throw std::runtime_error("program " + name + " is not executable");
     return name;
   }
 
@@ -394,7 +394,7 @@ std::string find_program(const std::string &name) {
       return candidate.string();
     start = stop + 1;
   }
-  throw std::runtime_error("cannot find ngspice program '" + name + "' on PATH (" + folders + ")");
+  throw std::runtime_error("cannot find program '" + name + "' on PATH (" + folders + ")");
 }
 
 SpiceEnv kit_spice_env(const std::string &pdk_root, const std::string &pdk) {
