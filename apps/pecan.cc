@@ -358,6 +358,9 @@ int run_stage_bench(int argc, char **argv) {
   const pecan::StageBenchRow &worst = pecan::worst_stage(rows);
   std::cout << rows.size() << " sinks compared; the worst is " << worst.net << " " << worst.sink << "\n";
   std::cout << "stage_error = " << worst.error << "\n";
+  std::cout << "stage_error_dmp = " << pecan::worst_stage(rows, pecan::StageTimer::dmp).dmp_error << "\n";
+  std::cout << "stage_error_arnoldi = " << pecan::worst_stage(rows, pecan::StageTimer::arnoldi).arnoldi_error
+            << "\n";
   return 0;
 }
 

@@ -326,8 +326,12 @@ Findings on the input capacitance
      - Measured by the five-stage path bench with transistor receivers.
        Driver waveform shaping and CCS receiver capacitances come in
        Release 3.
-     - Not built: ``plan:bench:path``, ``plan:r3:driver_waveform``,
-       ``plan:r3:ccs_receivers``.
+     - The receiver share of every stage error is measured by the stage
+       bench, which runs each stage a second time with the receivers as
+       their written pin capacitance (``reports/stage_bench.md``); on the
+       single-receiver nets it stays within 0.3 ps. The waveform share needs
+       a real driving edge and is not built: ``plan:bench:path``,
+       ``plan:r3:driver_waveform``, ``plan:r3:ccs_receivers``.
 
 Second reading of the plan
 --------------------------
@@ -1235,7 +1239,8 @@ benches, from their own runs.
        load, so near the 1% limit the two could decide differently
        (line_short: R·C 0.6 ps against a limit of 0.29 ps).
      - minor
-     - None. No test net lies within a factor of two of the limit.
+     - None. At 329.4 ps no test net lies within a factor of two of the
+       limit; at slower inputs line_short comes within it (row Z2).
      - ``reports/rc_models.md`` (R·C per net).
    * - B5
      - A playback run needs a positive delay, so a fast driver under a slow
@@ -1246,3 +1251,141 @@ benches, from their own runs.
      - None. Both stop the bench with the net and edge named, never with a
        number.
      - ``PiPlayback.*`` reader tests.
+
+Review of the moments, Ceff and stage timing
+--------------------------------------------
+
+The reviewer was given the requirements for the moments, Elmore, two-pole and
+pi model, the Elmore-bound bench, the Thevenin driver, Ceff and the stage
+timing, and the changes that built them. It compared the moments of all ten
+nets with a long-double dense expansion of (G + sC)⁻¹ (within 3e-15), linked
+the Elmore fault into a program of its own (largest ratio 6.418), fitted the
+driver at every arc, edge and input transition of the committed Liberty from
+1 to 300 fF (32,100 fits), swept ``time_stage`` over the ten nets at ten input
+transitions, and compared PECAN's sink delays with ngspice's transistor
+driver and capacitor receivers at four transitions. It did not run
+``make check``, signoff, the fault builds, OpenSTA or transistor receivers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - ``tests/cases/stage/tiny.spef`` was not committed, because
+       ``.gitignore`` hides SPEF, so three stage tests failed on a fresh
+       checkout (and the ``make check`` run on a fresh clone at e84145a
+       stopped there).
+     - serious
+     - Added with ``git add -f``, as is ``tests/cases/path/path.spef``.
+     - The ``.ci/run`` on a fresh clone.
+   * - Z2
+     - ``pecan stage`` on line_short under sg13g2_buf_8 stopped at 951.9 and
+       1263 ps with no sign change on [C1, C1 + C2]: the difference at the
+       total was a few femtoseconds, the Ceff side analytic and the pi side
+       from the solver.
+     - serious
+     - The pi crossing is in closed form too (the ramp response of
+       (1 + a1·s) / (1 + b1·s + b2·s²)), and a difference within 0.1 fs at
+       the total gives Ceff the total. Row B4's claim holds only at 329.4 ps
+       and is corrected here.
+     - ``Stage.ShortNetUnderASlowInputTakesItsTotal`` (951.9, 1263 and
+       2507.4 ps, both edges).
+   * - Z3
+     - A falling output with unequal thresholds took its slew shares as
+       the rising ones; with fall thresholds of 70% and 10% an ideal
+       2.87 kOhm driver came back as 5083 Ohm.
+     - minor
+     - A fall's shares of its own swing are 1 - upper and 1 - lower, and its
+       delay threshold 1 - the fall threshold; the committed 20/80 library
+       is not affected.
+     - ``TheveninDriver.FallWithUnequalThresholdsUsesItsOwnShares``.
+   * - Z4
+     - The stage's lumped rule took the table's slew times the derate and
+       the pi playback the measured slew over the derate, and the stage
+       used 50% where the library gives its own thresholds.
+     - minor
+     - Both take the slew as measured (the table's times the derate), and
+       the stage reads the library's output thresholds.
+     - No figure changes at the kit's derate of 1 and 50% thresholds.
+   * - Z5
+     - The Verilog reader merged two statements on one line, refused
+       multi-line instances, and did not check the driver's output pin
+       against the net.
+     - minor
+     - Statements are split at semicolons with comments removed, a pin
+       connected twice is refused, and a driver pin off the net is refused
+       naming both files.
+     - ``Stage.VerilogStatementsNotLines``,
+       ``Stage.DriverOutputMustBeOnTheNet``.
+   * - Z6
+     - At an 18.6 ps input PECAN's line_buf8 fall delay was 0.98 of the
+       bound against capacitor receivers.
+     - minor
+     - The stage bench runs the template's first, middle and last
+       transitions (18.6, 329.4 and 2507.4 ps). In its run while building
+       it PECAN's worst was 0.966 there (224.64 ps against 214.29 ps), of
+       which the receivers' share was -0.10 ps and the model's +10.45 ps:
+       line_buf8's wire is 3.65 times its driver's resistance (row P13),
+       where a single Thevenin ramp fitted at Ceff gives the pin a slew 12%
+       slower than the transistor driver's.
+     - The ``stage_error`` spec row; ``reports/stage_bench.md``.
+   * - Z7
+     - README and row Q2 cited reports that were not committed, Q2's 2.6%
+       was 2.61%, the Ceff playback decks were titled as pi playback, and
+       two texts said R·C takes the path resistance to a sink.
+     - minor
+     - The reports are copied from the ``make check`` run, the figures
+       restated from it, the decks titled by their bench, and the texts say
+       any node.
+     - ``reports/ceff_playback.md``, ``reports/stage_delay.md``.
+
+Found while building OpenSTA's side of the stage bench
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - This OpenSTA (3.1.0) treats an arc without ``when`` as a default arc
+       whenever another arc into the same output has one, so with
+       ``sta_cond_default_arcs_enabled`` off sg13g2_a21oi_2 A1 to Y, whose
+       one arc has no ``when``, is switched off and line_long and
+       branch_near lose their path.
+     - minor
+     - ``sta/stage.tcl`` turns default arcs back on only where the driver's
+       one remaining arc is unconditional, and records it on its arc line.
+       The five-stage path meets the same case.
+     - ``BenchOpenSta.LineLongRunsWithBothCalculators``.
+   * - O2
+     - On the mux2_1 and xor2_1 drivers the constants already disable the
+       default arc, and default arcs on or off left every delay unchanged.
+     - minor
+     - None needed.
+     - The helper's runs while building it.
+   * - O3
+     - ``dmp_ceff_two_pole`` puts delay on the wire in this OpenSTA (36.6 ps
+       on line_long, 120 ps on line_buf8), against the plan's statement, and
+       its sink slew equals the driver pin's.
+     - minor
+     - The plan's statement is not ours to edit. The stage bench checks,
+       before using a column, that each calculator puts at least half of
+       PECAN's Elmore delay on line_long's wire.
+     - ``BenchOpenSta.LineLongRunsWithBothCalculators`` and the stage bench's own check.
+   * - O4
+     - OpenSTA's max analysis loads each receiver pin with the upper end of
+       its capacitance range (nand2_1 A fall 3.18 fF against 2.75 fF
+       written), PECAN with the written value.
+     - minor
+     - Stated in the stage bench report beside OpenSTA's columns.
+     - ``reports/stage_bench.md``.

@@ -1,4 +1,4 @@
-PECAN pi playback {{net}} input {{edge}} into the {{load}}
+PECAN {{bench}} {{net}} input {{edge}} into the {{load}}
 * The net's driver, side inputs tied as in its Verilog, takes a rail-to-rail
 * input ramp and drives the load at its pin drv. Prints PP delay=DELAY
 * slew=SLEW, the input-to-pin delay and the pin's slew.

@@ -112,11 +112,11 @@ CeffPlaybackRun run_ceff_playback(const PiPlaybackOptions &options) {
     Job tree, lumped;
     tree.name = playback_where(row.net, row.stage.input_rise, "tree");
     tree.deck_text = deck([&](const std::string &text) {
-      return tree_deck(template_text, setups[k], row.stage.input_rise, text);
+      return tree_deck(template_text, setups[k], row.stage.input_rise, text, "Ceff playback");
     });
     lumped.name = playback_where(row.net, row.stage.input_rise, "Ceff");
     lumped.deck_text = deck([&](const std::string &text) {
-      return pi_deck(template_text, setups[k], row.stage.input_rise, ceff, text);
+      return pi_deck(template_text, setups[k], row.stage.input_rise, ceff, text, "Ceff playback");
     });
     tree.points = lumped.points = 1;
     jobs.push_back(tree);
@@ -187,7 +187,7 @@ std::string stage_delay_report(const CeffPlaybackRun &run, const std::string &co
          "drives the full tree in PECAN's solver, and each delay runs from the input's 50% crossing to the "
          "node's 50% crossing. Slews are 20% to 80% over the library's slew derate. The pin delay is set beside "
          "ngspice's transistor driver into the same loaded tree, from the Ceff playback's runs; the stage bench "
-         "compares the sinks against transistor receivers. PECAN's time is the wall time of the stage's timing, "
+         "compares the sinks with transistor receivers. PECAN's time is the wall time of the stage's timing, "
          "and ngspice's the user and system time of the transistor-level run into the tree, start-up included, "
          "both in the same run.\n\n";
   out << "| net | input | arc | C1 (fF) | R (ohm) | C2 (fF) | Ceff (fF) | Rd (ohm) | pin delay (ps) | pin delay, "

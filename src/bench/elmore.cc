@@ -78,7 +78,7 @@ std::string rc_models_report(const std::vector<NetModels> &nets, const std::stri
   out << "Each test net is drv_net of its SPEF with every receiver's pin capacitance (the mean of the written "
          "`rise_capacitance` and `fall_capacitance`) at its sink. The driving-point admittance is "
          "Y(s) = y1·s + y2·s² + y3·s³, the pi model is that of O'Brien and Savarino, and R·C is the largest path "
-         "resistance to a sink times the total capacitance. The pi model is given as fitted; a stage whose driver "
+         "resistance to any node times the total capacitance. The pi model is given as fitted; a stage whose driver "
          "slew is more than a hundred times R·C takes the net as a lumped capacitor instead.\n\n";
   out << "| net | y1 (fF) | y2 (fF·ps) | y3 (fF·ps²) | C1 (fF) | R (ohm) | C2 (fF) | R·C (ps) |\n";
   out << "|---|---|---|---|---|---|---|---|\n";

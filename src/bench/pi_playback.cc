@@ -56,7 +56,8 @@ std::string driver_line(const PiPlaybackSetup &setup) {
 }
 
 std::string playback_deck(const std::string &template_text, const PiPlaybackSetup &setup, bool input_rise,
-                          const std::string &load, const std::string &load_lines, const std::string &header) {
+                          const std::string &load, const std::string &load_lines, const std::string &header,
+                          const std::string &bench) {
   const KitHeader &h = setup.header;
   const double vdd = setup.corner.vdd;
   bool output_rise = input_rise != setup.inverting;
@@ -66,6 +67,7 @@ std::string playback_deck(const std::string &template_text, const PiPlaybackSetu
   double upper = (output_rise ? h.slew_upper_rise : h.slew_upper_fall) * vdd;
 
   std::map<std::string, std::string> values = {
+      {"bench", bench},
       {"net", setup.net},
       {"edge", edge_name(input_rise)},
       {"load", load},
@@ -110,7 +112,7 @@ std::string playback_where(const std::string &net, bool input_rise, const std::s
 }
 
 std::string pi_deck(const std::string &template_text, const PiPlaybackSetup &setup, bool input_rise,
-                    const PiModel &pi, const std::string &header) {
+                    const PiModel &pi, const std::string &header, const std::string &bench) {
   if (!(pi.c1 > 0) || (!pi.lumped && (!(pi.r > 0) || !(pi.c2 > 0))))
     throw std::runtime_error("pi playback " + setup.net + ": pi model C1 " + number(pi.c1) + " F, R " +
                              number(pi.r) + " ohm, C2 " + number(pi.c2) + " F cannot be simulated");
@@ -119,11 +121,11 @@ std::string pi_deck(const std::string &template_text, const PiPlaybackSetup &set
   if (!pi.lumped)
     lines << "rpi drv far " << number(pi.r) << "\n" << "cpi2 far 0 " << number(pi.c2) << "\n";
   std::string load = pi.lumped ? "lumped capacitor" : "pi model";
-  return playback_deck(template_text, setup, input_rise, load, lines.str(), header);
+  return playback_deck(template_text, setup, input_rise, load, lines.str(), header, bench);
 }
 
 std::string tree_deck(const std::string &template_text, const PiPlaybackSetup &setup, bool input_rise,
-                      const std::string &header) {
+                      const std::string &header, const std::string &bench) {
   if (setup.receiver_capacitance.empty())
     throw std::runtime_error("pi playback " + setup.net + ": the twin has no receivers");
   std::ostringstream lines;
@@ -134,7 +136,7 @@ std::string tree_deck(const std::string &template_text, const PiPlaybackSetup &s
   lines << " " << setup.net << "\n";
   for (std::size_t k = 1; k <= setup.receiver_capacitance.size(); ++k)
     lines << "crcv" << k << " r" << k << " 0 " << number(setup.receiver_capacitance[k - 1]) << "\n";
-  return playback_deck(template_text, setup, input_rise, "tree", lines.str(), header);
+  return playback_deck(template_text, setup, input_rise, "tree", lines.str(), header, bench);
 }
 
 PinWaveform read_playback(const RunResult &run, const std::string &where) {
@@ -289,7 +291,8 @@ PiPlaybackRun run_pi_playback(const PiPlaybackOptions &options) {
     const PiPlaybackSetup &setup = setups[k / 2];
     bool rise = k % 2 == 0;
     into_tree.push_back(read_playback(tree_runs[k], playback_where(setup.net, rise, "tree")));
-    PiModel pi = pi_model(networks[k / 2], into_tree.back().slew / header.slew_derate);
+    // the slew as measured, as the stage timing takes the table's slew times the derate
+    PiModel pi = pi_model(networks[k / 2], into_tree.back().slew);
     pis.push_back(pi);
     Job job;
     job.name = playback_where(setup.net, rise, pi.lumped ? "lumped capacitor" : "pi model");

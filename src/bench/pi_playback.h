@@ -38,9 +38,9 @@ std::string playback_where(const std::string &net, bool input_rise, const std::s
 // C1 alone when lumped) or into the loaded twin. header holds the version and
 // input hashes.
 std::string pi_deck(const std::string &template_text, const PiPlaybackSetup &setup, bool input_rise,
-                    const PiModel &pi, const std::string &header);
+                    const PiModel &pi, const std::string &header, const std::string &bench = "pi playback");
 std::string tree_deck(const std::string &template_text, const PiPlaybackSetup &setup, bool input_rise,
-                      const std::string &header);
+                      const std::string &header, const std::string &bench = "pi playback");
 
 struct PinWaveform {
   double delay = 0;                         // s, input's delay threshold to the pin's

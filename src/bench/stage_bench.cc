@@ -1,6 +1,8 @@
 #include "bench/stage_bench.h"
 
 #include <algorithm>
+#include <atomic>
+#include <thread>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -8,6 +10,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "bench/opensta.h"
 #include "bench/solver.h"
 #include "cell/netlist.h"
 #include "characterise/decks.h"
@@ -23,7 +26,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-constexpr std::size_t bench_transitions[] = {1, 3, 5};   // of the template's seven
+constexpr std::size_t bench_transitions[] = {0, 3, 6};   // the template's first, middle and last
 constexpr double stage_step = 1e-12;
 // The stop time assumes a driver no weaker than this. A run cut short fails
 // its measure and so the bench, and never yields a number.
@@ -172,12 +175,15 @@ double stage_error_share(double model, double ngspice) {
   return std::fabs(model - ngspice) / std::max(0.05 * ngspice, 2e-12);
 }
 
-const StageBenchRow &worst_stage(const std::vector<StageBenchRow> &rows) {
+const StageBenchRow &worst_stage(const std::vector<StageBenchRow> &rows, StageTimer timer) {
   if (rows.empty())
     throw std::runtime_error("stage bench: no rows");
+  auto error = [timer](const StageBenchRow &row) {
+    return timer == StageTimer::pecan ? row.error : timer == StageTimer::dmp ? row.dmp_error : row.arnoldi_error;
+  };
   const StageBenchRow *worst = &rows.front();
   for (const StageBenchRow &row : rows)
-    if (row.error > worst->error)
+    if (error(row) > error(*worst))
       worst = &row;
   return *worst;
 }
@@ -257,6 +263,53 @@ std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
   jobs.insert(jobs.end(), capacitor_jobs.begin(), capacitor_jobs.end());
   std::vector<RunResult> runs = run_jobs(jobs, options.jobs, options.work_dir + "/runs", cache, env);
 
+  // OpenSTA's two calculators on the same stages, once the wire check trusts them
+  const std::vector<std::string> calculators = {"dmp_ceff_elmore", "arnoldi"};
+  for (const std::string &calculator : calculators) {
+    OpenStaStage probe;
+    probe.library = options.library;
+    probe.nets_dir = options.nets_dir;
+    probe.net = "line_long";
+    probe.calculator = calculator;
+    probe.input_transition = header.index_1[3];
+    probe.work_dir = options.work_dir + "/opensta/wire-" + calculator;
+    if (!calculator_puts_delay_on_wire(probe))
+      throw std::runtime_error("stage bench: OpenSTA's " + calculator + " puts no delay on line_long's wire");
+  }
+  std::vector<OpenStaStage> sta_runs;
+  for (std::size_t k = 0; k < count; ++k)
+    for (const std::string &calculator : calculators) {
+      OpenStaStage run;
+      run.library = options.library;
+      run.nets_dir = options.nets_dir;
+      run.net = setups[owner[k]].net.name;
+      run.calculator = calculator;
+      run.input_transition = timings[k].input_transition;
+      run.input_rise = timings[k].input_rise;
+      run.output_load = stage_receiver_load;
+      run.work_dir = options.work_dir + "/opensta/" + std::to_string(sta_runs.size());
+      sta_runs.push_back(run);
+    }
+  std::vector<std::vector<OpenStaSink>> sta_sinks(sta_runs.size());
+  std::vector<std::string> sta_errors(sta_runs.size());
+  std::atomic<std::size_t> next{0};
+  std::vector<std::thread> workers;
+  for (int w = 0; w < std::max(1, options.jobs); ++w)
+    workers.emplace_back([&] {
+      for (std::size_t k = next++; k < sta_runs.size(); k = next++) {
+        try {
+          sta_sinks[k] = opensta_stage(sta_runs[k]);
+        } catch (const std::exception &error) {
+          sta_errors[k] = error.what();
+        }
+      }
+    });
+  for (std::thread &worker : workers)
+    worker.join();
+  for (const std::string &error : sta_errors)
+    if (!error.empty())
+      throw std::runtime_error("stage bench: " + error);
+
   // every sink against ngspice
   std::vector<StageBenchRow> rows;
   for (std::size_t k = 0; k < count; ++k) {
@@ -283,6 +336,16 @@ std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
       row.ngspice_slew = sinks[r].slew / header.slew_derate;
       row.pecan_slew = found->slew;
       row.error = stage_error_share(row.pecan, row.ngspice);
+      auto sta_delay = [&](std::size_t which) {
+        for (const OpenStaSink &sta : sta_sinks[2 * k + which])
+          if (sta.pin == row.sink)
+            return sta.delay;
+        throw std::runtime_error(jobs[k].name + ": OpenSTA's " + calculators[which] + " has no sink " + row.sink);
+      };
+      row.dmp = sta_delay(0);
+      row.arnoldi = sta_delay(1);
+      row.dmp_error = stage_error_share(row.dmp, row.ngspice);
+      row.arnoldi_error = stage_error_share(row.arnoldi, row.ngspice);
       rows.push_back(row);
     }
   }
@@ -309,16 +372,26 @@ std::string stage_bench_report(const std::vector<StageBenchRow> &rows, const std
          "PECAN's difference (the receiver limit of a single pin capacitance), and the rest is the model's. The "
          "input is an ideal ramp here, so the waveform limit does not enter this bench; the five-stage path "
          "measures it.\n\n";
+  out << "OpenSTA times the same stages from the written Liberty, the Verilog and the SPEF with the same input "
+         "transition and output loads, with its dmp_ceff_elmore and arnoldi calculators, the tied inputs as "
+         "constants and sta_cond_default_arcs_enabled off (on again only where a driver's one arc has no when, "
+         "which this OpenSTA would otherwise switch off). Its figures are reported with their errors and gate "
+         "nothing, because OpenSTA's wire models are not ours to change; note that OpenSTA loads each receiver "
+         "pin with the upper end of its capacitance range, PECAN with the written value. Before its column is "
+         "trusted, each calculator must put at least half of PECAN's Elmore delay on line_long's wire.\n\n";
   out << "| net | sink | input | transition (ps) | arc | ngspice (ps) | PECAN (ps) | error | receiver share (ps) | "
-         "model share (ps) | ngspice slew (ps) | PECAN slew (ps) |\n";
-  out << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+         "model share (ps) | ngspice slew (ps) | PECAN slew (ps) | dmp_ceff_elmore (ps) | error | arnoldi (ps) | "
+         "error |\n";
+  out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (const StageBenchRow &row : rows) {
     std::snprintf(text, sizeof text,
-                  "| %s | %s | %s | %.1f | %s | %.2f | %.2f | %.3f | %+.2f | %+.2f | %.2f | %.2f |\n",
+                  "| %s | %s | %s | %.1f | %s | %.2f | %.2f | %.3f | %+.2f | %+.2f | %.2f | %.2f | %.2f | %.3f | "
+                  "%.2f | %.3f |\n",
                   row.net.c_str(), row.sink.c_str(), edge_name(row.input_rise).c_str(), row.transition * 1e12,
                   row.arc.c_str(), row.ngspice * 1e12, row.pecan * 1e12, row.error,
                   (row.capacitor_receivers - row.ngspice) * 1e12, (row.pecan - row.capacitor_receivers) * 1e12,
-                  row.ngspice_slew * 1e12, row.pecan_slew * 1e12);
+                  row.ngspice_slew * 1e12, row.pecan_slew * 1e12, row.dmp * 1e12, row.dmp_error,
+                  row.arnoldi * 1e12, row.arnoldi_error);
     out << text;
   }
   const StageBenchRow &worst = worst_stage(rows);
@@ -327,6 +400,17 @@ std::string stage_bench_report(const std::vector<StageBenchRow> &rows, const std
                 worst.error, worst.net.c_str(), worst.sink.c_str(), edge_name(worst.input_rise).c_str(),
                 worst.transition * 1e12, worst.pecan * 1e12, worst.ngspice * 1e12);
   out << text;
+  for (auto [timer, name] : {std::pair{StageTimer::dmp, "dmp_ceff_elmore"}, std::pair{StageTimer::arnoldi, "arnoldi"}}) {
+    const StageBenchRow &row = worst_stage(rows, timer);
+    double error = timer == StageTimer::dmp ? row.dmp_error : row.arnoldi_error;
+    double delay = timer == StageTimer::dmp ? row.dmp : row.arnoldi;
+    std::snprintf(text, sizeof text,
+                  "OpenSTA's %s has a worst error of %.3f of the bound (%s %s, input %s at %.1f ps: %.2f ps "
+                  "against %.2f ps), reported and not gating.\n",
+                  name, error, row.net.c_str(), row.sink.c_str(), edge_name(row.input_rise).c_str(),
+                  row.transition * 1e12, delay * 1e12, row.ngspice * 1e12);
+    out << text;
+  }
   return out.str();
 }
 

@@ -55,6 +55,8 @@ struct StageBenchRow {
   double capacitor_receivers = 0;               // ngspice with each receiver as its pin capacitance, s
   double ngspice_slew = 0, pecan_slew = 0;      // s, both as Liberty gives a slew
   double error = 0;                             // PECAN's share of the bound
+  double dmp = 0, arnoldi = 0;                  // OpenSTA's delays, s
+  double dmp_error = 0, arnoldi_error = 0;      // their shares of the bound
 };
 
 struct StageBenchOptions {
@@ -68,8 +70,10 @@ struct StageBenchOptions {
 
 std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options);
 
-// The row with the largest error; the first on a tie. No rows throws.
-const StageBenchRow &worst_stage(const std::vector<StageBenchRow> &rows);
+// The row with the largest error of PECAN, of OpenSTA's dmp_ceff_elmore or
+// of its arnoldi; the first on a tie. No rows throws.
+enum class StageTimer { pecan, dmp, arnoldi };
+const StageBenchRow &worst_stage(const std::vector<StageBenchRow> &rows, StageTimer timer = StageTimer::pecan);
 
 std::string stage_bench_report(const std::vector<StageBenchRow> &rows, const std::string &command);
 

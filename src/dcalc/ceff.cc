@@ -59,14 +59,14 @@ double pi_response(const TheveninDriver &driver, const PiModel &pi, double time)
   return (unit_ramp(time) - unit_ramp(time - driver.ramp)) / driver.ramp;
 }
 
-double pi_crossing(const TheveninDriver &driver, const PiModel &pi) {
+double pi_crossing(const TheveninDriver &driver, const PiModel &pi, double threshold) {
   if (pi.lumped || !(pi.r > 0) || !(pi.c2 > 0))
-    return driver.start + ramp_crossing(driver.ramp, driver.rd * (pi.c1 + pi.c2), 0.5);
+    return driver.start + ramp_crossing(driver.ramp, driver.rd * (pi.c1 + pi.c2), threshold);
   double slowest = driver.rd * (pi.c1 + pi.c2) + pi.r * pi.c2;
   double low = 0, high = driver.ramp + 50 * slowest;
   for (int i = 0; i < 200; ++i) {
     double middle = (low + high) / 2;
-    (pi_response(driver, pi, middle) < 0.5 ? low : high) = middle;
+    (pi_response(driver, pi, middle) < threshold ? low : high) = middle;
   }
   return driver.start + (low + high) / 2;
 }
@@ -85,15 +85,23 @@ EffectiveCapacitance effective_capacitance(const ArcEdge &edge, double input_sle
     // difference of the pin crossings into Ceff and into the pi
     auto difference = [&](double load) {
       TheveninDriver driver = fit_driver(edge, input_slew, load, net);
-      return driver.delay - pi_crossing(driver, pi);
+      return driver.delay - pi_crossing(driver, pi, edge.threshold);
     };
-    try {
-      BrentRoot root = brent_root(difference, pi.c1, pi.c1 + pi.c2, ceff_tolerance);
-      result.ceff = root.x;
-      result.iterations = root.iterations;
-    } catch (const std::runtime_error &error) {
-      throw std::runtime_error(where + ": no Ceff on [" + femtofarads(pi.c1) + ", " + femtofarads(pi.c1 + pi.c2) +
-                               "]: " + error.what());
+    // The shielding of a short wire can leave both crossings at the total
+    // capacitance within rounding of each other; the total is then Ceff.
+    double total = pi.c1 + pi.c2;
+    double at_total = difference(total);
+    if (std::fabs(at_total) <= 1e-16) {
+      result.ceff = total;
+    } else {
+      try {
+        BrentRoot root = brent_root(difference, pi.c1, total, ceff_tolerance);
+        result.ceff = root.x;
+        result.iterations = root.iterations;
+      } catch (const std::runtime_error &error) {
+        throw std::runtime_error(where + ": no Ceff on [" + femtofarads(pi.c1) + ", " + femtofarads(total) +
+                                 "]: " + error.what());
+      }
     }
   }
 
@@ -102,7 +110,7 @@ EffectiveCapacitance effective_capacitance(const ArcEdge &edge, double input_sle
                              femtofarads(largest));
   result.below_table = result.ceff < smallest;
   result.driver = fit_driver(edge, input_slew, result.ceff, net);
-  result.pin_crossing = pi_crossing(result.driver, pi);
+  result.pin_crossing = pi_crossing(result.driver, pi, edge.threshold);
   return result;
 }
 

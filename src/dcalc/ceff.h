@@ -18,8 +18,9 @@ struct EffectiveCapacitance {
   int iterations = 0;
 };
 
-// The driver pin's 50% crossing into the pi model, after the input's 50% crossing.
-double pi_crossing(const TheveninDriver &driver, const PiModel &pi);
+// The driver pin's crossing of threshold into the pi model, after the input's
+// own threshold crossing.
+double pi_crossing(const TheveninDriver &driver, const PiModel &pi, double threshold = 0.5);
 
 // Throws naming the arc, the point and the net when a bracket end admits no
 // driver, when Ceff lies above the table's largest load, or when Brent's

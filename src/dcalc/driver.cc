@@ -113,7 +113,7 @@ TheveninDriver fit_driver(const ArcEdge &edge, double input_slew, double load, c
     }
     driver.ramp = (low + high) / 2;
   }
-  driver.start = driver.delay - ramp_crossing(driver.ramp, tau, 0.5);
+  driver.start = driver.delay - ramp_crossing(driver.ramp, tau, edge.threshold);
   return driver;
 }
 

@@ -10,12 +10,15 @@
 
 namespace pecan {
 
-// One output edge of one arc: its delay and transition tables and the
-// library's slew thresholds (fractions) and derate.
+// One output edge of one arc: its delay and transition tables, and the
+// library's thresholds as shares of the output's own swing, so that for a
+// falling output lower is 1 - slew_upper_threshold_pct_fall/100 and upper is
+// 1 - slew_lower_threshold_pct_fall/100.
 struct ArcEdge {
   std::string name;          // sg13g2_inv_1 A->Y rise, for messages
   Table delay, slew;
   double lower = 0.2, upper = 0.8;
+  double threshold = 0.5;    // output delay threshold
   double derate = 1;
 };
 

@@ -40,8 +40,10 @@ StageTiming time_stage(const TimingLibrary &library, const Stage &stage, double 
   edge.name = timing.arc;
   edge.delay = timing.output_rise ? arc.cell_rise : arc.cell_fall;
   edge.slew = timing.output_rise ? arc.rise_transition : arc.fall_transition;
-  edge.lower = timing.output_rise ? library.slew_lower_rise : library.slew_lower_fall;
-  edge.upper = timing.output_rise ? library.slew_upper_rise : library.slew_upper_fall;
+  // shares of the output's own swing; a fall runs from its upper threshold down
+  edge.lower = timing.output_rise ? library.slew_lower_rise : 1 - library.slew_upper_fall;
+  edge.upper = timing.output_rise ? library.slew_upper_rise : 1 - library.slew_lower_fall;
+  edge.threshold = timing.output_rise ? library.output_threshold : 1 - library.output_threshold_fall;
   edge.derate = library.slew_derate;
 
   // receivers at the edge they see
@@ -68,7 +70,7 @@ StageTiming time_stage(const TimingLibrary &library, const Stage &stage, double 
   source.ramp = driver.ramp;
   source.ohms = driver.rd;
   TransientOptions options;
-  options.thresholds = {edge.lower, 0.5, edge.upper};
+  options.thresholds = {edge.lower, edge.threshold, edge.upper};
   TransientResult result = simulate(net, source, options);
 
   auto slew_at = [&](std::size_t node) { return (result.crossings[node][2] - result.crossings[node][0]) / edge.derate; };
@@ -126,30 +128,65 @@ std::string stage_text(const std::vector<StageTiming> &edges) {
 }
 
 std::vector<VerilogInstance> read_verilog(const std::string &path) {
-  std::istringstream in(read_text_file(path));
-  static const std::regex instance_line(R"(^\s*(\w+)\s+(\w+)\s*\((.*)\)\s*;\s*$)");
+  std::string text = read_text_file(path);
+
+  // comments out, newlines kept so that line numbers hold
+  for (std::size_t k = 0; k < text.size(); ++k) {
+    if (text.compare(k, 2, "//") == 0)
+      for (; k < text.size() && text[k] != '\n'; ++k)
+        text[k] = ' ';
+    else if (text.compare(k, 2, "/*") == 0) {
+      std::size_t end = text.find("*/", k + 2);
+      if (end == std::string::npos)
+        throw std::runtime_error(path + ": a comment does not end");
+      for (; k < end + 2; ++k)
+        if (text[k] != '\n')
+          text[k] = ' ';
+      --k;
+    }
+  }
+
+  // one statement per semicolon
+  static const std::regex instance_statement(R"(^(\w+)\s+(\w+)\s*\(([\s\S]*)\)$)");
   static const std::regex connection(R"(\.(\w+)\s*\(\s*([^)\s]+)\s*\))");
-  static const std::regex keyword(R"(^\s*(module|endmodule|input|output|inout|wire)\b)");
+  static const std::regex keyword(R"(^(module|endmodule|input|output|inout|wire)\b)");
   std::vector<VerilogInstance> instances;
-  std::string line;
-  int number = 0;
-  while (std::getline(in, line)) {
-    ++number;
-    std::string text = line.substr(0, line.find("//"));
-    if (text.find_first_not_of(" \t\r") == std::string::npos || std::regex_search(text, keyword))
+  int line = 1;
+  std::size_t begin = 0;
+  while (begin < text.size()) {
+    std::size_t end = text.find(';', begin);
+    std::string statement = text.substr(begin, end == std::string::npos ? std::string::npos : end - begin);
+    int first = line;
+    std::size_t start = statement.find_first_not_of(" \t\r\n");
+    for (std::size_t k = 0; k < statement.size(); ++k)
+      if (statement[k] == '\n') {
+        ++line;
+        if (k < start)
+          ++first;
+      }
+    begin = end == std::string::npos ? text.size() : end + 1;
+    if (start == std::string::npos)
       continue;
+    statement = statement.substr(start, statement.find_last_not_of(" \t\r\n") - start + 1);
+    while (statement.compare(0, 9, "endmodule") == 0)
+      statement = trim(statement.substr(9));
+    if (statement.empty() || std::regex_search(statement, keyword))
+      continue;
+
+    std::string where = path + ":" + std::to_string(first);
     std::smatch match;
-    if (!std::regex_match(text, match, instance_line))
-      throw std::runtime_error(path + ":" + std::to_string(number) + ": cannot read the line");
+    if (end == std::string::npos || !std::regex_match(statement, match, instance_statement))
+      throw std::runtime_error(where + ": cannot read the statement");
     VerilogInstance instance;
     instance.cell = match[1];
     instance.name = match[2];
-    instance.line = number;
+    instance.line = first;
     std::string pins = match[3];
-    for (std::sregex_iterator it(pins.begin(), pins.end(), connection), end; it != end; ++it)
-      instance.pins[(*it)[1]] = (*it)[2];
+    for (std::sregex_iterator it(pins.begin(), pins.end(), connection), stop; it != stop; ++it)
+      if (!instance.pins.emplace((*it)[1], (*it)[2]).second)
+        throw std::runtime_error(where + ": " + instance.name + " connects pin " + std::string((*it)[1]) + " twice");
     if (instance.pins.empty())
-      throw std::runtime_error(path + ":" + std::to_string(number) + ": " + instance.name + " has no connections");
+      throw std::runtime_error(where + ": " + instance.name + " has no connections");
     instances.push_back(instance);
   }
   if (instances.empty())
@@ -188,6 +225,10 @@ Stage stage_of(const std::vector<VerilogInstance> &verilog, const std::string &v
   std::string name, pin;
   split(wire.nodes[wire.driver], name, pin);
   const VerilogInstance &driver = find(name);
+  auto output = driver.pins.find(pin);
+  if (output == driver.pins.end() || output->second != wire.name)
+    throw std::runtime_error(verilog_path + ":" + std::to_string(driver.line) + ": driver " + driver.name + "." + pin +
+                             " is not on net " + wire.name + " as " + spef_path + " has it");
   stage.cell = driver.cell;
   stage.output = pin;
   for (const auto &[input, signal] : driver.pins) {

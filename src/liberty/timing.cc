@@ -205,6 +205,8 @@ TimingLibrary read_timing_library(const std::string &path) {
   library.slew_upper_fall = number_of(group, "slew_upper_threshold_pct_fall", path) / 100;
   library.input_threshold = number_of(group, "input_threshold_pct_rise", path) / 100;
   library.output_threshold = number_of(group, "output_threshold_pct_rise", path) / 100;
+  library.input_threshold_fall = number_of(group, "input_threshold_pct_fall", path) / 100;
+  library.output_threshold_fall = number_of(group, "output_threshold_pct_fall", path) / 100;
   library.slew_derate = number_of(group, "slew_derate_from_library", path);
 
   for (const liberty::Group *cell_group : group.groups_of("cell")) {

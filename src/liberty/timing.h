@@ -28,7 +28,8 @@ struct TimingLibrary {
   std::string path;
   double slew_lower_rise = 0, slew_upper_rise = 0;   // fractions
   double slew_lower_fall = 0, slew_upper_fall = 0;
-  double input_threshold = 0, output_threshold = 0;
+  double input_threshold = 0, output_threshold = 0;               // rise, fractions of the supply
+  double input_threshold_fall = 0, output_threshold_fall = 0;
   double slew_derate = 0;
   std::map<std::string, LibertyCell> cells;
 

@@ -44,8 +44,8 @@ double two_pole_response(const TwoPole &fit, double time);
 double two_pole_crossing(const TwoPole &fit, double fraction);
 
 // C1 at the driver, R, then C2. A net whose R·C (the largest path resistance
-// to a sink times the total capacitance) is below 1% of the driver slew is a
-// lumped capacitor: C1 is the total and R and C2 are zero.
+// to any node times the total capacitance) is below 1% of the driver slew is
+// a lumped capacitor: C1 is the total and R and C2 are zero.
 struct PiModel {
   double c1 = 0, r = 0, c2 = 0;
   bool lumped = false;

@@ -47,15 +47,18 @@ double first_crossing(const std::function<double(double)> &wave, double share, d
 
 // The tables of an ideal driver: a 20 ps ramp starting 5 ps after the input's
 // 50% crossing, behind 2.87 kOhm.
-ArcEdge thevenin_tables(double rd = 2.87e3, double ramp = 20e-12, double start = 5e-12) {
+ArcEdge thevenin_tables(double rd = 2.87e3, double ramp = 20e-12, double start = 5e-12, double lower = 0.2,
+                        double upper = 0.8) {
   std::vector<double> loads = {1e-15, 5e-15, 20e-15, 50e-15, 100e-15, 150e-15, 200e-15, 300e-15};
   auto wave = [=](double load) { return [=](double t) { return ramp_into_rc(ramp, rd * load, t); }; };
   ArcEdge edge;
   edge.name = "ideal A->Y rise";
   edge.delay = flat(loads, [&](double load) { return start + first_crossing(wave(load), 0.5, 1e-8); });
   edge.slew = flat(loads, [&](double load) {
-    return first_crossing(wave(load), 0.8, 1e-8) - first_crossing(wave(load), 0.2, 1e-8);
+    return first_crossing(wave(load), upper, 1e-8) - first_crossing(wave(load), lower, 1e-8);
   });
+  edge.lower = lower;
+  edge.upper = upper;
   return edge;
 }
 
@@ -94,6 +97,14 @@ TEST(TheveninDriver, RampIntoAKnownRcComesBack) {
   EXPECT_NEAR(short_line.rd, 464, 2);
   double short_tau = short_line.rd * short_line.load;
   EXPECT_NEAR(short_line.start + pecan::ramp_crossing(short_line.ramp, short_tau, 0.5), short_line.delay, 1e-15);
+}
+
+// A falling output with slew thresholds of 70% and 10% of the supply runs
+// from 30% to 90% of its own swing, and Rd comes back as for a rise.
+TEST(TheveninDriver, FallWithUnequalThresholdsUsesItsOwnShares) {
+  ArcEdge edge = thevenin_tables(2.87e3, 20e-12, 5e-12, 1 - 0.7, 1 - 0.1);
+  pecan::TheveninDriver driver = pecan::fit_driver(edge, 100e-12, 110e-15, "line_long");
+  EXPECT_NEAR(driver.rd, 2.87e3, 0.01 * 2.87e3);
 }
 
 TEST(TheveninDriver, RdIsContinuousAcrossALoadBreakpoint) {

@@ -134,6 +134,49 @@ TEST(Stage, BadInputNamesTheFile) {
   expect_error([&] { pecan::read_verilog(garbled); }, {"garbled.v:2"});
 }
 
+TEST(Stage, VerilogStatementsNotLines) {
+  TempDir temp;
+  std::string path = (temp.path / "forms.v").string();
+  write(path, "/* a block\n   comment */ module forms (in, out1);\n  input in; output out1;\n"
+              "  sg13g2_inv_1 drv (.A(in),\n    .Y(drv_net)); sg13g2_nand2_1 rcv1 (.A(drv_net), .B(1'b1), .Y(out1));\n"
+              "endmodule\n");
+  auto instances = pecan::read_verilog(path);
+  ASSERT_EQ(instances.size(), 2u);
+  EXPECT_EQ(instances[0].name, "drv");
+  EXPECT_EQ(instances[0].pins.at("Y"), "drv_net");
+  EXPECT_EQ(instances[0].line, 4);
+  EXPECT_EQ(instances[1].name, "rcv1");
+  EXPECT_EQ(instances[1].pins.at("B"), "1'b1");
+
+  std::string twice = (temp.path / "twice.v").string();
+  write(twice, "module t (in);\n  sg13g2_inv_1 drv (.A(in), .A(x), .Y(drv_net));\nendmodule\n");
+  expect_error([&] { pecan::read_verilog(twice); }, {"twice.v:2", "pin A twice"});
+  std::string open_comment = (temp.path / "open.v").string();
+  write(open_comment, "module t (in);\n /* never closed\n");
+  expect_error([&] { pecan::read_verilog(open_comment); }, {"open.v", "comment does not end"});
+}
+
+TEST(Stage, DriverOutputMustBeOnTheNet) {
+  TempDir temp;
+  std::string verilog = (temp.path / "astray.v").string();
+  write(verilog, "module astray (in, out1);\n  sg13g2_inv_1 drv (.A(in), .Y(other));\n"
+                 "  sg13g2_nand2_1 rcv1 (.A(drv_net), .B(1'b1), .Y(out1));\nendmodule\n");
+  expect_error([&] { stage_from(verilog, tiny_spef); }, {"astray.v:2", "drv.Y is not on net drv_net"});
+}
+
+// line_short under sg13g2_buf_8 at slow inputs: the wire shields almost
+// nothing, and Ceff comes out at the total capacitance
+TEST(Stage, ShortNetUnderASlowInputTakesItsTotal) {
+  pecan::TimingLibrary library = pecan::read_timing_library(library_path);
+  pecan::Stage stage =
+      stage_from(root + "/tests/cases/nets/line_short.v", root + "/tests/cases/nets/line_short.spef");
+  for (double transition : {951.9e-12, 1263e-12, 2507.4e-12})
+    for (bool rise : {true, false}) {
+      pecan::StageTiming timing = pecan::time_stage(library, stage, transition, rise);
+      EXPECT_NEAR(timing.ceff.ceff, timing.pi.c1 + timing.pi.c2, 0.05e-15) << transition << (rise ? " rise" : " fall");
+    }
+}
+
 TEST(Stage, TimesWithUnits) {
   EXPECT_DOUBLE_EQ(pecan::parse_time("50ps"), 50e-12);
   EXPECT_DOUBLE_EQ(pecan::parse_time("0.05ns"), 50e-12);

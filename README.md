@@ -14,11 +14,12 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | `build/pecan stage --lib LIB --verilog NET.v --spef NET.spef --input-transition 50ps` | times one stage for both input edges: the arc of the driver's tied side state, the net's pi model, Ceff, Rd, the pin delay and every sink's delay and slew |
 | `make pi-playback` | the pi playback bench, which `signoff run` calls as its `[[bench]]`. Each test net's transistor driver drives the net's pi model and, in a separate run, the full tree on both input edges. It prints `largest_delay_difference_pct` and `largest_slew_difference_pct`, which two stretch rows show without a limit because the plan sets no bound, and writes its report into `SIGNOFF_DIR` or `$(BUILD)/bench` |
 | `make ceff-playback` | the Ceff playback bench, which `signoff run` calls as its `[[bench]]`. PECAN times every test net as a stage at the template's middle transition, and each net's transistor driver drives a capacitor of PECAN's Ceff and, in a separate run, the full tree, on both input edges. It prints `largest_delay_difference_pct` and `largest_slew_difference_pct` for two stretch rows without a limit, and writes `ceff_playback.md` and `stage_delay.md` |
+| `make stage-bench` | the stage bench, which `signoff run` calls as its `[[bench]]`: every test net at the template's first, middle and last input transitions and both input edges, in ngspice with the kit's transistor driver and receivers, against PECAN and against OpenSTA's `dmp_ceff_elmore` and `arnoldi`. It prints `stage_error` (PECAN's worst error as a share of the larger of 5% and 2 ps, the accuracy gate), `stage_error_dmp` and `stage_error_arnoldi`, and writes `stage_bench.md` |
 | `make relib BUILD=DIR` | rewrites `build/lib/` with the binary built in `DIR` from the results cached under `build/`; a planted fault builds its copy this way |
 
 Both install missing Debian packages first when run as root. `JOBS=N` sets the number of ngspice workers (default: the core count), and `BUILD=DIR` the build tree, whose `pecan` binary every test and bench runs.
 
-The committed `lib/` and `reports/` are copies of a `make lib` and `make check` output. `reports/characterisation.md` holds the cost per cell, `reports/linear_fit.md` the plane fitted to every table with its playback against direct ngspice runs and the delay tables that fall with rising input transition, `reports/delay_equivalence.md` the input capacitance check, and `reports/kit_comparison.md` the error against the kit's tables, `reports/solver_bench.md` the transient solver against ngspice, and `reports/rc_models.md` the moments, pi model and Elmore bound of the test nets, `reports/pi_playback.md` and `reports/ceff_playback.md` the transistor driver into the pi model and into Ceff against the full tree, and `reports/stage_delay.md` PECAN's timing of every test net as a stage. Signoff's `rebuilt` check holds `lib/` equal to what `make check` has just built.
+The committed `lib/` and `reports/` are copies of a `make lib` and `make check` output. `reports/characterisation.md` holds the cost per cell, `reports/linear_fit.md` the plane fitted to every table with its playback against direct ngspice runs and the delay tables that fall with rising input transition, `reports/delay_equivalence.md` the input capacitance check, and `reports/kit_comparison.md` the error against the kit's tables, `reports/solver_bench.md` the transient solver against ngspice, and `reports/rc_models.md` the moments, pi model and Elmore bound of the test nets, `reports/pi_playback.md` and `reports/ceff_playback.md` the transistor driver into the pi model and into Ceff against the full tree, `reports/stage_delay.md` PECAN's timing of every test net as a stage, and `reports/stage_bench.md` the stage bench. Signoff's `rebuilt` check holds `lib/` equal to what `make check` has just built.
 
 ## Tools
 
@@ -26,7 +27,7 @@ The committed `lib/` and `reports/` are copies of a `make lib` and `make check` 
 |---|---|
 | ngspice 45 | every simulation |
 | the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, `cornerMOSlv.lib`, `.spiceinit`, the kit Liberty header and LEF |
-| `sta` (OpenSTA) | reading the written Liberty |
+| `sta` (OpenSTA) | reading the written Liberty, the test nets' SPEF, and timing the stages of the stage bench (`sta/stage.tcl`) |
 | `yosys` | mapping a small design onto the written Liberty |
 | `signoff` | the project's sign-off; CI runs `signoff run signoff/pecan.toml` on what it has just built |
 | cmake, g++, Eigen, GoogleTest | the build and the unit tests |
