@@ -10,7 +10,7 @@ CELLS ?= sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nand3_1,sg13g2_buf_8,sg13g2_a21oi_2,
 STEP = .ci/step
 START := $(shell date +%s)
 
-.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check pi-playback ceff-playback stage-bench check unit pending \
+.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check pi-playback ceff-playback stage-bench path-bench sdf-check check unit pending \
 	yosys nets-sta fault-tree equivalence signoff print-pecan
 
 all: lib
@@ -79,6 +79,19 @@ stage-bench:
 	  $(PECAN) stage-bench --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/stage_bench.md \
 	  --work $$out --jobs $(JOBS)
 
+# Run by signoff as the path bench; it prints path_error and
+# path_error_opensta as shares of the 10% bound.
+path-bench:
+	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
+	  $(PECAN) path-bench --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/path.md \
+	  --work $$out --jobs $(JOBS)
+
+# PECAN's SDF of the path, read back by OpenSTA without a warning, must give
+# PECAN's path delay within the SDF's rounding.
+sdf-check: lib
+	@$(STEP) "SDF read back by OpenSTA" $(PECAN) sdf-check --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib \
+	  --work $(BUILD)/sdf
+
 unit: build
 	@$(STEP) "build unit tests" cmake --build $(BUILD) --target pecan_tests -j $(JOBS)
 	@$(STEP) "unit tests" ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
@@ -109,7 +122,7 @@ signoff: lib
 	@$(STEP) "kit comparison histograms" $(PECAN) histogram --csv build/signoff/pecan/models/reference.tt.csv \
 	  --report $(BUILD)/reports/kit_comparison.md
 
-check: lib unit pending yosys nets-sta equivalence fault-tree signoff
+check: lib unit pending yosys nets-sta equivalence sdf-check fault-tree signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

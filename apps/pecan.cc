@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
+#include <cstdio>
 #include <iostream>
 #include <map>
 #include <regex>
@@ -25,6 +26,7 @@
 #include "bench/elmore.h"
 #include "bench/nets.h"
 #include "bench/pi_playback.h"
+#include "bench/path_bench.h"
 #include "bench/solver.h"
 #include "bench/stage_bench.h"
 #include "dcalc/stage.h"
@@ -54,6 +56,9 @@ const char *usage =
     "                  [--pdk-root DIR] [--templates DIR]\n"
     "       pecan stage-bench --lib FILE --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
     "                  [--templates DIR]\n"
+    "       pecan path-bench --lib FILE --report FILE [--path DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
+    "                  [--templates DIR]\n"
+    "       pecan sdf-check --lib FILE [--sdf FILE] [--path DIR] [--work DIR] [--pdk-root DIR]\n"
     "       pecan --version\n";
 
 std::vector<std::string> split_list(const std::string &text) {
@@ -364,6 +369,44 @@ int run_stage_bench(int argc, char **argv) {
   return 0;
 }
 
+pecan::PathBenchOptions path_options(std::map<std::string, std::string> &options) {
+  pecan::PathBenchOptions bench;
+  bench.library = options["lib"];
+  bench.path_dir = options.count("path") ? options["path"] : "tests/cases/path";
+  const char *pdk_root = std::getenv("PDK_ROOT");
+  bench.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
+  bench.template_dir = options.count("templates") ? options["templates"] : "templates";
+  bench.work_dir = options.count("work") ? options["work"] : "build/bench";
+  bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
+  return bench;
+}
+
+int run_path_bench(int argc, char **argv) {
+  auto options = parse_options(argc, argv, 2, {"lib", "report", "path", "work", "jobs", "pdk-root", "templates"});
+  for (const char *required : {"lib", "report"})
+    if (!options.count(required))
+      throw std::runtime_error(std::string("path-bench needs --") + required + "\n" + usage);
+  std::vector<pecan::PathRun> runs = pecan::run_path_bench(path_options(options));
+  std::string command = "signoff run signoff/pecan.toml (bench path, make path-bench)";
+  pecan::write_text_file(options["report"], pecan::path_report(runs, command));
+  std::cout << runs.size() << " path runs at transistor level\n";
+  std::cout << "path_error = " << pecan::worst_path_error(runs, &pecan::PathSinkRow::pecan) << "\n";
+  std::cout << "path_error_opensta = " << pecan::worst_path_error(runs, &pecan::PathSinkRow::opensta) << "\n";
+  return 0;
+}
+
+int run_sdf_check(int argc, char **argv) {
+  auto options = parse_options(argc, argv, 2, {"lib", "sdf", "path", "work", "pdk-root"});
+  if (!options.count("lib"))
+    throw std::runtime_error(std::string("sdf-check needs --lib\n") + usage);
+  pecan::SdfCheck check = pecan::check_sdf(path_options(options), options.count("sdf") ? options["sdf"] : "");
+  std::printf("%s read by OpenSTA without a warning: path delay %.4f ps (rise) and %.4f ps (fall), PECAN %.4f ps "
+              "and %.4f ps\n",
+              check.sdf.c_str(), check.sta_rise * 1e12, check.sta_fall * 1e12, check.pecan_rise * 1e12,
+              check.pecan_fall * 1e12);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -385,6 +428,10 @@ int main(int argc, char **argv) {
       return run_ceff_playback(argc, argv);
     if (command == "stage-bench")
       return run_stage_bench(argc, argv);
+    if (command == "path-bench")
+      return run_path_bench(argc, argv);
+    if (command == "sdf-check")
+      return run_sdf_check(argc, argv);
     if (command == "pi-playback")
       return run_pi_playback(argc, argv);
     if (command == "histogram")

@@ -329,9 +329,13 @@ Findings on the input capacitance
      - The receiver share of every stage error is measured by the stage
        bench, which runs each stage a second time with the receivers as
        their written pin capacitance (``reports/stage_bench.md``); on the
-       single-receiver nets it stays within 0.3 ps. The waveform share needs
-       a real driving edge and is not built: ``plan:bench:path``,
-       ``plan:r3:driver_waveform``, ``plan:r3:ccs_receivers``.
+       single-receiver nets it stays within 0.3 ps. The five-stage path
+       bench, where each stage is driven by a real edge and loads real pins,
+       names every stage past the stage bound with its error
+       (``reports/path.md``); in its run while building it PECAN's path error
+       was 0.575 of the 10% bound and the a21oi_2 stage to the mux2_1 was
+       10.7% fast at every transition. Driver waveforms and CCS receivers
+       are not built: ``plan:r3:driver_waveform``, ``plan:r3:ccs_receivers``.
 
 Second reading of the plan
 --------------------------
@@ -1178,6 +1182,25 @@ These rows of the plan's third review apply to parts built since.
        ``reports/stage_delay.md`` (PECAN's pin delay beside ngspice's
        transistor driver into the same tree, within 2.6% on every net and
        edge in the bench's run).
+   * - Q4
+     - The ten test nets chain through at most four distinct nets, and
+       sg13g2_inv_1 drives none of them.
+     - serious
+     - The path has five nets of its own, written by
+       ``tests/cases/path/make_path`` from the test nets' wire and naming:
+       sg13g2_inv_1, sg13g2_nand3_1 with B and C tied high, sg13g2_buf_8 on
+       1.5 mm, sg13g2_a21oi_2 and sg13g2_mux2_1, to an sg13g2_inv_1 receiver
+       with 5 fF on its output.
+     - ``PathTiming.EachStageTakesTheSlewBeforeIt`` and the ``path_error``
+       spec row (``reports/path.md``).
+   * - Q5
+     - The sink slew was passed on without the library's slew derate.
+     - minor
+     - A stage gives each sink's 20 to 80% time over the derate, as Liberty
+       gives a slew, and the path passes that on as the next input
+       transition; the kit's derate is 1, so no figure changes.
+     - ``PathTiming.EachStageTakesTheSlewBeforeIt`` (the path against its
+       stages timed one by one).
    * - Q7
      - No test net takes the lumped branch of the pi model, and the
        10-segment figure assumed end-loaded segments.

@@ -43,11 +43,15 @@ std::string context_of(const OpenStaStage &stage) {
 
 std::string absolute_path(const fs::path &path) { return fs::absolute(path).lexically_normal().string(); }
 
+}  // namespace
+
 std::string braced(const std::string &text, const std::string &what) {
   if (text.empty() || text.find_first_of("{}\\\n\r") != std::string::npos)
     throw std::runtime_error("cannot give " + what + " '" + text + "' to Tcl in braces");
   return "{" + text + "}";
 }
+
+namespace {
 
 std::string number(double value) {
   char buffer[32];
@@ -70,6 +74,8 @@ bool read_number(const std::string &text, double &value) {
   value = std::strtod(text.c_str(), &end);
   return !text.empty() && end == text.c_str() + text.size() && errno == 0 && std::isfinite(value);
 }
+
+}  // namespace
 
 // sta's stdout and stderr go to log_path; returns the exit status, or throws
 // when sta cannot start or outruns the time limit.
@@ -118,8 +124,6 @@ int run_sta(const std::string &prelude, const std::string &log_path, const std::
     return WEXITSTATUS(status);
   return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
 }
-
-}  // namespace
 
 OpenStaDesign opensta_design(const OpenStaStage &stage) {
   OpenStaDesign design;

@@ -47,6 +47,13 @@ struct OpenStaDesign {
 
 OpenStaDesign opensta_design(const OpenStaStage &stage);
 
+// A path or text in Tcl braces; throws for one that braces cannot hold.
+std::string braced(const std::string &text, const std::string &what);
+
+// Runs `sta -exit prelude` with its output in log_path; returns the exit
+// status, or throws naming context when sta cannot start or outruns its time.
+int run_sta(const std::string &prelude, const std::string &log_path, const std::string &context);
+
 // Throws for a path that Tcl braces cannot hold.
 std::string opensta_prelude(const OpenStaStage &stage, const OpenStaDesign &design);
 

@@ -7,7 +7,7 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | command | what it does |
 |---|---|
 | `make lib` | builds PECAN and characterises the typical library into `build/lib/`, with its cost report in `build/reports/` |
-| `make check` | the tests: `make lib`, the unit tests, the pending-list check, the Yosys mapping test, the delay-equivalence check of the input capacitance, OpenSTA reading every test net's SPEF (wire capacitance and each sink's Elmore delay against PECAN's) and the same check on a planted resistance-unit error, the fault-build test, `signoff run signoff/pecan.toml` and the histograms of its comparison with the kit (`pecan histogram`), then prints `signoff/pending` |
+| `make check` | the tests: `make lib`, the unit tests, the pending-list check, the Yosys mapping test, the delay-equivalence check of the input capacitance, the SDF read-back, OpenSTA reading every test net's SPEF (wire capacitance and each sink's Elmore delay against PECAN's) and the same check on a planted resistance-unit error, the fault-build test, `signoff run signoff/pecan.toml` and the histograms of its comparison with the kit (`pecan histogram`), then prints `signoff/pending` |
 | `make solver-bench` | the solver bench, which `signoff run` calls as its `[[bench]]`; it prints `worst_error_pct` and `median_speedup` and writes its report into `SIGNOFF_DIR` or `$(BUILD)/bench` |
 | `make elmore-bench` | the Elmore-bound bench, which `signoff run` calls as its `[[bench]]`; it prints `largest_ratio` and writes the moments and pi report `rc_models.md` beside the solver bench's |
 | `make pi-hand-check` | the pi model's hand calculation on a fine uniform line, which the `pi_swap` fault runs as its own test |
@@ -15,11 +15,13 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | `make pi-playback` | the pi playback bench, which `signoff run` calls as its `[[bench]]`. Each test net's transistor driver drives the net's pi model and, in a separate run, the full tree on both input edges. It prints `largest_delay_difference_pct` and `largest_slew_difference_pct`, which two stretch rows show without a limit because the plan sets no bound, and writes its report into `SIGNOFF_DIR` or `$(BUILD)/bench` |
 | `make ceff-playback` | the Ceff playback bench, which `signoff run` calls as its `[[bench]]`. PECAN times every test net as a stage at the template's middle transition, and each net's transistor driver drives a capacitor of PECAN's Ceff and, in a separate run, the full tree, on both input edges. It prints `largest_delay_difference_pct` and `largest_slew_difference_pct` for two stretch rows without a limit, and writes `ceff_playback.md` and `stage_delay.md` |
 | `make stage-bench` | the stage bench, which `signoff run` calls as its `[[bench]]`: every test net at the template's first, middle and last input transitions and both input edges, in ngspice with the kit's transistor driver and receivers, against PECAN and against OpenSTA's `dmp_ceff_elmore` and `arnoldi`. It prints `stage_error` (PECAN's worst error as a share of the larger of 5% and 2 ps, the accuracy gate), `stage_error_dmp` and `stage_error_arnoldi`, and writes `stage_bench.md` |
+| `make path-bench` | the path bench, which `signoff run` calls as its `[[bench]]`: the five-stage path of `tests/cases/path` at the template's first, middle and last input transitions and both input edges, in ngspice at transistor level, in PECAN stage by stage and in OpenSTA. It prints `path_error` (PECAN's, the accuracy gate) and `path_error_opensta` as shares of the 10% bound, and writes `path.md` |
+| `make sdf-check` | writes PECAN's SDF of the path, has OpenSTA read it with `read_sdf` and fails on any warning or on a path delay that differs from PECAN's past the SDF's rounding; part of `make check` |
 | `make relib BUILD=DIR` | rewrites `build/lib/` with the binary built in `DIR` from the results cached under `build/`; a planted fault builds its copy this way |
 
 Both install missing Debian packages first when run as root. `JOBS=N` sets the number of ngspice workers (default: the core count), and `BUILD=DIR` the build tree, whose `pecan` binary every test and bench runs.
 
-The committed `lib/` and `reports/` are copies of a `make lib` and `make check` output. `reports/characterisation.md` holds the cost per cell, `reports/linear_fit.md` the plane fitted to every table with its playback against direct ngspice runs and the delay tables that fall with rising input transition, `reports/delay_equivalence.md` the input capacitance check, and `reports/kit_comparison.md` the error against the kit's tables, `reports/solver_bench.md` the transient solver against ngspice, and `reports/rc_models.md` the moments, pi model and Elmore bound of the test nets, `reports/pi_playback.md` and `reports/ceff_playback.md` the transistor driver into the pi model and into Ceff against the full tree, `reports/stage_delay.md` PECAN's timing of every test net as a stage, and `reports/stage_bench.md` the stage bench. Signoff's `rebuilt` check holds `lib/` equal to what `make check` has just built.
+The committed `lib/` and `reports/` are copies of a `make lib` and `make check` output. `reports/characterisation.md` holds the cost per cell, `reports/linear_fit.md` the plane fitted to every table with its playback against direct ngspice runs and the delay tables that fall with rising input transition, `reports/delay_equivalence.md` the input capacitance check, and `reports/kit_comparison.md` the error against the kit's tables, `reports/solver_bench.md` the transient solver against ngspice, and `reports/rc_models.md` the moments, pi model and Elmore bound of the test nets, `reports/pi_playback.md` and `reports/ceff_playback.md` the transistor driver into the pi model and into Ceff against the full tree, `reports/stage_delay.md` PECAN's timing of every test net as a stage, `reports/stage_bench.md` the stage bench, and `reports/path.md` the five-stage path. Signoff's `rebuilt` check holds `lib/` equal to what `make check` has just built.
 
 ## Tools
 
