@@ -9,6 +9,8 @@
 #include <fstream>
 #include <iomanip>
 #include <cstdio>
+#include <type_traits>
+#include <utility>
 #include <iostream>
 #include <map>
 #include <regex>
@@ -191,16 +193,29 @@ int run_histogram(int argc, char **argv) {
   return 0;
 }
 
+template <typename Bench, typename = void>
+struct has_templates : std::false_type {};
+template <typename Bench>
+struct has_templates<Bench, std::void_t<decltype(std::declval<Bench &>().template_dir)>> : std::true_type {};
+
+// a bench's common options: the kit, templates, work folder and workers
+template <typename Bench>
+void bench_options(std::map<std::string, std::string> &options, Bench &bench) {
+  const char *pdk_root = std::getenv("PDK_ROOT");
+  bench.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
+  bench.work_dir = options.count("work") ? options["work"] : "build/bench";
+  bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
+  if constexpr (has_templates<Bench>::value)
+    bench.template_dir = options.count("templates") ? options["templates"] : "templates";
+}
+
 int run_solver_bench(int argc, char **argv) {
   auto options = parse_options(argc, argv, 2, {"nets", "report", "work", "jobs", "pdk-root"});
   if (!options.count("report"))
     throw std::runtime_error(std::string("solver-bench needs --report\n") + usage);
   pecan::BenchOptions bench;
   bench.nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
-  const char *pdk_root = std::getenv("PDK_ROOT");
-  bench.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
-  bench.work_dir = options.count("work") ? options["work"] : "build/bench";
-  bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
+  bench_options(options, bench);
 
   std::vector<pecan::BenchRow> rows = pecan::run_solver_bench(bench);
   std::string command = "signoff run signoff/pecan.toml (bench solver, make solver-bench)";
@@ -298,11 +313,7 @@ int run_pi_playback(int argc, char **argv) {
   pecan::PiPlaybackOptions bench;
   bench.library = options["lib"];
   bench.nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
-  const char *pdk_root = std::getenv("PDK_ROOT");
-  bench.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
-  bench.template_dir = options.count("templates") ? options["templates"] : "templates";
-  bench.work_dir = options.count("work") ? options["work"] : "build/bench";
-  bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
+  bench_options(options, bench);
 
   pecan::PiPlaybackRun run = pecan::run_pi_playback(bench);
   std::string command = "signoff run signoff/pecan.toml (bench pi_playback, make pi-playback)";
@@ -326,11 +337,7 @@ int run_ceff_playback(int argc, char **argv) {
   pecan::PiPlaybackOptions bench;
   bench.library = options["lib"];
   bench.nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
-  const char *pdk_root = std::getenv("PDK_ROOT");
-  bench.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
-  bench.template_dir = options.count("templates") ? options["templates"] : "templates";
-  bench.work_dir = options.count("work") ? options["work"] : "build/bench";
-  bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
+  bench_options(options, bench);
 
   pecan::CeffPlaybackRun run = pecan::run_ceff_playback(bench);
   std::string command = "signoff run signoff/pecan.toml (bench ceff_playback, make ceff-playback)";
@@ -351,11 +358,7 @@ int run_stage_bench(int argc, char **argv) {
   pecan::StageBenchOptions bench;
   bench.library = options["lib"];
   bench.nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
-  const char *pdk_root = std::getenv("PDK_ROOT");
-  bench.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
-  bench.template_dir = options.count("templates") ? options["templates"] : "templates";
-  bench.work_dir = options.count("work") ? options["work"] : "build/bench";
-  bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
+  bench_options(options, bench);
 
   std::vector<pecan::StageBenchRow> rows = pecan::run_stage_bench(bench);
   std::string command = "signoff run signoff/pecan.toml (bench stage, make stage-bench)";
@@ -373,11 +376,7 @@ pecan::PathBenchOptions path_options(std::map<std::string, std::string> &options
   pecan::PathBenchOptions bench;
   bench.library = options["lib"];
   bench.path_dir = options.count("path") ? options["path"] : "tests/cases/path";
-  const char *pdk_root = std::getenv("PDK_ROOT");
-  bench.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
-  bench.template_dir = options.count("templates") ? options["templates"] : "templates";
-  bench.work_dir = options.count("work") ? options["work"] : "build/bench";
-  bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
+  bench_options(options, bench);
   return bench;
 }
 

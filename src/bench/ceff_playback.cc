@@ -25,8 +25,6 @@ namespace fs = std::filesystem;
 namespace {
 
 constexpr std::size_t middle_transition = 3;
-constexpr double playback_step = 1e-12;
-constexpr double weakest_driver_ohms = 5e3;
 
 std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
 
@@ -66,7 +64,6 @@ CeffPlaybackRun run_ceff_playback(const PiPlaybackOptions &options) {
     TestNet net = read_test_net(options.nets_dir, name);
     RcNetwork wire = read_spef_net(net.spef, "drv_net");
     Stage stage = stage_of(read_verilog(net.verilog), net.verilog, wire, net.spef);
-    TwinTotals twin = twin_totals(fs::absolute(net.twin).string());
     for (bool rise : {true, false}) {
       CeffPlaybackRow row;
       row.net = name;
@@ -76,26 +73,13 @@ CeffPlaybackRun run_ceff_playback(const PiPlaybackOptions &options) {
       row.stage_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
       result.rows.push_back(row);
 
-      PiPlaybackSetup setup;
-      setup.net = name;
-      setup.netlist = netlist;
-      setup.driver = net.driver;
-      setup.driver_ports = read_subckt(netlist, net.driver.cell).ports;
-      setup.inverting = row.stage.output_rise != rise;
-      setup.header = header;
-      setup.corner = corner_spec(corner, header);
-      setup.transition = result.transition;
-      setup.twin = fs::absolute(net.twin).string();
-      double farads = 0;
+      std::vector<double> capacitance;
       for (const NetInstance &receiver : net.receivers) {
         const LibertyPin &pin = library.pin(receiver.cell, receiver.pin);
-        setup.receiver_capacitance.push_back(row.stage.output_rise ? pin.rise_capacitance : pin.fall_capacitance);
-        farads += setup.receiver_capacitance.back();
+        capacitance.push_back(row.stage.output_rise ? pin.rise_capacitance : pin.fall_capacitance);
       }
-      double ramp = std::max(full_ramp(header, setup.transition, true), full_ramp(header, setup.transition, false));
-      setup.stop = input_delay + ramp + 10 * (weakest_driver_ohms + twin.ohms) * (twin.farads + farads);
-      setup.step = playback_step;
-      setups.push_back(setup);
+      setups.push_back(playback_setup(net, netlist, header, corner_spec(corner, header), result.transition,
+                                      row.stage.output_rise != rise, capacitance));
     }
   }
 

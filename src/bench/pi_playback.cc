@@ -107,6 +107,30 @@ std::map<std::string, int> when_levels(const std::string &when) {
 
 }  // namespace
 
+PiPlaybackSetup playback_setup(const TestNet &net, const std::string &netlist, const KitHeader &header,
+                               const CornerSpec &corner, double transition, bool inverting,
+                               const std::vector<double> &receiver_capacitance) {
+  PiPlaybackSetup setup;
+  setup.net = net.name;
+  setup.netlist = netlist;
+  setup.driver = net.driver;
+  setup.driver_ports = read_subckt(netlist, net.driver.cell).ports;
+  setup.inverting = inverting;
+  setup.header = header;
+  setup.corner = corner;
+  setup.transition = transition;
+  setup.twin = fs::absolute(net.twin).string();
+  setup.receiver_capacitance = receiver_capacitance;
+  double farads = 0;
+  for (double capacitance : receiver_capacitance)
+    farads += capacitance;
+  TwinTotals twin = twin_totals(setup.twin);
+  double ramp = std::max(full_ramp(header, transition, true), full_ramp(header, transition, false));
+  setup.stop = input_delay + ramp + 10 * (weakest_driver_ohms + twin.ohms) * (twin.farads + farads);
+  setup.step = playback_step;
+  return setup;
+}
+
 std::string playback_where(const std::string &net, bool input_rise, const std::string &load) {
   return net + " input " + edge_name(input_rise) + " into the " + load;
 }
@@ -243,27 +267,13 @@ PiPlaybackRun run_pi_playback(const PiPlaybackOptions &options) {
   std::vector<RcNetwork> networks;
   for (const std::string &name : bench_nets()) {
     TestNet net = read_test_net(options.nets_dir, name);
-    PiPlaybackSetup setup;
-    setup.net = name;
-    setup.netlist = netlist;
-    setup.driver = net.driver;
-    setup.driver_ports = read_subckt(netlist, net.driver.cell).ports;
-    setup.inverting = inverting_arc(library, net.driver);
-    setup.header = header;
-    setup.corner = corner_spec(corner, header);
-    setup.transition = result.transition;
-    setup.twin = fs::absolute(net.twin).string();
-    double farads = 0;
+    std::vector<double> capacitance;
     for (const NetInstance &receiver : net.receivers) {
       auto [rise, fall] = written_capacitance(options.library, receiver.cell, receiver.pin);
-      setup.receiver_capacitance.push_back((rise + fall) / 2);
-      farads += (rise + fall) / 2;
+      capacitance.push_back((rise + fall) / 2);
     }
-    TwinTotals twin = twin_totals(setup.twin);
-    double ramp = std::max(full_ramp(header, setup.transition, true), full_ramp(header, setup.transition, false));
-    setup.stop = input_delay + ramp + 10 * (weakest_driver_ohms + twin.ohms) * (twin.farads + farads);
-    setup.step = playback_step;
-    setups.push_back(setup);
+    setups.push_back(playback_setup(net, netlist, header, corner_spec(corner, header), result.transition,
+                                    inverting_arc(library, net.driver), capacitance));
     networks.push_back(loaded_network(net, options.library));
   }
 

@@ -31,6 +31,13 @@ struct PiPlaybackSetup {
   double stop = 0, step = 0;                // s
 };
 
+// The setup of one net's playback: its driver from the kit netlist, the given
+// capacitor at each twin port, and a stop time for a driver no weaker than
+// 5 kOhm.
+PiPlaybackSetup playback_setup(const TestNet &net, const std::string &netlist, const KitHeader &header,
+                               const CornerSpec &corner, double transition, bool inverting,
+                               const std::vector<double> &receiver_capacitance);
+
 // "line_long input rise into the pi model", for progress lines and errors.
 std::string playback_where(const std::string &net, bool input_rise, const std::string &load);
 

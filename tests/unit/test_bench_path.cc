@@ -29,7 +29,7 @@ TEST(PathTiming, EachStageTakesTheSlewBeforeIt) {
   pecan::PathTiming path = time_the_path(329.4e-12, true);
   ASSERT_EQ(path.stages.size(), 5u);
 
-  // stage by stage by hand: the sink's slew is the next input transition
+  // each stage timed alone here, its sink's slew the next input transition
   pecan::TimingLibrary library = pecan::read_timing_library(library_path);
   double transition = 329.4e-12, arrival = 0;
   bool rise = true;
