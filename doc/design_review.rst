@@ -1137,8 +1137,10 @@ nodes that no sink figure reads are judged more loosely.
        per pair over both runs, a worst error of 0.026% and a median of 59.7
        times ngspice's speed. In the signoff run of ``make check`` on 2 cores
        after rows Y1 to Y7 the three runs gave medians of 54.0, 51.3 and
-       50.6 times (signoff took 50.6) and a worst error of 0.026%
-       (``reports/solver_bench.md``).
+       50.6 times (signoff took 50.6) and a worst error of 0.026%. In the
+       ``make check`` run with every wire bench, where the solver bench shares
+       two cores with the others, they gave 52.5, 50.7 and 47.7 (signoff took
+       47.7), the slowest pair 6.0 times (``reports/solver_bench.md``).
      - ``Transient.EachStepSizeIsFactoredOnce`` (both runs at most the top
        level plus two, for a ramp and a step).
    * - Y7
@@ -1180,8 +1182,8 @@ These rows of the plan's third review apply to parts built since.
        plan gives 110.4 fF, and a pin crossing within 0.5 ps of the pi
        model's), ``Stage.SinkDelayIsTheSolversOwnCrossing``, and
        ``reports/stage_delay.md`` (PECAN's pin delay beside ngspice's
-       transistor driver into the same tree, within 2.6% on every net and
-       edge in the bench's run).
+       transistor driver into the same tree, within 2.61% on every net and
+       edge in the ``make check`` run).
    * - Q4
      - The ten test nets chain through at most four distinct nets, and
        sg13g2_inv_1 drives none of them.
