@@ -328,14 +328,18 @@ Findings on the input capacitance
        Release 3.
      - The receiver share of every stage error is measured by the stage
        bench, which runs each stage a second time with the receivers as
-       their written pin capacitance (``reports/stage_bench.md``); on the
-       single-receiver nets it stays within 0.3 ps. The five-stage path
-       bench, where each stage is driven by a real edge and loads real pins,
-       names every stage past the stage bound with its error
-       (``reports/path.md``); in its run while building it PECAN's path error
-       was 0.575 of the 10% bound and the a21oi_2 stage to the mux2_1 was
-       10.7% fast at every transition. Driver waveforms and CCS receivers
-       are not built: ``plan:r3:driver_waveform``, ``plan:r3:ccs_receivers``.
+       their written pin capacitance (``reports/stage_bench.md``); in the
+       ``make check`` run it lay between -1.63 ps (line_long, rise at
+       2507.4 ps) and +0.32 ps. The five-stage path bench, where each stage
+       is driven by a real edge and loads real pins, runs every stage past
+       the stage bound again alone under a ramp, into its real receiver and
+       into its pin capacitance, and splits the miss into its waveform,
+       receiver and model shares (``reports/path.md``). In its runs PECAN's
+       path error was 0.575 of the 10% bound, and the a21oi_2 stage to the
+       mux2_1 was 10.7 to 11.0% fast for rising inputs (4.9% for falling
+       ones), nearly all of it the waveform share (-19.8 ps of -19.1 ps).
+       Driver waveforms and CCS receivers are not built:
+       ``plan:r3:driver_waveform``, ``plan:r3:ccs_receivers``.
 
 Second reading of the plan
 --------------------------
@@ -1414,3 +1418,88 @@ Found while building OpenSTA's side of the stage bench
      - minor
      - Stated in the stage bench report beside OpenSTA's columns.
      - ``reports/stage_bench.md``.
+
+Review of the stage and path benches
+------------------------------------
+
+The reviewer was given the requirements for the stage bench, the five-stage
+path, its SDF and OpenSTA's side, and the changes that built them. It ran both
+benches and the SDF check, hand-edited SDF files, probed OpenSTA's arcs on the
+path, ran single path stages in ngspice under ideal ramps and under the
+waveforms recorded from the full path, and ran the benches with ``sta`` or
+``ngspice`` off the path. It did not run ``make check``, signoff or the fault
+builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V2-1
+     - The path report put every stage past the bound down to the receiver
+       and waveform limits without measuring them. The reviewer's own runs
+       showed the waveform share dominant in five of the six misses and the
+       model's share -4.7 ps in the sixth.
+     - serious
+     - The path bench runs each such stage alone under a ramp at PECAN's
+       input transition, into the real receiver and into its pin
+       capacitance, and reports the waveform, receiver and model shares,
+       which add up to the miss.
+     - ``PathBench.SharesAddUpToTheDifference`` and ``reports/path.md``
+       (the u3/A stage at 2507.4 ps: waveform +21.0 ps, receiver +0.2 ps,
+       model -5.0 ps).
+   * - V2-2
+     - Row L2 said the receiver share stayed within 0.3 ps and that the
+       a21oi_2 stage was 10.7% fast at every transition.
+     - minor
+     - Restated from the run: -1.63 to +0.32 ps, and rising inputs only.
+     - Row L2.
+   * - V2-3
+     - Four reports cited by README and the review rows were not yet
+       committed.
+     - minor
+     - Committed from the ``make check`` run.
+     - ``reports/``.
+   * - V2-4
+     - The SDF check compared only the last sink within 0.01 ps, so rise
+       and fall exchanged on the first INTERCONNECT passed (0.006 ps).
+     - minor
+     - Every sink is compared for both edges, edge included, within
+       0.0005 ps for each value summed up to it.
+     - ``PathSdf.SwappedWireEdgesAreCaught``.
+   * - V2-5
+     - ``sta/path.tcl`` turned the default arcs on for the whole design
+       without checking what that let through, the report said otherwise,
+       and no one compared OpenSTA's edge at a sink with PECAN's.
+     - minor
+     - The script checks that every cell on the path keeps exactly one live
+       arc, the report says when the default arcs went back on, and the
+       bench refuses an edge that differs from PECAN's.
+     - ``PathSdf.FreeSelectLeavesMoreThanOneArc`` (a mux2_1 with a free
+       select is refused).
+   * - V2-6
+     - ``sta`` failed on a work folder holding a space, a bracket or a
+       dollar, and ``sta/path.tcl`` was found only from the project's root.
+     - minor
+     - sta starts in the prelude's folder with the bare file name, and the
+       scripts are found from the working folder or else the source tree.
+     - ``pecan sdf-check`` run from /tmp into a folder named with a space, a
+       bracket and a dollar.
+   * - V2-7
+     - Two benches run at once into one folder shared their run folders, and
+       one removed the other's cache.
+     - minor
+     - Each bench works in a folder of its own below the one it is given.
+     - The benches' own folders under ``SIGNOFF_DIR``.
+   * - V2-8
+     - The path deck's stop time came from PECAN's own path delay, so a model
+       four times too fast would cut ngspice short and stop the bench instead
+       of failing on a value.
+     - minor
+     - The stop time is four time constants of every net behind a 10 kOhm
+       driver, with no figure of the model under test.
+     - ``reports/path.md`` (ngspice's time per run).

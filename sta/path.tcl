@@ -44,6 +44,38 @@ if {[llength [find_timing_paths -unconstrained -${path_input_edge}_from [get_por
   set sta_cond_default_arcs_enabled 1
 }
 
+# Every cell on the path must keep exactly one live arc from its input on the
+# path to its output, so that turning the default arcs back on for the design
+# cannot let a default arc stand beside a tied state's own.
+set path_inputs [get_pins -of_objects [get_nets in] -filter "direction == input"]
+foreach sink [lrange $path_sinks 0 end-1] {
+  lappend path_inputs [get_pins $sink]
+}
+foreach input $path_inputs {
+  set outputs [get_pins -of_objects [$input instance] -filter "direction == output"]
+  if {[llength $outputs] != 1} {
+    error "path.tcl: [get_full_name [$input instance]] has [llength $outputs] outputs, 1 expected"
+  }
+  set live 0
+  foreach vertex [$input vertices] {
+    set iterator [$vertex out_edge_iterator]
+    while {[$iterator has_next]} {
+      set edge [$iterator next]
+      if {[get_full_name [$edge to_pin]] ne [get_full_name [lindex $outputs 0]] || [$edge is_disabled_constant]} {
+        continue
+      }
+      if {[$edge is_disabled_cond_default] && ![sta::cond_default_arcs_enabled]} {
+        continue
+      }
+      incr live
+    }
+    $iterator finish
+  }
+  if {$live != 1} {
+    error "path.tcl: $live live arcs from [get_full_name $input] to [get_full_name [lindex $outputs 0]], 1 expected"
+  }
+}
+
 proc path_line {pin_name} {
   global path_input_edge
   set pin [get_pins $pin_name]

@@ -55,7 +55,9 @@ CeffPlaybackRun run_ceff_playback(const PiPlaybackOptions &options) {
   std::string version = ngspice_version(env);
   std::string netlist = kit_cell_netlist(options.pdk_root);
   std::string template_text = read_text_file(options.template_dir + "/pi_playback.cir");
-  std::string deck_dir = fs::absolute(options.work_dir + "/runs/w0").string();
+  // its own folder, so that benches run at once into one folder do not meet
+  std::string work = options.work_dir + "/ceff_playback";
+  std::string deck_dir = fs::absolute(work + "/runs/w0").string();
   TimingLibrary library = read_timing_library(options.library);
 
   // PECAN's stage per net and edge, timed
@@ -106,9 +108,9 @@ CeffPlaybackRun run_ceff_playback(const PiPlaybackOptions &options) {
     jobs.push_back(tree);
     jobs.push_back(lumped);
   }
-  fs::remove_all(options.work_dir + "/cache");
-  Cache cache(options.work_dir + "/cache");
-  std::vector<RunResult> runs = run_jobs(jobs, options.jobs, options.work_dir + "/runs", cache, env);
+  fs::remove_all(work + "/cache");
+  Cache cache(work + "/cache");
+  std::vector<RunResult> runs = run_jobs(jobs, options.jobs, work + "/runs", cache, env);
   for (std::size_t k = 0; k < result.rows.size(); ++k) {
     CeffPlaybackRow &row = result.rows[k];
     row.into_tree = read_playback(runs[2 * k], jobs[2 * k].name);

@@ -45,6 +45,13 @@ std::string absolute_path(const fs::path &path) { return fs::absolute(path).lexi
 
 }  // namespace
 
+std::string sta_script(const std::string &name) {
+  for (const fs::path &candidate : {fs::path(name), fs::path(PECAN_SOURCE_DIR) / name})
+    if (fs::is_regular_file(candidate))
+      return fs::absolute(candidate).lexically_normal().string();
+  throw std::runtime_error("no OpenSTA script " + name + " here or in " + std::string(PECAN_SOURCE_DIR));
+}
+
 std::string braced(const std::string &text, const std::string &what) {
   if (text.empty() || text.find_first_of("{}\\\n\r") != std::string::npos)
     throw std::runtime_error("cannot give " + what + " '" + text + "' to Tcl in braces");
@@ -89,10 +96,19 @@ int run_sta(const std::string &prelude, const std::string &log_path, const std::
 
   posix_spawn_file_actions_t actions;
   posix_spawn_file_actions_init(&actions);
+  // sta takes its script's name unquoted, so it starts in the prelude's folder
+  // and is given the bare file name, which holds no space, bracket or dollar
+  std::string absolute_log = fs::absolute(log_path).string();
+  fs::path script = fs::absolute(prelude);
+  std::string name = script.filename().string();
+  if (name.find_first_of(" []${}\\\"") != std::string::npos)
+    throw std::runtime_error(context + ": the prelude's name '" + name + "' is not plain");
   posix_spawn_file_actions_addopen(&actions, STDIN_FILENO, "/dev/null", O_RDONLY, 0);
-  posix_spawn_file_actions_addopen(&actions, STDOUT_FILENO, log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+  posix_spawn_file_actions_addopen(&actions, STDOUT_FILENO, absolute_log.c_str(), O_WRONLY | O_CREAT | O_TRUNC,
+                                   0644);
+  posix_spawn_file_actions_addchdir_np(&actions, script.parent_path().c_str());
   posix_spawn_file_actions_adddup2(&actions, STDOUT_FILENO, STDERR_FILENO);
-  std::vector<std::string> arguments = {program, "-no_init", "-no_splash", "-exit", prelude};
+  std::vector<std::string> arguments = {program, "-no_init", "-no_splash", "-exit", name};
   std::vector<char *> argv;
   for (std::string &argument : arguments)
     argv.push_back(argument.data());
@@ -165,7 +181,7 @@ std::string opensta_prelude(const OpenStaStage &stage, const OpenStaDesign &desi
        << "set stage_input_edge " << edge_name(stage.input_rise) << "\n"
        << "set stage_output_load " << number(stage.output_load) << "\n"
        << "set stage_ties {" << ties << "}\n"
-       << "source " << braced(absolute_path(stage.script), "the script path") << "\n";
+       << "source " << braced(sta_script(stage.script), "the script path") << "\n";
   return text.str();
 }
 

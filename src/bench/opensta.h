@@ -47,6 +47,10 @@ struct OpenStaDesign {
 
 OpenStaDesign opensta_design(const OpenStaStage &stage);
 
+// A script of sta/ from the working folder, or else from the source tree PECAN
+// was built from; throws when neither holds it.
+std::string sta_script(const std::string &name);
+
 // A path or text in Tcl braces; throws for one that braces cannot hold.
 std::string braced(const std::string &text, const std::string &what);
 

@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include "bench/opensta.h"
+#include "bench/stage_bench.h"
 #include "cell/netlist.h"
 #include "characterise/decks.h"
 #include "rc/spef.h"
@@ -28,7 +29,10 @@ namespace {
 constexpr std::size_t path_transitions[] = {0, 3, 6};   // the template's first, middle and last
 constexpr std::size_t middle_transition = 3;
 constexpr double path_step = 1e-12;
-constexpr double sdf_rounding = 0.01e-12;   // ten values at 0.0005 ps each, rounded up
+// The stop time assumes no cell of the path weaker than this (sg13g2_nand3_1
+// is 5.7 kOhm). A run cut short fails its measure and so the bench.
+constexpr double weakest_driver_ohms = 10e3;
+constexpr double sdf_rounding_per_value = 0.0005e-12;   // three decimals in ps
 
 std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
 
@@ -97,7 +101,29 @@ std::string stage_lines(const PathDesign &design, const std::string &netlist) {
   return text.substr(0, text.size() - 1);
 }
 
+std::string deck_with_header(const std::string &version, const std::string &deck_dir, const SpiceEnv &env,
+                             const std::function<std::string(const std::string &)> &fill) {
+  return fill(deck_header(version, deck_inputs(fill(""), deck_dir, env)));
+}
+
 }  // namespace
+
+bool stage_misses(const std::vector<PathSinkRow> &sinks, std::size_t k) {
+  double ngspice = stage_delay(sinks, k, &PathSinkRow::ngspice);
+  double pecan = stage_delay(sinks, k, &PathSinkRow::pecan);
+  return std::fabs(pecan - ngspice) > std::max(0.05 * ngspice, 2e-12);
+}
+
+ErrorShares error_shares(const std::vector<PathSinkRow> &sinks, std::size_t k) {
+  const PathSinkRow &row = sinks.at(k);
+  if (!(row.ramp_receiver > 0) || !(row.ramp_capacitor > 0))
+    throw std::runtime_error("path bench: the stage to " + row.sink + " was not replayed under a ramp");
+  ErrorShares shares;
+  shares.waveform = row.ramp_receiver - stage_delay(sinks, k, &PathSinkRow::ngspice);
+  shares.receiver = row.ramp_capacitor - row.ramp_receiver;
+  shares.model = stage_delay(sinks, k, &PathSinkRow::pecan) - row.ramp_capacitor;
+  return shares;
+}
 
 double path_error_share(double model, double ngspice) {
   if (!std::isfinite(model) || !std::isfinite(ngspice) || !(ngspice > 0))
@@ -145,7 +171,7 @@ std::vector<double> read_path(const RunResult &run, const std::string &where, st
   return delays;
 }
 
-std::vector<double> opensta_path(const std::string &library, const std::string &path_dir,
+OpenStaPath opensta_path(const std::string &library, const std::string &path_dir,
                                  const std::vector<std::string> &sinks, const std::string &calculator,
                                  const std::string &sdf, double transition, bool input_rise,
                                  const std::string &work_dir) {
@@ -172,15 +198,16 @@ std::vector<double> opensta_path(const std::string &library, const std::string &
   for (const std::string &sink : sinks)
     text << " " << sink;
   text << " }\n";
-  text << "source " << braced(fs::absolute("sta/path.tcl").string(), "the script") << "\n";
+  text << "source " << braced(sta_script("sta/path.tcl"), "the script") << "\n";
   write_text_file(prelude, text.str());
 
   int status = run_sta(prelude, log, context);
   std::string output = read_text_file(log);
   if (status != 0)
     throw std::runtime_error(context + ": sta exited with status " + std::to_string(status) + "; see " + log);
-  std::vector<double> arrivals(sinks.size(), -1);
-  bool ended = false;
+  OpenStaPath result;
+  result.sinks.assign(sinks.size(), OpenStaArrival{-1, true});
+  bool ended = false, defaults = false;
   std::istringstream lines(output);
   std::string line;
   while (std::getline(lines, line)) {
@@ -195,22 +222,31 @@ std::vector<double> opensta_path(const std::string &library, const std::string &
       ended = true;
       continue;
     }
-    if (kind != "sink")
+    if (kind == "defaults") {
+      std::string state;
+      if (!(words >> state) || (state != "0" && state != "1"))
+        throw std::runtime_error(context + ": cannot read '" + line + "'");
+      result.default_arcs = state == "1";
+      defaults = true;
       continue;
+    }
+    if (kind != "sink")
+      throw std::runtime_error(context + ": unexpected line '" + line + "'");
     double seconds = 0;
-    if (!(words >> pin >> edge >> arrival) || !parse_field(arrival, seconds) || !std::isfinite(seconds))
+    if (!(words >> pin >> edge >> arrival) || !parse_field(arrival, seconds) || !std::isfinite(seconds) ||
+        (edge != "rise" && edge != "fall"))
       throw std::runtime_error(context + ": cannot read '" + line + "'");
     auto found = std::find(sinks.begin(), sinks.end(), pin);
-    if (found == sinks.end() || arrivals[found - sinks.begin()] >= 0)
+    if (found == sinks.end() || result.sinks[found - sinks.begin()].arrival >= 0)
       throw std::runtime_error(context + ": unexpected or repeated line '" + line + "'");
-    arrivals[found - sinks.begin()] = seconds;
+    result.sinks[found - sinks.begin()] = {seconds, edge == "rise"};
   }
   for (std::size_t k = 0; k < sinks.size(); ++k)
-    if (!(arrivals[k] > 0))
+    if (!(result.sinks[k].arrival > 0))
       throw std::runtime_error(context + ": no arrival at " + sinks[k]);
-  if (!ended)
-    throw std::runtime_error(context + ": sta printed no end line");
-  return arrivals;
+  if (!ended || !defaults)
+    throw std::runtime_error(context + ": sta printed no end or defaults line");
+  return result;
 }
 
 std::vector<PathRun> run_path_bench(const PathBenchOptions &options) {
@@ -224,12 +260,29 @@ std::vector<PathRun> run_path_bench(const PathBenchOptions &options) {
   std::string version = ngspice_version(env);
   std::string netlist = kit_cell_netlist(options.pdk_root);
   std::string template_text = read_text_file(options.template_dir + "/path.cir");
-  std::string deck_dir = fs::absolute(options.work_dir + "/runs/w0").string();
+  std::string work = options.work_dir + "/path";
+  std::string deck_dir = fs::absolute(work + "/runs/w0").string();
   TimingLibrary library = read_timing_library(options.library);
   PathDesign design = read_design(options.path_dir);
   std::string stages = stage_lines(design, netlist);
 
-  // PECAN, timed, and a deck per transition and edge
+  // four time constants of every stage behind the weakest driver, without the model under test
+  double settle = 0;
+  for (const RcNetwork &net : design.nets) {
+    double ohms = 0, farads = 0;
+    for (const Resistor &resistor : net.resistors)
+      ohms += resistor.ohms;
+    for (const GroundCapacitor &capacitor : net.capacitors)
+      farads += capacitor.farads;
+    for (std::size_t sink : net.sinks) {
+      std::string node = net.nodes[sink];
+      std::string instance = node.substr(0, node.find(':')), pin = node.substr(node.find(':') + 1);
+      for (const VerilogInstance &cell : design.verilog)
+        if (cell.name == instance)
+          farads += library.pin(cell.cell, pin).rise_capacitance;
+    }
+    settle += 4 * (weakest_driver_ohms + ohms) * farads;
+  }
   std::vector<PathRun> runs;
   std::vector<PathTiming> timings;
   std::vector<Job> jobs;
@@ -277,7 +330,7 @@ std::vector<PathRun> run_path_bench(const PathBenchOptions &options) {
             {"stages", stages},
             {"load", number(path_output_load)},
             {"step", number(path_step)},
-            {"stop", number(input_delay + ramp + 3 * timing.delay + 200e-12)},
+            {"stop", number(input_delay + ramp + settle)},
             {"measures", measure_text.substr(0, measure_text.size() - 1)},
         };
         return fill_template(template_text, values, "templates/path.cir");
@@ -290,9 +343,9 @@ std::vector<PathRun> run_path_bench(const PathBenchOptions &options) {
       timings.push_back(timing);
       runs.push_back(run);
     }
-  fs::remove_all(options.work_dir + "/cache");
-  Cache cache(options.work_dir + "/cache");
-  std::vector<RunResult> results = run_jobs(jobs, options.jobs, options.work_dir + "/runs", cache, env);
+  fs::remove_all(work + "/cache");
+  Cache cache(work + "/cache");
+  std::vector<RunResult> results = run_jobs(jobs, options.jobs, work + "/runs", cache, env);
 
   // ngspice and OpenSTA at every sink
   for (std::size_t r = 0; r < runs.size(); ++r) {
@@ -303,11 +356,73 @@ std::vector<PathRun> run_path_bench(const PathBenchOptions &options) {
     std::vector<std::string> sinks;
     for (const PathStage &stage : timing.stages)
       sinks.push_back(slash(stage.sink));
-    std::vector<double> sta = opensta_path(options.library, options.path_dir, sinks, "dmp_ceff_elmore", "",
-                                           run.transition, run.input_rise,
-                                           options.work_dir + "/opensta/" + std::to_string(r));
-    for (std::size_t k = 0; k < sinks.size(); ++k)
-      run.sinks.push_back({sinks[k], delays[k], timing.stages[k].arrival, sta[k]});
+    OpenStaPath sta = opensta_path(options.library, options.path_dir, sinks, "dmp_ceff_elmore", "", run.transition,
+                                   run.input_rise, work + "/opensta/" + std::to_string(r));
+    run.opensta_default_arcs = sta.default_arcs;
+    for (std::size_t k = 0; k < sinks.size(); ++k) {
+      if (sta.sinks[k].rise != timing.stages[k].timing.output_rise)
+        throw std::runtime_error(jobs[r].name + ": OpenSTA times the " + edge_name(sta.sinks[k].rise) + " at " +
+                                 sinks[k] + ", PECAN the " + edge_name(timing.stages[k].timing.output_rise));
+      run.sinks.push_back({sinks[k], delays[k], timing.stages[k].arrival, sta.sinks[k].arrival, 0, 0});
+    }
+  }
+
+  // every stage past the bound alone under a ramp, into its receiver and into its pin capacitance
+  std::string stage_template = read_text_file(options.template_dir + "/stage.cir");
+  std::vector<Job> replays;
+  std::vector<std::pair<std::size_t, std::size_t>> replayed;
+  for (std::size_t r = 0; r < runs.size(); ++r)
+    for (std::size_t k = 0; k < runs[r].sinks.size(); ++k) {
+      if (!stage_misses(runs[r].sinks, k))
+        continue;
+      const PathStage &stage = timings[r].stages[k];
+      StageDeckSetup setup;
+      setup.net.name = "path_" + stage.stage.net;
+      setup.net.twin = design.twin_path;
+      std::string driver = stage.stage.wire.nodes[stage.stage.wire.driver];
+      setup.net.driver = {driver.substr(0, driver.find(':')), stage.stage.cell, stage.stage.output, stage.stage.input,
+                          stage.stage.ties};
+      const StageReceiver &receiver = stage.stage.receivers.at(0);
+      NetInstance sink{receiver.node.substr(0, receiver.node.find(':')), receiver.cell, receiver.pin, "", {}};
+      for (const VerilogInstance &cell : design.verilog)
+        if (cell.name == sink.instance)
+          for (const auto &[pin, signal] : cell.pins)
+            if (signal == "1'b0" || signal == "1'b1")
+              sink.ties[pin] = signal == "1'b1";
+      setup.net.receivers = {sink};
+      setup.netlist = netlist;
+      setup.driver_ports = read_subckt(netlist, stage.stage.cell).ports;
+      setup.receiver_ports = {read_subckt(netlist, receiver.cell).ports};
+      setup.header = header;
+      setup.corner = spec;
+      setup.stop = input_delay + settle;
+      setup.step = path_step;
+      bool stage_rise = k == 0 ? runs[r].input_rise : timings[r].stages[k - 1].timing.output_rise;
+      double transition = k == 0 ? runs[r].transition : timings[r].stages[k - 1].timing.sinks.at(0).slew;
+      const LibertyPin &pin = library.pin(receiver.cell, receiver.pin);
+      bool out_rise = stage.timing.output_rise;
+      for (bool capacitor : {false, true}) {
+        Job job;
+        job.name = jobs[r].name + ", the stage to " + runs[r].sinks[k].sink + " under a ramp" +
+                   (capacitor ? " into the pin capacitance" : "");
+        std::vector<double> pins;
+        if (capacitor)
+          pins.push_back(out_rise ? pin.rise_capacitance : pin.fall_capacitance);
+        job.deck_text = deck_with_header(version, deck_dir, env, [&](const std::string &text) {
+          return stage_deck(stage_template, setup, transition, stage_rise, out_rise, text, pins);
+        });
+        job.points = 1;
+        replays.push_back(job);
+      }
+      replayed.emplace_back(r, k);
+    }
+  if (!replays.empty()) {
+    std::vector<RunResult> results_alone = run_jobs(replays, options.jobs, work + "/runs", cache, env);
+    for (std::size_t n = 0; n < replayed.size(); ++n) {
+      PathSinkRow &row = runs[replayed[n].first].sinks[replayed[n].second];
+      row.ramp_receiver = read_stage(results_alone[2 * n], replays[2 * n].name, 1).at(0).delay;
+      row.ramp_capacitor = read_stage(results_alone[2 * n + 1], replays[2 * n + 1].name, 1).at(0).delay;
+    }
   }
   return runs;
 }
@@ -326,14 +441,14 @@ std::string path_report(const std::vector<PathRun> &runs, const std::string &com
   out << text;
   out << "PECAN times it stage by stage from the written Liberty and the SPEF, each sink's slew becoming the next "
          "stage's input transition, and OpenSTA with report_checks' own paths and its dmp_ceff_elmore calculator "
-         "on the same Liberty, Verilog and SPEF, with sta_cond_default_arcs_enabled off (on again where a cell's "
-         "one arc has no when). Delays are arrivals from the path input's 50% crossing. The path error is the "
+         "on the same Liberty, Verilog and SPEF, with sta_cond_default_arcs_enabled off unless a path would lose "
+         "its only arc (see below). Delays are arrivals from the path input's 50% crossing. The path error is the "
          "difference in the arrival at the last receiver as a share of 10% of ngspice's, so 1 is the limit; "
          "PECAN's is the accuracy gate, OpenSTA's is reported and not gating because its wire models are not "
          "ours to change. Every stage's own delay (the arrival at its sink less the one before) is set beside "
          "the stage bound of 5% or 2 ps without gating. The receivers of each stage are real input pins in "
          "ngspice and written pin capacitances in PECAN and OpenSTA, and each stage after the first is driven by "
-         "a real edge rather than a ramp, so a stage's error holds both the receiver and the waveform limit. "
+         "a real edge rather than a ramp. "
          "PECAN's time is the wall time of its timing of the path, ngspice's the user and system time of the "
          "whole run, start-up included, in the same run.\n\n";
   out << "| input | transition (ps) | sink | ngspice (ps) | PECAN (ps) | OpenSTA (ps) | stage: ngspice (ps) | stage: "
@@ -368,30 +483,45 @@ std::string path_report(const std::vector<PathRun> &runs, const std::string &com
                 worst_path_error(runs, &PathSinkRow::pecan), worst_path_error(runs, &PathSinkRow::opensta));
   out << text;
 
-  // stages past the stage bound, which the plan's receiver and waveform limits explain
+  // stages past the stage bound, split into their shares
   std::ostringstream misses;
   int count = 0;
   for (const PathRun &run : runs)
     for (std::size_t k = 0; k < run.sinks.size(); ++k) {
+      if (!stage_misses(run.sinks, k))
+        continue;
       double ngspice = stage_delay(run.sinks, k, &PathSinkRow::ngspice);
       double pecan = stage_delay(run.sinks, k, &PathSinkRow::pecan);
-      if (std::fabs(pecan - ngspice) <= std::max(0.05 * ngspice, 2e-12))
-        continue;
-      std::snprintf(text, sizeof text, "%s the stage to %s (input %s at %.1f ps) at %+.1f%%", count ? "," : "",
-                    run.sinks[k].sink.c_str(), edge_name(run.input_rise).c_str(), run.transition * 1e12,
-                    (pecan - ngspice) / ngspice * 100);
+      ErrorShares shares = error_shares(run.sinks, k);
+      std::snprintf(text, sizeof text, "| %s | %.1f | %s | %.2f | %.2f | %+.1f%% | %+.2f | %+.2f | %+.2f |\n",
+                    edge_name(run.input_rise).c_str(), run.transition * 1e12, run.sinks[k].sink.c_str(),
+                    ngspice * 1e12, pecan * 1e12, (pecan - ngspice) / ngspice * 100, shares.waveform * 1e12,
+                    shares.receiver * 1e12, shares.model * 1e12);
       misses << text;
       ++count;
     }
   if (count == 0) {
     out << "\nEvery stage of PECAN lies within the stage bound.\n";
   } else {
-    out << "\nPECAN misses the stage bound of 5% or 2 ps on " << count << " stages:" << misses.str()
-        << ". Each such stage is driven by a real edge from the stage before and loads real receiver pins, the "
-           "receiver and waveform limits of a ramp-characterised table with one pin capacitance, which this "
-           "bench does not separate. The stage bench, whose inputs are ideal ramps, measures the receivers' share "
-           "alone on the test nets. Release 3's driver waveforms and CCS receivers address both.\n";
+    out << "\nPECAN misses the stage bound of 5% or 2 ps on " << count
+        << " stages. Each of them is run again in ngspice alone, under an ideal ramp at the input transition "
+           "PECAN gave it, once into its real receiver (whose output then carries 5 fF) and once into the "
+           "receiver's written pin capacitance. The waveform share is the ramp's delay into the real receiver "
+           "less the stage's delay in the path, the receiver share the delay into the pin capacitance less the "
+           "one into the real receiver, and the model's share PECAN's delay less the one into the pin "
+           "capacitance; the three add up to PECAN's difference. Release 3's driver waveforms and CCS receivers "
+           "address the first two.\n\n";
+    out << "| input | transition (ps) | sink | stage: ngspice (ps) | stage: PECAN (ps) | difference | waveform share "
+           "(ps) | receiver share (ps) | model share (ps) |\n|---|---|---|---|---|---|---|---|---|\n";
+    out << misses.str();
   }
+  bool defaults = false;
+  for (const PathRun &run : runs)
+    defaults = defaults || run.opensta_default_arcs;
+  if (defaults)
+    out << "\nOpenSTA's default arcs had to go back on for the whole design, because this OpenSTA marks "
+           "sg13g2_a21oi_2's one unconditional A1 arc as a default arc; every cell on the path kept exactly one "
+           "live arc, which sta/path.tcl checks.\n";
   return out.str();
 }
 
@@ -417,18 +547,26 @@ SdfCheck check_sdf(const PathBenchOptions &options, const std::string &sdf) {
     sinks.push_back(slash(stage.sink));
   check.pecan_rise = rise.delay;
   check.pecan_fall = fall.delay;
-  check.sta_rise = opensta_path(options.library, options.path_dir, sinks, "", check.sdf, transition, true,
-                                options.work_dir + "/sdf").back();
-  check.sta_fall = opensta_path(options.library, options.path_dir, sinks, "", check.sdf, transition, false,
-                                options.work_dir + "/sdf").back();
-  for (auto [pecan, sta, edge] : {std::tuple{check.pecan_rise, check.sta_rise, "rise"},
-                                  std::tuple{check.pecan_fall, check.sta_fall, "fall"}})
-    if (!(std::fabs(pecan - sta) <= sdf_rounding)) {
-      char text[200];
-      std::snprintf(text, sizeof text, ": OpenSTA reads a path delay of %.4f ps for input %s, PECAN has %.4f ps",
-                    sta * 1e12, edge, pecan * 1e12);
-      throw std::runtime_error(check.sdf + text);
+  for (const PathTiming *timing : {&rise, &fall}) {
+    OpenStaPath sta = opensta_path(options.library, options.path_dir, sinks, "", check.sdf, transition,
+                                   timing->input_rise, options.work_dir + "/sdf");
+    (timing->input_rise ? check.sta_rise : check.sta_fall) = sta.sinks.back().arrival;
+
+    // every sink, within the rounding of the values summed up to it
+    for (std::size_t k = 0; k < sinks.size(); ++k) {
+      double pecan = timing->stages[k].arrival, read = sta.sinks[k].arrival;
+      double rounding = sdf_rounding_per_value * double(2 * (k + 1));
+      if (!(std::fabs(pecan - read) <= rounding) || sta.sinks[k].rise != timing->stages[k].timing.output_rise) {
+        char text[240];
+        std::snprintf(text, sizeof text,
+                      ": OpenSTA reads %.4f ps (%s) at %s for input %s, PECAN has %.4f ps (%s), allowed %.4f ps",
+                      read * 1e12, edge_name(sta.sinks[k].rise).c_str(), sinks[k].c_str(),
+                      edge_name(timing->input_rise).c_str(), pecan * 1e12,
+                      edge_name(timing->stages[k].timing.output_rise).c_str(), rounding * 1e12);
+        throw std::runtime_error(check.sdf + text);
+      }
     }
+  }
   return check;
 }
 

@@ -28,11 +28,27 @@ struct PathBenchOptions {
 struct PathSinkRow {
   std::string sink;                       // u2/A
   double ngspice = 0, pecan = 0, opensta = 0;   // arrivals from the input's crossing, s
+  // For a stage past the stage bound, ngspice's delay of the stage alone under
+  // an ideal ramp at PECAN's input transition, into the real receiver and into
+  // its pin capacitance; 0 where the stage was not replayed.
+  double ramp_receiver = 0, ramp_capacitor = 0;
 };
+
+// A stage's error split into the shares that add up to it: the real input
+// edge against a ramp, the real receiver against its pin capacitance, and the
+// model's own (PECAN against the ramp into the capacitance).
+struct ErrorShares {
+  double waveform = 0, receiver = 0, model = 0;   // s
+};
+ErrorShares error_shares(const std::vector<PathSinkRow> &sinks, std::size_t k);
+
+// Whether PECAN's own delay of stage k lies past the stage bound.
+bool stage_misses(const std::vector<PathSinkRow> &sinks, std::size_t k);
 
 struct PathRun {
   double transition = 0;
   bool input_rise = true;
+  bool opensta_default_arcs = false;
   std::vector<PathSinkRow> sinks;
   double pecan_seconds = 0, ngspice_seconds = 0;
 };
@@ -54,9 +70,18 @@ std::string path_report(const std::vector<PathRun> &runs, const std::string &com
 std::vector<double> read_path(const RunResult &run, const std::string &where, std::size_t sinks);
 
 // OpenSTA's arrivals at the sinks from in, by a calculator on the SPEF or, with
-// sdf set, from that SDF alone. Throws naming the run for a missing sta, an
+// sdf set, from that SDF alone, with the edge at each sink and whether the
+// default arcs had to go back on. Throws naming the run for a missing sta, an
 // error or a warning in its output, or a missing line.
-std::vector<double> opensta_path(const std::string &library, const std::string &path_dir,
+struct OpenStaArrival {
+  double arrival = 0;     // s
+  bool rise = true;
+};
+struct OpenStaPath {
+  std::vector<OpenStaArrival> sinks;
+  bool default_arcs = false;
+};
+OpenStaPath opensta_path(const std::string &library, const std::string &path_dir,
                                  const std::vector<std::string> &sinks, const std::string &calculator,
                                  const std::string &sdf, double transition, bool input_rise,
                                  const std::string &work_dir);

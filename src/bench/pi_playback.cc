@@ -259,7 +259,9 @@ PiPlaybackRun run_pi_playback(const PiPlaybackOptions &options) {
   std::string netlist = kit_cell_netlist(options.pdk_root);
   std::string template_text = read_text_file(options.template_dir + "/pi_playback.cir");
   // every worker folder resolves the deck's names alike, so w0 stands for all
-  std::string deck_dir = fs::absolute(options.work_dir + "/runs/w0").string();
+  // its own folder, so that benches run at once into one folder do not meet
+  std::string work = options.work_dir + "/pi_playback";
+  std::string deck_dir = fs::absolute(work + "/runs/w0").string();
   liberty::Group library = liberty::parse_file(options.library);
 
   // nets, their drivers and loaded trees
@@ -280,7 +282,7 @@ PiPlaybackRun run_pi_playback(const PiPlaybackOptions &options) {
   auto deck = [&](const std::function<std::string(const std::string &)> &make) {
     return make(deck_header(version, deck_inputs(make(""), deck_dir, env)));
   };
-  Cache cache(options.work_dir + "/cache");
+  Cache cache(work + "/cache");
 
   // the tree first, whose pin slew decides whether a net is lumped
   std::vector<Job> jobs;
@@ -292,7 +294,7 @@ PiPlaybackRun run_pi_playback(const PiPlaybackOptions &options) {
       job.points = 1;
       jobs.push_back(job);
     }
-  std::vector<RunResult> tree_runs = run_jobs(jobs, options.jobs, options.work_dir + "/runs", cache, env);
+  std::vector<RunResult> tree_runs = run_jobs(jobs, options.jobs, work + "/runs", cache, env);
 
   std::vector<PinWaveform> into_tree;
   std::vector<PiModel> pis;
@@ -310,7 +312,7 @@ PiPlaybackRun run_pi_playback(const PiPlaybackOptions &options) {
     job.points = 1;
     jobs.push_back(job);
   }
-  std::vector<RunResult> pi_runs = run_jobs(jobs, options.jobs, options.work_dir + "/runs", cache, env);
+  std::vector<RunResult> pi_runs = run_jobs(jobs, options.jobs, work + "/runs", cache, env);
 
   for (std::size_t k = 0; k < pi_runs.size(); ++k) {
     const PiPlaybackSetup &setup = setups[k / 2];

@@ -202,9 +202,11 @@ std::vector<BenchRow> run_solver_bench(const BenchOptions &options) {
       job.points = 1;
       jobs.push_back(job);
     }
-  fs::remove_all(options.work_dir + "/cache");
-  Cache cache(options.work_dir + "/cache");
-  std::vector<RunResult> runs = run_jobs(jobs, options.jobs, options.work_dir + "/runs", cache, env);
+  // its own folder, so that benches run at once into one folder do not meet
+  std::string folder = options.work_dir + "/solver";
+  fs::remove_all(folder + "/cache");
+  Cache cache(folder + "/cache");
+  std::vector<RunResult> runs = run_jobs(jobs, options.jobs, folder + "/runs", cache, env);
 
   // the solver on the same pairs, spread over the workers
   std::vector<TransientResult> results(jobs.size());

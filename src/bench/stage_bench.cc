@@ -198,7 +198,9 @@ std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
   std::string version = ngspice_version(env);
   std::string netlist = kit_cell_netlist(options.pdk_root);
   std::string template_text = read_text_file(options.template_dir + "/stage.cir");
-  std::string deck_dir = fs::absolute(options.work_dir + "/runs/w0").string();
+  // its own folder, so that benches run at once into one folder do not meet
+  std::string work = options.work_dir + "/stage";
+  std::string deck_dir = fs::absolute(work + "/runs/w0").string();
   TimingLibrary library = read_timing_library(options.library);
   auto deck = [&](const std::function<std::string(const std::string &)> &make) {
     return make(deck_header(version, deck_inputs(make(""), deck_dir, env)));
@@ -258,10 +260,10 @@ std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
         capacitor_jobs.push_back(capacitors);
       }
   }
-  Cache cache(options.work_dir + "/cache");
+  Cache cache(work + "/cache");
   std::size_t count = jobs.size();
   jobs.insert(jobs.end(), capacitor_jobs.begin(), capacitor_jobs.end());
-  std::vector<RunResult> runs = run_jobs(jobs, options.jobs, options.work_dir + "/runs", cache, env);
+  std::vector<RunResult> runs = run_jobs(jobs, options.jobs, work + "/runs", cache, env);
 
   // OpenSTA's two calculators on the same stages, once the wire check trusts them
   const std::vector<std::string> calculators = {"dmp_ceff_elmore", "arnoldi"};
@@ -272,7 +274,7 @@ std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
     probe.net = "line_long";
     probe.calculator = calculator;
     probe.input_transition = header.index_1[3];
-    probe.work_dir = options.work_dir + "/opensta/wire-" + calculator;
+    probe.work_dir = work + "/opensta/wire-" + calculator;
     if (!calculator_puts_delay_on_wire(probe))
       throw std::runtime_error("stage bench: OpenSTA's " + calculator + " puts no delay on line_long's wire");
   }
@@ -287,7 +289,7 @@ std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
       run.input_transition = timings[k].input_transition;
       run.input_rise = timings[k].input_rise;
       run.output_load = stage_receiver_load;
-      run.work_dir = options.work_dir + "/opensta/" + std::to_string(sta_runs.size());
+      run.work_dir = work + "/opensta/" + std::to_string(sta_runs.size());
       sta_runs.push_back(run);
     }
   std::vector<std::vector<OpenStaSink>> sta_sinks(sta_runs.size());

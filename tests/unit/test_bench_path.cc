@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 
 #include "bench/path_bench.h"
@@ -125,6 +126,66 @@ TEST(PathSdf, OpenStaReadsItBackAndRefusesAGarbledOrWrongOne) {
   std::string edited = (temp.path / "wrong.sdf").string();
   std::ofstream(edited) << wrong;
   expect_error([&] { pecan::check_sdf(options, edited); }, {"wrong.sdf", "PECAN has"});
+}
+
+TEST(PathBench, SharesAddUpToTheDifference) {
+  std::vector<pecan::PathSinkRow> sinks = {{"u2/A", 100e-12, 101e-12, 0, 0, 0},
+                                           {"u3/A", 300e-12, 280e-12, 0, 185e-12, 182e-12}};
+  EXPECT_FALSE(pecan::stage_misses(sinks, 0));
+  EXPECT_TRUE(pecan::stage_misses(sinks, 1));   // 179 ps against 200 ps
+  pecan::ErrorShares shares = pecan::error_shares(sinks, 1);
+  EXPECT_NEAR(shares.waveform, -15e-12, 1e-18);
+  EXPECT_NEAR(shares.receiver, -3e-12, 1e-18);
+  EXPECT_NEAR(shares.model, -3e-12, 1e-18);
+  EXPECT_NEAR(shares.waveform + shares.receiver + shares.model, 179e-12 - 200e-12, 1e-18);
+  expect_error([&] { pecan::error_shares(sinks, 0); }, {"u2/A", "not replayed"});
+
+  // just inside and just past the stage bound of 5%
+  std::vector<pecan::PathSinkRow> near = {{"u2/A", 100e-12, 104.99e-12, 0, 0, 0}};
+  EXPECT_FALSE(pecan::stage_misses(near, 0));
+  near[0].pecan = 105.01e-12;
+  EXPECT_TRUE(pecan::stage_misses(near, 0));
+}
+
+// a mux2_1 whose select is left free keeps three live arcs from A0, which the
+// path script refuses rather than time beside each other
+TEST(PathSdf, FreeSelectLeavesMoreThanOneArc) {
+  TempDir temp;
+  std::string verilog = pecan::read_text_file(path_dir + "/path.v");
+  verilog.replace(verilog.find(".S(1'b0)"), 8, ".S(sel)");
+  verilog.replace(verilog.find("module path (in, out);"), 22, "module path (in, sel, out);\n  input sel;");
+  std::ofstream(temp.path / "path.v") << verilog;
+  std::filesystem::copy_file(path_dir + "/path.spef", temp.path / "path.spef");
+  expect_error(
+      [&] {
+        pecan::opensta_path(library_path, temp.path.string(), {"u2/A", "u3/A", "u4/A1", "u5/A0", "u6/A"},
+                            "dmp_ceff_elmore", "", 329.4e-12, true, (temp.path / "sta").string());
+      },
+      {"OpenSTA on the path", "exited"});
+  std::string log = pecan::read_text_file((temp.path / "sta" / "dmp_ceff_elmore.rise.log").string());
+  EXPECT_NE(log.find("live arcs from u5/A0"), std::string::npos) << log;
+}
+
+TEST(PathSdf, SwappedWireEdgesAreCaught) {
+  TempDir temp;
+  pecan::PathBenchOptions options;
+  options.library = library_path;
+  options.path_dir = path_dir;
+  options.pdk_root = "/opt/pdk";
+  options.work_dir = temp.path.string();
+  pecan::SdfCheck check = pecan::check_sdf(options);
+  std::string text = pecan::read_text_file(check.sdf);
+
+  // rise and fall of the first INTERCONNECT exchanged
+  std::size_t begin = text.find("(INTERCONNECT u1/Y u2/A (");
+  ASSERT_NE(begin, std::string::npos);
+  std::size_t first = text.find('(', begin + 1) , middle = text.find(") (", first), end = text.find("))", middle);
+  std::string rise = text.substr(first + 1, middle - first - 1), fall = text.substr(middle + 3, end - middle - 3);
+  ASSERT_NE(rise, fall);
+  std::string swapped = text.substr(0, first + 1) + fall + ") (" + rise + text.substr(end);
+  std::string path = (temp.path / "swapped.sdf").string();
+  std::ofstream(path) << swapped;
+  expect_error([&] { pecan::check_sdf(options, path); }, {"swapped.sdf", "at u2/A"});
 }
 
 }  // namespace
