@@ -108,6 +108,15 @@ std::string deck_with_header(const std::string &version, const std::string &deck
 
 }  // namespace
 
+void check_first_stage(const PathSinkRow &first, const std::string &where) {
+  if (!(first.ramp_receiver > 0) || !(std::fabs(first.ngspice - first.ramp_receiver) <= 0.01 * first.ramp_receiver)) {
+    char text[200];
+    std::snprintf(text, sizeof text, ": the first stage takes %.3f ps in the path and %.3f ps alone under the same ramp",
+                  first.ngspice * 1e12, first.ramp_receiver * 1e12);
+    throw std::runtime_error(where + text);
+  }
+}
+
 bool stage_misses(const std::vector<PathSinkRow> &sinks, std::size_t k) {
   double ngspice = stage_delay(sinks, k, &PathSinkRow::ngspice);
   double pecan = stage_delay(sinks, k, &PathSinkRow::pecan);
@@ -367,13 +376,14 @@ std::vector<PathRun> run_path_bench(const PathBenchOptions &options) {
     }
   }
 
-  // every stage past the bound alone under a ramp, into its receiver and into its pin capacitance
+  // the first stage and every stage past the bound alone under a ramp, into its
+  // receiver and into its pin capacitance
   std::string stage_template = read_text_file(options.template_dir + "/stage.cir");
   std::vector<Job> replays;
   std::vector<std::pair<std::size_t, std::size_t>> replayed;
   for (std::size_t r = 0; r < runs.size(); ++r)
     for (std::size_t k = 0; k < runs[r].sinks.size(); ++k) {
-      if (!stage_misses(runs[r].sinks, k))
+      if (k != 0 && !stage_misses(runs[r].sinks, k))
         continue;
       const PathStage &stage = timings[r].stages[k];
       StageDeckSetup setup;
@@ -424,6 +434,8 @@ std::vector<PathRun> run_path_bench(const PathBenchOptions &options) {
       row.ramp_capacitor = read_stage(results_alone[2 * n + 1], replays[2 * n + 1].name, 1).at(0).delay;
     }
   }
+  for (std::size_t r = 0; r < runs.size(); ++r)
+    check_first_stage(runs[r].sinks.at(0), jobs[r].name);
   return runs;
 }
 
@@ -515,6 +527,14 @@ std::string path_report(const std::vector<PathRun> &runs, const std::string &com
            "(ps) | receiver share (ps) | model share (ps) |\n|---|---|---|---|---|---|---|---|---|\n";
     out << misses.str();
   }
+  double first = 0;
+  for (const PathRun &run : runs)
+    first = std::max(first, std::fabs(run.sinks[0].ngspice - run.sinks[0].ramp_receiver) / run.sinks[0].ramp_receiver);
+  std::snprintf(text, sizeof text,
+                "\nThe first stage, which sees the same ideal ramp in the path and alone, takes within %.2f%% of the "
+                "same delay in both decks (the bench stops past 1%%).\n",
+                first * 100);
+  out << text;
   bool defaults = false;
   for (const PathRun &run : runs)
     defaults = defaults || run.opensta_default_arcs;

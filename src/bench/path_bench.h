@@ -42,6 +42,11 @@ struct ErrorShares {
 };
 ErrorShares error_shares(const std::vector<PathSinkRow> &sinks, std::size_t k);
 
+// The first stage sees the same ideal ramp in the path and alone, so the path
+// deck's delay to its sink must lie within 1% of the stage deck's; throws
+// naming the run otherwise. This holds the two decks' measurements together.
+void check_first_stage(const PathSinkRow &first, const std::string &where);
+
 // Whether PECAN's own delay of stage k lies past the stage bound.
 bool stage_misses(const std::vector<PathSinkRow> &sinks, std::size_t k);
 

@@ -188,4 +188,16 @@ TEST(PathSdf, SwappedWireEdgesAreCaught) {
   expect_error([&] { pecan::check_sdf(options, path); }, {"swapped.sdf", "at u2/A"});
 }
 
+TEST(PathBench, FirstStageMustAgreeWithItsReplay) {
+  pecan::PathSinkRow first{"u2/A", 100.99e-12, 101e-12, 0, 100e-12, 100.3e-12};
+  pecan::check_first_stage(first, "path input rise");
+  first.ngspice = 101.01e-12;
+  expect_error([&] { pecan::check_first_stage(first, "path input rise"); }, {"path input rise", "first stage"});
+  first.ngspice = 98.99e-12;
+  expect_error([&] { pecan::check_first_stage(first, "path input rise"); }, {"first stage"});
+  first.ngspice = 100e-12;
+  first.ramp_receiver = 0;
+  expect_error([&] { pecan::check_first_stage(first, "path input rise"); }, {"first stage"});
+}
+
 }  // namespace

@@ -6,6 +6,7 @@
 #include <functional>
 
 #include "dcalc/ceff.h"
+#include "rc/transient.h"
 #include "support.h"
 
 namespace {
@@ -119,12 +120,64 @@ TEST(TheveninDriver, RdIsContinuousAcrossALoadBreakpoint) {
   EXPECT_NEAR(pecan::drive_resistance(edge, 100e-12, 280e-15), 2.6e3 / std::log(4.0), 1e-3);
 }
 
+// Off the grid in both axes and in the last interval, on a table whose
+// corners all differ. At 300 ps, halfway between the 100 and 500 ps rows, the
+// slews are 40, 63, 135 and 220 ps at 1, 10, 50 and 100 fF, so the interval
+// slopes are 23/9, 72/40 and 85/50 ps/fF at the centres 5.5, 30 and 75 fF.
+TEST(TheveninDriver, SlewSlopeBetweenCentresByHand) {
+  Table slew;
+  slew.index_1 = {10e-12, 100e-12, 500e-12};
+  slew.index_2 = {1e-15, 10e-15, 50e-15, 100e-15};
+  slew.values = {12e-12, 30e-12, 95e-12, 170e-12, 20e-12, 41e-12, 110e-12, 190e-12, 60e-12, 85e-12, 160e-12, 250e-12};
+  double first = 23.0 / 9 * 1e3, second = 1.8e3, last = 1.7e3;   // ohms, ps/fF
+  // 20 fF lies 14.5/24.5 of the way from the first centre to the second
+  EXPECT_NEAR(pecan::slew_slope(slew, 300e-12, 20e-15), first + 14.5 / 24.5 * (second - first), 1e-6);
+  // 60 fF, in the last load interval, two thirds from 30 to 75 fF
+  EXPECT_NEAR(pecan::slew_slope(slew, 300e-12, 60e-15), second + 30.0 / 45 * (last - second), 1e-6);
+  // past the last centre the last slope holds, and before the first the first
+  EXPECT_NEAR(pecan::slew_slope(slew, 300e-12, 80e-15), last, 1e-6);
+  EXPECT_NEAR(pecan::slew_slope(slew, 300e-12, 2e-15), first, 1e-6);
+  // on the first row the slopes are 18/9, 65/40 and 75/50
+  EXPECT_NEAR(pecan::slew_slope(slew, 10e-12, 80e-15), 1.5e3, 1e-6);
+}
+
 TEST(TheveninDriver, SlewBelowTheStepResponseStopsNamingArcPointAndNet) {
   // a slope of 2.6 ps/fF sets Rd·C·ln 4 to 26 ps at 10 fF, above the table's 16 ps
   ArcEdge edge = breakpoint_tables();
   edge.slew = flat(edge.slew.index_2, [](double c) { return 2.6e3 * c - 10e-12; });
   expect_error([&] { pecan::fit_driver(edge, 100e-12, 10e-15, "branch_far"); },
                {"bend A->Y fall", "load 10 fF", "branch_far", "step response"});
+}
+
+// The closed-form crossing into the pi model against the transient solver
+// driving the same pi through the same ramp and resistance.
+TEST(EffectiveCapacitance, PiCrossingMatchesTheSolver) {
+  pecan::TheveninDriver driver;
+  driver.rd = 2.87e3;
+  driver.ramp = 20e-12;
+  driver.start = 5e-12;
+  PiModel pi;
+  pi.c1 = 19.1e-15;
+  pi.r = 305;
+  pi.c2 = 95.7e-15;
+  pecan::RcNetwork net;
+  net.name = "pi";
+  net.nodes = {"pin", "far"};
+  net.sinks.push_back(1);
+  net.resistors.push_back({0, 1, pi.r});
+  net.capacitors = {{0, pi.c1}, {1, pi.c2}};
+  pecan::Source source;
+  source.kind = pecan::Source::Kind::thevenin;
+  source.v1 = 1;
+  source.start = driver.start;
+  source.ramp = driver.ramp;
+  source.ohms = driver.rd;
+  for (double threshold : {0.5, 0.3}) {
+    pecan::TransientOptions options;
+    options.thresholds = {threshold};
+    double solver = pecan::simulate(net, source, options).crossings[0][0];
+    EXPECT_NEAR(pecan::pi_crossing(driver, pi, threshold), solver, 1e-3 * solver) << threshold;
+  }
 }
 
 // Brent
