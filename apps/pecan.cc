@@ -120,7 +120,8 @@ int run_char(int argc, char **argv) {
   }
   std::string report_dir = options.count("report-dir") ? options["report-dir"] : char_options.build_dir + "/reports";
   pecan::write_text_file(report_dir + "/characterisation.md",
-                         pecan::cost_report(result.costs, char_options.generated_by, wall, label, char_options.jobs));
+                         pecan::cost_report(result.costs, result.merged, char_options.generated_by, wall, label,
+                                            char_options.jobs));
   std::cerr << "wrote " << report_dir << "/characterisation.md\n";
   pecan::write_text_file(report_dir + "/linear_fit.md",
                          pecan::linear_fit_report(result.library, result.playback, char_options.generated_by));

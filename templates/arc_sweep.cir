@@ -1,7 +1,9 @@
 PECAN arc sweep {{cell}} {{corner}}
-* Every arc, edge, input transition and load of the cell in one session.
-* Each point prints PT ID with its delay, first and second slew threshold
-* crossings, stop time and step; each pin capacitance run prints PC ID charge.
+* Every arc, edge, input transition and load of the cell in one session,
+* run by loops over tables of arcs, axes and points. Each point prints PT
+* with its arc, edge, transition and load, its delay, first and second slew
+* threshold crossings, stop time and step; each pin capacitance run prints
+* PC ID charge.
 {{header}}
 .lib cornerMOSlv.lib {{section}}
 .include {{netlist}}

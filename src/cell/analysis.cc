@@ -481,6 +481,27 @@ std::string sdf_cond_string(const std::map<std::string, int> &levels, const std:
   return text.empty() ? text : "(" + text + ")";
 }
 
+std::string when_any(const std::vector<std::map<std::string, int>> &states, const std::vector<std::string> &order) {
+  if (states.empty())
+    throw std::runtime_error("when_any: no side state");
+  if (states.size() == 1)
+    return when_string(states[0], order);
+  std::string text;
+  for (const auto &levels : states)
+    text += (text.empty() ? "(" : "|(") + when_string(levels, order) + ")";
+  return text;
+}
+
+std::string sdf_cond_any(const std::vector<std::map<std::string, int>> &states,
+                         const std::vector<std::string> &order) {
+  if (states.empty())
+    throw std::runtime_error("sdf_cond_any: no side state");
+  std::string text;
+  for (const auto &levels : states)
+    text += (text.empty() ? "" : " || ") + sdf_cond_string(levels, order);
+  return text;
+}
+
 int drive_strength(const std::string &cell) {
   size_t underscore = cell.rfind('_');
   std::string digits = underscore == std::string::npos ? "" : cell.substr(underscore + 1);

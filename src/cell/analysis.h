@@ -63,6 +63,12 @@ std::vector<ArcSpec> find_arcs(const TruthTable &table);
 std::string when_string(const std::map<std::string, int> &levels, const std::vector<std::string> &order);
 std::string sdf_cond_string(const std::map<std::string, int> &levels, const std::vector<std::string> &order);
 
+// The disjunction of several states: "(!A1&!S)|(A1&!S)" and
+// "(A1 == 1'b0 && S == 1'b0) || (A1 == 1'b1 && S == 1'b0)"; one state is
+// written as above. No state throws.
+std::string when_any(const std::vector<std::map<std::string, int>> &states, const std::vector<std::string> &order);
+std::string sdf_cond_any(const std::vector<std::map<std::string, int>> &states, const std::vector<std::string> &order);
+
 // The drive strength from the name's last "_N" (sg13g2_buf_8 -> 8). Throws
 // when the name has none.
 int drive_strength(const std::string &cell);

@@ -33,7 +33,9 @@ std::string header_for(const std::function<std::string(const std::string &)> &fi
 }  // namespace
 
 std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, const std::string &template_text,
-                                      const std::vector<std::string> &headers, const DeckRunner &run) {
+                                      const std::vector<std::string> &headers, const DeckRunner &run,
+                                      const std::string &label) {
+  std::string suffix = label.empty() ? "" : " " + label;
   std::vector<SweepOutcome> outcomes(setups.size());
   std::vector<std::vector<Point>> pending(setups.size());
   std::vector<Job> jobs;
@@ -43,8 +45,9 @@ std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, cons
     std::vector<Point> points = sweep_points(setups[c]);
     std::vector<CapRun> caps = cap_runs(setups[c]);
     Job job;
-    job.name = setups[c].cell;
-    job.deck_text = sweep_deck(template_text, setups[c], points, caps, headers.at(c));
+    job.name = setups[c].cell + suffix;
+    job.deck_text =
+        sweep_deck(template_text, setups[c], grid_lines(setups[c]) + cap_lines(setups[c]), headers.at(c));
     job.points = static_cast<long>(points.size() + caps.size());
     jobs.push_back(job);
   }
@@ -78,8 +81,8 @@ std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, cons
       if (round == 1)
         outcomes[c].retried_points = static_cast<int>(pending[c].size());
       Job job;
-      job.name = setups[c].cell + " retry " + std::to_string(round);
-      job.deck_text = sweep_deck(template_text, setups[c], pending[c], {}, headers.at(c));
+      job.name = setups[c].cell + suffix + " retry " + std::to_string(round);
+      job.deck_text = sweep_deck(template_text, setups[c], point_lines(setups[c], pending[c]), headers.at(c));
       job.points = static_cast<long>(pending[c].size());
       jobs.push_back(job);
       owner.push_back(c);
@@ -116,6 +119,91 @@ std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, cons
   return outcomes;
 }
 
+Grid probe_grid(const Grid &grid) {
+  auto three = [](const std::vector<double> &base) {
+    if (base.size() < 3)
+      throw std::runtime_error("the probe grid needs three breakpoints on each axis");
+    return std::vector<double>{base.front(), base[base.size() / 2], base.back()};
+  };
+  Grid probe;
+  probe.base_slews = probe.slews = three(grid.base_slews);
+  probe.base_loads = probe.loads = three(grid.base_loads);
+  return probe;
+}
+
+bool needs_probe(const std::vector<ArcSweep> &arcs, std::size_t k) {
+  for (std::size_t j = 0; j < arcs.size(); ++j)
+    if (j != k && arcs[j].related_pin == arcs[k].related_pin && arcs[j].sense == arcs[k].sense)
+      return true;
+  return false;
+}
+
+std::vector<StateGroup> group_states(const std::vector<ArcSweep> &states, const std::vector<StateProbe> &probes,
+                                     const PruneLimit &limit) {
+  if (probes.size() != states.size())
+    throw std::runtime_error(std::to_string(probes.size()) + " probes for " + std::to_string(states.size()) +
+                             " side states");
+  for (const StateProbe &probe : probes)
+    if (probe.delay.empty() || probe.delay.size() != probes[0].delay.size() ||
+        probe.slew.size() != probes[0].slew.size())
+      throw std::runtime_error("side-state probes of unequal size");
+
+  auto total = [&](std::size_t k) {
+    double sum = 0;
+    for (double delay : probes[k].delay)
+      sum += delay;
+    return sum;
+  };
+  std::vector<std::size_t> order(states.size());
+  for (std::size_t k = 0; k < order.size(); ++k)
+    order[k] = k;
+  std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return total(a) > total(b); });
+
+  auto within = [&](const std::vector<double> &leader, const std::vector<double> &other) {
+    for (std::size_t i = 0; i < leader.size(); ++i)
+      if (!(miss_ratio(leader[i], other[i], limit) <= 1))
+        return false;
+    return true;
+  };
+  std::vector<bool> taken(states.size(), false);
+  std::vector<StateGroup> groups;
+  for (std::size_t leader : order) {
+    if (taken[leader])
+      continue;
+    StateGroup group;
+    group.slowest = leader;
+    for (std::size_t other : order) {
+      if (taken[other])
+        continue;
+      bool same_arc = states[other].related_pin == states[leader].related_pin &&
+                      states[other].sense == states[leader].sense;
+      if (other == leader || (same_arc && within(probes[leader].delay, probes[other].delay) &&
+                              within(probes[leader].slew, probes[other].slew))) {
+        taken[other] = true;
+        group.members.push_back(other);
+      }
+    }
+    std::sort(group.members.begin(), group.members.end());
+    groups.push_back(group);
+  }
+  std::sort(groups.begin(), groups.end(),
+            [](const StateGroup &a, const StateGroup &b) { return a.members.front() < b.members.front(); });
+  return groups;
+}
+
+std::vector<ArcSweep> merge_states(const std::vector<ArcSweep> &states, const std::vector<StateGroup> &groups) {
+  std::vector<ArcSweep> swept;
+  for (const StateGroup &group : groups) {
+    ArcSweep arc = states.at(group.slowest);
+    arc.covers.clear();
+    if (group.members.size() > 1)
+      for (std::size_t member : group.members)
+        arc.covers.push_back(states.at(member).side);
+    swept.push_back(arc);
+  }
+  return swept;
+}
+
 std::vector<TimingArc> pin_arcs(const std::vector<ArcSweep> &states, const std::vector<SweepTables> &tables,
                                 const std::vector<std::string> &inputs, const Grid &grid) {
   if (states.empty())
@@ -145,8 +233,8 @@ std::vector<TimingArc> pin_arcs(const std::vector<ArcSweep> &states, const std::
   std::string sense = states[0].sense;
   for (std::size_t k = 0; k < states.size(); ++k) {
     TimingArc arc = written(states[k], tables[k], states[k].sense);
-    arc.when = when_string(states[k].side, inputs);
-    arc.sdf_cond = sdf_cond_string(states[k].side, inputs);
+    arc.when = when_any(covered_states(states[k]), inputs);
+    arc.sdf_cond = sdf_cond_any(covered_states(states[k]), inputs);
     arcs.push_back(arc);
     if (states[k].sense != sense)
       sense = "non_unate";
@@ -251,7 +339,7 @@ std::vector<InternalPower> pin_power(const std::vector<ArcSweep> &states, const 
   double most = -HUGE_VAL;
   for (std::size_t k = 0; k < states.size(); ++k) {
     InternalPower power = group(tables[k]);
-    power.when = when_string(states[k].side, inputs);
+    power.when = when_any(covered_states(states[k]), inputs);
     groups.push_back(power);
     double sum = 0;
     for (const Table *table : {&power.rise_power, &power.fall_power})
@@ -513,10 +601,62 @@ CharResult characterise(const CharOptions &options) {
     check_load_axis(cell, scaled_load_axis(header, drive), kit_load_axis(corner.kit_library, cell),
                     corner.kit_library);
     auto fill = [&](const std::string &deck_header_text) {
-      return sweep_deck(sweep_template, setup, sweep_points(setup), cap_runs(setup), deck_header_text);
+      return sweep_deck(sweep_template, setup, grid_lines(setup) + cap_lines(setup), deck_header_text);
     };
     headers.push_back(header_for(fill, deck_dir, env, version));
     setups.push_back(setup);
+  }
+
+  // probe pass over the states that may merge
+  std::vector<CellSetup> probes;
+  std::vector<std::string> probe_headers;
+  std::vector<std::size_t> probe_owner;
+  std::vector<std::vector<std::size_t>> probed(setups.size());
+  for (std::size_t c = 0; c < setups.size(); ++c) {
+    CellSetup probe = setups[c];
+    probe.arcs.clear();
+    for (std::size_t k = 0; k < setups[c].arcs.size(); ++k)
+      if (needs_probe(setups[c].arcs, k)) {
+        probed[c].push_back(k);
+        probe.arcs.push_back(setups[c].arcs[k]);
+      }
+    if (probe.arcs.empty())
+      continue;
+    probe.grid = probe_grid(setups[c].grid);
+    probe.measure_capacitance = false;
+    probes.push_back(probe);
+    probe_headers.push_back(headers[c]);
+    probe_owner.push_back(c);
+  }
+  std::vector<SweepOutcome> probe_outcomes = sweep_cells(probes, sweep_template, probe_headers, runner, "probe");
+
+  // merged states
+  std::vector<CellSetup> all_states = setups;
+  for (std::size_t c = 0; c < setups.size(); ++c) {
+    std::vector<StateGroup> groups;
+    for (std::size_t k = 0; k < setups[c].arcs.size(); ++k)
+      if (std::find(probed[c].begin(), probed[c].end(), k) == probed[c].end())
+        groups.push_back({k, {k}});
+    for (std::size_t p = 0; p < probes.size(); ++p) {
+      if (probe_owner[p] != c)
+        continue;
+      std::vector<StateProbe> values(probes[p].arcs.size());
+      for (const Point &point : sweep_points(probes[p])) {
+        const PointResult &measured = probe_outcomes[p].points.at(point.id);
+        values[point.arc].delay.push_back(measured.delay);
+        values[point.arc].slew.push_back(measured.slew);
+      }
+      for (StateGroup group : group_states(probes[p].arcs, values)) {
+        group.slowest = probed[c][group.slowest];
+        for (std::size_t &member : group.members)
+          member = probed[c][member];
+        groups.push_back(group);
+      }
+    }
+    std::sort(groups.begin(), groups.end(),
+              [](const StateGroup &a, const StateGroup &b) { return a.members.front() < b.members.front(); });
+    setups[c].arcs = merge_states(all_states[c].arcs, groups);
+    setups[c].cap_states = all_states[c].arcs;
   }
 
   std::vector<SweepOutcome> outcomes = sweep_cells(setups, sweep_template, headers, runner);
@@ -533,21 +673,36 @@ CharResult characterise(const CharOptions &options) {
         assemble_cell(setups[c], outcomes[c], functions[c], lef_cell_area(lef, setups[c].cell)));
     CellCost cost;
     cost.cell = setups[c].cell;
+    cost.side_states = static_cast<int>(all_states[c].arcs.size());
+    cost.swept_states = static_cast<int>(setups[c].arcs.size());
     cost.retried_points = outcomes[c].retried_points;
-    for (const RunResult &run : outcomes[c].runs) {
-      cost.cpu_seconds += run.cpu_seconds;
-      cost.peak_rss_kb = std::max(cost.peak_rss_kb, run.peak_rss_kb);
-      cost.cached = cost.cached || run.cached;
-    }
-    cost.transients = static_cast<long>(sweep_points(setups[c]).size() + cap_runs(setups[c]).size()) +
-                      cost.retried_points;
+    cost.transients = static_cast<long>(sweep_points(setups[c]).size() + cap_runs(setups[c]).size());
+    std::vector<const SweepOutcome *> sessions = {&outcomes[c]};
+    for (std::size_t p = 0; p < probes.size(); ++p)
+      if (probe_owner[p] == c) {
+        sessions.push_back(&probe_outcomes[p]);
+        cost.retried_points += probe_outcomes[p].retried_points;
+        cost.transients += static_cast<long>(sweep_points(probes[p]).size());
+      }
+    cost.transients += cost.retried_points;
+    for (const SweepOutcome *session : sessions)
+      for (const RunResult &run : session->runs) {
+        cost.cpu_seconds += run.cpu_seconds;
+        cost.peak_rss_kb = std::max(cost.peak_rss_kb, run.peak_rss_kb);
+        cost.cached = cost.cached || run.cached;
+      }
     result.costs.push_back(cost);
+
+    for (const ArcSweep &arc : setups[c].arcs)
+      if (arc.covers.size() > 1)
+        result.merged.push_back({setups[c].cell, arc.related_pin, when_any(arc.covers, setups[c].roles.inputs),
+                                 when_string(arc.side, setups[c].roles.inputs)});
   }
 
   // linear model playback
   auto header_of = [&](const CellSetup &setup) {
     auto fill = [&](const std::string &deck_header_text) {
-      return sweep_deck(sweep_template, setup, sweep_points(setup), cap_runs(setup), deck_header_text);
+      return sweep_deck(sweep_template, setup, grid_lines(setup) + cap_lines(setup), deck_header_text);
     };
     return header_for(fill, deck_dir, env, version);
   };

@@ -1,6 +1,7 @@
-// The characterisation of a library: cell analysis by DC levels, one sweep
-// session per cell on the dense grid, retries of failed points, and the
-// tables, pin capacitances and areas that the Liberty writer needs.
+// The characterisation of a library: cell analysis by DC levels, a short
+// probe session per cell whose side states may merge, one sweep session per
+// cell on the dense grid, retries of failed points, and the tables, pin
+// capacitances and areas that the Liberty writer needs.
 #pragma once
 
 #include <functional>
@@ -10,6 +11,7 @@
 
 #include "characterise/decks.h"
 #include "liberty/library.h"
+#include "nldm/prune.h"
 #include "spice/runner.h"
 
 namespace pecan {
@@ -26,7 +28,9 @@ struct CharOptions {
 
 struct CellCost {
   std::string cell;
-  long transients = 0;       // sweep points and capacitance runs, retries included
+  long transients = 0;       // probe and sweep points and capacitance runs, retries included
+  int side_states = 0;       // over every related pin
+  int swept_states = 0;      // on the dense grid; the rest were merged into them
   double cpu_seconds = 0;    // ngspice user and system time of the cell's sessions
   long peak_rss_kb = 0;      // largest session
   bool cached = false;
@@ -41,9 +45,16 @@ struct PlaybackRow {
   double ngspice = 0, table_value = 0, linear_value = 0;
 };
 
+// A written arc that stands for more than one side state.
+struct MergedArc {
+  std::string cell, related_pin, when;
+  std::string swept;         // the state whose tables it carries, as a when
+};
+
 struct CharResult {
   LibraryData library;
   std::vector<CellCost> costs;
+  std::vector<MergedArc> merged;
   std::vector<PlaybackRow> playback;
 };
 
@@ -72,11 +83,48 @@ struct SweepOutcome {
   int retried_points = 0;
 };
 // All cells' main sessions go to the runner together, then each retry round
-// together, so that the pool stays full.
+// together, so that the pool stays full. label, if any, follows the cell's
+// name in job names.
 std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, const std::string &template_text,
-                                      const std::vector<std::string> &headers, const DeckRunner &run);
+                                      const std::vector<std::string> &headers, const DeckRunner &run,
+                                      const std::string &label = "");
 
 constexpr int max_retries = 3;
+
+// Side-state merging. A short probe pass simulates every state that shares
+// its related pin and sense with another state on a 3 x 3 grid (the first,
+// centre and last breakpoint of each template axis, so the corners and the
+// centre of the grid), chained as the dense sweep is. States whose delay
+// and slew at every probe point and edge are those of a slower state within
+// the pruning limit are merged into it, and only that slowest state is swept
+// on the dense grid. Its tables then stand for every state of the group,
+// which a timer may take as the slowest state the when allows.
+Grid probe_grid(const Grid &grid);
+
+// Whether arcs[k] shares its related pin and sense with another state.
+bool needs_probe(const std::vector<ArcSweep> &arcs, std::size_t k);
+
+// A state's delays and slews at the probe points of both edges, in one
+// order for every state (s).
+struct StateProbe {
+  std::vector<double> delay, slew;
+};
+
+struct StateGroup {
+  std::size_t slowest = 0;
+  std::vector<std::size_t> members;    // ascending, the slowest among them
+};
+
+// Groups states of the same related pin and sense. The slowest state left
+// (the greatest sum of probe delays, the earlier one on a tie) leads a new
+// group, and every state left whose probe values the leader's meet within
+// the limit joins it. Groups come in the order of their first member. A
+// probe count other than the state count, or probes of unequal size, throw.
+std::vector<StateGroup> group_states(const std::vector<ArcSweep> &states, const std::vector<StateProbe> &probes,
+                                     const PruneLimit &limit = {});
+
+// The swept states: each group's slowest state, covering its members.
+std::vector<ArcSweep> merge_states(const std::vector<ArcSweep> &states, const std::vector<StateGroup> &groups);
 
 // The dense tables of one side-state sweep, internal energy included.
 struct SweepTables {
@@ -92,9 +140,9 @@ double internal_energy(bool output_rise, double charge, double load, double out_
                        double leakage_before, double leakage_after, double window);
 
 // The internal_power groups of one related pin, on the template's
-// breakpoints: one group for a single state, otherwise one per state with
-// its when and, as the default, the state whose rise and fall energies sum
-// highest over the grid, whole. Rise and fall are never taken from different
+// breakpoints: one group for a single swept state, otherwise one per swept
+// state with the when of the states it covers and, as the default, the state
+// whose rise and fall energies sum highest over the grid, whole. Rise and fall are never taken from different
 // states, because a timer adds the default's rise and fall of one toggle.
 std::vector<InternalPower> pin_power(const std::vector<ArcSweep> &states, const std::vector<SweepTables> &tables,
                                      const std::vector<std::string> &inputs, const Grid &grid);
@@ -103,8 +151,9 @@ std::vector<InternalPower> pin_power(const std::vector<ArcSweep> &states, const 
 // A negative current from VDD throws naming the cell and vector.
 void assign_leakage(CellData &cell, const CellSetup &setup);
 
-// The written arcs of one related pin from its states' dense tables: one arc
-// for a single state, otherwise one conditional arc per state and a default
+// The written arcs of one related pin from its swept states' dense tables:
+// one arc for a single swept state, otherwise one conditional arc per swept
+// state, whose when and sdf_cond name every state it covers, and a default
 // arc holding the point-wise worst delay and, separately, the worst slew.
 // Every table is pruned to the grid's base breakpoints and the added ones it
 // needs. Throws for no states, a state of another pin, or a table count that

@@ -34,15 +34,6 @@ constexpr double first_point_ohms = 10e3;
 constexpr double step_fraction = 20;
 constexpr double step_floor = 0.05e-12;
 
-std::string pulse(const std::string &pin, double from, double to, double ramp) {
-  return "alter @" + source_name(pin) + "[pulse] = [ " + num(from) + " " + num(to) + " " + num(input_delay) +
-         " " + num(ramp) + " " + num(ramp) + " 1 2 ]\n";
-}
-
-std::string constant(const std::string &pin, double level) {
-  return "alter @" + source_name(pin) + "[pulse] = [ " + num(level) + " " + num(level) + " 0 1e-12 1e-12 1 2 ]\n";
-}
-
 double output_threshold(const KitHeader &h, bool rise) { return rise ? h.output_threshold_rise : h.output_threshold_fall; }
 double input_threshold(const KitHeader &h, bool rise) { return rise ? h.input_threshold_rise : h.input_threshold_fall; }
 
@@ -97,6 +88,17 @@ bool input_rises(const ArcSweep &arc, bool output_rise) {
   throw std::runtime_error("arc " + arc.related_pin + " has sense '" + arc.sense + "', not a state's sense");
 }
 
+std::vector<std::map<std::string, int>> covered_states(const ArcSweep &arc) {
+  if (arc.covers.empty())
+    return {arc.side};
+  return arc.covers;
+}
+
+std::string point_id(std::size_t arc, bool output_rise, std::size_t slew_index, std::size_t load_index) {
+  return "a" + std::to_string(arc) + (output_rise ? "r" : "f") + "s" + std::to_string(slew_index) + "l" +
+         std::to_string(load_index);
+}
+
 std::vector<Point> sweep_points(const CellSetup &setup) {
   std::vector<Point> points;
   for (std::size_t a = 0; a < setup.arcs.size(); ++a)
@@ -108,11 +110,19 @@ std::vector<Point> sweep_points(const CellSetup &setup) {
           point.output_rise = rise;
           point.slew_index = s;
           point.load_index = l;
-          point.id = "a" + std::to_string(a) + (rise ? "r" : "f") + "s" + std::to_string(s) + "l" + std::to_string(l);
+          point.id = point_id(a, rise, s, l);
           points.push_back(point);
         }
   return points;
 }
+
+namespace {
+
+const std::vector<ArcSweep> &cap_arcs(const CellSetup &setup) {
+  return setup.cap_states.empty() ? setup.arcs : setup.cap_states;
+}
+
+}  // namespace
 
 std::vector<CapRun> cap_runs(const CellSetup &setup) {
   if (!setup.measure_capacitance)
@@ -121,7 +131,7 @@ std::vector<CapRun> cap_runs(const CellSetup &setup) {
   if (setup.grid.base_slews.empty() || loads.empty())
     throw std::runtime_error(setup.cell + ": no template axes for the capacitance runs");
   std::vector<CapRun> runs;
-  for (const ArcSweep &arc : setup.arcs)
+  for (const ArcSweep &arc : cap_arcs(setup))
     for (int rise = 1; rise >= 0; --rise)
       for (double slew : setup.grid.base_slews)
         for (double load : {loads.front(), loads[loads.size() / 2]}) {
@@ -157,141 +167,309 @@ std::string describe(const CellSetup &setup, const Point &point) {
   return text.str();
 }
 
-std::string point_lines(const CellSetup &setup, const std::vector<Point> &points) {
-  const KitHeader &h = setup.header;
+namespace {
+
+// Vectors longer than this are filled in pieces, because compose takes a
+// limited number of values.
+constexpr std::size_t compose_limit = 200;
+
+// ngspice takes a vector of one value for a scalar, which cannot be indexed,
+// so such a vector gets a second, unused value. Loops run to their counts.
+std::string vector_lines(const std::string &name, std::vector<double> values) {
+  if (values.empty())
+    throw std::runtime_error("deck vector " + name + " has no values");
+  if (values.size() == 1)
+    values.push_back(0);
+  auto compose = [](const std::string &target, const std::vector<double> &all, std::size_t from, std::size_t to) {
+    std::string line = "compose " + target + " values";
+    for (std::size_t k = from; k < to; ++k)
+      line += " " + num(all[k]);
+    return line + "\n";
+  };
+  if (values.size() <= compose_limit)
+    return compose(name, values, 0, values.size());
+  std::string lines = "let " + name + " = vector(" + std::to_string(values.size()) + ")\n";
+  for (std::size_t from = 0; from < values.size(); from += compose_limit) {
+    std::size_t to = std::min(values.size(), from + compose_limit);
+    std::vector<double> piece(values.begin() + static_cast<std::ptrdiff_t>(from),
+                              values.begin() + static_cast<std::ptrdiff_t>(to));
+    if (piece.size() == 1)
+      piece.push_back(0);
+    lines += compose("piece", piece, 0, piece.size());
+    lines += "let k = 0\nwhile k < " + std::to_string(to - from) + "\n  let " + name + "[" + std::to_string(from) +
+             " + k] = piece[k]\n  let k = k + 1\nend\n";
+  }
+  return lines;
+}
+
+template <typename Items> std::string count(const Items &items) { return std::to_string(items.size()); }
+
+std::string indent(const std::string &text, int depth) {
+  std::string pad(static_cast<std::size_t>(2 * depth), ' ');
+  std::string out;
+  std::size_t begin = 0;
+  while (begin < text.size()) {
+    std::size_t end = text.find('\n', begin);
+    if (end == std::string::npos)
+      end = text.size();
+    out += pad + text.substr(begin, end - begin) + "\n";
+    begin = end + 1;
+  }
+  return out;
+}
+
+// The arc table: related input (its place in roles.inputs), sense, and
+// every input's level while it is a side input.
+std::string arc_table(const CellSetup &setup, const std::vector<ArcSweep> &arcs) {
+  const std::vector<std::string> &inputs = setup.roles.inputs;
+  std::vector<double> related, positive;
+  std::map<std::string, std::vector<double>> levels;
+  for (const ArcSweep &arc : arcs) {
+    auto found = std::find(inputs.begin(), inputs.end(), arc.related_pin);
+    if (found == inputs.end())
+      throw std::runtime_error(setup.cell + ": arc of " + arc.related_pin + ", which is not an input");
+    related.push_back(static_cast<double>(found - inputs.begin()));
+    positive.push_back(input_rises(arc, true) ? 1 : 0);
+    for (const std::string &pin : inputs)
+      levels[pin].push_back(pin == arc.related_pin ? 0 : arc.side.at(pin));
+  }
+  std::string out = "* arcs: related input, sense and side levels\n";
+  out += vector_lines("arc_pin", related);
+  out += vector_lines("arc_positive", positive);
+  for (const std::string &pin : inputs)
+    out += vector_lines("side_" + lower(pin), levels[pin]);
+  return out;
+}
+
+// Sources for arc `arc`: the related input's edge (in_rise) with the full
+// ramp for the transition ramp_index, and the side inputs at their levels.
+std::string drive_lines(const CellSetup &setup) {
   const double vdd = setup.corner.vdd;
   std::ostringstream out;
-  std::string chain;
-  for (const Point &point : points) {
-    const ArcSweep &arc = setup.arcs.at(point.arc);
-    bool in_rise = input_rises(arc, point.output_rise);
-    double slew = setup.grid.slews.at(point.slew_index);
-    double load = setup.grid.loads.at(point.load_index);
-    double ramp = full_ramp(h, slew, in_rise);
-    bool out_rise = point.output_rise;
-    std::string out_dir = out_rise ? "rise" : "fall";
-    std::string in_dir = in_rise ? "rise" : "fall";
-
-    // side inputs and edge direction, once per chain
-    std::string this_chain = std::to_string(point.arc) + (out_rise ? "r" : "f");
-    if (this_chain != chain || point.tstop) {
-      out << "* arc " << arc.related_pin << " output " << out_dir << "\n";
-      for (const std::string &pin : setup.roles.inputs)
-        if (pin != arc.related_pin)
-          out << constant(pin, arc.side.at(pin) ? vdd : 0.0);
-      chain = this_chain;
-    }
-
-    out << "* " << point.id << "\n";
-    out << "alter cload = " << num(load) << "\n";
-    out << pulse(arc.related_pin, in_rise ? 0.0 : vdd, in_rise ? vdd : 0.0, ramp);
-
-    // stop time and step from the neighbouring point, or fixed for a retry
-    if (point.tstop) {
-      out << "let tstop = " << num(*point.tstop) << "\n";
-      out << "let tmax = " << num(*point.tmax) << "\n";
-    } else {
-      double load_step = point.load_index > 0 ? load - setup.grid.loads.at(point.load_index - 1) : 0.0;
-      if (point.load_index == 0 && point.slew_index == 0) {
-        double estimate = first_point_ohms * load;
-        out << "let tstop = " << num(input_delay + ramp + 10 * estimate) << "\n";
-        out << "let tmax = " << num(std::min(ramp, estimate) / step_fraction) << "\n";
-      } else if (point.load_index == 0) {
-        // the same load one transition lower
-        out << "let tstop = " << num(input_delay + ramp) << " + 3 * tend_first\n";
-        out << "let slew_est = slew_first\n";
-      } else if (point.load_index == 1) {
-        // one point to go on: assume the weak driver's resistance for the load step
-        out << "let tstop = " << num(input_delay + ramp) << " + 2 * (tend_prev + " << num(first_point_ohms * load_step)
-            << ")\n";
-        out << "let slew_est = slew_prev\n";
-      } else {
-        // extrapolate the last two points linearly in load
-        double last_step = setup.grid.loads.at(point.load_index - 1) - setup.grid.loads.at(point.load_index - 2);
-        out << "let slope = (tend_prev - tend_prev2) / " << num(last_step) << "\n";
-        out << "if slope < 0\n  let slope = 0\nend\n";
-        out << "let tstop = " << num(input_delay + ramp) << " + 2 * (tend_prev + slope * " << num(load_step) << ")\n";
-        out << "let slope = (slew_prev - slew_prev2) / " << num(last_step) << "\n";
-        out << "if slope < 0\n  let slope = 0\nend\n";
-        out << "let slew_est = slew_prev + slope * " << num(load_step) << "\n";
-      }
-      if (point.load_index > 0 || point.slew_index > 0) {
-        out << "let tmax = " << num(ramp / step_fraction) << "\n";
-        out << "if slew_est > 0\n  if slew_est / " << num(step_fraction) << " < tmax\n"
-            << "    let tmax = slew_est / " << num(step_fraction) << "\n  end\nend\n";
-      }
-      out << "if tmax < " << num(step_floor) << "\n  let tmax = " << num(step_floor) << "\nend\n";
-    }
-
-    double vin = input_threshold(h, in_rise) * vdd;
-    double vout = output_threshold(h, out_rise) * vdd;
-    double lower_v = (out_rise ? h.slew_lower_rise : h.slew_lower_fall) * vdd;
-    double upper_v = (out_rise ? h.slew_upper_rise : h.slew_upper_fall) * vdd;
-    double first_v = out_rise ? lower_v : upper_v;
-    double second_v = out_rise ? upper_v : lower_v;
-    std::string node = lower(setup.output);
-    out << "tran $&tmax $&tstop 0 $&tmax\n";
-    // a crossing that is not found leaves this -1, which the reader refuses
-    out << "let ts1 = -1\nlet ts2 = -1\n";
-    out << "meas tran dly trig v(" << lower(arc.related_pin) << ") val=" << num(vin) << " " << in_dir
-        << "=1 targ v(" << node << ") val=" << num(vout) << " " << out_dir << "=1\n";
-    out << "meas tran ts1 when v(" << node << ")=" << num(first_v) << " " << out_dir << "=1\n";
-    out << "meas tran ts2 when v(" << node << ")=" << num(second_v) << " " << out_dir << "=1\n";
-    // supply charge and output level over the window, for the internal energy
-    // The window ends a hundredth of a step before the stop time, because the
-    // last time point can fall short of it and a measure there then fails.
-    // ngspice clips an integral past the last point without failing, so the
-    // find at the same time is what catches a window that is too short.
-    out << "let qdd = 1\nlet vbeg = -100\nlet vend = -100\nlet tend = tstop - tmax / 100\n";
-    out << "meas tran qdd integ i(vdd) from=" << num(input_delay) << " to=$&tend\n";
-    out << "meas tran vbeg find v(" << node << ") at=" << num(input_delay) << "\n";
-    out << "meas tran vend find v(" << node << ") at=$&tend\n";
-    out << "echo \"PT " << point.id
-        << " delay=$&dly first=$&ts1 second=$&ts2 tstop=$&tstop tmax=$&tmax charge=$&qdd vstart=$&vbeg"
-           " vend=$&vend tend=$&tend\"\n";
-    if (!point.tstop) {
-      // A failed point still moves the chain on: the output had not finished by
-      // its stop time, so the next point starts from that.
-      out << "let tend_prev2 = tend_prev\nlet slew_prev2 = slew_prev\n";
-      out << "if ts1 > 0\n  if ts2 > ts1\n"
-          << "    let tend_prev = ts2 - " << num(input_delay) << "\n    let slew_prev = ts2 - ts1\n"
-          << "  else\n    let tend_prev = tstop - " << num(input_delay) << "\n  end\n"
-          << "else\n  let tend_prev = tstop - " << num(input_delay) << "\nend\n";
-      if (point.load_index == 0)
-        out << "let tend_first = tend_prev\nlet slew_first = slew_prev\n";
-    }
-    out << "destroy all\nsetplot const\n";
+  out << "if in_rise = 1\n  let ramp = ramp_index * " << num(full_ramp(setup.header, 1, true)) << "\nelse\n"
+      << "  let ramp = ramp_index * " << num(full_ramp(setup.header, 1, false)) << "\nend\n";
+  const std::vector<std::string> &inputs = setup.roles.inputs;
+  for (std::size_t k = 0; k < inputs.size(); ++k) {
+    std::string source = source_name(inputs[k]);
+    out << "if arc_pin[arc] = " << k << "\n"
+        << "  set related = " << lower(inputs[k]) << "\n  set source = " << source << "\n"
+        << "  if in_rise = 1\n"
+        << "    alter @" << source << "[pulse] = [ 0 " << num(vdd) << " " << num(input_delay)
+        << " $&ramp $&ramp 1 2 ]\n"
+        << "  else\n"
+        << "    alter @" << source << "[pulse] = [ " << num(vdd) << " 0 " << num(input_delay)
+        << " $&ramp $&ramp 1 2 ]\n"
+        << "  end\n"
+        << "else\n"
+        << "  if side_" << lower(inputs[k]) << "[arc] = 1\n"
+        << "    alter @" << source << "[pulse] = [ " << num(vdd) << " " << num(vdd) << " 0 1e-12 1e-12 1 2 ]\n"
+        << "  else\n"
+        << "    alter @" << source << "[pulse] = [ 0 0 0 1e-12 1e-12 1 2 ]\n"
+        << "  end\n"
+        << "end\n";
   }
   return out.str();
 }
 
-std::string cap_lines(const CellSetup &setup, const std::vector<CapRun> &runs) {
+// Edge of the related input from the output edge and the arc's sense.
+const char *input_edge_lines = "let in_rise = out_rise\nif arc_positive[arc] = 0\n  let in_rise = 1 - out_rise\nend\n";
+
+// Stop time and step of a grid point from its neighbours, as the chain of a
+// row runs: the first point of a sweep from an assumed weak driver, the first
+// load of a later row from the row before, the second load from the first,
+// and every further load by extrapolating the last two linearly in load.
+std::string chained_stop_lines() {
+  std::ostringstream out;
+  out << "let start = " << num(input_delay) << " + ramp\n"
+      << "if li = 0\n"
+      << "  if si = 0\n"
+      << "    let estimate = " << num(first_point_ohms) << " * cap\n"
+      << "    let tstop = start + 10 * estimate\n"
+      << "    let tmax = ramp\n"
+      << "    if estimate < ramp\n      let tmax = estimate\n    end\n"
+      << "    let tmax = tmax / " << num(step_fraction) << "\n"
+      << "  else\n"
+      << "    let tstop = start + 3 * tend_first\n"
+      << "    let slew_est = slew_first\n"
+      << "  end\n"
+      << "else\n"
+      << "  let load_step = cap - loads[li - 1]\n"
+      << "  if li = 1\n"
+      << "    let tstop = start + 2 * (tend_prev + " << num(first_point_ohms) << " * load_step)\n"
+      << "    let slew_est = slew_prev\n"
+      << "  else\n"
+      << "    let last_step = loads[li - 1] - loads[li - 2]\n"
+      << "    let slope = (tend_prev - tend_prev2) / last_step\n"
+      << "    if slope < 0\n      let slope = 0\n    end\n"
+      << "    let tstop = start + 2 * (tend_prev + slope * load_step)\n"
+      << "    let slope = (slew_prev - slew_prev2) / last_step\n"
+      << "    if slope < 0\n      let slope = 0\n    end\n"
+      << "    let slew_est = slew_prev + slope * load_step\n"
+      << "  end\n"
+      << "end\n"
+      << "if li + si > 0\n"
+      << "  let tmax = ramp / " << num(step_fraction) << "\n"
+      << "  if slew_est > 0\n    if slew_est / " << num(step_fraction) << " < tmax\n"
+      << "      let tmax = slew_est / " << num(step_fraction) << "\n    end\n  end\n"
+      << "end\n"
+      << "if tmax < " << num(step_floor) << "\n  let tmax = " << num(step_floor) << "\nend\n";
+  return out.str();
+}
+
+// The transient of one point, its measures and its PT line.
+std::string measure_lines(const CellSetup &setup) {
   const KitHeader &h = setup.header;
   const double vdd = setup.corner.vdd;
+  std::string node = lower(setup.output);
   std::ostringstream out;
-  for (const CapRun &run : runs) {
-    double ramp = full_ramp(h, run.slew, run.input_rise);
-    // the source is ideal, so the input crosses its threshold at a known time
-    double swing = threshold_swing(setup, run.input_rise);
-    double cross = input_delay + ramp * swing / vdd;
-    if (!(swing > 0 && swing < vdd))
-      throw std::runtime_error(setup.cell + ": input threshold of pin " + run.pin + " leaves no window");
-    double step = ramp / (2 * step_fraction);
-    out << "* " << run.id << " capacitance of " << run.pin << (run.input_rise ? " rise" : " fall") << "\n";
-    for (const std::string &pin : setup.roles.inputs)
-      if (pin != run.pin)
-        out << constant(pin, run.side.at(pin) ? vdd : 0.0);
-    out << "alter cload = " << num(run.load) << "\n";
-    out << pulse(run.pin, run.input_rise ? 0.0 : vdd, run.input_rise ? vdd : 0.0, ramp);
-    out << "tran " << num(step) << " " << num(input_delay + ramp) << " 0 " << num(step) << "\n";
-    // a failed measure leaves the preset zero, which the reader refuses
-    out << "let q = 0\n";
-    out << "meas tran q integ i(" << source_name(run.pin) << ") from=" << num(input_delay) << " to=" << num(cross)
-        << "\n";
-    out << "echo \"PC " << run.id << " charge=$&q\"\n";
-    out << "destroy all\nsetplot const\n";
-  }
+  out << "if in_rise = 1\n  set in_dir = rise\n  set vin = " << num(input_threshold(h, true) * vdd) << "\nelse\n"
+      << "  set in_dir = fall\n  set vin = " << num(input_threshold(h, false) * vdd) << "\nend\n";
+  // a falling output crosses the upper slew threshold first
+  out << "if out_rise = 1\n  set out_dir = rise\n  set vout = " << num(output_threshold(h, true) * vdd) << "\n"
+      << "  set first_v = " << num(h.slew_lower_rise * vdd) << "\n  set second_v = " << num(h.slew_upper_rise * vdd)
+      << "\nelse\n  set out_dir = fall\n  set vout = " << num(output_threshold(h, false) * vdd) << "\n"
+      << "  set first_v = " << num(h.slew_upper_fall * vdd) << "\n  set second_v = " << num(h.slew_lower_fall * vdd)
+      << "\nend\n";
+  out << "tran $&tmax $&tstop 0 $&tmax\n";
+  // a crossing that is not found leaves this -1, and a delay that is not
+  // found prints nothing, both of which the reader refuses
+  out << "let ts1 = -1\nlet ts2 = -1\n";
+  out << "meas tran dly trig v($related) val=$vin $in_dir=1 targ v(" << node << ") val=$vout $out_dir=1\n";
+  out << "meas tran ts1 when v(" << node << ")=$first_v $out_dir=1\n";
+  out << "meas tran ts2 when v(" << node << ")=$second_v $out_dir=1\n";
+  // supply charge and output level over the window, for the internal energy
+  // The window ends a hundredth of a step before the stop time, because the
+  // last time point can fall short of it and a measure there then fails.
+  // The session prints times to six digits, so the gap is at least two parts
+  // in 1e5 of the stop time, or the printed end can round up onto it.
+  // ngspice clips an integral past the last point without failing, so the
+  // find at the same time is what catches a window that is too short.
+  out << "let qdd = 1\nlet vbeg = -100\nlet vend = -100\nlet gap = tmax / 100\n"
+      << "if gap < tstop * 2e-5\n  let gap = tstop * 2e-5\nend\nlet tend = tstop - gap\n";
+  out << "meas tran qdd integ i(vdd) from=" << num(input_delay) << " to=$&tend\n";
+  out << "meas tran vbeg find v(" << node << ") at=" << num(input_delay) << "\n";
+  out << "meas tran vend find v(" << node << ") at=$&tend\n";
+  out << "echo \"PT arc=$&arc rise=$&out_rise slew=$&si load=$&li delay=$&dly first=$&ts1 second=$&ts2"
+         " tstop=$&tstop tmax=$&tmax charge=$&qdd vstart=$&vbeg vend=$&vend tend=$&tend\"\n";
   return out.str();
+}
+
+// A failed point still moves the chain on: the output had not finished by
+// its stop time, so the next point starts from that.
+std::string chain_lines() {
+  std::ostringstream out;
+  out << "let tend_prev2 = tend_prev\nlet slew_prev2 = slew_prev\n"
+      << "if ts1 > 0\n  if ts2 > ts1\n"
+      << "    let tend_prev = ts2 - " << num(input_delay) << "\n    let slew_prev = ts2 - ts1\n"
+      << "  else\n    let tend_prev = tstop - " << num(input_delay) << "\n  end\n"
+      << "else\n  let tend_prev = tstop - " << num(input_delay) << "\nend\n"
+      << "if li = 0\n  let tend_first = tend_prev\n  let slew_first = slew_prev\nend\n";
+  return out.str();
+}
+
+const char *next_plot_lines = "destroy all\nsetplot const\n";
+
+}  // namespace
+
+std::string grid_lines(const CellSetup &setup) {
+  if (setup.arcs.empty() || setup.grid.slews.empty() || setup.grid.loads.empty())
+    return "";
+  std::string body = input_edge_lines;
+  body += "let ramp_index = slews[si]\nlet cap = loads[li]\nalter cload = cap\n";
+  body += drive_lines(setup) + chained_stop_lines() + measure_lines(setup) + chain_lines() + next_plot_lines;
+  body += "let li = li + 1\n";
+
+  std::string out = arc_table(setup, setup.arcs);
+  out += "* every arc and output edge over the whole grid\n";
+  out += vector_lines("slews", setup.grid.slews);
+  out += vector_lines("loads", setup.grid.loads);
+  out += "let arc = 0\nwhile arc < " + count(setup.arcs) + "\n";
+  out += "  let out_rise = 1\n  while out_rise >= 0\n";
+  out += "    let si = 0\n    while si < " + count(setup.grid.slews) + "\n";
+  out += "      let li = 0\n      while li < " + count(setup.grid.loads) + "\n";
+  out += indent(body, 4);
+  out += "      end\n      let si = si + 1\n    end\n";
+  out += "    let out_rise = out_rise - 1\n  end\n";
+  out += "  let arc = arc + 1\nend\n";
+  return out;
+}
+
+std::string point_lines(const CellSetup &setup, const std::vector<Point> &points) {
+  if (points.empty())
+    return "";
+  std::vector<double> arcs, rises, slews, loads, stops, steps;
+  for (const Point &point : points) {
+    if (!point.tstop || !point.tmax)
+      throw std::runtime_error(describe(setup, point) + ": a listed point needs its own stop time and step");
+    arcs.push_back(static_cast<double>(point.arc));
+    rises.push_back(point.output_rise ? 1 : 0);
+    slews.push_back(static_cast<double>(point.slew_index));
+    loads.push_back(static_cast<double>(point.load_index));
+    stops.push_back(*point.tstop);
+    steps.push_back(*point.tmax);
+  }
+  std::string body = "let arc = point_arc[p]\nlet out_rise = point_rise[p]\nlet si = point_slew[p]\n"
+                     "let li = point_load[p]\n";
+  body += input_edge_lines;
+  body += "let ramp_index = slews[si]\nlet cap = loads[li]\nalter cload = cap\n";
+  body += drive_lines(setup);
+  body += "let tstop = point_tstop[p]\nlet tmax = point_tmax[p]\n";
+  body += measure_lines(setup) + next_plot_lines + "let p = p + 1\n";
+
+  std::string out = arc_table(setup, setup.arcs);
+  out += "* listed points at their own stop time and step\n";
+  out += vector_lines("slews", setup.grid.slews);
+  out += vector_lines("loads", setup.grid.loads);
+  out += vector_lines("point_arc", arcs);
+  out += vector_lines("point_rise", rises);
+  out += vector_lines("point_slew", slews);
+  out += vector_lines("point_load", loads);
+  out += vector_lines("point_tstop", stops);
+  out += vector_lines("point_tmax", steps);
+  out += "let p = 0\nwhile p < " + count(points) + "\n" + indent(body, 1) + "end\n";
+  return out;
+}
+
+std::string cap_lines(const CellSetup &setup) {
+  std::vector<CapRun> runs = cap_runs(setup);
+  if (runs.empty())
+    return "";
+  const double vdd = setup.corner.vdd;
+  const std::vector<double> &loads = setup.grid.base_loads;
+  std::ostringstream swing;
+  for (bool rise : {true, false}) {
+    // the source is ideal, so the input crosses its threshold at a known time
+    double share = threshold_swing(setup, rise) / vdd;
+    if (!(share > 0 && share < 1))
+      throw std::runtime_error(setup.cell + ": input threshold leaves no window for the capacitance runs");
+    swing << (rise ? "if in_rise = 1\n" : "else\n") << "  let cross = " << num(input_delay) << " + ramp * "
+          << num(share) << "\n";
+  }
+  swing << "end\n";
+
+  std::string body = "let ramp_index = cap_slews[si]\nlet cap = cap_loads[li]\nalter cload = cap\n";
+  body += drive_lines(setup) + swing.str();
+  body += "let cap_step = ramp / " + num(2 * step_fraction) + "\nlet cap_stop = " + num(input_delay) + " + ramp\n";
+  body += "tran $&cap_step $&cap_stop 0 $&cap_step\n";
+  // a failed measure leaves the preset zero, which the reader refuses
+  body += "let q = 0\nmeas tran q integ i($source) from=" + num(input_delay) + " to=$&cross\n";
+  body += "echo \"PC c$&run charge=$&q\"\n";
+  body += next_plot_lines;
+  body += "let run = run + 1\nlet li = li + 1\n";
+
+  std::string out = arc_table(setup, cap_arcs(setup));
+  out += "* capacitance runs: every arc and input edge at each transition, smallest and middle load\n";
+  out += vector_lines("cap_slews", setup.grid.base_slews);
+  out += vector_lines("cap_loads", {loads.front(), loads[loads.size() / 2]});
+  out += "let run = 0\nlet arc = 0\nwhile arc < " + count(cap_arcs(setup)) + "\n";
+  out += "  let in_rise = 1\n  while in_rise >= 0\n";
+  out += "    let si = 0\n    while si < " + count(setup.grid.base_slews) + "\n";
+  out += "      let li = 0\n      while li < 2\n";
+  out += indent(body, 4);
+  out += "      end\n      let si = si + 1\n    end\n";
+  out += "    let in_rise = in_rise - 1\n  end\n";
+  out += "  let arc = arc + 1\nend\n";
+  return out;
 }
 
 namespace {
@@ -312,8 +490,8 @@ std::string source_lines(const PinRoles &roles) {
 
 }  // namespace
 
-std::string sweep_deck(const std::string &template_text, const CellSetup &setup, const std::vector<Point> &points,
-                       const std::vector<CapRun> &caps, const std::string &header) {
+std::string sweep_deck(const std::string &template_text, const CellSetup &setup, const std::string &control,
+                       const std::string &header) {
   std::map<std::string, std::string> values = {
       {"cell", setup.cell},
       {"corner", setup.corner.name},
@@ -325,7 +503,7 @@ std::string sweep_deck(const std::string &template_text, const CellSetup &setup,
       {"sources", source_lines(setup.roles)},
       {"output", setup.output},
       {"ports", ports_line(setup.ports)},
-      {"points", point_lines(setup, points) + cap_lines(setup, caps)},
+      {"points", control},
   };
   return fill_template(template_text, values, "templates/arc_sweep.cir");
 }
@@ -339,18 +517,30 @@ std::map<std::string, PointResult> read_points(const std::string &output, const 
   for (const Point &point : points)
     results[point.id] = PointResult{};
   for (const Tagged &line : tagged_lines(output, "PT")) {
-    if (line.fields.empty() || !wanted.count(line.fields[0]))
-      continue;
-    const Point &point = *wanted[line.fields[0]];
-    PointResult result;
-    double ts1 = 0, ts2 = 0;
     // ngspice prints nothing for a failed measure, so each field carries its name
     auto field = [&](const std::string &name, double &value) {
-      for (std::size_t k = 1; k < line.fields.size(); ++k)
+      for (std::size_t k = 0; k < line.fields.size(); ++k)
         if (line.fields[k].compare(0, name.size() + 1, name + "=") == 0)
           return parse_field(line.fields[k].substr(name.size() + 1), value);
       return false;
     };
+    auto index = [&](const std::string &name, std::size_t &value) {
+      double number = -1;
+      if (!field(name, number) || !(number >= 0) || number != std::floor(number) || number > 1e6)
+        return false;
+      value = static_cast<std::size_t>(number);
+      return true;
+    };
+    std::size_t arc = 0, rise = 0, slew_index = 0, load_index = 0;
+    if (!index("arc", arc) || !index("rise", rise) || rise > 1 || !index("slew", slew_index) ||
+        !index("load", load_index))
+      continue;
+    auto found = wanted.find(point_id(arc, rise == 1, slew_index, load_index));
+    if (found == wanted.end())
+      continue;
+    const Point &point = *found->second;
+    PointResult result;
+    double ts1 = 0, ts2 = 0;
     bool stop_known = field("tstop", result.tstop) && field("tmax", result.tmax);
     // the presets (1 C, -100 V) stand where a measure failed
     double vdd = setup.corner.vdd;

@@ -1,6 +1,8 @@
 // Sweep decks for one cell: every arc, output edge, input transition and
-// load as one ngspice session, with the stop time and step of each point
-// worked out inside the session from its neighbour's result.
+// load as one ngspice session. The control block loops over small tables of
+// arcs, axes and points, so its size follows the number of distinct values,
+// and works out the stop time and step of each point inside the session from
+// its neighbour's result.
 #pragma once
 
 #include <map>
@@ -20,7 +22,13 @@ struct ArcSweep {
   std::string related_pin;
   std::map<std::string, int> side;
   std::string sense;         // positive_unate or negative_unate
+  // every side state this sweep stands for, its own among them, in the arcs'
+  // order; empty for its own alone
+  std::vector<std::map<std::string, int>> covers = {};
 };
+
+// The side states an arc's when and sdf_cond name: covers, or side alone.
+std::vector<std::map<std::string, int>> covered_states(const ArcSweep &arc);
 
 // One sweep per side state of every arc, in the arcs' order. An arc with no
 // state, or a state that leaves out a side input, names the related pin or a
@@ -36,6 +44,8 @@ struct CellSetup {
   PinRoles roles;
   std::string output;
   std::vector<ArcSweep> arcs;
+  // the states whose input capacitance is measured; empty for arcs
+  std::vector<ArcSweep> cap_states;
   Grid grid;
   KitHeader header;
   CornerSpec corner;
@@ -80,25 +90,36 @@ constexpr double input_delay = 10e-12;
 double full_ramp(const KitHeader &header, double slew, bool input_rise);
 bool input_rises(const ArcSweep &arc, bool output_rise);
 
+// a0rs3l7: arc 0, output rise, transition 3, load 7
+std::string point_id(std::size_t arc, bool output_rise, std::size_t slew_index, std::size_t load_index);
+
+// Every arc and edge over the whole grid, in the order the grid lines run them.
 std::vector<Point> sweep_points(const CellSetup &setup);
-// Every side state and input edge, at each transition of the template's axis,
-// with the output at the smallest and at the middle load of the template.
+// Every side state of cap_states (or arcs) and input edge, at each transition
+// of the template's axis, with the output at the smallest and at the middle
+// load of the template.
 std::vector<CapRun> cap_runs(const CellSetup &setup);
 // The input's voltage change from the start of its edge to its delay threshold.
 double threshold_swing(const CellSetup &setup, bool input_rise);
 
-// The control lines of the points and capacitance runs, in order.
+// Control lines. grid_lines sweeps every arc of the setup over its whole
+// grid in the order of sweep_points, each point's stop time and step taken
+// from its neighbours. point_lines runs a list of points at their own fixed
+// stop time and step, and throws for a point without them. cap_lines makes
+// every run of cap_runs, in order.
+std::string grid_lines(const CellSetup &setup);
 std::string point_lines(const CellSetup &setup, const std::vector<Point> &points);
-std::string cap_lines(const CellSetup &setup, const std::vector<CapRun> &runs);
+std::string cap_lines(const CellSetup &setup);
 
-// Fills the arc sweep template; header holds the version and input hashes.
-std::string sweep_deck(const std::string &template_text, const CellSetup &setup,
-                       const std::vector<Point> &points, const std::vector<CapRun> &caps,
+// Fills the arc sweep template with control lines; header holds the version
+// and input hashes.
+std::string sweep_deck(const std::string &template_text, const CellSetup &setup, const std::string &control,
                        const std::string &header);
 
-// Reads PT lines (PT ID delay= first= second= tstop= tmax= charge= vstart=
-// vend= tend=) for the given points. A point whose line is missing or whose field is
-// empty, garbled or still at its preset is not ok.
+// Reads PT lines (PT arc= rise= slew= load= delay= first= second= tstop=
+// tmax= charge= vstart= vend= tend=) for the given points. A point whose line
+// is missing or whose field is empty, garbled or still at its preset is not
+// ok.
 std::map<std::string, PointResult> read_points(const std::string &output, const CellSetup &setup,
                                                const std::vector<Point> &points);
 // Reads PC lines: charge drawn from the pin's source up to the threshold (C,

@@ -11,10 +11,11 @@ namespace pecan {
 // Cores this process may run on (its CPU affinity), at least 1.
 int usable_cores();
 
-// reports/characterisation.md: cost per transient of each cell in
-// core-seconds, peak session memory and the wall time of the run.
-std::string cost_report(const std::vector<CellCost> &costs, const std::string &command, double wall_seconds,
-                        const std::string &wall_label, int jobs);
+// reports/characterisation.md: side states swept and merged, cost per
+// transient of each cell in core-seconds, peak session memory, the wall time
+// of the run and every arc that stands for merged states.
+std::string cost_report(const std::vector<CellCost> &costs, const std::vector<MergedArc> &merged,
+                        const std::string &command, double wall_seconds, const std::string &wall_label, int jobs);
 
 // One point simulated in ngspice, against the table lookup and the linear
 // model of the same table. SI units.

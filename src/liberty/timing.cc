@@ -259,8 +259,11 @@ TimingLibrary read_timing_library(const std::string &path) {
   return library;
 }
 
-bool when_holds(const std::string &when, const std::map<std::string, int> &ties) {
-  std::istringstream terms(when);
+namespace {
+
+bool conjunction_holds(const std::string &when, const std::string &conjunction,
+                       const std::map<std::string, int> &ties) {
+  std::istringstream terms(conjunction);
   std::string term;
   bool holds = true, any = false;
   while (std::getline(terms, term, '&')) {
@@ -276,6 +279,24 @@ bool when_holds(const std::string &when, const std::map<std::string, int> &ties)
   }
   if (!any)
     throw std::runtime_error("when \"" + when + "\" has no terms");
+  return holds;
+}
+
+}  // namespace
+
+bool when_holds(const std::string &when, const std::map<std::string, int> &ties) {
+  if (when.find('|') == std::string::npos)
+    return conjunction_holds(when, when, ties);
+  std::istringstream parts(when);
+  std::string part;
+  bool holds = false;
+  while (std::getline(parts, part, '|')) {
+    if (part.size() < 3 || part.front() != '(' || part.back() != ')')
+      throw std::runtime_error("when \"" + when + "\": cannot read the term '" + part + "'");
+    holds = conjunction_holds(when, part.substr(1, part.size() - 2), ties) || holds;
+  }
+  if (when.back() == '|')
+    throw std::runtime_error("when \"" + when + "\": cannot read the term ''");
   return holds;
 }
 

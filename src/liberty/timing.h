@@ -42,8 +42,10 @@ struct TimingLibrary {
 // could not read.
 TimingLibrary read_timing_library(const std::string &path);
 
-// True when every literal of a conjunction such as "!A1&B" holds under ties;
-// throws for a literal whose pin is not tied or a term that is not a literal.
+// True when every literal of a conjunction such as "!A1&B", or of one
+// parenthesised conjunction of a disjunction such as "(!A1&!S)|(A1&!S)",
+// holds under ties; throws for a literal whose pin is not tied or a term that
+// is not a literal.
 bool when_holds(const std::string &when, const std::map<std::string, int> &ties);
 
 // Evaluates a Liberty function such as "(A0&!S)|(A1&S)" with !, ', &, *, |, +,

@@ -37,7 +37,7 @@ pecan::CellSetup synthetic_setup(const std::string &cell) {
 
 std::vector<pecan::InputPin> measure(const pecan::CellSetup &setup) {
   std::string deck = pecan::sweep_deck(pecan::read_text_file(std::string(PECAN_SOURCE_DIR) + "/templates/arc_sweep.cir"),
-                                       setup, {}, pecan::cap_runs(setup), "* capacitance test");
+                                       setup, pecan::cap_lines(setup), "* capacitance test");
   TempDir temp;
   pecan::RunResult result = pecan::run_deck(temp.path.string(), deck, pecan::kit_spice_env("/opt/pdk"));
   EXPECT_EQ(result.exit_code, 0) << result.output;

@@ -1,6 +1,8 @@
 #include <gtest/gtest.h>
 
-#include <regex>
+#include <algorithm>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 
 #include "characterise/characterise.h"
@@ -37,32 +39,98 @@ const char *sweep_template =
     "title {{cell}} {{corner}}\n{{header}}\n.lib x {{section}}\n.include {{netlist}}\n.temp {{temperature}}\n"
     "vdd VDD 0 {{vdd}}\n{{sources}}cload {{output}} 0 1f\nxdut {{ports}} {{cell}}\n.control\n{{points}}\n.endc\n";
 
-// Answers every PT line of a deck, except the listed points, which fail
-// `failures` times before they pass.
+// The numbers of "compose NAME values ..." in text, and the count N of each
+// "while NAME < N", for the first of each name.
+struct DeckTables {
+  std::map<std::string, std::vector<double>> vectors;
+  std::map<std::string, int> counts;
+
+  explicit DeckTables(const std::string &text) {
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+      std::istringstream words(line);
+      std::string first, name, keyword, op;
+      words >> first;
+      if (first == "compose" && words >> name >> keyword && !vectors.count(name)) {
+        double value = 0;
+        while (words >> value)
+          vectors[name].push_back(value);
+      } else if (first == "while" && words >> name >> op && op == "<" && !counts.count(name)) {
+        int count = 0;
+        if (words >> count)
+          counts[name] = count;
+      }
+    }
+  }
+};
+
+// Control lines without their indentation, which follows the loops' depth.
+std::string flat(const std::string &text) {
+  std::istringstream lines(text);
+  std::string line, out;
+  while (std::getline(lines, line))
+    out += line.substr(std::min(line.find_first_not_of(' '), line.size())) + "\n";
+  return out;
+}
+
+// The section of a deck's control block that starts with a comment.
+std::string section(const std::string &deck, const std::string &comment) {
+  std::size_t start = deck.find(comment);
+  if (start == std::string::npos)
+    return "";
+  std::size_t end = deck.find("\n* ", start + comment.size());
+  return deck.substr(start, end == std::string::npos ? std::string::npos : end - start);
+}
+
+// Answers every point and capacitance run of a compact deck, except the
+// listed points, which fail `failures` times before they pass.
 struct FakeSpice {
   std::map<std::string, int> failures;
   std::vector<std::string> decks;
 
+  std::string answer(std::size_t arc, bool rise, std::size_t slew, std::size_t load) {
+    std::string id = pecan::point_id(arc, rise, slew, load);
+    std::string head = "PT arc=" + std::to_string(arc) + " rise=" + (rise ? "1" : "0") +
+                       " slew=" + std::to_string(slew) + " load=" + std::to_string(load);
+    if (failures.count(id) && failures[id] > 0) {
+      --failures[id];
+      return head + " delay= first= second= tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
+    }
+    return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
+  }
+
   std::vector<pecan::RunResult> operator()(const std::vector<pecan::Job> &jobs) {
     std::vector<pecan::RunResult> results;
-    static const std::regex pt(R"(echo "PT (\S+) )");
-    static const std::regex pc(R"(\* (c\d+) capacitance of \S+ (rise|fall))");
     for (const pecan::Job &job : jobs) {
       decks.push_back(job.deck_text);
       pecan::RunResult result;
-      for (auto it = std::sregex_iterator(job.deck_text.begin(), job.deck_text.end(), pt);
-           it != std::sregex_iterator(); ++it) {
-        std::string id = (*it)[1];
-        if (failures.count(id) && failures[id] > 0) {
-          --failures[id];
-          result.output += "PT " + id + " delay= first= second= tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
-        } else {
-          result.output += "PT " + id + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
-        }
+      std::string grid = section(job.deck_text, "* every arc and output edge over the whole grid");
+      if (!grid.empty()) {
+        DeckTables tables(grid);
+        for (int a = 0; a < tables.counts.at("arc"); ++a)
+          for (int rise = 1; rise >= 0; --rise)
+            for (int s = 0; s < tables.counts.at("si"); ++s)
+              for (int l = 0; l < tables.counts.at("li"); ++l)
+                result.output += answer(a, rise, s, l);
       }
-      for (auto it = std::sregex_iterator(job.deck_text.begin(), job.deck_text.end(), pc);
-           it != std::sregex_iterator(); ++it)
-        result.output += "PC " + std::string((*it)[1]) + ((*it)[2] == "rise" ? " charge=-3.6e-15\n" : " charge=3.6e-15\n");
+      std::string listed = section(job.deck_text, "* listed points");
+      if (!listed.empty()) {
+        DeckTables tables(listed);
+        for (int p = 0; p < tables.counts.at("p"); ++p)
+          result.output += answer(static_cast<std::size_t>(tables.vectors.at("point_arc").at(p)),
+                                  tables.vectors.at("point_rise").at(p) == 1,
+                                  static_cast<std::size_t>(tables.vectors.at("point_slew").at(p)),
+                                  static_cast<std::size_t>(tables.vectors.at("point_load").at(p)));
+      }
+      std::string caps = section(job.deck_text, "* capacitance runs");
+      if (!caps.empty()) {
+        DeckTables tables(caps);
+        int per_edge = tables.counts.at("si") * 2;
+        int runs = tables.counts.at("arc") * 2 * per_edge;
+        for (int run = 0; run < runs; ++run)
+          result.output += "PC c" + std::to_string(run) + ((run / per_edge) % 2 == 0 ? " charge=-3.6e-15\n" : " charge=3.6e-15\n");
+      }
       results.push_back(result);
     }
     return results;
@@ -90,36 +158,106 @@ TEST(Decks, NegativeUnateEdges) {
   EXPECT_THROW(pecan::input_rises(arc, true), std::runtime_error);
 }
 
-TEST(Decks, PointLinesMeasureTheRightEdges) {
+TEST(Decks, GridLinesMeasureTheRightEdges) {
   pecan::CellSetup setup = small_setup();
-  std::vector<pecan::Point> points = pecan::sweep_points(setup);
-  ASSERT_EQ(points.size(), 8u);
-  std::string lines = pecan::point_lines(setup, points);
-  // output rise of an inverter comes from an input fall
-  EXPECT_NE(lines.find("trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1"), std::string::npos);
-  EXPECT_NE(lines.find("trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1"), std::string::npos);
+  std::string lines = flat(pecan::grid_lines(setup));
+  // an inverter's output rises on a falling input
+  EXPECT_NE(lines.find("compose arc_positive values 0 0\n"), std::string::npos) << lines;
+  EXPECT_NE(lines.find("let in_rise = out_rise\nif arc_positive[arc] = 0\nlet in_rise = 1 - out_rise\nend\n"),
+            std::string::npos);
+  EXPECT_NE(lines.find("meas tran dly trig v($related) val=$vin $in_dir=1 targ v(y) val=$vout $out_dir=1"),
+            std::string::npos);
   // a falling output crosses 80% before 20%
-  EXPECT_NE(lines.find("meas tran ts1 when v(y)=0.96 fall=1"), std::string::npos);
-  EXPECT_NE(lines.find("meas tran ts1 when v(y)=0.24 rise=1"), std::string::npos);
+  EXPECT_NE(lines.find("if out_rise = 1\nset out_dir = rise\nset vout = 0.6\nset first_v = 0.24\n"
+                       "set second_v = 0.96\nelse\nset out_dir = fall\nset vout = 0.6\nset first_v = 0.96\n"
+                       "set second_v = 0.24\nend\n"),
+            std::string::npos)
+      << lines;
+  EXPECT_NE(lines.find("meas tran ts1 when v(y)=$first_v $out_dir=1"), std::string::npos);
+  EXPECT_NE(lines.find("alter @vpin_a[pulse] = [ 1.2 0 1e-11 $&ramp $&ramp 1 2 ]"), std::string::npos);
+}
+
+TEST(Decks, GridLinesHoldSideInputsAtTheirLevels) {
+  pecan::CellSetup setup = small_setup();
+  setup.roles.inputs = {"A", "B"};
+  setup.arcs = {{"A", {{"B", 1}}, "negative_unate", {}}, {"B", {{"A", 0}}, "positive_unate", {}}};
+  std::string lines = flat(pecan::grid_lines(setup));
+  EXPECT_NE(lines.find("compose arc_pin values 0 1\n"), std::string::npos) << lines;
+  EXPECT_NE(lines.find("compose arc_positive values 0 1\n"), std::string::npos);
+  EXPECT_NE(lines.find("compose side_a values 0 0\n"), std::string::npos);
+  EXPECT_NE(lines.find("compose side_b values 1 0\n"), std::string::npos);
+  EXPECT_NE(lines.find("if side_b[arc] = 1\nalter @vpin_b[pulse] = [ 1.2 1.2 0 1e-12 1e-12 1 2 ]"),
+            std::string::npos);
+  EXPECT_NE(lines.find("while arc < 2\n"), std::string::npos);
+}
+
+TEST(Decks, GridLinesDoNotGrowWithTheLoads) {
+  pecan::CellSetup setup = small_setup();
+  std::string two = pecan::grid_lines(setup);
+  setup.grid.loads = {1e-15, 3.8e-15, 6.6e-15, 9.4e-15, 12.2e-15, 15e-15, 17.8e-15, 20.6e-15, 23.4e-15, 31.2e-15,
+                      39e-15, 51.9e-15, 64.8e-15, 86.4e-15, 108e-15, 144e-15, 180e-15, 240e-15, 300e-15};
+  std::string nineteen = pecan::grid_lines(setup);
+  auto lines = [](const std::string &text) { return std::count(text.begin(), text.end(), '\n'); };
+  EXPECT_EQ(lines(two), lines(nineteen));
+  // only the load vector and the loop's count grow, by one number per load
+  EXPECT_LT(nineteen.size() - two.size(), 17 * 10u);
+  EXPECT_NE(nineteen.find("while li < 19\n"), std::string::npos);
 }
 
 TEST(Decks, FailedPointMovesTheChainOn) {
   pecan::CellSetup setup = small_setup();
-  std::string lines = pecan::point_lines(setup, pecan::sweep_points(setup));
+  std::string lines = flat(pecan::grid_lines(setup));
   // a point without its crossings hands its own stop time to the next
   EXPECT_NE(lines.find("let ts1 = -1\nlet ts2 = -1\nmeas tran dly"), std::string::npos);
-  EXPECT_NE(lines.find("else\n  let tend_prev = tstop - 1e-11\nend\n"), std::string::npos);
+  EXPECT_NE(lines.find("else\nlet tend_prev = tstop - 1e-11\nend\n"), std::string::npos);
   // the second load of a row takes its stop time from the first
-  EXPECT_NE(lines.find("let tstop = 4.1e-11 + 2 * (tend_prev + 2.24e-10)"), std::string::npos) << lines;
+  EXPECT_NE(lines.find("if li = 1\nlet tstop = start + 2 * (tend_prev + 10000 * load_step)"), std::string::npos)
+      << lines;
+  EXPECT_NE(lines.find("let load_step = cap - loads[li - 1]"), std::string::npos);
+}
+
+TEST(Decks, ListedPointsNeedTheirOwnStopTime) {
+  pecan::CellSetup setup = small_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  EXPECT_THROW(pecan::point_lines(setup, {points[1]}), std::runtime_error);
+  points[1].tstop = 2e-9;
+  points[1].tmax = 5e-13;
+  points[6].tstop = 4e-9;
+  points[6].tmax = 1e-12;
+  std::string lines = pecan::point_lines(setup, {points[1], points[6]});
+  EXPECT_NE(lines.find("compose point_arc values 0 0\ncompose point_rise values 1 0\n"
+                       "compose point_slew values 0 1\ncompose point_load values 1 0\n"
+                       "compose point_tstop values 2e-09 4e-09\ncompose point_tmax values 5e-13 1e-12\n"),
+            std::string::npos)
+      << lines;
+  EXPECT_NE(lines.find("while p < 2\n"), std::string::npos);
+}
+
+TEST(Decks, LongVectorsAreFilledInPieces) {
+  pecan::CellSetup setup = small_setup();
+  std::vector<pecan::Point> points;
+  for (int k = 0; k < 450; ++k) {
+    pecan::Point point = pecan::sweep_points(setup)[static_cast<std::size_t>(k % 8)];
+    point.tstop = 1e-9;
+    point.tmax = 1e-12;
+    points.push_back(point);
+  }
+  std::string lines = pecan::point_lines(setup, points);
+  EXPECT_NE(lines.find("let point_arc = vector(450)\n"), std::string::npos);
+  EXPECT_NE(lines.find("  let point_arc[400 + k] = piece[k]\n"), std::string::npos);
+  EXPECT_EQ(lines.find("compose point_arc"), std::string::npos);
 }
 
 TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
   pecan::CellSetup setup = small_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
-  std::string output = "PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n"
-                       "PT a0rs0l1 delay= first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n"
-                       "PT a0rs1l0 delay=3e-11 first=nan second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n"
-                       "PT a0rs1l1 delay=3e-11 first=5e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
+  const std::string tail = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
+  std::string output = "PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11" + tail +
+                       "PT arc=0 rise=1 slew=0 load=1 delay= first=2e-11 second=4.5e-11" + tail +
+                       "PT arc=0 rise=1 slew=1 load=0 delay=3e-11 first=nan second=4.5e-11" + tail +
+                       "PT arc=0 rise=1 slew=1 load=1 delay=3e-11 first=5e-11 second=4.5e-11" + tail +
+                       "PT arc=0 rise=0 slew=0 load=1 first=2e-11 second=4.5e-11" + tail +
+                       "PT arc=0 rise=0 slew=1 load=0 delay=3e-11x first=2e-11 second=4.5e-11" + tail;
   auto results = pecan::read_points(output, setup, points);
   EXPECT_TRUE(results["a0rs0l0"].ok);
   EXPECT_NEAR(results["a0rs0l0"].slew, 25e-12, 1e-20);
@@ -127,15 +265,25 @@ TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
   EXPECT_FALSE(results["a0rs1l0"].ok);
   // the second threshold before the first is not a slew
   EXPECT_FALSE(results["a0rs1l1"].ok);
+  // a delay that is missing or garbled
+  EXPECT_FALSE(results["a0fs0l1"].ok);
+  EXPECT_FALSE(results["a0fs1l0"].ok);
   // a crossing the session did not find keeps the -1 set before the measure
-  auto missed = pecan::read_points("PT a0rs0l0 delay=3e-11 first=-1 second=-1 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n", setup, points);
+  auto missed = pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=-1 second=-1" + tail, setup, points);
   EXPECT_FALSE(missed["a0rs0l0"].ok);
   EXPECT_FALSE(results["a0fs0l0"].ok);
   EXPECT_NEAR(results["a0rs0l0"].charge, 2.5e-14, 1e-26);
   EXPECT_NEAR(results["a0rs0l0"].out_end, 1.2, 1e-12);
 
+  // a line whose point cannot be told stands for no point
+  const std::string values = " delay=3e-11 first=2e-11 second=4.5e-11" + tail;
+  for (const std::string &head : {std::string("PT arc=0 rise=1 slew=0 load="), std::string("PT arc=0 rise=1 slew=0.5 load=0"),
+                                  std::string("PT arc=0 rise=2 slew=0 load=0"), std::string("PT arc=-1 rise=1 slew=0 load=0"),
+                                  std::string("PT rise=1 slew=0 load=0"), std::string("PT a0rs0l0")})
+    EXPECT_FALSE(pecan::read_points(head + values, setup, points)["a0rs0l0"].ok) << head;
+
   // a supply measure that failed keeps its preset: 1 C, or -100 V
-  const std::string good = "PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13";
+  const std::string good = "PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13";
   for (const std::string &supply : {std::string(" charge=1 vstart=0 vend=1.2 tend=9.9e-10"), std::string(" charge=-2e-14 vstart=-100 vend=1.2 tend=9.9e-10"),
                                     std::string(" charge=-2e-14 vstart=0 vend=-100 tend=9.9e-10"), std::string(" charge= vstart=0 vend=1.2 tend=9.9e-10"),
                                     std::string(" vstart=0 vend=1.2 tend=9.9e-10")})
@@ -145,7 +293,7 @@ TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
 TEST(Decks, SlewIsDividedByDerate) {
   pecan::CellSetup setup = small_setup();
   setup.header.slew_derate = 0.5;
-  auto results = pecan::read_points("PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n",
+  auto results = pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n",
                                     setup, pecan::sweep_points(setup));
   EXPECT_NEAR(results["a0rs0l0"].slew, 50e-12, 1e-20);
 }
@@ -161,18 +309,24 @@ TEST(Decks, CapacitanceRunsCoverStatesEdgesTransitionsAndTwoLoads) {
   EXPECT_DOUBLE_EQ(runs[1].load, 23.4e-15);
   EXPECT_DOUBLE_EQ(runs[2].slew, 96.6e-12);
   EXPECT_FALSE(runs[7].input_rise);
+  std::string lines = pecan::cap_lines(setup);
+  EXPECT_NE(lines.find("compose cap_slews values 1.86e-11 9.66e-11\ncompose cap_loads values 1e-15 2.34e-14\n"),
+            std::string::npos)
+      << lines;
+  EXPECT_NE(lines.find("echo \"PC c$&run charge=$&q\""), std::string::npos);
 }
 
 TEST(Decks, CapacitanceIntegratesToTheThreshold) {
   pecan::CellSetup setup = small_setup();
   setup.header.input_threshold_rise = 0.4;
   setup.header.input_threshold_fall = 0.4;
-  auto runs = pecan::cap_runs(setup);
-  std::string lines = pecan::cap_lines(setup, {runs[0], runs[4]});
-  // 18.6 ps is a 31 ps ramp from 10 ps: a rising input reaches 40% at
-  // 22.4 ps, a falling one comes down to 40% after 60% of its ramp, at 28.6 ps
-  EXPECT_NE(lines.find("from=1e-11 to=2.24e-11"), std::string::npos) << lines;
-  EXPECT_NE(lines.find("from=1e-11 to=2.86e-11"), std::string::npos) << lines;
+  std::string lines = flat(pecan::cap_lines(setup));
+  // a rising input reaches 40% after 40% of its ramp, a falling one comes
+  // down to 40% after 60% of it
+  EXPECT_NE(lines.find("if in_rise = 1\nlet cross = 1e-11 + ramp * 0.4\nelse\nlet cross = 1e-11 + ramp * 0.6\nend\n"),
+            std::string::npos)
+      << lines;
+  EXPECT_NE(lines.find("meas tran q integ i($source) from=1e-11 to=$&cross"), std::string::npos);
   EXPECT_NEAR(pecan::threshold_swing(setup, true), 0.48, 1e-12);
   EXPECT_NEAR(pecan::threshold_swing(setup, false), 0.72, 1e-12);
 }
@@ -216,11 +370,12 @@ TEST(Sweep, RetriedPointPassesOnItsThirdRetry) {
   ASSERT_EQ(outcomes.size(), 1u);
   EXPECT_TRUE(outcomes[0].points["a0fs1l1"].ok);
   ASSERT_EQ(spice.decks.size(), 4u);
-  // each retry doubles the stop time of the one before
-  EXPECT_NE(spice.decks[1].find("let tstop = 2e-09"), std::string::npos);
-  EXPECT_NE(spice.decks[2].find("let tstop = 4e-09"), std::string::npos);
-  EXPECT_NE(spice.decks[3].find("let tstop = 8e-09"), std::string::npos);
-  EXPECT_EQ(spice.decks[3].find("a0fs1l0"), std::string::npos);
+  // each retry doubles the stop time of the one before, and runs that point alone
+  EXPECT_NE(spice.decks[1].find("compose point_tstop values 2e-09 0\n"), std::string::npos) << spice.decks[1];
+  EXPECT_NE(spice.decks[2].find("compose point_tstop values 4e-09 0\n"), std::string::npos);
+  EXPECT_NE(spice.decks[3].find("compose point_tstop values 8e-09 0\n"), std::string::npos);
+  EXPECT_NE(spice.decks[3].find("compose point_slew values 1 0\ncompose point_load values 1 0\n"), std::string::npos);
+  EXPECT_NE(spice.decks[3].find("while p < 1\n"), std::string::npos);
 }
 
 TEST(Sweep, PointFailingFourTimesStopsTheCell) {

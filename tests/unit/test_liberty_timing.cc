@@ -40,6 +40,16 @@ TEST(LibertyTiming, WhenHoldsOnConjunctions) {
   expect_error([] { pecan::when_holds("", {}); }, {"no terms"});
 }
 
+TEST(LibertyTiming, WhenHoldsOnMergedStates) {
+  const std::string merged = "(!A1&!S)|(A1&!S)";
+  EXPECT_TRUE(pecan::when_holds(merged, {{"A1", 0}, {"S", 0}}));
+  EXPECT_TRUE(pecan::when_holds(merged, {{"A1", 1}, {"S", 0}}));
+  EXPECT_FALSE(pecan::when_holds(merged, {{"A1", 1}, {"S", 1}}));
+  expect_error([] { pecan::when_holds("(!A1&!S)|", {{"A1", 0}, {"S", 0}}); }, {"cannot read"});
+  expect_error([] { pecan::when_holds("(!A1&!S)|A1", {{"A1", 0}, {"S", 0}}); }, {"cannot read"});
+  expect_error([] { pecan::when_holds("(!A1&!S)|(A1&B)", {{"A1", 0}, {"S", 0}}); }, {"pin B is not tied"});
+}
+
 TEST(LibertyTiming, FunctionsOfTheKitForms) {
   EXPECT_TRUE(pecan::function_value("(A0&!S)|(A1&S)", {{"A0", 0}, {"A1", 1}, {"S", 1}}));
   EXPECT_FALSE(pecan::function_value("(A0&!S)|(A1&S)", {{"A0", 0}, {"A1", 1}, {"S", 0}}));
