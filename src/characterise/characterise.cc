@@ -693,10 +693,15 @@ CharResult characterise(const CharOptions &options) {
       }
     result.costs.push_back(cost);
 
-    for (const ArcSweep &arc : setups[c].arcs)
-      if (arc.covers.size() > 1)
-        result.merged.push_back({setups[c].cell, arc.related_pin, when_any(arc.covers, setups[c].roles.inputs),
-                                 when_string(arc.side, setups[c].roles.inputs)});
+    for (const ArcSweep &arc : setups[c].arcs) {
+      if (arc.covers.size() < 2)
+        continue;
+      const std::vector<std::string> &inputs = setups[c].roles.inputs;
+      long sweeps = std::count_if(setups[c].arcs.begin(), setups[c].arcs.end(),
+                                  [&](const ArcSweep &other) { return other.related_pin == arc.related_pin; });
+      result.merged.push_back({setups[c].cell, arc.related_pin, sweeps > 1 ? when_any(arc.covers, inputs) : "",
+                               static_cast<int>(arc.covers.size()), when_string(arc.side, inputs)});
+    }
   }
 
   // linear model playback

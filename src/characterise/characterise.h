@@ -47,7 +47,9 @@ struct PlaybackRow {
 
 // A written arc that stands for more than one side state.
 struct MergedArc {
-  std::string cell, related_pin, when;
+  std::string cell, related_pin;
+  std::string when;          // empty where the pin's one arc stands for all its states
+  int states = 0;
   std::string swept;         // the state whose tables it carries, as a when
 };
 

@@ -169,8 +169,9 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
     out << "No side states were merged.\n";
     return out.str();
   }
-  out << "Each arc below is written once, with the when of all its states and the tables of the swept state.\n\n";
-  out << "| cell | related pin | when | swept state |\n|---|---|---|---|\n";
+  out << "Each arc below stands for several side states and carries the tables of its swept state. Where one arc "
+         "stands for every state of its pin, it is written without when.\n\n";
+  out << "| cell | related pin | states | when | swept state |\n|---|---|---|---|---|\n";
   // a bar inside a table cell must be escaped, code span or not
   auto cell_text = [](const std::string &text) {
     std::string escaped;
@@ -179,7 +180,8 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
     return escaped;
   };
   for (const MergedArc &arc : merged)
-    out << "| " << arc.cell << " | " << arc.related_pin << " | `" << cell_text(arc.when) << "` | `" << arc.swept
+    out << "| " << arc.cell << " | " << arc.related_pin << " | " << arc.states << " | "
+        << (arc.when.empty() ? std::string("none") : "`" + cell_text(arc.when) + "`") << " | `" << arc.swept
         << "` |\n";
   return out.str();
 }

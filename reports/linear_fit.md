@@ -85,7 +85,7 @@ Each delay and slew table is fitted by least squares with the plane D = D0 + D1*
 | sg13g2_xor2_1 | A->X when !B | cell_rise | 103.930 | 0.1354 | 5.7479 | 42.742 | 18.6 | 1.00 |
 | sg13g2_xor2_1 | A->X when !B | rise_transition | 24.808 | 0.0060 | 7.9804 | 29.218 | 2507.4 | 1.00 |
 | sg13g2_xor2_1 | A->X when !B | cell_fall | 123.059 | 0.0987 | 2.2599 | 69.375 | 2507.4 | 1.00 |
-| sg13g2_xor2_1 | A->X when !B | fall_transition | 19.848 | 0.0134 | 2.9014 | 18.383 | 2507.4 | 180.00 |
+| sg13g2_xor2_1 | A->X when !B | fall_transition | 19.849 | 0.0134 | 2.9014 | 18.383 | 2507.4 | 180.00 |
 | sg13g2_xor2_1 | A->X when B | cell_rise | 42.529 | 0.1981 | 6.1780 | 305.647 | 2507.4 | 1.00 |
 | sg13g2_xor2_1 | A->X when B | rise_transition | 42.632 | 0.0948 | 7.7431 | 109.955 | 2507.4 | 300.00 |
 | sg13g2_xor2_1 | A->X when B | cell_fall | 27.039 | 0.2322 | 4.5533 | 322.115 | 2507.4 | 1.00 |
@@ -123,7 +123,7 @@ Each delay and slew table is fitted by least squares with the plane D = D0 + D1*
 | sg13g2_mux2_1 | A1->X when !A0&S | cell_fall | 146.848 | 0.1466 | 2.3200 | 108.792 | 2507.4 | 1.00 |
 | sg13g2_mux2_1 | A1->X when !A0&S | fall_transition | 27.161 | 0.0164 | 2.8532 | 30.896 | 2507.4 | 3.80 |
 | sg13g2_mux2_1 | A1->X when A0&S | cell_rise | 107.867 | 0.1274 | 2.8206 | 88.514 | 2507.4 | 1.00 |
-| sg13g2_mux2_1 | A1->X when A0&S | rise_transition | 19.438 | 0.0159 | 3.9015 | 33.816 | 2507.4 | 3.80 |
+| sg13g2_mux2_1 | A1->X when A0&S | rise_transition | 19.439 | 0.0159 | 3.9015 | 33.817 | 2507.4 | 3.80 |
 | sg13g2_mux2_1 | A1->X when A0&S | cell_fall | 142.340 | 0.1416 | 2.2763 | 74.443 | 2507.4 | 1.00 |
 | sg13g2_mux2_1 | A1->X when A0&S | fall_transition | 20.529 | 0.0126 | 2.8952 | 19.229 | 2507.4 | 6.60 |
 | sg13g2_mux2_1 | A1->X | cell_rise | 112.581 | 0.1287 | 2.8008 | 70.023 | 2507.4 | 1.00 |
@@ -169,7 +169,7 @@ Each playback point is simulated in ngspice and compared with the bilinear table
 | sg13g2_inv_1 | A->Y | rise_transition | 433.2 | 220.00 | 886.093 | 887.372 | 0.14 | 912.896 | 3.02 |
 | sg13g2_inv_1 | A->Y | cell_rise | 1677.8 | 28.60 | 480.298 | 473.862 | -1.34 | 431.371 | -10.19 |
 | sg13g2_inv_1 | A->Y | rise_transition | 1677.8 | 28.60 | 424.270 | 416.042 | -1.94 | 358.766 | -15.44 |
-| sg13g2_inv_1 | A->Y | cell_rise | 1677.8 | 79.20 | 819.685 | 808.236 | -1.40 | 617.090 | -24.72 |
+| sg13g2_inv_1 | A->Y | cell_rise | 1677.8 | 79.20 | 819.684 | 808.236 | -1.40 | 617.090 | -24.72 |
 | sg13g2_inv_1 | A->Y | rise_transition | 1677.8 | 79.20 | 632.540 | 621.089 | -1.81 | 552.397 | -12.67 |
 | sg13g2_inv_1 | A->Y | cell_rise | 1677.8 | 220.00 | 1348.040 | 1336.611 | -0.85 | 1133.873 | -15.89 |
 | sg13g2_inv_1 | A->Y | rise_transition | 1677.8 | 220.00 | 1026.710 | 1047.148 | 1.99 | 1091.197 | 6.28 |
@@ -186,11 +186,11 @@ Each playback point is simulated in ngspice and compared with the bilinear table
 | sg13g2_inv_1 | A->Y | cell_fall | 433.2 | 220.00 | 688.578 | 688.594 | 0.00 | 755.480 | 9.72 |
 | sg13g2_inv_1 | A->Y | fall_transition | 433.2 | 220.00 | 658.099 | 660.592 | 0.38 | 689.902 | 4.83 |
 | sg13g2_inv_1 | A->Y | cell_fall | 1677.8 | 28.60 | 482.170 | 475.952 | -1.29 | 442.660 | -8.19 |
-| sg13g2_inv_1 | A->Y | fall_transition | 1677.8 | 28.60 | 382.000 | 374.772 | -1.89 | 325.885 | -14.69 |
+| sg13g2_inv_1 | A->Y | fall_transition | 1677.8 | 28.60 | 381.990 | 374.772 | -1.89 | 325.885 | -14.69 |
 | sg13g2_inv_1 | A->Y | cell_fall | 1677.8 | 79.20 | 786.473 | 775.979 | -1.33 | 598.921 | -23.85 |
-| sg13g2_inv_1 | A->Y | fall_transition | 1677.8 | 79.20 | 546.680 | 536.831 | -1.80 | 469.163 | -14.18 |
+| sg13g2_inv_1 | A->Y | fall_transition | 1677.8 | 79.20 | 546.670 | 536.831 | -1.80 | 469.163 | -14.18 |
 | sg13g2_inv_1 | A->Y | cell_fall | 1677.8 | 220.00 | 1251.250 | 1237.997 | -1.06 | 1033.735 | -17.38 |
-| sg13g2_inv_1 | A->Y | fall_transition | 1677.8 | 220.00 | 823.210 | 838.854 | 1.90 | 867.851 | 5.42 |
+| sg13g2_inv_1 | A->Y | fall_transition | 1677.8 | 220.00 | 823.200 | 838.854 | 1.90 | 867.851 | 5.42 |
 | sg13g2_nand3_1 | A->Y | cell_rise | 122.4 | 28.60 | 146.808 | 146.826 | 0.01 | 121.441 | -17.28 |
 | sg13g2_nand3_1 | A->Y | rise_transition | 122.4 | 28.60 | 128.998 | 130.475 | 1.14 | 143.407 | 11.17 |
 | sg13g2_nand3_1 | A->Y | cell_rise | 122.4 | 79.20 | 286.649 | 286.601 | -0.02 | 305.227 | 6.48 |
@@ -205,8 +205,8 @@ Each playback point is simulated in ngspice and compared with the bilinear table
 | sg13g2_nand3_1 | A->Y | rise_transition | 433.2 | 220.00 | 892.714 | 893.942 | 0.14 | 917.430 | 2.77 |
 | sg13g2_nand3_1 | A->Y | cell_rise | 1677.8 | 28.60 | 489.744 | 483.236 | -1.33 | 452.939 | -7.52 |
 | sg13g2_nand3_1 | A->Y | rise_transition | 1677.8 | 28.60 | 439.560 | 431.661 | -1.80 | 378.008 | -14.00 |
-| sg13g2_nand3_1 | A->Y | cell_rise | 1677.8 | 79.20 | 826.425 | 814.907 | -1.39 | 636.724 | -22.95 |
-| sg13g2_nand3_1 | A->Y | rise_transition | 1677.8 | 79.20 | 639.910 | 629.146 | -1.68 | 570.242 | -10.89 |
+| sg13g2_nand3_1 | A->Y | cell_rise | 1677.8 | 79.20 | 826.424 | 814.907 | -1.39 | 636.724 | -22.95 |
+| sg13g2_nand3_1 | A->Y | rise_transition | 1677.8 | 79.20 | 639.920 | 629.146 | -1.68 | 570.242 | -10.89 |
 | sg13g2_nand3_1 | A->Y | cell_rise | 1677.8 | 220.00 | 1352.680 | 1341.460 | -0.83 | 1148.127 | -15.12 |
 | sg13g2_nand3_1 | A->Y | rise_transition | 1677.8 | 220.00 | 1032.310 | 1052.804 | 1.99 | 1105.152 | 7.06 |
 | sg13g2_nand3_1 | A->Y | cell_fall | 122.4 | 28.60 | 245.597 | 245.641 | 0.02 | 232.160 | -5.47 |
@@ -226,4 +226,4 @@ Each playback point is simulated in ngspice and compared with the bilinear table
 | sg13g2_nand3_1 | A->Y | cell_fall | 1677.8 | 79.20 | 1103.280 | 1080.646 | -2.05 | 930.750 | -15.64 |
 | sg13g2_nand3_1 | A->Y | fall_transition | 1677.8 | 79.20 | 839.250 | 842.886 | 0.43 | 833.422 | -0.69 |
 | sg13g2_nand3_1 | A->Y | cell_fall | 1677.8 | 220.00 | 1956.550 | 1957.792 | 0.06 | 1836.426 | -6.14 |
-| sg13g2_nand3_1 | A->Y | fall_transition | 1677.8 | 220.00 | 1781.380 | 1807.700 | 1.48 | 1902.048 | 6.77 |
+| sg13g2_nand3_1 | A->Y | fall_transition | 1677.8 | 220.00 | 1781.370 | 1807.700 | 1.48 | 1902.048 | 6.77 |
