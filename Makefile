@@ -10,7 +10,7 @@ CELLS ?= sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nand3_1,sg13g2_buf_8,sg13g2_a21oi_2,
 STEP = .ci/step
 START := $(shell date +%s)
 
-.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check pi-playback ceff-playback stage-bench path-bench sdf-check check unit pending \
+.PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check pi-playback ceff-playback stage-bench path-bench sdf-check kit-sweep check unit pending \
 	yosys nets-sta fault-tree equivalence signoff print-pecan
 
 all: lib
@@ -91,6 +91,11 @@ path-bench:
 sdf-check: lib
 	@$(STEP) "SDF read back by OpenSTA" $(PECAN) sdf-check --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib \
 	  --work $(BUILD)/sdf
+
+# Every single-output combinational cell of the kit at tt, then signoff's arcs
+# check on them; a score, not a gate, which CI does not run.
+kit-sweep: build
+	@$(STEP) "kit sweep" scripts/kit_sweep --pecan $(PECAN) --jobs $(JOBS)
 
 unit: build
 	@$(STEP) "build unit tests" cmake --build $(BUILD) --target pecan_tests -j $(JOBS)

@@ -17,6 +17,7 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | `make stage-bench` | the stage bench, which `signoff run` calls as its `[[bench]]`: every test net at the template's first, middle and last input transitions and both input edges, in ngspice with the kit's transistor driver and receivers, against PECAN and against OpenSTA's `dmp_ceff_elmore` and `arnoldi`. It prints `stage_error` (PECAN's worst error as a share of the larger of 5% and 2 ps, the accuracy gate), `stage_error_dmp` and `stage_error_arnoldi`, and writes `stage_bench.md` |
 | `make path-bench` | the path bench, which `signoff run` calls as its `[[bench]]`: the five-stage path of `tests/cases/path` at the template's first, middle and last input transitions and both input edges, in ngspice at transistor level, in PECAN stage by stage and in OpenSTA. It prints `path_error` (PECAN's, the accuracy gate) and `path_error_opensta` as shares of the 10% bound, and writes `path.md` |
 | `make sdf-check` | writes PECAN's SDF of the path, has OpenSTA read it with `read_sdf` and fails on any warning or on a path delay that differs from PECAN's past the SDF's rounding; part of `make check` |
+| `make kit-sweep` | characterises every single-output combinational cell of the kit at tt, each in its own folder under `build/kit-sweep/`, runs signoff's `arcs` check on all that were built, and writes `reports/kit_sweep.md` with each cell's cost, arcs items and failures; a score that CI does not run |
 | `make relib BUILD=DIR` | rewrites `build/lib/` with the binary built in `DIR` from the results cached under `build/`; a planted fault builds its copy this way |
 
 Both install missing Debian packages first when run as root. `JOBS=N` sets the number of ngspice workers (default: the core count), and `BUILD=DIR` the build tree, whose `pecan` binary every test and bench runs.
