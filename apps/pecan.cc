@@ -19,6 +19,7 @@
 #include <thread>
 #include <vector>
 
+#include "characterise/build_lock.h"
 #include "characterise/characterise.h"
 #include "characterise/equivalence.h"
 #include "characterise/report.h"
@@ -104,6 +105,7 @@ int run_char(int argc, char **argv) {
   char_options.generated_by = "make lib (pecan char --corner " + char_options.corner + " --cells " +
                               options["cells"] + ")";
 
+  pecan::BuildLock lock(char_options.build_dir, "pecan char --cells " + options["cells"]);
   pecan::CharResult result = pecan::characterise(char_options);
 
   std::string lib_dir = options.count("lib-dir") ? options["lib-dir"] : char_options.build_dir + "/lib";
@@ -170,6 +172,7 @@ int run_delay_equivalence(int argc, char **argv) {
   std::vector<pecan::ListedMiss> listed = pecan::listed_misses(
       pecan::read_pending(pecan::read_text_file(options["pending"]), options["pending"]), options["pending"]);
 
+  pecan::BuildLock lock(run.build_dir, "pecan delay-equivalence --lib " + run.library);
   std::vector<pecan::EquivalenceResult> results = pecan::run_equivalence(run);
   std::string command = "make check (pecan delay-equivalence --lib " + run.library + ")";
   std::string report = pecan::equivalence_report(results, command, listed);

@@ -30,6 +30,17 @@ std::string header_for(const std::function<std::string(const std::string &)> &fi
   return deck_header(version, deck_inputs(fill(""), run_dir, env));
 }
 
+// True for a point that a longer run can cure. Any other failure stops the
+// sweep at once, because doubling the stop time would only spend time.
+bool worth_retrying(const CellSetup &setup, const Point &point, const PointResult &result) {
+  if (result.ok)
+    return false;
+  if (!result.unfinished)
+    throw std::runtime_error(describe(setup, point) + " (point " + point.id + "): " + result.fault +
+                             "; a longer run cannot cure this, so the point is not retried");
+  return true;
+}
+
 }  // namespace
 
 std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, const std::string &template_text,
@@ -55,25 +66,22 @@ std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, cons
     outcomes[c].points = read_points(results.at(c).output, setups[c], points);
     outcomes[c].charges = read_caps(results.at(c).output, setups[c].cell, cap_runs(setups[c]));
     for (const Point &point : points)
-      if (!outcomes[c].points[point.id].ok)
+      if (worth_retrying(setups[c], point, outcomes[c].points[point.id]))
         pending[c].push_back(point);
   }
 
-  // retries at twice the stop time
+  // retries of unfinished points at twice the stop time
   for (int round = 1; round <= max_retries; ++round) {
     jobs.clear();
     std::vector<std::size_t> owner;
     for (std::size_t c = 0; c < setups.size(); ++c) {
       if (pending[c].empty())
         continue;
+      // the main session's stop time as it printed it, then the retry's own
       for (Point &point : pending[c]) {
         const PointResult &last = outcomes[c].points[point.id];
-        double tstop = last.tstop > 0 ? last.tstop : (point.tstop ? *point.tstop : 0);
-        double tmax = last.tmax > 0 ? last.tmax : (point.tmax ? *point.tmax : 0);
-        if (!(tstop > 0) || !(tmax > 0))
-          throw std::runtime_error(describe(setups[c], point) + ": the session printed no stop time to retry from");
-        point.tstop = 2 * tstop;
-        point.tmax = tmax;
+        point.tstop = 2 * point.tstop.value_or(last.tstop);
+        point.tmax = point.tmax.value_or(last.tmax);
       }
       if (round == 1)
         outcomes[c].retried_points = static_cast<int>(pending[c].size());
@@ -93,26 +101,24 @@ std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, cons
       std::map<std::string, PointResult> again = read_points(results.at(k).output, setups[c], pending[c]);
       std::vector<Point> still;
       for (const Point &point : pending[c]) {
-        if (again[point.id].ok)
-          outcomes[c].points[point.id] = again[point.id];
-        else {
-          // keep the stop time this round used, for the next doubling
-          outcomes[c].points[point.id].tstop = *point.tstop;
-          outcomes[c].points[point.id].tmax = *point.tmax;
+        outcomes[c].points[point.id] = again[point.id];
+        if (worth_retrying(setups[c], point, again[point.id]))
           still.push_back(point);
-        }
       }
       pending[c] = still;
     }
   }
 
   for (std::size_t c = 0; c < setups.size(); ++c)
-    if (!pending[c].empty())
-      throw std::runtime_error(describe(setups[c], pending[c].front()) + ": measurement failed after " +
-                               std::to_string(max_retries) + " retries at twice the stop time" +
+    if (!pending[c].empty()) {
+      const Point &point = pending[c].front();
+      throw std::runtime_error(describe(setups[c], point) + " (point " + point.id + "): " +
+                               outcomes[c].points[point.id].fault + ", still after " + std::to_string(max_retries) +
+                               " retries at twice the stop time" +
                                (pending[c].size() > 1 ? " (and " + std::to_string(pending[c].size() - 1) +
                                                             " more points)"
                                                       : ""));
+    }
   return outcomes;
 }
 

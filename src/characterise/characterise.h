@@ -62,9 +62,10 @@ CharResult characterise(const CharOptions &options);
 // only way to ngspice, so that tests can stand in for it.
 using DeckRunner = std::function<std::vector<RunResult>(const std::vector<Job> &)>;
 
-// Sweeps cells: the main session of each, then up to three retries of every
-// failed point at twice its stop time. A point that still fails throws,
-// naming cell, arc and point.
+// Sweeps cells: the main session of each, then up to three retries, each at
+// twice the stop time before it, of every point whose output had not
+// finished its swing. Any other failure throws at once, and so does a point
+// still unfinished after the last retry, naming cell, arc, point and fault.
 struct SweepOutcome {
   std::map<std::string, PointResult> points;
   std::map<std::string, double> charges;

@@ -238,14 +238,15 @@ std::string point_lines(const CellSetup &setup, const std::vector<Point> &points
     out << "meas tran ts1 when v(" << node << ")=" << num(first_v) << " " << out_dir << "=1\n";
     out << "meas tran ts2 when v(" << node << ")=" << num(second_v) << " " << out_dir << "=1\n";
     // supply charge and output level over the window, for the internal energy
-    // The window ends a hundredth of a step before the stop time, because the
-    // last time point can fall short of it and a measure there then fails.
-    // ngspice clips an integral past the last point without failing, so the
-    // find at the same time is what catches a window that is too short.
-    out << "let qdd = 1\nlet vbeg = -100\nlet vend = -100\nlet tend = tstop - tmax / 100\n";
+    // The window ends at the last time point, taken by index. A find at a time
+    // passed through $& can fall outside the run, because $& prints six digits
+    // and a time just short of the stop time prints as the stop time itself.
+    // ngspice clips an integral that ends past the last point, so the rounded
+    // end is safe for the charge.
+    out << "let qdd = 1\nlet vbeg = -100\n";
+    out << "let last = length(time) - 1\nlet tend = time[last]\nlet vend = v(" << node << ")[last]\n";
     out << "meas tran qdd integ i(vdd) from=" << num(input_delay) << " to=$&tend\n";
     out << "meas tran vbeg find v(" << node << ") at=" << num(input_delay) << "\n";
-    out << "meas tran vend find v(" << node << ") at=$&tend\n";
     out << "echo \"PT " << point.id
         << " delay=$&dly first=$&ts1 second=$&ts2 tstop=$&tstop tmax=$&tmax charge=$&qdd vstart=$&vbeg"
            " vend=$&vend tend=$&tend\"\n";
@@ -330,6 +331,21 @@ std::string sweep_deck(const std::string &template_text, const CellSetup &setup,
   return fill_template(template_text, values, "templates/arc_sweep.cir");
 }
 
+namespace {
+
+// $& prints six significant digits, so a printed time can lie this far, as a
+// share of itself, from the value the session held
+constexpr double printed_precision = 1e-5;
+
+std::string joined(const std::vector<std::string> &items) {
+  std::string text;
+  for (const std::string &item : items)
+    text += (text.empty() ? "" : ", ") + item;
+  return text;
+}
+
+}  // namespace
+
 std::map<std::string, PointResult> read_points(const std::string &output, const CellSetup &setup,
                                                const std::vector<Point> &points) {
   std::map<std::string, const Point *> wanted;
@@ -337,30 +353,83 @@ std::map<std::string, PointResult> read_points(const std::string &output, const 
     wanted[point.id] = &point;
   std::map<std::string, PointResult> results;
   for (const Point &point : points)
-    results[point.id] = PointResult{};
+    results[point.id].fault = "the session printed no PT line";
   for (const Tagged &line : tagged_lines(output, "PT")) {
     if (line.fields.empty() || !wanted.count(line.fields[0]))
       continue;
     const Point &point = *wanted[line.fields[0]];
     PointResult result;
-    double ts1 = 0, ts2 = 0;
+    std::vector<std::string> faults, missed;
+
     // ngspice prints nothing for a failed measure, so each field carries its name
-    auto field = [&](const std::string &name, double &value) {
+    auto text_of = [&](const std::string &name) -> std::optional<std::string> {
       for (std::size_t k = 1; k < line.fields.size(); ++k)
         if (line.fields[k].compare(0, name.size() + 1, name + "=") == 0)
-          return parse_field(line.fields[k].substr(name.size() + 1), value);
+          return line.fields[k].substr(name.size() + 1);
+      return std::nullopt;
+    };
+    auto number = [&](const std::string &name, double &value) {
+      std::optional<std::string> text = text_of(name);
+      if (!text)
+        faults.push_back("no " + name + " field");
+      else if (text->empty())
+        faults.push_back(name + " not measured");
+      else if (!parse_field(*text, value))
+        faults.push_back(name + " garbled ('" + *text + "')");
+      else
+        return true;
       return false;
     };
-    bool stop_known = field("tstop", result.tstop) && field("tmax", result.tmax);
-    // the presets (1 C, -100 V) stand where a measure failed
+    // a crossing the output had not reached prints empty or keeps its preset -1
+    auto crossing = [&](const std::string &name, double &value) {
+      std::optional<std::string> text = text_of(name);
+      double printed = 0;
+      if (text && (text->empty() || (parse_field(*text, printed) && printed == -1))) {
+        missed.push_back(name);
+        return false;
+      }
+      return number(name, value);
+    };
+
+    // stop time and the end of the run
+    bool stop_known = number("tstop", result.tstop) && number("tmax", result.tmax);
+    if (stop_known && !(result.tstop > 0 && result.tmax > 0)) {
+      faults.push_back("stop time " + num(result.tstop) + " s or step " + num(result.tmax) + " s not positive");
+      stop_known = false;
+    }
+    if (number("tend", result.window_end)) {
+      if (!(result.window_end > input_delay))
+        faults.push_back("run ended at " + num(result.window_end) + " s, before the input edge");
+      else if (stop_known &&
+               result.window_end < result.tstop - result.tmax - printed_precision * result.tstop)
+        faults.push_back("run ended at " + num(result.window_end) + " s, short of its stop time " +
+                         num(result.tstop) + " s");
+    }
+
+    // crossings
+    double ts1 = 0, ts2 = 0;
+    bool delay = crossing("delay", result.delay);
+    bool first = crossing("first", ts1);
+    bool second = crossing("second", ts2);
+    if (delay && first && second && !(ts1 > 0 && ts2 > ts1))
+      faults.push_back("slew crossings out of order (first=" + num(ts1) + " second=" + num(ts2) + ")");
+
+    // supply charge and output levels; the presets (1 C, -100 V) stand where a measure failed
     double vdd = setup.corner.vdd;
-    bool supply = field("charge", result.charge) && std::fabs(result.charge) < 1e-6 &&
-                  field("vstart", result.out_start) && field("vend", result.out_end) &&
-                  field("tend", result.window_end) && result.window_end > input_delay &&
-                  std::fabs(result.out_start - 0.5 * vdd) <= vdd && std::fabs(result.out_end - 0.5 * vdd) <= vdd;
+    if (number("charge", result.charge) && !(std::fabs(result.charge) < 1e-6))
+      faults.push_back("charge not measured (" + num(result.charge) + " C)");
+    if (number("vstart", result.out_start) && !(std::fabs(result.out_start - 0.5 * vdd) <= vdd))
+      faults.push_back("vstart not measured (" + num(result.out_start) + " V)");
+    if (number("vend", result.out_end) && !(std::fabs(result.out_end - 0.5 * vdd) <= vdd))
+      faults.push_back("vend off the rails (" + num(result.out_end) + " V)");
     result.charge = -result.charge;
-    result.ok = field("delay", result.delay) && field("first", ts1) && field("second", ts2) && stop_known &&
-                supply && ts1 > 0 && ts2 > ts1;
+
+    result.ok = faults.empty() && missed.empty();
+    result.unfinished = faults.empty() && !missed.empty();
+    if (!missed.empty())
+      faults.push_back("no " + joined(missed) + " crossing by the stop time" +
+                       (stop_known ? " of " + num(result.tstop) + " s" : ""));
+    result.fault = joined(faults);
     if (result.ok)
       result.slew = (ts2 - ts1) / setup.header.slew_derate;
     results[point.id] = result;

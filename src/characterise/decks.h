@@ -56,11 +56,15 @@ struct Point {
 
 struct PointResult {
   bool ok = false;
+  // A point that failed had either not finished its output swing by the stop
+  // time, which a longer run can cure, or failed in a way no retry cures.
+  bool unfinished = false;
+  std::string fault;            // what failed, for the error
   double delay = 0, slew = 0;   // s, slew already divided by the derate
   double tstop = 0, tmax = 0;   // what the session used, for a retry
   double charge = 0;            // C drawn from VDD from the input edge's start to window_end
   double out_start = 0, out_end = 0;   // V, the output at those two times
-  double window_end = 0;        // s, just before tstop
+  double window_end = 0;        // s, the last time point of the run
 };
 
 // One input capacitance run: the charge drawn from the pin's source from the
@@ -97,8 +101,10 @@ std::string sweep_deck(const std::string &template_text, const CellSetup &setup,
                        const std::string &header);
 
 // Reads PT lines (PT ID delay= first= second= tstop= tmax= charge= vstart=
-// vend= tend=) for the given points. A point whose line is missing or whose field is
-// empty, garbled or still at its preset is not ok.
+// vend= tend=) for the given points. A point whose line is missing, whose field is
+// empty, garbled or still at its preset, or whose run ended short of its stop
+// time is not ok. It is unfinished when the only fields missing are crossings
+// (empty, or at the preset -1) and the run reached its stop time.
 std::map<std::string, PointResult> read_points(const std::string &output, const CellSetup &setup,
                                                const std::vector<Point> &points);
 // Reads PC lines: charge drawn from the pin's source up to the threshold (C,

@@ -1,12 +1,16 @@
 #include <gtest/gtest.h>
 
 #include <regex>
+#include <set>
 #include <stdexcept>
 
 #include "characterise/characterise.h"
 #include "characterise/decks.h"
+#include "support.h"
 
 namespace {
+
+namespace test_support = pecan::test_support;
 
 pecan::CellSetup small_setup() {
   pecan::CellSetup setup;
@@ -37,10 +41,13 @@ const char *sweep_template =
     "title {{cell}} {{corner}}\n{{header}}\n.lib x {{section}}\n.include {{netlist}}\n.temp {{temperature}}\n"
     "vdd VDD 0 {{vdd}}\n{{sources}}cload {{output}} 0 1f\nxdut {{ports}} {{cell}}\n.control\n{{points}}\n.endc\n";
 
-// Answers every PT line of a deck, except the listed points, which fail
-// `failures` times before they pass.
+// Answers every PT line of a deck, except the listed points: an unfinished
+// one misses its crossings `failures` times before it passes, a broken one
+// prints its crossings with a failed end-of-run level, and a silent one
+// prints nothing.
 struct FakeSpice {
   std::map<std::string, int> failures;
+  std::set<std::string> broken, silent;
   std::vector<std::string> decks;
 
   std::vector<pecan::RunResult> operator()(const std::vector<pecan::Job> &jobs) {
@@ -53,11 +60,15 @@ struct FakeSpice {
       for (auto it = std::sregex_iterator(job.deck_text.begin(), job.deck_text.end(), pt);
            it != std::sregex_iterator(); ++it) {
         std::string id = (*it)[1];
+        if (silent.count(id))
+          continue;
         if (failures.count(id) && failures[id] > 0) {
           --failures[id];
-          result.output += "PT " + id + " delay= first= second= tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
+          result.output += "PT " + id + " delay= first= second= tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n";
+        } else if (broken.count(id)) {
+          result.output += "PT " + id + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=-100 tend=1e-09\n";
         } else {
-          result.output += "PT " + id + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
+          result.output += "PT " + id + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n";
         }
       }
       for (auto it = std::sregex_iterator(job.deck_text.begin(), job.deck_text.end(), pc);
@@ -116,10 +127,10 @@ TEST(Decks, FailedPointMovesTheChainOn) {
 TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
   pecan::CellSetup setup = small_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
-  std::string output = "PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n"
-                       "PT a0rs0l1 delay= first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n"
-                       "PT a0rs1l0 delay=3e-11 first=nan second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n"
-                       "PT a0rs1l1 delay=3e-11 first=5e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
+  std::string output = "PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n"
+                       "PT a0rs0l1 delay= first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n"
+                       "PT a0rs1l0 delay=3e-11 first=nan second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n"
+                       "PT a0rs1l1 delay=3e-11 first=5e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n";
   auto results = pecan::read_points(output, setup, points);
   EXPECT_TRUE(results["a0rs0l0"].ok);
   EXPECT_NEAR(results["a0rs0l0"].slew, 25e-12, 1e-20);
@@ -128,7 +139,7 @@ TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
   // the second threshold before the first is not a slew
   EXPECT_FALSE(results["a0rs1l1"].ok);
   // a crossing the session did not find keeps the -1 set before the measure
-  auto missed = pecan::read_points("PT a0rs0l0 delay=3e-11 first=-1 second=-1 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n", setup, points);
+  auto missed = pecan::read_points("PT a0rs0l0 delay=3e-11 first=-1 second=-1 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n", setup, points);
   EXPECT_FALSE(missed["a0rs0l0"].ok);
   EXPECT_FALSE(results["a0fs0l0"].ok);
   EXPECT_NEAR(results["a0rs0l0"].charge, 2.5e-14, 1e-26);
@@ -136,16 +147,74 @@ TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
 
   // a supply measure that failed keeps its preset: 1 C, or -100 V
   const std::string good = "PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13";
-  for (const std::string &supply : {std::string(" charge=1 vstart=0 vend=1.2 tend=9.9e-10"), std::string(" charge=-2e-14 vstart=-100 vend=1.2 tend=9.9e-10"),
-                                    std::string(" charge=-2e-14 vstart=0 vend=-100 tend=9.9e-10"), std::string(" charge= vstart=0 vend=1.2 tend=9.9e-10"),
-                                    std::string(" vstart=0 vend=1.2 tend=9.9e-10")})
+  for (const std::string &supply : {std::string(" charge=1 vstart=0 vend=1.2 tend=1e-09"), std::string(" charge=-2e-14 vstart=-100 vend=1.2 tend=1e-09"),
+                                    std::string(" charge=-2e-14 vstart=0 vend=-100 tend=1e-09"), std::string(" charge= vstart=0 vend=1.2 tend=1e-09"),
+                                    std::string(" vstart=0 vend=1.2 tend=1e-09")})
     EXPECT_FALSE(pecan::read_points(good + supply + "\n", setup, points)["a0rs0l0"].ok) << supply;
+}
+
+TEST(Decks, MissedCrossingsAloneAreUnfinished) {
+  pecan::CellSetup setup = small_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  const std::string stop = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06";
+  std::string output = "PT a0rs0l0 delay= first=2e-11 second=-1" + stop + " vend=0.7 tend=1e-09\n"
+                       "PT a0rs0l1 delay=3e-11 first=2e-11 second=4.5e-11" + stop + " vend=nan tend=1e-09\n"
+                       "PT a0rs1l0 delay= first=-1 second=-1" + stop + " vend=1.2 tend=4e-10\n"
+                       "PT a0rs1l1 delay= first=-1 second=-1" + stop + " vend=1.2 tend=garbled\n";
+  auto results = pecan::read_points(output, setup, points);
+
+  // the output had not finished its swing: a longer run can cure it
+  EXPECT_FALSE(results["a0rs0l0"].ok);
+  EXPECT_TRUE(results["a0rs0l0"].unfinished);
+  EXPECT_NE(results["a0rs0l0"].fault.find("no delay, second crossing"), std::string::npos) << results["a0rs0l0"].fault;
+
+  // a garbled level, a run that ended short and a garbled end are not cured by a longer run
+  EXPECT_FALSE(results["a0rs0l1"].unfinished);
+  EXPECT_NE(results["a0rs0l1"].fault.find("vend garbled ('nan')"), std::string::npos) << results["a0rs0l1"].fault;
+  EXPECT_FALSE(results["a0rs1l0"].unfinished);
+  EXPECT_NE(results["a0rs1l0"].fault.find("short of its stop time"), std::string::npos) << results["a0rs1l0"].fault;
+  EXPECT_FALSE(results["a0rs1l1"].unfinished);
+  EXPECT_NE(results["a0rs1l1"].fault.find("tend garbled"), std::string::npos) << results["a0rs1l1"].fault;
+
+  // no line at all
+  EXPECT_FALSE(results["a0fs0l0"].unfinished);
+  EXPECT_EQ(results["a0fs0l0"].fault, "the session printed no PT line");
+}
+
+// A run counts as complete when its last point is within a step and the six
+// printed digits (1e-5 of the stop time) of the stop time: with 1 ns and
+// 0.5 ps that is 0.99949 ns.
+TEST(Decks, RunEndJustPastTheLimit) {
+  pecan::CellSetup setup = small_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  auto at = [&](const std::string &tend) {
+    return pecan::read_points("PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 "
+                              "charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=" + tend + "\n",
+                              setup, points)["a0rs0l0"];
+  };
+  EXPECT_TRUE(at("1e-09").ok);
+  EXPECT_NEAR(at("1e-09").window_end, 1e-9, 1e-21);
+  EXPECT_TRUE(at("9.995e-10").ok);
+  pecan::PointResult short_run = at("9.994e-10");
+  EXPECT_FALSE(short_run.ok);
+  EXPECT_FALSE(short_run.unfinished);
+  EXPECT_NE(short_run.fault.find("run ended at 9.994e-10 s, short of its stop time 1e-09 s"), std::string::npos)
+      << short_run.fault;
+}
+
+TEST(Decks, WindowEndsAtTheLastTimePoint) {
+  pecan::CellSetup setup = small_setup();
+  std::string lines = pecan::point_lines(setup, pecan::sweep_points(setup));
+  EXPECT_NE(lines.find("let last = length(time) - 1\nlet tend = time[last]\nlet vend = v(y)[last]\n"),
+            std::string::npos)
+      << lines;
+  EXPECT_EQ(lines.find("at=$&tend"), std::string::npos) << lines;
 }
 
 TEST(Decks, SlewIsDividedByDerate) {
   pecan::CellSetup setup = small_setup();
   setup.header.slew_derate = 0.5;
-  auto results = pecan::read_points("PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n",
+  auto results = pecan::read_points("PT a0rs0l0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n",
                                     setup, pecan::sweep_points(setup));
   EXPECT_NEAR(results["a0rs0l0"].slew, 50e-12, 1e-20);
 }
@@ -236,7 +305,40 @@ TEST(Sweep, PointFailingFourTimesStopsTheCell) {
     EXPECT_NE(message.find("arc A->Y"), std::string::npos) << message;
     EXPECT_NE(message.find("output fall"), std::string::npos) << message;
     EXPECT_NE(message.find("load 0.0234 pF"), std::string::npos) << message;
+    EXPECT_NE(message.find("point a0fs1l1"), std::string::npos) << message;
+    EXPECT_NE(message.find("crossing by the stop time of 1e-09 s, still after 3 retries"), std::string::npos)
+        << message;
   }
+  EXPECT_EQ(spice.decks.size(), 4u);
+}
+
+TEST(Sweep, BrokenPointStopsWithoutARetry) {
+  pecan::CellSetup setup = small_setup();
+  FakeSpice spice;
+  spice.broken.insert("a0fs1l0");
+  test_support::expect_error([&] { pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice)); },
+                             {"sg13g2_inv_1 arc A->Y output fall, transition 0.0966 ns, load 0.001 pF",
+                              "point a0fs1l0", "vend off the rails (-100 V)", "cannot cure"});
+  EXPECT_EQ(spice.decks.size(), 1u);
+}
+
+TEST(Sweep, RetryThatComesBackBrokenStopsAtOnce) {
+  pecan::CellSetup setup = small_setup();
+  FakeSpice spice;
+  spice.failures["a0rs0l1"] = 1;
+  spice.broken.insert("a0rs0l1");
+  test_support::expect_error([&] { pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice)); },
+                             {"point a0rs0l1", "vend off the rails", "cannot cure"});
+  EXPECT_EQ(spice.decks.size(), 2u);
+}
+
+TEST(Sweep, PointWithoutALineStopsAtOnce) {
+  pecan::CellSetup setup = small_setup();
+  FakeSpice spice;
+  spice.silent.insert("a0rs1l1");
+  test_support::expect_error([&] { pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice)); },
+                             {"sg13g2_inv_1", "point a0rs1l1", "printed no PT line"});
+  EXPECT_EQ(spice.decks.size(), 1u);
 }
 
 TEST(Sweep, AssembledTablesPutEdgesInTheirTables) {

@@ -21,6 +21,8 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 
 Both install missing Debian packages first when run as root. `JOBS=N` sets the number of ngspice workers (default: the core count), and `BUILD=DIR` the build tree, whose `pecan` binary every test and bench runs.
 
+`pecan char` and `pecan delay-equivalence` run ngspice in the `runs/` folders of their build folder, so each holds a lock on `pecan.lock` there for the whole run. A second run on the same build folder is refused with a message that names the folder, and must be given its own `--build`.
+
 The committed `lib/` and `reports/` are copies of a `make lib` and `make check` output. `reports/characterisation.md` holds the cost per cell, `reports/linear_fit.md` the plane fitted to every table with its playback against direct ngspice runs and the delay tables that fall with rising input transition, `reports/delay_equivalence.md` the input capacitance check, and `reports/kit_comparison.md` the error against the kit's tables, `reports/solver_bench.md` the transient solver against ngspice, and `reports/rc_models.md` the moments, pi model and Elmore bound of the test nets, `reports/pi_playback.md` and `reports/ceff_playback.md` the transistor driver into the pi model and into Ceff against the full tree, `reports/stage_delay.md` PECAN's timing of every test net as a stage, `reports/stage_bench.md` the stage bench, and `reports/path.md` the five-stage path. Signoff's `rebuilt` check holds `lib/` equal to what `make check` has just built.
 
 ## Tools
