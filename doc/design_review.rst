@@ -249,8 +249,10 @@ Minor findings of the first review
      - minor
      - Ramp plus ten times the load times 10 kOhm.
      - ``Sweep.RetriedPointPassesOnItsThirdRetry`` and
-       ``Sweep.PointFailingFourTimesStopsTheCell`` for the retry rule, and the
-       retried-points column of ``reports/characterisation.md``.
+       ``Sweep.PointFailingFourTimesStopsTheCell`` for the retry rule,
+       ``Sweep.BrokenPointStopsWithoutARetry`` for a failure that no longer
+       run cures, and the retried-points column of
+       ``reports/characterisation.md``.
    * - M15
      - No ``internal_power`` although signoff compares energy.
      - minor
@@ -486,9 +488,11 @@ Found while building Release 1
        wherever the last time point fell short of it.
      - minor
      - The supply window ends a hundredth of a step before the stop time, and
-       the point prints that end.
+       the point prints that end. That end was still printed to six digits,
+       so on sg13g2_or4_1 it came out as the stop time itself and ``find``
+       failed again (row K1).
      - ``Decks.ReadPointsRejectsMissingAndGarbledFields``, and ``make lib``
-       with 3 retried points.
+       with 3 retried points; row K1 for the window that replaced it.
    * - P11
      - The fall energy of single-stage cells is negative at small loads
        (sg13g2_inv_1 A at 18.6 ps and 1 fF: -1.25 fJ), because the rising
@@ -1503,3 +1507,48 @@ builds.
      - The stop time is four time constants of every net behind a 10 kOhm
        driver, with no figure of the model under test.
      - ``reports/path.md`` (ngspice's time per run).
+
+Found when new cells were characterised
+---------------------------------------
+
+These cases were found by running ``pecan char`` and signoff on cells the
+project had never run, as a new user would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - ``pecan char --cells sg13g2_or4_1`` stopped after three retries at
+       twice the stop time: ``meas tran vend find v(x) at=$&tend`` was out of
+       interval because ``$&`` prints six digits and ``tend`` (81.112 ns) came
+       out as the stop time itself. A longer run cannot cure that, so the
+       retries only spent time.
+     - serious
+     - The end of the window and the output there are taken from the run's
+       last time point by index, and the reader checks that the run reached
+       its stop time within one step. Only a crossing not reached by the stop
+       time is retried; any other failure stops at once naming the cell, arc,
+       side inputs, transition, load and what failed. sg13g2_or4_1 then
+       finished in 126 s with four points retried once. Against the committed
+       library only the power tables moved, by at most 0.34% (a fall_power
+       near zero).
+     - ``SweepWindow.SettleAtTheStopTimeIsMeasured`` (the or4_1 point in
+       ngspice: out of interval on the old deck, measured on the new),
+       ``Sweep.BrokenPointStopsWithoutARetry``,
+       ``Sweep.RetryThatComesBackBrokenStopsAtOnce``.
+   * - K2
+     - Two ``pecan char`` runs given the same build folder shared its run
+       folders, and the second emptied ``w0`` while the first's session was
+       still writing there.
+     - minor
+     - ``pecan char`` and ``pecan delay-equivalence``, which uses the same run
+       folders, hold a lock on the build folder for the whole run and refuse
+       a second one, naming the folder and the holder.
+     - ``BuildLock.*`` (a second lock refused, a released one taken again, a
+       file in place of the folder, both commands refusing a held folder).
