@@ -5,7 +5,9 @@
 #include <filesystem>
 #include <iostream>
 #include <set>
+#include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include "cell/analysis.h"
 #include "cell/netlist.h"
@@ -34,27 +36,37 @@ std::string header_for(const std::function<std::string(const std::string &)> &fi
 
 std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, const std::string &template_text,
                                       const std::vector<std::string> &headers, const DeckRunner &run) {
+  std::vector<std::vector<Point>> points;
+  for (const CellSetup &setup : setups)
+    points.push_back(sweep_points(setup));
+  return sweep_cells(setups, points, template_text, headers, run);
+}
+
+std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups,
+                                      const std::vector<std::vector<Point>> &points, const std::string &template_text,
+                                      const std::vector<std::string> &headers, const DeckRunner &run) {
+  if (points.size() != setups.size())
+    throw std::runtime_error("sweep of " + std::to_string(setups.size()) + " cells given points for " +
+                             std::to_string(points.size()));
   std::vector<SweepOutcome> outcomes(setups.size());
   std::vector<std::vector<Point>> pending(setups.size());
   std::vector<Job> jobs;
 
   // main sessions
   for (std::size_t c = 0; c < setups.size(); ++c) {
-    std::vector<Point> points = sweep_points(setups[c]);
     std::vector<CapRun> caps = cap_runs(setups[c]);
     Job job;
     job.name = setups[c].cell;
-    job.deck_text = sweep_deck(template_text, setups[c], points, caps, headers.at(c));
-    job.points = static_cast<long>(points.size() + caps.size());
+    job.deck_text = sweep_deck(template_text, setups[c], points[c], caps, headers.at(c));
+    job.points = static_cast<long>(points[c].size() + caps.size());
     jobs.push_back(job);
   }
   std::vector<RunResult> results = run(jobs);
   for (std::size_t c = 0; c < setups.size(); ++c) {
-    std::vector<Point> points = sweep_points(setups[c]);
     outcomes[c].runs.push_back(results.at(c));
-    outcomes[c].points = read_points(results.at(c).output, setups[c], points);
+    outcomes[c].points = read_points(results.at(c).output, setups[c], points[c]);
     outcomes[c].charges = read_caps(results.at(c).output, setups[c].cell, cap_runs(setups[c]));
-    for (const Point &point : points)
+    for (const Point &point : points[c])
       if (!outcomes[c].points[point.id].ok)
         pending[c].push_back(point);
   }
@@ -117,7 +129,8 @@ std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, cons
 }
 
 std::vector<TimingArc> pin_arcs(const std::vector<ArcSweep> &states, const std::vector<SweepTables> &tables,
-                                const std::vector<std::string> &inputs, const Grid &grid) {
+                                const std::vector<std::string> &inputs, const Grid &grid,
+                                const std::vector<TimingArc> &previous) {
   if (states.empty())
     throw std::runtime_error("pin arcs from no side state");
   if (tables.size() != states.size())
@@ -127,24 +140,44 @@ std::vector<TimingArc> pin_arcs(const std::vector<ArcSweep> &states, const std::
     if (state.related_pin != states[0].related_pin)
       throw std::runtime_error("pin arcs of " + states[0].related_pin + " given a state of " + state.related_pin);
 
-  auto written = [&](const ArcSweep &state, const SweepTables &dense, const std::string &sense) {
+  std::size_t arc_count = states.size() == 1 ? 1 : states.size() + 1;
+  if (!previous.empty() && previous.size() != arc_count)
+    throw std::runtime_error("pin " + states[0].related_pin + ": " + std::to_string(previous.size()) +
+                             " earlier arcs for " + std::to_string(arc_count));
+
+  // the template's breakpoints and those the same table had before
+  auto kept = [&](std::size_t k, Table TimingArc::*table, std::set<double> rows, std::set<double> cols) {
+    rows.insert(grid.base_slews.begin(), grid.base_slews.end());
+    cols.insert(grid.base_loads.begin(), grid.base_loads.end());
+    if (!previous.empty()) {
+      const Table &before = previous[k].*table;
+      rows.insert(before.index_1.begin(), before.index_1.end());
+      cols.insert(before.index_2.begin(), before.index_2.end());
+    }
+    return std::make_pair(std::vector<double>(rows.begin(), rows.end()), std::vector<double>(cols.begin(), cols.end()));
+  };
+
+  auto written = [&](std::size_t k, const SweepTables &dense, const std::string &sense) {
     TimingArc arc;
-    arc.related_pin = state.related_pin;
+    arc.related_pin = states[k].related_pin;
     arc.timing_sense = sense;
-    arc.cell_rise = prune(dense.cell_rise, grid.base_slews, grid.base_loads);
-    arc.cell_fall = prune(dense.cell_fall, grid.base_slews, grid.base_loads);
-    arc.rise_transition = prune(dense.rise_transition, grid.base_slews, grid.base_loads);
-    arc.fall_transition = prune(dense.fall_transition, grid.base_slews, grid.base_loads);
+    for (auto [from, to] : {std::make_pair(&SweepTables::cell_rise, &TimingArc::cell_rise),
+                            std::make_pair(&SweepTables::cell_fall, &TimingArc::cell_fall),
+                            std::make_pair(&SweepTables::rise_transition, &TimingArc::rise_transition),
+                            std::make_pair(&SweepTables::fall_transition, &TimingArc::fall_transition)}) {
+      auto [rows, cols] = kept(k, to, {}, {});
+      arc.*to = prune(dense.*from, rows, cols);
+    }
     return arc;
   };
   if (states.size() == 1)
-    return {written(states[0], tables[0], states[0].sense)};
+    return {written(0, tables[0], states[0].sense)};
 
   // one conditional arc per state
   std::vector<TimingArc> arcs;
   std::string sense = states[0].sense;
   for (std::size_t k = 0; k < states.size(); ++k) {
-    TimingArc arc = written(states[k], tables[k], states[k].sense);
+    TimingArc arc = written(k, tables[k], states[k].sense);
     arc.when = when_string(states[k].side, inputs);
     arc.sdf_cond = sdf_cond_string(states[k].side, inputs);
     arcs.push_back(arc);
@@ -157,13 +190,13 @@ std::vector<TimingArc> pin_arcs(const std::vector<ArcSweep> &states, const std::
   // of theirs, so that between breakpoints too it never lies below one of them.
   auto worst = [&](Table SweepTables::*kind, Table TimingArc::*table) {
     std::vector<Table> dense;
-    std::set<double> rows(grid.base_slews.begin(), grid.base_slews.end());
-    std::set<double> cols(grid.base_loads.begin(), grid.base_loads.end());
+    std::set<double> state_rows, state_cols;
     for (std::size_t k = 0; k < states.size(); ++k) {
       dense.push_back(tables[k].*kind);
-      rows.insert((arcs[k].*table).index_1.begin(), (arcs[k].*table).index_1.end());
-      cols.insert((arcs[k].*table).index_2.begin(), (arcs[k].*table).index_2.end());
+      state_rows.insert((arcs[k].*table).index_1.begin(), (arcs[k].*table).index_1.end());
+      state_cols.insert((arcs[k].*table).index_2.begin(), (arcs[k].*table).index_2.end());
     }
+    auto [rows, cols] = kept(states.size(), table, state_rows, state_cols);
     Table merged = worst_of(dense);
     auto vertex = [&](std::size_t i, std::size_t j) {
       double value = -HUGE_VAL;
@@ -171,7 +204,7 @@ std::vector<TimingArc> pin_arcs(const std::vector<ArcSweep> &states, const std::
         value = std::max(value, interpolate(arcs[k].*table, merged.index_1[i], merged.index_2[j]).value);
       return value;
     };
-    return prune(merged, {rows.begin(), rows.end()}, {cols.begin(), cols.end()}, {}, vertex);
+    return prune(merged, rows, cols, {}, vertex);
   };
   TimingArc unconditional;
   unconditional.related_pin = states[0].related_pin;
@@ -287,65 +320,404 @@ void assign_leakage(CellData &cell, const CellSetup &setup) {
   cell.cell_leakage_power = sum / static_cast<double>(rows);
 }
 
-CellData assemble_cell(const CellSetup &setup, const SweepOutcome &outcome, const std::string &function,
-                       double area) {
+bool SampleKey::operator<(const SampleKey &other) const {
+  return std::tie(arc, output_rise, slew, load) < std::tie(other.arc, other.output_rise, other.slew, other.load);
+}
+
+namespace {
+
+const PointResult &sample_at(const CellSetup &setup, const CellSamples &samples, std::size_t arc, bool output_rise,
+                             double slew, double load) {
+  auto found = samples.points.find({arc, output_rise, slew, load});
+  if (found == samples.points.end() || !found->second.ok)
+    throw std::runtime_error(describe(setup, arc, output_rise, slew, load) + ": no measured value");
+  return found->second;
+}
+
+// Internal energy of one point, less the supply's static power of the input
+// vectors before and after the edge.
+double point_energy(const CellSetup &setup, std::size_t arc_index, bool output_rise, double load,
+                    const PointResult &result) {
+  const ArcSweep &arc = setup.arcs[arc_index];
+  bool in_rise = input_rises(arc, output_rise);
+  std::size_t before = 0, after = 0;
+  for (std::size_t k = 0; k < setup.roles.inputs.size(); ++k) {
+    const std::string &pin = setup.roles.inputs[k];
+    int level_before = pin == arc.related_pin ? !in_rise : arc.side.at(pin);
+    int level_after = pin == arc.related_pin ? in_rise : arc.side.at(pin);
+    before |= static_cast<std::size_t>(level_before) << k;
+    after |= static_cast<std::size_t>(level_after) << k;
+  }
+  return internal_energy(output_rise, result.charge, load, result.out_start, result.out_end, setup.corner.vdd,
+                         setup.supply_leakage.at(before), setup.supply_leakage.at(after),
+                         result.window_end - input_delay);
+}
+
+}  // namespace
+
+CellSamples dense_samples(const CellSetup &setup, const SweepOutcome &outcome) {
+  CellSamples samples;
+  for (const Point &point : sweep_points(setup)) {
+    auto found = outcome.points.find(point.id);
+    if (found == outcome.points.end() || !found->second.ok)
+      throw std::runtime_error(describe(setup, point) + ": no measured value");
+    SampleKey key{point.arc, point.output_rise, setup.grid.slews.at(point.slew_index),
+                  setup.grid.loads.at(point.load_index)};
+    samples.points[key] = found->second;
+  }
+  for (const ArcSweep &arc : setup.arcs)
+    for (bool rise : {true, false})
+      samples.axes[{arc.related_pin, rise}] = {setup.grid.slews, setup.grid.loads};
+  samples.charges = outcome.charges;
+  samples.runs = outcome.runs;
+  samples.retried_points = outcome.retried_points;
+  return samples;
+}
+
+std::vector<SweepTables> sample_tables(const CellSetup &setup, const CellSamples &samples) {
+  std::vector<SweepTables> dense(setup.arcs.size());
+  for (std::size_t a = 0; a < setup.arcs.size(); ++a)
+    for (bool rise : {true, false}) {
+      const EdgeAxes &axes = samples.axes.at({setup.arcs[a].related_pin, rise});
+      SweepTables &tables = dense[a];
+      Table &delay = rise ? tables.cell_rise : tables.cell_fall;
+      Table &slew = rise ? tables.rise_transition : tables.fall_transition;
+      Table &energy = rise ? tables.rise_power : tables.fall_power;
+      for (Table *table : {&delay, &slew, &energy}) {
+        table->index_1 = axes.slews;
+        table->index_2 = axes.loads;
+      }
+      for (double transition : axes.slews)
+        for (double load : axes.loads) {
+          const PointResult &result = sample_at(setup, samples, a, rise, transition, load);
+          delay.values.push_back(result.delay);
+          slew.values.push_back(result.slew);
+          energy.values.push_back(point_energy(setup, a, rise, load, result));
+        }
+    }
+  return dense;
+}
+
+std::vector<PinArcs> cell_arcs(const CellSetup &setup, const std::vector<SweepTables> &tables,
+                               const std::vector<PinArcs> &previous) {
+  std::vector<PinArcs> pins;
+  for (const std::string &pin : setup.roles.inputs) {
+    PinArcs written;
+    written.pin = pin;
+    std::vector<ArcSweep> states;
+    std::vector<SweepTables> dense;
+    for (std::size_t a = 0; a < setup.arcs.size(); ++a)
+      if (setup.arcs[a].related_pin == pin) {
+        written.states.push_back(a);
+        states.push_back(setup.arcs[a]);
+        dense.push_back(tables.at(a));
+      }
+    if (states.empty())
+      continue;
+    std::vector<TimingArc> before;
+    if (!previous.empty()) {
+      if (previous.at(pins.size()).pin != pin)
+        throw std::runtime_error(setup.cell + ": earlier arcs of " + previous.at(pins.size()).pin + " given for " +
+                                 pin);
+      before = previous.at(pins.size()).arcs;
+    }
+    written.arcs = pin_arcs(states, dense, setup.roles.inputs, setup.grid, before);
+    pins.push_back(written);
+  }
+  return pins;
+}
+
+namespace {
+
+// A point to simulate with its stop time and step fixed. They come from the
+// four simulated points around it: the latest of their second-threshold
+// crossings, and their output slews interpolated to the point, which sets
+// the step alone and never a table value.
+struct Wanted {
+  SampleKey key;
+  RunLimits limits;
+};
+
+Wanted wanted_point(const CellSetup &setup, const CellSamples &samples, const EdgeAxes &axes, const SampleKey &key) {
+  auto lower = [](const std::vector<double> &axis, double x) {
+    std::size_t i = 0;
+    while (i + 2 < axis.size() && x >= axis[i + 1])
+      ++i;
+    return i;
+  };
+  std::size_t i = lower(axes.slews, key.slew), j = lower(axes.loads, key.load);
+  double along_slew = (key.slew - axes.slews[i]) / (axes.slews[i + 1] - axes.slews[i]);
+  double along_load = (key.load - axes.loads[j]) / (axes.loads[j + 1] - axes.loads[j]);
+  double settle = 0, output_slew = 0;
+  for (std::size_t di : {0, 1})
+    for (std::size_t dj : {0, 1}) {
+      const PointResult &corner =
+          sample_at(setup, samples, key.arc, key.output_rise, axes.slews[i + di], axes.loads[j + dj]);
+      double weight = (di ? along_slew : 1 - along_slew) * (dj ? along_load : 1 - along_load);
+      settle = std::max(settle, corner.second_crossing - input_delay);
+      output_slew += weight * corner.slew * setup.header.slew_derate;
+    }
+  return {key, run_limits(setup, key.arc, key.output_rise, key.slew, settle, output_slew)};
+}
+
+// One session per cell for its wanted points, all cells' sessions run
+// together; the results join the samples and count under `count`.
+void simulate(const std::vector<CellSetup> &setups, std::vector<CellSamples> &samples,
+              const std::vector<std::map<SampleKey, Wanted>> &wanted, const std::string &template_text,
+              const std::vector<std::string> &headers, const DeckRunner &run, long CellSamples::*count) {
+  std::vector<CellSetup> sessions;
+  std::vector<std::vector<Point>> points;
+  std::vector<std::vector<SampleKey>> keys;
+  std::vector<std::string> session_headers;
+  std::vector<std::size_t> owner;
+  for (std::size_t c = 0; c < setups.size(); ++c) {
+    if (wanted[c].empty())
+      continue;
+    CellSetup session = setups[c];
+    session.measure_capacitance = false;
+    std::set<double> slews, loads;
+    for (const auto &[key, point] : wanted[c]) {
+      slews.insert(key.slew);
+      loads.insert(key.load);
+    }
+    session.grid.slews.assign(slews.begin(), slews.end());
+    session.grid.loads.assign(loads.begin(), loads.end());
+
+    std::vector<Point> list;
+    std::vector<SampleKey> list_keys;
+    for (const auto &[key, want] : wanted[c]) {
+      Point point;
+      point.arc = key.arc;
+      point.output_rise = key.output_rise;
+      point.slew_index = static_cast<std::size_t>(std::distance(slews.begin(), slews.find(key.slew)));
+      point.load_index = static_cast<std::size_t>(std::distance(loads.begin(), loads.find(key.load)));
+      point.id = "a" + std::to_string(key.arc) + (key.output_rise ? "r" : "f") + "s" +
+                 std::to_string(point.slew_index) + "l" + std::to_string(point.load_index);
+      point.tstop = want.limits.tstop;
+      point.tmax = want.limits.tmax;
+      list.push_back(point);
+      list_keys.push_back(key);
+    }
+    sessions.push_back(session);
+    points.push_back(list);
+    keys.push_back(list_keys);
+    session_headers.push_back(headers.at(c));
+    owner.push_back(c);
+  }
+  if (sessions.empty())
+    return;
+
+  std::vector<SweepOutcome> outcomes = sweep_cells(sessions, points, template_text, session_headers, run);
+  for (std::size_t k = 0; k < sessions.size(); ++k) {
+    CellSamples &cell = samples[owner[k]];
+    for (std::size_t p = 0; p < points[k].size(); ++p)
+      cell.points[keys[k][p]] = outcomes[k].points.at(points[k][p].id);
+    cell.*count += static_cast<long>(points[k].size());
+    cell.retried_points += outcomes[k].retried_points;
+    cell.runs.insert(cell.runs.end(), outcomes[k].runs.begin(), outcomes[k].runs.end());
+  }
+}
+
+// A written timing table of one pin and edge, and the states whose slowest
+// simulated value it must meet: its own state, or all of them for a default arc.
+struct JudgedTable {
+  const TimingArc *arc;
+  const Table *table;
+  const char *kind;
+  bool delay;
+  std::vector<std::size_t> states;
+};
+
+std::vector<JudgedTable> judged_tables(const PinArcs &pin, bool rise) {
+  std::vector<JudgedTable> judged;
+  for (std::size_t k = 0; k < pin.arcs.size(); ++k) {
+    const TimingArc &arc = pin.arcs[k];
+    std::vector<std::size_t> states = k < pin.states.size() ? std::vector<std::size_t>{pin.states[k]} : pin.states;
+    judged.push_back({&arc, rise ? &arc.cell_rise : &arc.cell_fall, rise ? "cell_rise" : "cell_fall", true, states});
+    judged.push_back({&arc, rise ? &arc.rise_transition : &arc.fall_transition,
+                      rise ? "rise_transition" : "fall_transition", false, states});
+  }
+  return judged;
+}
+
+struct EdgeMiss {
+  const JudgedTable *judged;
+  CentreMiss miss;
+};
+
+long breakpoint_count(const std::vector<PinArcs> &pins) {
+  long count = 0;
+  for (const PinArcs &pin : pins)
+    for (const TimingArc &arc : pin.arcs)
+      for (const Table *table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition})
+        count += static_cast<long>(table->rows() + table->cols());
+  return count;
+}
+
+std::string miss_text(const CellSetup &setup, const EdgeMiss &found, int rounds) {
+  const TimingArc &arc = *found.judged->arc;
+  const CentreMiss &miss = found.miss;
+  std::ostringstream text;
+  text << setup.cell << " arc " << arc.related_pin << "->" << setup.output;
+  if (!arc.when.empty())
+    text << " when " << arc.when;
+  text << " " << found.judged->kind << " still misses between its breakpoints after " << rounds
+       << " centre rounds: at transition " << miss.centre.slew * 1e9 << " ns, load " << miss.centre.load * 1e12
+       << " pF the table gives " << miss.table_value * 1e12 << " ps and ngspice " << miss.simulated * 1e12
+       << " ps (" << miss.ratio << " times the limit)";
+  return text.str();
+}
+
+// The centres of every written grid cell of a cell, for each state they are
+// judged against, that are not simulated yet.
+std::map<SampleKey, Wanted> wanted_centres(const CellSetup &setup, const CellSamples &samples,
+                                           const std::vector<PinArcs> &pins) {
+  std::map<SampleKey, Wanted> wanted;
+  for (const PinArcs &pin : pins)
+    for (bool rise : {true, false}) {
+      const EdgeAxes &axes = samples.axes.at({pin.pin, rise});
+      for (const JudgedTable &judged : judged_tables(pin, rise))
+        for (const Centre &centre : cell_centres(*judged.table))
+          for (std::size_t state : judged.states) {
+            SampleKey key{state, rise, snap_to_axis(axes.slews, centre.slew), snap_to_axis(axes.loads, centre.load)};
+            if (!samples.points.count(key) && !wanted.count(key))
+              wanted[key] = wanted_point(setup, samples, axes, key);
+          }
+    }
+  return wanted;
+}
+
+// The misses of the tables of one pin and edge, worst first.
+std::vector<EdgeMiss> edge_misses(const CellSetup &setup, const CellSamples &samples, const EdgeAxes &axes,
+                                  const std::vector<JudgedTable> &judged, bool rise) {
+  std::vector<EdgeMiss> misses;
+  for (const JudgedTable &table : judged) {
+    auto simulated = [&](double slew, double load) {
+      double slowest = -HUGE_VAL;
+      for (std::size_t state : table.states) {
+        const PointResult &result = sample_at(setup, samples, state, rise, snap_to_axis(axes.slews, slew),
+                                              snap_to_axis(axes.loads, load));
+        slowest = std::max(slowest, table.delay ? result.delay : result.slew);
+      }
+      return slowest;
+    };
+    for (const CentreMiss &miss : centre_misses(*table.table, simulated))
+      misses.push_back({&table, miss});
+  }
+  std::stable_sort(misses.begin(), misses.end(),
+                   [](const EdgeMiss &a, const EdgeMiss &b) { return a.miss.ratio > b.miss.ratio; });
+  return misses;
+}
+
+}  // namespace
+
+std::vector<std::vector<PinArcs>> centre_rounds(const std::vector<CellSetup> &setups,
+                                                std::vector<CellSamples> &samples, const std::string &template_text,
+                                                const std::vector<std::string> &headers, const DeckRunner &run,
+                                                int rounds) {
+  if (samples.size() != setups.size())
+    throw std::runtime_error("centre rounds given samples of " + std::to_string(samples.size()) + " cells for " +
+                             std::to_string(setups.size()));
+  std::vector<std::vector<PinArcs>> written(setups.size());
+  std::vector<long> first_count(setups.size());
+  for (std::size_t c = 0; c < setups.size(); ++c) {
+    written[c] = cell_arcs(setups[c], sample_tables(setups[c], samples[c]));
+    first_count[c] = breakpoint_count(written[c]);
+  }
+  std::vector<bool> open(setups.size(), true);
+
+  for (int round = 0;; ++round) {
+    std::vector<std::map<SampleKey, Wanted>> centres(setups.size());
+    for (std::size_t c = 0; c < setups.size(); ++c)
+      if (open[c])
+        centres[c] = wanted_centres(setups[c], samples[c], written[c]);
+    simulate(setups, samples, centres, template_text, headers, run, &CellSamples::centre_points);
+
+    // judge, and grow the dense axes where a table misses
+    std::vector<std::map<SampleKey, Wanted>> fills(setups.size());
+    std::vector<std::map<std::pair<std::string, bool>, EdgeAxes>> grown(setups.size());
+    for (std::size_t c = 0; c < setups.size(); ++c) {
+      if (!open[c])
+        continue;
+      open[c] = false;
+      for (const PinArcs &pin : written[c])
+        for (bool rise : {true, false}) {
+          const EdgeAxes &axes = samples[c].axes.at({pin.pin, rise});
+          std::vector<JudgedTable> judged = judged_tables(pin, rise);
+          std::vector<EdgeMiss> misses = edge_misses(setups[c], samples[c], axes, judged, rise);
+          if (misses.empty())
+            continue;
+          open[c] = true;
+          if (round == rounds)
+            throw std::runtime_error(miss_text(setups[c], misses.front(), rounds));
+
+          std::vector<CentreMiss> all;
+          for (const EdgeMiss &found : misses)
+            all.push_back(found.miss);
+          AxisAdditions added = centre_breakpoints(all, axes.slews, axes.loads);
+          if (added.empty())
+            throw std::runtime_error(miss_text(setups[c], misses.front(), round) +
+                                     ", with its centre already on the dense grid");
+          const CentreMiss &worst = misses.front().miss;
+          std::cerr << setups[c].cell << " centre round " << round + 1 << ", " << pin.pin << "->"
+                    << setups[c].output << (rise ? " rise: " : " fall: ") << misses.size()
+                    << " centre(s) missed, the worst " << misses.front().judged->kind << " by " << worst.ratio
+                    << " times the limit at " << worst.centre.slew * 1e9 << " ns, " << worst.centre.load * 1e12
+                    << " pF; " << added.slews.size() << " transition(s) and " << added.loads.size()
+                    << " load(s) added\n";
+
+          // the new rows and columns, for every state of the pin
+          EdgeAxes more{merged_axis(axes.slews, added.slews), merged_axis(axes.loads, added.loads)};
+          for (std::size_t state : pin.states)
+            for (double slew : more.slews)
+              for (double load : more.loads) {
+                SampleKey key{state, rise, slew, load};
+                if (!samples[c].points.count(key))
+                  fills[c][key] = wanted_point(setups[c], samples[c], axes, key);
+              }
+          grown[c][{pin.pin, rise}] = more;
+        }
+    }
+    if (std::none_of(open.begin(), open.end(), [](bool still) { return still; }))
+      break;
+
+    // prune again, keeping every breakpoint written so far
+    simulate(setups, samples, fills, template_text, headers, run, &CellSamples::added_points);
+    for (std::size_t c = 0; c < setups.size(); ++c) {
+      if (!open[c])
+        continue;
+      for (const auto &[unit, axes] : grown[c])
+        samples[c].axes[unit] = axes;
+      written[c] = cell_arcs(setups[c], sample_tables(setups[c], samples[c]), written[c]);
+      samples[c].centre_rounds = round + 1;
+    }
+  }
+
+  for (std::size_t c = 0; c < setups.size(); ++c)
+    samples[c].added_breakpoints = breakpoint_count(written[c]) - first_count[c];
+  return written;
+}
+
+CellData assemble_cell(const CellSetup &setup, const CellSamples &samples, const std::vector<PinArcs> &pins,
+                       const std::string &function, double area) {
   CellData cell;
   cell.name = setup.cell;
   cell.area = area;
+  std::vector<SweepTables> dense = sample_tables(setup, samples);
 
-  // dense tables of every state
-  std::vector<SweepTables> dense(setup.arcs.size());
-  for (SweepTables &tables : dense)
-    for (Table *table : {&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition,
-                         &tables.rise_power, &tables.fall_power}) {
-      table->index_1 = setup.grid.slews;
-      table->index_2 = setup.grid.loads;
-      table->values.assign(setup.grid.slews.size() * setup.grid.loads.size(), 0.0);
-    }
-  for (const Point &point : sweep_points(setup)) {
-    const PointResult &result = outcome.points.at(point.id);
-    if (!result.ok)
-      throw std::runtime_error(describe(setup, point) + ": no measured value");
-    SweepTables &tables = dense[point.arc];
-    Table &delay = point.output_rise ? tables.cell_rise : tables.cell_fall;
-    Table &slew = point.output_rise ? tables.rise_transition : tables.fall_transition;
-    delay.at(point.slew_index, point.load_index) = result.delay;
-    slew.at(point.slew_index, point.load_index) = result.slew;
-
-    // internal energy, less the supply's static power of the input vectors before and after the edge
-    const ArcSweep &arc = setup.arcs[point.arc];
-    bool in_rise = input_rises(arc, point.output_rise);
-    std::size_t before = 0, after = 0;
-    for (std::size_t k = 0; k < setup.roles.inputs.size(); ++k) {
-      const std::string &pin = setup.roles.inputs[k];
-      int level_before = pin == arc.related_pin ? !in_rise : arc.side.at(pin);
-      int level_after = pin == arc.related_pin ? in_rise : arc.side.at(pin);
-      before |= static_cast<std::size_t>(level_before) << k;
-      after |= static_cast<std::size_t>(level_after) << k;
-    }
-    Table &energy = point.output_rise ? tables.rise_power : tables.fall_power;
-    energy.at(point.slew_index, point.load_index) =
-        internal_energy(point.output_rise, result.charge, setup.grid.loads.at(point.load_index), result.out_start,
-                        result.out_end, setup.corner.vdd, setup.supply_leakage.at(before), setup.supply_leakage.at(after),
-                        result.window_end - input_delay);
-  }
-
-  // arcs of each related pin, in input order
+  // arcs and internal power of each related pin, in input order
   OutputPin out;
   out.name = setup.output;
   out.function = function;
   out.max_capacitance = setup.grid.loads.back();
-  for (const std::string &pin : setup.roles.inputs) {
+  for (const PinArcs &pin : pins) {
     std::vector<ArcSweep> states;
     std::vector<SweepTables> tables;
-    for (std::size_t a = 0; a < setup.arcs.size(); ++a)
-      if (setup.arcs[a].related_pin == pin) {
-        states.push_back(setup.arcs[a]);
-        tables.push_back(dense[a]);
-      }
-    if (states.empty())
-      continue;
-    for (TimingArc &arc : pin_arcs(states, tables, setup.roles.inputs, setup.grid))
+    for (std::size_t a : pin.states) {
+      states.push_back(setup.arcs.at(a));
+      tables.push_back(dense.at(a));
+    }
+    for (const TimingArc &arc : pin.arcs)
       out.timing.push_back(arc);
     for (InternalPower &power : pin_power(states, tables, setup.roles.inputs, setup.grid))
       out.internal_power.push_back(power);
@@ -353,7 +725,7 @@ CellData assemble_cell(const CellSetup &setup, const SweepOutcome &outcome, cons
   cell.outputs.push_back(out);
   assign_leakage(cell, setup);
 
-  cell.inputs = pin_capacitances(setup, outcome.charges);
+  cell.inputs = pin_capacitances(setup, samples.charges);
   return cell;
 }
 
@@ -520,6 +892,10 @@ CharResult characterise(const CharOptions &options) {
   }
 
   std::vector<SweepOutcome> outcomes = sweep_cells(setups, sweep_template, headers, runner);
+  std::vector<CellSamples> samples;
+  for (std::size_t c = 0; c < setups.size(); ++c)
+    samples.push_back(dense_samples(setups[c], outcomes[c]));
+  std::vector<std::vector<PinArcs>> arcs = centre_rounds(setups, samples, sweep_template, headers, runner);
 
   CharResult result;
   result.library.name = "pecan_sg13g2_" + header.library_name.substr(header.library_name.find("_stdcell_") + 9);
@@ -530,17 +906,21 @@ CharResult characterise(const CharOptions &options) {
   result.library.temperature = header.nom_temperature;
   for (std::size_t c = 0; c < setups.size(); ++c) {
     result.library.cells.push_back(
-        assemble_cell(setups[c], outcomes[c], functions[c], lef_cell_area(lef, setups[c].cell)));
+        assemble_cell(setups[c], samples[c], arcs[c], functions[c], lef_cell_area(lef, setups[c].cell)));
     CellCost cost;
     cost.cell = setups[c].cell;
-    cost.retried_points = outcomes[c].retried_points;
-    for (const RunResult &run : outcomes[c].runs) {
+    cost.retried_points = samples[c].retried_points;
+    cost.centre_points = samples[c].centre_points;
+    cost.added_points = samples[c].added_points;
+    cost.added_breakpoints = samples[c].added_breakpoints;
+    cost.centre_rounds = samples[c].centre_rounds;
+    for (const RunResult &run : samples[c].runs) {
       cost.cpu_seconds += run.cpu_seconds;
       cost.peak_rss_kb = std::max(cost.peak_rss_kb, run.peak_rss_kb);
       cost.cached = cost.cached || run.cached;
     }
     cost.transients = static_cast<long>(sweep_points(setups[c]).size() + cap_runs(setups[c]).size()) +
-                      cost.retried_points;
+                      cost.centre_points + cost.added_points + cost.retried_points;
     result.costs.push_back(cost);
   }
 

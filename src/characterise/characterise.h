@@ -1,6 +1,8 @@
 // The characterisation of a library: cell analysis by DC levels, one sweep
-// session per cell on the dense grid, retries of failed points, and the
-// tables, pin capacitances and areas that the Liberty writer needs.
+// session per cell on the dense grid, retries of failed points, rounds that
+// judge the written tables between their breakpoints and grow the grid where
+// they miss, and the tables, pin capacitances and areas that the Liberty
+// writer needs.
 #pragma once
 
 #include <functional>
@@ -26,11 +28,15 @@ struct CharOptions {
 
 struct CellCost {
   std::string cell;
-  long transients = 0;       // sweep points and capacitance runs, retries included
+  long transients = 0;       // every point and capacitance run, retries included
   double cpu_seconds = 0;    // ngspice user and system time of the cell's sessions
   long peak_rss_kb = 0;      // largest session
   bool cached = false;
   int retried_points = 0;
+  long centre_points = 0;    // simulated at the centres of written grid cells
+  long added_points = 0;     // simulated for rows and columns added to the dense grid
+  long added_breakpoints = 0;   // over every timing table, against the first pruning
+  int centre_rounds = 0;     // rounds that added to the dense grid
 };
 
 // One point of the linear model's playback: a direct ngspice run between
@@ -75,8 +81,43 @@ struct SweepOutcome {
 // together, so that the pool stays full.
 std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups, const std::string &template_text,
                                       const std::vector<std::string> &headers, const DeckRunner &run);
+// The same for given points of each cell instead of its whole grid.
+std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups,
+                                      const std::vector<std::vector<Point>> &points, const std::string &template_text,
+                                      const std::vector<std::string> &headers, const DeckRunner &run);
 
 constexpr int max_retries = 3;
+constexpr int max_centre_rounds = 4;
+
+// One simulated point of a cell: a side state (index into CellSetup::arcs),
+// an output edge, an input transition (table index, s) and a load (F).
+struct SampleKey {
+  std::size_t arc = 0;
+  bool output_rise = false;
+  double slew = 0, load = 0;
+  bool operator<(const SampleKey &other) const;
+};
+
+// The dense axes of one related pin and output edge, shared by its states.
+struct EdgeAxes {
+  std::vector<double> slews, loads;
+};
+
+// Every point simulated for one cell. The axes of each related pin and
+// output edge start as the cell's dense grid and grow in the centre rounds.
+struct CellSamples {
+  std::map<SampleKey, PointResult> points;
+  std::map<std::pair<std::string, bool>, EdgeAxes> axes;   // by related pin and output rise
+  std::map<std::string, double> charges;
+  std::vector<RunResult> runs;
+  int retried_points = 0;
+  long centre_points = 0, added_points = 0, added_breakpoints = 0;
+  int centre_rounds = 0;
+};
+
+// The main session's points on the cell's dense grid. A point without a
+// measured value throws naming cell, arc and point.
+CellSamples dense_samples(const CellSetup &setup, const SweepOutcome &outcome);
 
 // The dense tables of one side-state sweep, internal energy included.
 struct SweepTables {
@@ -106,11 +147,43 @@ void assign_leakage(CellData &cell, const CellSetup &setup);
 // The written arcs of one related pin from its states' dense tables: one arc
 // for a single state, otherwise one conditional arc per state and a default
 // arc holding the point-wise worst delay and, separately, the worst slew.
-// Every table is pruned to the grid's base breakpoints and the added ones it
-// needs. Throws for no states, a state of another pin, or a table count that
-// differs from the state count.
+// Every table is pruned to the grid's base breakpoints, the breakpoints of
+// the same table in previous (the arcs of an earlier pruning, in the same
+// order) and the added ones it needs. Throws for no states, a state of
+// another pin, or a table count that differs from the state count.
 std::vector<TimingArc> pin_arcs(const std::vector<ArcSweep> &states, const std::vector<SweepTables> &tables,
-                                const std::vector<std::string> &inputs, const Grid &grid);
+                                const std::vector<std::string> &inputs, const Grid &grid,
+                                const std::vector<TimingArc> &previous = {});
+
+// The dense tables of every state from the samples, each edge on the axes of
+// its pin and edge. A point of those axes without a measured value throws.
+std::vector<SweepTables> sample_tables(const CellSetup &setup, const CellSamples &samples);
+
+// The written arcs of one related pin: its states (indices into
+// CellSetup::arcs) and its arcs in pin_arcs' order.
+struct PinArcs {
+  std::string pin;
+  std::vector<std::size_t> states;
+  std::vector<TimingArc> arcs;
+};
+// Every related pin in input order; previous, when given, holds the same
+// pins from an earlier pruning, whose breakpoints stay.
+std::vector<PinArcs> cell_arcs(const CellSetup &setup, const std::vector<SweepTables> &tables,
+                               const std::vector<PinArcs> &previous = {});
+
+// The centre rounds of every cell. Each written timing table is judged at
+// the centre of every cell of its grid against a simulated point, with the
+// pruning's limit, and the default arc of a pin against the slowest of its
+// states there. Where a table misses, worst first, the centre's transition
+// and load join the dense axes of the pin and edge (centre_breakpoints), the
+// new rows and columns are simulated for every state, and the tables are
+// pruned again keeping their breakpoints. All cells' sessions of a step go to
+// the runner together. A table that still misses after `rounds` rounds
+// throws naming the cell, arc, table and centre. Returns each cell's arcs.
+std::vector<std::vector<PinArcs>> centre_rounds(const std::vector<CellSetup> &setups,
+                                                std::vector<CellSamples> &samples, const std::string &template_text,
+                                                const std::vector<std::string> &headers, const DeckRunner &run,
+                                                int rounds = max_centre_rounds);
 
 // Input capacitance of every input: each run's charge up to the delay
 // threshold over the voltage change to it. rise_ and fall_capacitance are the
@@ -119,8 +192,9 @@ std::vector<TimingArc> pin_arcs(const std::vector<ArcSweep> &states, const std::
 // of both edges, throws naming cell, pin and edge.
 std::vector<InputPin> pin_capacitances(const CellSetup &setup, const std::map<std::string, double> &charges);
 
-// Tables and pin capacitances from a cell's results.
-CellData assemble_cell(const CellSetup &setup, const SweepOutcome &outcome, const std::string &function,
-                       double area);
+// The cell from its samples and written arcs: timing, internal power on the
+// template's breakpoints, leakage and pin capacitances.
+CellData assemble_cell(const CellSetup &setup, const CellSamples &samples, const std::vector<PinArcs> &pins,
+                       const std::string &function, double area);
 
 }  // namespace pecan

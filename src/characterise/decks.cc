@@ -114,6 +114,17 @@ std::vector<Point> sweep_points(const CellSetup &setup) {
   return points;
 }
 
+RunLimits run_limits(const CellSetup &setup, std::size_t arc, bool output_rise, double slew, double settle,
+                     double output_slew) {
+  if (!(settle > 0) || !(output_slew > 0))
+    throw std::runtime_error(setup.cell + ": no settling time or output slew to run a point on its own from");
+  double ramp = full_ramp(setup.header, slew, input_rises(setup.arcs.at(arc), output_rise));
+  RunLimits limits;
+  limits.tstop = input_delay + ramp + 2 * settle;
+  limits.tmax = std::max(step_floor, std::min(ramp, output_slew) / step_fraction);
+  return limits;
+}
+
 std::vector<CapRun> cap_runs(const CellSetup &setup) {
   if (!setup.measure_capacitance)
     return {};
@@ -145,16 +156,20 @@ double threshold_swing(const CellSetup &setup, bool input_rise) {
 std::string deck_number(double value) { return num(value); }
 std::string deck_name(const std::string &name) { return lower(name); }
 
-std::string describe(const CellSetup &setup, const Point &point) {
-  const ArcSweep &arc = setup.arcs.at(point.arc);
+std::string describe(const CellSetup &setup, std::size_t arc_index, bool output_rise, double slew, double load) {
+  const ArcSweep &arc = setup.arcs.at(arc_index);
   std::ostringstream text;
   text << setup.cell << " arc " << arc.related_pin << "->" << setup.output;
   for (const auto &[pin, level] : arc.side)
     text << " " << pin << "=" << level;
-  text << " output " << (point.output_rise ? "rise" : "fall") << ", transition "
-       << setup.grid.slews.at(point.slew_index) * 1e9 << " ns, load " << setup.grid.loads.at(point.load_index) * 1e12
-       << " pF";
+  text << " output " << (output_rise ? "rise" : "fall") << ", transition " << slew * 1e9 << " ns, load "
+       << load * 1e12 << " pF";
   return text.str();
+}
+
+std::string describe(const CellSetup &setup, const Point &point) {
+  return describe(setup, point.arc, point.output_rise, setup.grid.slews.at(point.slew_index),
+                  setup.grid.loads.at(point.load_index));
 }
 
 std::string point_lines(const CellSetup &setup, const std::vector<Point> &points) {
@@ -361,8 +376,10 @@ std::map<std::string, PointResult> read_points(const std::string &output, const 
     result.charge = -result.charge;
     result.ok = field("delay", result.delay) && field("first", ts1) && field("second", ts2) && stop_known &&
                 supply && ts1 > 0 && ts2 > ts1;
-    if (result.ok)
+    if (result.ok) {
       result.slew = (ts2 - ts1) / setup.header.slew_derate;
+      result.second_crossing = ts2;
+    }
     results[point.id] = result;
   }
   return results;

@@ -61,6 +61,7 @@ struct PointResult {
   double charge = 0;            // C drawn from VDD from the input edge's start to window_end
   double out_start = 0, out_end = 0;   // V, the output at those two times
   double window_end = 0;        // s, just before tstop
+  double second_crossing = 0;   // s, the output at its second slew threshold
 };
 
 // One input capacitance run: the charge drawn from the pin's source from the
@@ -81,6 +82,17 @@ double full_ramp(const KitHeader &header, double slew, bool input_rise);
 bool input_rises(const ArcSweep &arc, bool output_rise);
 
 std::vector<Point> sweep_points(const CellSetup &setup);
+
+// Stop time and step of a point run on its own, outside a sweep's chain:
+// the ramp plus twice `settle` (the time from the start of the input edge to
+// the output's second slew threshold), and the sweep's share of the shorter
+// of the ramp and `output_slew` (threshold to threshold, before derating).
+struct RunLimits {
+  double tstop = 0, tmax = 0;
+};
+RunLimits run_limits(const CellSetup &setup, std::size_t arc, bool output_rise, double slew, double settle,
+                     double output_slew);
+
 // Every side state and input edge, at each transition of the template's axis,
 // with the output at the smallest and at the middle load of the template.
 std::vector<CapRun> cap_runs(const CellSetup &setup);
@@ -123,6 +135,7 @@ std::map<std::string, std::vector<double>> read_levels(const std::string &output
                                                        const PinRoles &roles);
 
 std::string describe(const CellSetup &setup, const Point &point);
+std::string describe(const CellSetup &setup, std::size_t arc, bool output_rise, double slew, double load);
 
 // A number as the decks write it (%.9g), and a name as ngspice folds it.
 std::string deck_number(double value);

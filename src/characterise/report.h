@@ -11,8 +11,10 @@ namespace pecan {
 // Cores this process may run on (its CPU affinity), at least 1.
 int usable_cores();
 
-// reports/characterisation.md: cost per transient of each cell in
-// core-seconds, peak session memory and the wall time of the run.
+// reports/characterisation.md: transients, centre points, added row and
+// column points and breakpoints of each cell, cost per transient in
+// core-seconds, peak session memory, the wall time of the run, and the
+// grid's rule.
 std::string cost_report(const std::vector<CellCost> &costs, const std::string &command, double wall_seconds,
                         const std::string &wall_label, int jobs);
 

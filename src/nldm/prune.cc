@@ -2,12 +2,16 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 
 namespace pecan {
 
 namespace {
+
+bool same_value(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(std::fabs(a), std::fabs(b)); }
 
 // Positions of the base breakpoints on the dense axis; an axis value matches
 // within a part in a billion.
@@ -19,9 +23,7 @@ std::vector<bool> base_flags(const std::vector<double> &axis, const std::vector<
     if (k > 0 && !(base[k] > base[k - 1]))
       throw std::invalid_argument(std::string("base breakpoints on ") + name + " do not increase at point " +
                                   std::to_string(k + 1));
-    auto found = std::find_if(axis.begin(), axis.end(), [&](double x) {
-      return std::fabs(x - base[k]) <= 1e-9 * std::max(std::fabs(x), std::fabs(base[k]));
-    });
+    auto found = std::find_if(axis.begin(), axis.end(), [&](double x) { return same_value(x, base[k]); });
     if (found == axis.end())
       throw std::invalid_argument(std::string("base breakpoint ") + std::to_string(base[k]) + " is not on " + name +
                                   " of the dense table");
@@ -157,6 +159,98 @@ Table prune(const Table &dense, const std::vector<double> &base_1, const std::ve
     (*axis)[best_index] = false;
   }
   return pruner.select(rows, cols);
+}
+
+std::vector<Centre> cell_centres(const Table &table) {
+  check_table(table);
+  std::vector<Centre> centres;
+  for (std::size_t i = 0; i + 1 < table.rows(); ++i)
+    for (std::size_t j = 0; j + 1 < table.cols(); ++j) {
+      Centre centre;
+      centre.row = i;
+      centre.col = j;
+      centre.slew_low = table.index_1[i];
+      centre.slew_high = table.index_1[i + 1];
+      centre.load_low = table.index_2[j];
+      centre.load_high = table.index_2[j + 1];
+      centre.slew = 0.5 * (centre.slew_low + centre.slew_high);
+      centre.load = 0.5 * (centre.load_low + centre.load_high);
+      centres.push_back(centre);
+    }
+  return centres;
+}
+
+std::vector<CentreMiss> centre_misses(const Table &table, const PointValue &simulated, const PruneLimit &limit) {
+  std::vector<CentreMiss> misses;
+  for (const Centre &centre : cell_centres(table)) {
+    double value = simulated(centre.slew, centre.load);
+    if (!std::isfinite(value)) {
+      std::ostringstream message;
+      message << "simulated value at the centre " << centre.slew << " s, " << centre.load << " F is not finite";
+      throw std::runtime_error(message.str());
+    }
+    CentreMiss miss;
+    miss.centre = centre;
+    miss.table_value = interpolate(table, centre.slew, centre.load).value;
+    miss.simulated = value;
+    miss.ratio = miss_ratio(miss.table_value, value, limit);
+    if (miss.ratio > 1)
+      misses.push_back(miss);
+  }
+  sort_worst_first(misses);
+  return misses;
+}
+
+void sort_worst_first(std::vector<CentreMiss> &misses) {
+  std::sort(misses.begin(), misses.end(), [](const CentreMiss &a, const CentreMiss &b) {
+    return std::make_tuple(-a.ratio, a.centre.slew, a.centre.load) <
+           std::make_tuple(-b.ratio, b.centre.slew, b.centre.load);
+  });
+}
+
+double snap_to_axis(const std::vector<double> &axis, double value) {
+  for (double x : axis)
+    if (same_value(x, value))
+      return x;
+  return value;
+}
+
+bool on_axis(const std::vector<double> &axis, double value) {
+  return std::any_of(axis.begin(), axis.end(), [&](double x) { return same_value(x, value); });
+}
+
+std::vector<double> merged_axis(const std::vector<double> &axis, const std::vector<double> &added) {
+  std::vector<double> merged = axis;
+  for (double value : added)
+    if (!on_axis(merged, value))
+      merged.push_back(value);
+  std::sort(merged.begin(), merged.end());
+  return merged;
+}
+
+AxisAdditions centre_breakpoints(std::vector<CentreMiss> misses, const std::vector<double> &dense_slews,
+                                 const std::vector<double> &dense_loads) {
+  sort_worst_first(misses);
+  AxisAdditions added;
+  std::vector<double> taken_slews, taken_loads;
+  auto splits = [](const std::vector<double> &taken, double low, double high) {
+    return std::any_of(taken.begin(), taken.end(), [&](double x) { return x > low && x < high; });
+  };
+  for (const CentreMiss &miss : misses) {
+    const Centre &centre = miss.centre;
+    if (splits(taken_slews, centre.slew_low, centre.slew_high) ||
+        splits(taken_loads, centre.load_low, centre.load_high))
+      continue;
+    taken_slews.push_back(centre.slew);
+    taken_loads.push_back(centre.load);
+    if (!on_axis(dense_slews, centre.slew))
+      added.slews.push_back(centre.slew);
+    if (!on_axis(dense_loads, centre.load))
+      added.loads.push_back(centre.load);
+  }
+  std::sort(added.slews.begin(), added.slews.end());
+  std::sort(added.loads.begin(), added.loads.end());
+  return added;
 }
 
 }  // namespace pecan

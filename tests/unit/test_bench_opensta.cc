@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+
 #include "bench/opensta.h"
 #include "liberty/parser.h"
 #include "support.h"
@@ -143,8 +145,10 @@ TEST(BenchOpenSta, LumpedStageIsTheTableByHand) {
   std::vector<double> transitions = liberty::parse_number_list(table->attribute("index_1")->values.at(0), "index_1");
   std::vector<double> loads = liberty::parse_number_list(table->attribute("index_2")->values.at(0), "index_2");
   std::vector<double> first_row = liberty::parse_number_list(table->attribute("values")->values.at(0), "values");
-  ASSERT_TRUE(loads[0] < load && load < loads[1]);
-  double hand = first_row[0] + (first_row[1] - first_row[0]) * (load - loads[0]) / (loads[1] - loads[0]);
+  auto above = std::upper_bound(loads.begin(), loads.end(), load);
+  ASSERT_TRUE(above != loads.begin() && above != loads.end());
+  std::size_t j = static_cast<std::size_t>(above - loads.begin()) - 1;
+  double hand = first_row[j] + (first_row[j + 1] - first_row[j]) * (load - loads[j]) / (loads[j + 1] - loads[j]);
 
   TempDir work;
   for (const std::string calculator : {"dmp_ceff_elmore", "arnoldi"}) {

@@ -1,7 +1,11 @@
 #include <gtest/gtest.h>
 
+#include <cmath>
+#include <functional>
 #include <regex>
+#include <sstream>
 #include <stdexcept>
+#include <utility>
 
 #include "characterise/characterise.h"
 #include "characterise/decks.h"
@@ -243,7 +247,9 @@ TEST(Sweep, AssembledTablesPutEdgesInTheirTables) {
   pecan::CellSetup setup = small_setup();
   FakeSpice spice;
   auto outcomes = pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice));
-  pecan::CellData cell = pecan::assemble_cell(setup, outcomes[0], "!A", 3.6);
+  pecan::CellSamples samples = pecan::dense_samples(setup, outcomes[0]);
+  std::vector<pecan::PinArcs> pins = pecan::cell_arcs(setup, pecan::sample_tables(setup, samples));
+  pecan::CellData cell = pecan::assemble_cell(setup, samples, pins, "!A", 3.6);
   ASSERT_EQ(cell.outputs.size(), 1u);
   ASSERT_EQ(cell.outputs[0].timing.size(), 1u);
   EXPECT_DOUBLE_EQ(cell.outputs[0].timing[0].cell_rise.at(1, 1), 3e-11);
@@ -251,6 +257,148 @@ TEST(Sweep, AssembledTablesPutEdgesInTheirTables) {
   ASSERT_EQ(cell.inputs.size(), 1u);
   // 3.6 fC up to the 50% threshold of 1.2 V
   EXPECT_NEAR(cell.inputs[0].capacitance, 6.0e-15, 1e-21);
+}
+
+// Answers every PT line from the point's own ramp and load in the deck: the
+// output rise delay is `rise_delay` of the transition (s) and load (F), the
+// fall delay and both slews are flat. Points for which `garbled` holds print
+// a delay that is not a number. Capacitance runs get a fixed charge.
+struct ShapedSpice {
+  explicit ShapedSpice(std::function<double(double, double)> delay) : rise_delay(std::move(delay)) {}
+
+  std::function<double(double, double)> rise_delay;
+  std::function<bool(double, double)> garbled = [](double, double) { return false; };
+  std::vector<std::string> decks;
+
+  std::vector<pecan::RunResult> operator()(const std::vector<pecan::Job> &jobs) {
+    static const std::regex load_line(R"(^alter cload = (\S+)$)");
+    static const std::regex ramp_line(R"(^alter @vpin_a\[pulse\] = \[ \S+ \S+ \S+ (\S+) )");
+    static const std::regex point_line(R"(^echo "PT (a0([rf])\S+) )");
+    static const std::regex cap_line(R"(^\* (c\d+) capacitance of \S+ (rise|fall))");
+    std::vector<pecan::RunResult> results;
+    for (const pecan::Job &job : jobs) {
+      decks.push_back(job.deck_text);
+      pecan::RunResult result;
+      std::istringstream lines(job.deck_text);
+      std::string line;
+      double load = 0, slew = 0;
+      std::smatch match;
+      while (std::getline(lines, line)) {
+        if (std::regex_search(line, match, load_line))
+          load = std::stod(match[1]);
+        else if (std::regex_search(line, match, ramp_line))
+          slew = 0.6 * std::stod(match[1]);
+        else if (std::regex_search(line, match, point_line)) {
+          bool rise = match[2] == "r";
+          std::ostringstream delay;
+          delay.precision(12);
+          if (garbled(slew, load))
+            delay << "garbage";
+          else
+            delay << (rise ? rise_delay(slew, load) : 30e-12);
+          result.output += "PT " + std::string(match[1]) + " delay=" + delay.str() +
+                           " first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06"
+                           " vend=1.2 tend=9.9e-10\n";
+        } else if (std::regex_search(line, match, cap_line)) {
+          result.output +=
+              "PC " + std::string(match[1]) + (match[2] == "rise" ? " charge=-3.6e-15\n" : " charge=3.6e-15\n");
+        }
+      }
+      results.push_back(result);
+    }
+    return results;
+  }
+};
+
+// A plane of about 100 ps over the small grid (18.6 and 96.6 ps, 1 and
+// 23.4 fF), and a bump that is zero on the grid's lines and at its centre
+// misses the plane by `share` of the 2.5% limit.
+double small_plane(double slew, double load) { return 100e-12 + 0.1 * slew + 0.5e-12 * load * 1e15; }
+
+std::function<double(double, double)> small_bump(double share) {
+  return [share](double slew, double load) {
+    double along_slew = (slew - 18.6e-12) / 78e-12, along_load = (load - 1e-15) / 22.4e-15;
+    double shape = along_slew > 0 && along_slew < 1 && along_load > 0 && along_load < 1
+                       ? std::sin(M_PI * along_slew) * std::sin(M_PI * along_load)
+                       : 0.0;
+    double centre = small_plane(57.6e-12, 12.2e-15);
+    return small_plane(slew, load) + shape * 0.025 * share * centre / (1 - 0.025 * share);
+  };
+}
+
+std::vector<pecan::CellSamples> dense_run(const pecan::CellSetup &setup, ShapedSpice &spice) {
+  auto outcomes = pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice));
+  return {pecan::dense_samples(setup, outcomes[0])};
+}
+
+TEST(CentreRounds, MissAtTheCentreGetsABreakpointThere) {
+  pecan::CellSetup setup = small_setup();
+  ShapedSpice spice(small_bump(1.5));
+  std::vector<pecan::CellSamples> samples = dense_run(setup, spice);
+  auto arcs = pecan::centre_rounds({setup}, samples, sweep_template, {"* header"}, std::ref(spice));
+
+  const pecan::Table &rise = arcs[0][0].arcs[0].cell_rise;
+  ASSERT_EQ(rise.rows(), 3u);
+  ASSERT_EQ(rise.cols(), 3u);
+  EXPECT_NEAR(rise.index_1[1], 57.6e-12, 1e-20);
+  EXPECT_NEAR(rise.index_2[1], 12.2e-15, 1e-23);
+  // the centre is a simulated vertex now, not an interpolated one
+  EXPECT_NEAR(rise.at(1, 1), small_bump(1.5)(57.6e-12, 12.2e-15), 1e-15);
+  EXPECT_EQ(arcs[0][0].arcs[0].cell_fall.rows(), 2u);
+
+  // one centre per edge, then the new row and column of the rise edge, then
+  // the four quarter centres, which pass
+  EXPECT_EQ(samples[0].centre_points, 6);
+  EXPECT_EQ(samples[0].added_points, 4);
+  EXPECT_EQ(samples[0].added_breakpoints, 2);
+  EXPECT_EQ(samples[0].centre_rounds, 1);
+  // the new points run with a fixed stop time and step from their neighbours
+  ASSERT_EQ(spice.decks.size(), 4u);
+  EXPECT_NE(spice.decks[1].find("let tstop = "), std::string::npos);
+  EXPECT_EQ(spice.decks[1].find("tend_prev"), std::string::npos);
+}
+
+TEST(CentreRounds, CentreJustInsideTheLimitAddsNothing) {
+  pecan::CellSetup setup = small_setup();
+  ShapedSpice spice(small_bump(0.99));
+  std::vector<pecan::CellSamples> samples = dense_run(setup, spice);
+  auto arcs = pecan::centre_rounds({setup}, samples, sweep_template, {"* header"}, std::ref(spice));
+  EXPECT_EQ(arcs[0][0].arcs[0].cell_rise.rows(), 2u);
+  EXPECT_EQ(arcs[0][0].arcs[0].cell_rise.cols(), 2u);
+  EXPECT_EQ(samples[0].centre_points, 2);
+  EXPECT_EQ(samples[0].added_points, 0);
+  EXPECT_EQ(samples[0].centre_rounds, 0);
+}
+
+TEST(CentreRounds, TableStillMissingAfterTheLastRoundStopsTheCell) {
+  pecan::CellSetup setup = small_setup();
+  ShapedSpice spice(small_bump(1.5));
+  std::vector<pecan::CellSamples> samples = dense_run(setup, spice);
+  try {
+    pecan::centre_rounds({setup}, samples, sweep_template, {"* header"}, std::ref(spice), 0);
+    FAIL() << "a table that misses at its centre was written";
+  } catch (const std::runtime_error &error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("sg13g2_inv_1 arc A->Y cell_rise still misses"), std::string::npos) << message;
+    EXPECT_NE(message.find("0.0576 ns"), std::string::npos) << message;
+  }
+}
+
+TEST(CentreRounds, MissingOrGarbledCentreMeasurementFails) {
+  pecan::CellSetup setup = small_setup();
+  ShapedSpice spice(small_bump(0.5));
+  std::vector<pecan::CellSamples> samples = dense_run(setup, spice);
+  // every centre prints a delay that is not a number, in the session and its three retries
+  spice.garbled = [](double slew, double) { return slew > 20e-12 && slew < 90e-12; };
+  try {
+    pecan::centre_rounds({setup}, samples, sweep_template, {"* header"}, std::ref(spice));
+    FAIL() << "a garbled centre gave a value";
+  } catch (const std::runtime_error &error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("sg13g2_inv_1 arc A->Y"), std::string::npos) << message;
+    EXPECT_NE(message.find("transition 0.0576 ns"), std::string::npos) << message;
+  }
+  EXPECT_EQ(spice.decks.size(), 5u);
 }
 
 TEST(Levels, MissingLevelFails) {

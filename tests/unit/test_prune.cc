@@ -173,4 +173,159 @@ TEST(Prune, GarbledTableFails) {
   EXPECT_THROW(pecan::prune(dense_table(plane), base_rows, base_cols, {}, broken), std::invalid_argument);
 }
 
+// A written table of the plane on the base breakpoints and the dense row
+// 1.5 and column 15, so that its cells from 1.5 and from 15 on are single
+// cells of the dense grid too.
+const std::vector<double> written_rows = {0, 1, 1.5, 2};
+const std::vector<double> written_cols = {0, 10, 15, 20};
+
+pecan::Table plane_table(const std::vector<double> &rows, const std::vector<double> &cols) {
+  pecan::Table table;
+  table.index_1 = rows;
+  table.index_2 = cols;
+  for (double row : rows)
+    for (double col : cols)
+      table.values.push_back(plane(row, col));
+  return table;
+}
+
+// A bump that is zero on the edges of one cell and outside it, and at the
+// cell's centre misses the plane by `share` of the relative limit.
+struct Bump {
+  double row_low, row_high, col_low, col_high, share;
+  double operator()(double row, double col) const {
+    if (row <= row_low || row >= row_high || col <= col_low || col >= col_high)
+      return 0;
+    double shape = std::sin(M_PI * (row - row_low) / (row_high - row_low)) *
+                   std::sin(M_PI * (col - col_low) / (col_high - col_low));
+    double centre = plane(0.5 * (row_low + row_high), 0.5 * (col_low + col_high));
+    // the bump is share * 2.5% of the simulated value, centre + bump
+    return shape * 0.025 * share * centre / (1 - 0.025 * share);
+  }
+};
+
+std::function<double(double, double)> with_bumps(std::vector<Bump> bumps) {
+  return [bumps](double row, double col) {
+    double value = plane(row, col);
+    for (const Bump &bump : bumps)
+      value += bump(row, col);
+    return value;
+  };
+}
+
+TEST(Centres, EveryCellOfTheGridHasItsCentre) {
+  std::vector<pecan::Centre> centres = pecan::cell_centres(plane_table(base_rows, base_cols));
+  ASSERT_EQ(centres.size(), 4u);
+  EXPECT_DOUBLE_EQ(centres[1].slew, 0.5);
+  EXPECT_DOUBLE_EQ(centres[1].load, 15);
+  EXPECT_DOUBLE_EQ(centres[1].load_low, 10);
+  EXPECT_DOUBLE_EQ(centres[1].load_high, 20);
+  EXPECT_DOUBLE_EQ(centres[2].slew, 1.5);
+  EXPECT_DOUBLE_EQ(centres[2].load, 5);
+}
+
+TEST(Centres, MissBetweenDensePointsGetsABreakpointThere) {
+  auto simulated = with_bumps({{1.5, 2, 15, 20, 1.01}});
+  pecan::Table dense = dense_table(simulated);
+  pecan::Table written = plane_table(written_rows, written_cols);
+
+  // the bump is zero at every dense point
+  EXPECT_LE(pecan::worst_miss(written, dense), 1.0);
+  EXPECT_EQ(pecan::prune(dense, written_rows, written_cols).index_1, written_rows);
+
+  std::vector<pecan::CentreMiss> misses = pecan::centre_misses(written, simulated);
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_NEAR(misses[0].ratio, 1.01, 1e-9);
+  EXPECT_DOUBLE_EQ(misses[0].centre.slew, 1.75);
+  EXPECT_DOUBLE_EQ(misses[0].centre.load, 17.5);
+
+  pecan::AxisAdditions added = pecan::centre_breakpoints(misses, dense_rows, dense_cols);
+  EXPECT_EQ(added.slews, (std::vector<double>{1.75}));
+  EXPECT_EQ(added.loads, (std::vector<double>{17.5}));
+
+  // the grown dense grid, pruned again keeping the written breakpoints
+  pecan::Table grown;
+  grown.index_1 = pecan::merged_axis(dense_rows, added.slews);
+  grown.index_2 = pecan::merged_axis(dense_cols, added.loads);
+  for (double row : grown.index_1)
+    for (double col : grown.index_2)
+      grown.values.push_back(simulated(row, col));
+  pecan::Table again = pecan::prune(grown, written_rows, written_cols);
+  EXPECT_EQ(again.index_1, (std::vector<double>{0, 1, 1.5, 1.75, 2}));
+  EXPECT_EQ(again.index_2, (std::vector<double>{0, 10, 15, 17.5, 20}));
+  EXPECT_DOUBLE_EQ(pecan::interpolate(again, 1.75, 17.5).value, simulated(1.75, 17.5));
+  EXPECT_TRUE(pecan::centre_misses(again, simulated).empty());
+}
+
+TEST(Centres, CentreOnADenseRowAddsOnlyItsLoad) {
+  // the written cell spans two dense rows, so its centre's row is simulated already
+  auto simulated = with_bumps({{1, 2, 15, 20, 1.5}});
+  std::vector<pecan::CentreMiss> misses =
+      pecan::centre_misses(plane_table({0, 1, 2}, written_cols), simulated);
+  ASSERT_EQ(misses.size(), 1u);
+  pecan::AxisAdditions added = pecan::centre_breakpoints(misses, dense_rows, dense_cols);
+  EXPECT_TRUE(added.slews.empty());
+  EXPECT_EQ(added.loads, (std::vector<double>{17.5}));
+}
+
+TEST(Centres, CentreJustInsideTheLimitGetsNone) {
+  auto simulated = with_bumps({{1.5, 2, 15, 20, 0.99}});
+  std::vector<pecan::CentreMiss> misses = pecan::centre_misses(plane_table(written_rows, written_cols), simulated);
+  EXPECT_TRUE(misses.empty());
+  EXPECT_TRUE(pecan::centre_breakpoints(misses, dense_rows, dense_cols).empty());
+}
+
+TEST(Centres, WorstMissIsFixedFirstInEitherOrder) {
+  // Two misses in one row band: the worse one's load is taken, and the
+  // other waits, because the new row splits its cell as well.
+  pecan::Table written = plane_table(written_rows, {0, 10, 12.5, 15, 17.5, 20});
+  auto left_worse = with_bumps({{1.5, 2, 12.5, 15, 3}, {1.5, 2, 15, 17.5, 2}});
+  auto right_worse = with_bumps({{1.5, 2, 12.5, 15, 2}, {1.5, 2, 15, 17.5, 3}});
+  std::vector<pecan::CentreMiss> left = pecan::centre_misses(written, left_worse);
+  std::vector<pecan::CentreMiss> right = pecan::centre_misses(written, right_worse);
+  ASSERT_EQ(left.size(), 2u);
+  ASSERT_EQ(right.size(), 2u);
+  EXPECT_DOUBLE_EQ(left[0].centre.load, 13.75);
+  EXPECT_DOUBLE_EQ(right[0].centre.load, 16.25);
+
+  for (bool reversed : {false, true}) {
+    std::vector<pecan::CentreMiss> first = left, second = right;
+    if (reversed) {
+      std::swap(first[0], first[1]);
+      std::swap(second[0], second[1]);
+    }
+    pecan::AxisAdditions from_left = pecan::centre_breakpoints(first, dense_rows, dense_cols);
+    pecan::AxisAdditions from_right = pecan::centre_breakpoints(second, dense_rows, dense_cols);
+    EXPECT_EQ(from_left.slews, (std::vector<double>{1.75}));
+    EXPECT_EQ(from_left.loads, (std::vector<double>{13.75}));
+    EXPECT_EQ(from_right.slews, (std::vector<double>{1.75}));
+    EXPECT_EQ(from_right.loads, (std::vector<double>{16.25}));
+
+    pecan::sort_worst_first(first);
+    EXPECT_DOUBLE_EQ(first[0].centre.load, 13.75);
+  }
+}
+
+TEST(Centres, MissesInSeparateBandsAreAllTaken) {
+  auto simulated = with_bumps({{1, 1.5, 0, 10, 3}, {1.5, 2, 15, 20, 2}});
+  std::vector<pecan::CentreMiss> misses = pecan::centre_misses(plane_table(written_rows, written_cols), simulated);
+  ASSERT_EQ(misses.size(), 2u);
+  pecan::AxisAdditions added = pecan::centre_breakpoints(misses, dense_rows, dense_cols);
+  // 5 is a dense column already
+  EXPECT_EQ(added.slews, (std::vector<double>{1.25, 1.75}));
+  EXPECT_EQ(added.loads, (std::vector<double>{17.5}));
+}
+
+TEST(Centres, MissingOrGarbledCentreValueFails) {
+  pecan::Table written = plane_table(written_rows, written_cols);
+  auto not_a_number = [](double row, double col) { return row == 1.75 && col == 17.5 ? NAN : plane(row, col); };
+  EXPECT_THROW(pecan::centre_misses(written, not_a_number), std::runtime_error);
+  auto missing = [](double row, double col) -> double {
+    if (row == 0.5 && col == 5)
+      throw std::runtime_error("no measured value");
+    return plane(row, col);
+  };
+  EXPECT_THROW(pecan::centre_misses(written, missing), std::runtime_error);
+}
+
 }  // namespace
