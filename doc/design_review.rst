@@ -1552,3 +1552,29 @@ project had never run, as a new user would.
        a second one, naming the folder and the holder.
      - ``BuildLock.*`` (a second lock refused, a released one taken again, a
        file in place of the folder, both commands refusing a held folder).
+   * - K3
+     - sg13g2_inv_16 A to Y rise missed signoff's between-point item: 89.3 ps
+       from the table at 1574 ps and 24.34 fF against 95.07 ps in ngspice
+       (-6.1%, allowed 4.75 ps). The pruning judged the table only at the
+       dense points, and delay bends with input slew between two of them.
+     - serious
+     - Once a table is pruned, the centre of every cell of its written grid
+       is simulated (a centre on the dense grid takes the sweep's value) and
+       judged with the pruning's limit, a default arc against its slowest
+       state there. Misses are taken worst first, each adding its centre's
+       transition as a row and its load as a column of the pin's dense grid,
+       simulated in full for every side state, and the tables are pruned
+       again; at most four rounds, after which a table that still misses
+       stops the cell naming the arc, table, centre and both values. On
+       sg13g2_inv_16 two rounds added 306 centre points, 69 row and column
+       points and 13 breakpoints, and signoff ``arcs`` passed 12 of 12 (the
+       finding's point now reads 94.53 ps against 95.07 ps). The eight cells
+       took 18,064 transients instead of 14,097, and 49 timing tables gained
+       69 breakpoints. The plan's "Grid and pruning" says a table that misses
+       is left out of the library; with this rule the cell stops instead, and
+       the characterisation budget row should read about 18,100 transients.
+     - ``CentreRounds.*`` (a miss at a centre gets a breakpoint, a centre
+       just inside the limit none, unequal misses in both orders, a table
+       still missing after the last round, a garbled centre), signoff
+       ``arcs`` on the eight cells in ``make check``, and the grid columns of
+       ``reports/characterisation.md``.
