@@ -6,17 +6,17 @@ Each cell is swept in one ngspice session, with one more session per retry round
 
 | cell | transients | centre points | row and column points | breakpoints added | centre rounds | retried points | core-seconds | per transient (s) | peak session memory (MB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 810 | 228 | 60 | 8 | 2 | 0 | 9.3 | 0.012 | 60 |
-| sg13g2_nand2_1 | 1382 | 282 | 56 | 5 | 1 | 0 | 25.7 | 0.019 | 60 |
-| sg13g2_nand3_1 | 1943 | 323 | 54 | 4 | 1 | 0 | 48.4 | 0.025 | 60 |
-| sg13g2_buf_8 | 552 | 30 | 0 | 0 | 0 | 0 | 16.1 | 0.029 | 57 |
-| sg13g2_a21oi_2 | 3645 | 852 | 183 | 32 | 2 | 0 | 95.7 | 0.026 | 82 |
-| sg13g2_o21ai_1 | 3422 | 695 | 117 | 14 | 1 | 0 | 84.1 | 0.025 | 82 |
-| sg13g2_xor2_1 | 2591 | 503 | 0 | 0 | 0 | 0 | 125.3 | 0.048 | 69 |
-| sg13g2_mux2_1 | 3719 | 542 | 42 | 6 | 1 | 3 | 323.4 | 0.087 | 97 |
-| all simulated | 18064 | 3455 | 512 | 69 | | | 728.2 | 0.040 | 97 |
+| sg13g2_inv_1 | 810 | 228 | 60 | 8 | 2 | 0 | 9.8 | 0.012 | 62 |
+| sg13g2_nand2_1 | 1382 | 282 | 56 | 5 | 1 | 0 | 28.3 | 0.021 | 62 |
+| sg13g2_nand3_1 | 1943 | 323 | 54 | 4 | 1 | 0 | 50.5 | 0.026 | 62 |
+| sg13g2_buf_8 | 552 | 30 | 0 | 0 | 0 | 0 | 18.1 | 0.033 | 58 |
+| sg13g2_a21oi_2 | 3645 | 852 | 183 | 32 | 2 | 0 | 102.7 | 0.028 | 79 |
+| sg13g2_o21ai_1 | 3422 | 695 | 117 | 14 | 1 | 0 | 89.4 | 0.026 | 80 |
+| sg13g2_xor2_1 | 2591 | 503 | 0 | 0 | 0 | 0 | 130.7 | 0.050 | 66 |
+| sg13g2_mux2_1 | 3719 | 542 | 42 | 6 | 1 | 3 | 336.9 | 0.091 | 94 |
+| all simulated | 18064 | 3455 | 512 | 69 | | | 766.6 | 0.042 | 94 |
 
-Wall time of make lib (configure, build and characterisation): 393 s with 2 workers on 2 cores.
+Wall time of make lib (configure, build and characterisation): 466 s with 2 workers on 2 cores.
 
 ## Grid
 

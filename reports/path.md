@@ -41,12 +41,12 @@ Path totals, and PECAN's time beside ngspice's:
 
 | input | transition (ps) | ngspice (ps) | PECAN (ps) | error | OpenSTA (ps) | error | PECAN (ms) | ngspice (ms) |
 |---|---|---|---|---|---|---|---|---|
-| rise | 18.6 | 834.02 | 786.11 | 0.575 | 779.01 | 0.660 | 115.4 | 4107.4 |
-| fall | 18.6 | 1033.53 | 994.81 | 0.375 | 996.59 | 0.357 | 113.9 | 4123.8 |
-| rise | 329.4 | 968.73 | 932.11 | 0.378 | 925.67 | 0.445 | 133.7 | 4241.7 |
-| fall | 329.4 | 1161.26 | 1133.54 | 0.239 | 1135.32 | 0.223 | 115.0 | 4247.6 |
-| rise | 2507.4 | 1399.86 | 1386.72 | 0.094 | 1382.05 | 0.127 | 52.6 | 5611.4 |
-| fall | 2507.4 | 1550.62 | 1544.99 | 0.036 | 1544.03 | 0.042 | 48.0 | 5690.2 |
+| rise | 18.6 | 834.02 | 786.11 | 0.575 | 779.01 | 0.660 | 126.7 | 4450.9 |
+| fall | 18.6 | 1033.53 | 994.81 | 0.375 | 996.59 | 0.357 | 99.4 | 4467.8 |
+| rise | 329.4 | 968.73 | 932.11 | 0.378 | 925.67 | 0.445 | 77.5 | 4792.0 |
+| fall | 329.4 | 1161.26 | 1133.54 | 0.239 | 1135.32 | 0.223 | 74.6 | 4775.7 |
+| rise | 2507.4 | 1399.86 | 1386.72 | 0.094 | 1382.05 | 0.127 | 68.1 | 7112.6 |
+| fall | 2507.4 | 1550.62 | 1544.99 | 0.036 | 1544.03 | 0.042 | 93.8 | 6818.6 |
 
 PECAN's worst path error is 0.575 of the 10% bound, and OpenSTA's 0.660.
 
@@ -60,5 +60,7 @@ PECAN misses the stage bound of 5% or 2 ps on 6 stages. Each of them is run agai
 | rise | 329.4 | u5/A0 | 177.86 | 158.76 | -10.7% | -19.76 | +0.10 | +0.56 |
 | rise | 2507.4 | u3/A | 276.59 | 292.86 | +5.9% | +21.00 | +0.23 | -4.96 |
 | rise | 2507.4 | u5/A0 | 177.86 | 158.31 | -11.0% | -20.21 | +0.10 | +0.55 |
+
+The first stage, which sees the same ideal ramp in the path and alone, takes within 0.25% of the same delay in both decks (the bench stops past 1%).
 
 OpenSTA's default arcs had to go back on for the whole design, because this OpenSTA marks sg13g2_a21oi_2's one unconditional A1 arc as a default arc; every cell on the path kept exactly one live arc, which sta/path.tcl checks.
