@@ -1578,3 +1578,18 @@ project had never run, as a new user would.
        still missing after the last round, a garbled centre), signoff
        ``arcs`` on the eight cells in ``make check``, and the grid columns of
        ``reports/characterisation.md``.
+   * - K4
+     - No command tried every cell of the kit, so a new user's first cells
+       were the project's first sight of them.
+     - minor
+     - ``make kit-sweep`` characterises every single-output combinational
+       cell of the kit at tt in a folder of its own and runs signoff's
+       ``arcs`` on all that were built. Its last run (the cells built in
+       23.5 minutes with four at a time, the rest then resumed) built 50 of
+       59 cells, and all 1,736 arcs items passed, sg13g2_inv_16 and
+       sg13g2_or4_1 among them. The six three-state cells, sg13g2_nor2_2
+       (whose kit load axis is that of drive strength 1) and the two tie
+       cells cannot be built and stand in ``signoff/pending`` by name with
+       the reason; sg13g2_mux4_1 is left out until its side states merge
+       (``plan:char:state_merge``).
+     - ``reports/kit_sweep.md``; a score that CI does not run.
