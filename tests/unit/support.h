@@ -6,12 +6,15 @@
 #include <stdlib.h>
 
 #include <cstdlib>
+#include <cstdio>
 #include <filesystem>
 #include <functional>
 #include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
+
+#include <sys/wait.h>
 
 namespace pecan::test_support {
 
@@ -63,6 +66,20 @@ inline void expect_error(const std::function<void()> &action, const std::vector<
       EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos)
           << "'" << error.what() << "' does not name " << fragment;
   }
+}
+
+// Runs a shell command with its stderr on stdout; returns the exit status, or
+// -1 when it cannot start or does not exit.
+inline int run_command(const std::string &command, std::string &output) {
+  FILE *pipe = popen((command + " 2>&1").c_str(), "r");
+  if (!pipe)
+    return -1;
+  char buffer[4096];
+  std::size_t count;
+  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
+    output.append(buffer, count);
+  int status = pclose(pipe);
+  return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
 }  // namespace pecan::test_support

@@ -65,15 +65,7 @@ struct CommandRun {
 
 CommandRun run_command(const std::string &command) {
   CommandRun result;
-  FILE *pipe = popen((command + " 2>&1").c_str(), "r");
-  if (!pipe)
-    throw std::runtime_error("cannot run " + command);
-  char buffer[4096];
-  std::size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-    result.output.append(buffer, count);
-  int status = pclose(pipe);
-  result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  result.status = pecan::test_support::run_command(command, result.output);
   return result;
 }
 

@@ -26,6 +26,15 @@ pecan::PathTiming time_the_path(double transition, bool rise) {
   return pecan::time_path(library, verilog, path_dir + "/path.v", nets, path_dir + "/path.spef", transition, rise);
 }
 
+pecan::PathBenchOptions sdf_options(const TempDir &temp) {
+  pecan::PathBenchOptions options;
+  options.library = library_path;
+  options.path_dir = path_dir;
+  options.pdk_root = "/opt/pdk";
+  options.work_dir = temp.path.string();
+  return options;
+}
+
 TEST(PathTiming, EachStageTakesTheSlewBeforeIt) {
   pecan::PathTiming path = time_the_path(329.4e-12, true);
   ASSERT_EQ(path.stages.size(), 5u);
@@ -104,11 +113,7 @@ TEST(PathBench, ReaderRefusesMissingRepeatedOrGarbledLines) {
 
 TEST(PathSdf, OpenStaReadsItBackAndRefusesAGarbledOrWrongOne) {
   TempDir temp;
-  pecan::PathBenchOptions options;
-  options.library = library_path;
-  options.path_dir = path_dir;
-  options.pdk_root = "/opt/pdk";
-  options.work_dir = temp.path.string();
+  pecan::PathBenchOptions options = sdf_options(temp);
   pecan::SdfCheck check = pecan::check_sdf(options);
   EXPECT_NEAR(check.sta_rise, check.pecan_rise, 0.01e-12);
   EXPECT_NEAR(check.sta_fall, check.pecan_fall, 0.01e-12);
@@ -168,11 +173,7 @@ TEST(PathSdf, FreeSelectLeavesMoreThanOneArc) {
 
 TEST(PathSdf, SwappedWireEdgesAreCaught) {
   TempDir temp;
-  pecan::PathBenchOptions options;
-  options.library = library_path;
-  options.path_dir = path_dir;
-  options.pdk_root = "/opt/pdk";
-  options.work_dir = temp.path.string();
+  pecan::PathBenchOptions options = sdf_options(temp);
   pecan::SdfCheck check = pecan::check_sdf(options);
   std::string text = pecan::read_text_file(check.sdf);
 

@@ -15,17 +15,7 @@ namespace {
 using pecan::test_support::TempDir;
 using pecan::test_support::expect_error;
 
-int run(const std::string &command, std::string &output) {
-  FILE *pipe = popen((command + " 2>&1").c_str(), "r");
-  if (!pipe)
-    return -1;
-  char buffer[4096];
-  std::size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-    output.append(buffer, count);
-  int status = pclose(pipe);
-  return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-}
+int run(const std::string &command, std::string &output) { return pecan::test_support::run_command(command, output); }
 
 TEST(BuildLock, SecondLockIsRefusedNamingTheFolder) {
   TempDir temp;

@@ -167,17 +167,7 @@ TEST(Histogram, CommandWritesReport) {
     GTEST_SKIP() << "PECAN is not set";
   TempDir folder;
   std::string report = (folder.path / "reports" / "kit_comparison.md").string();
-  auto run = [](const std::string &command, std::string &output) {
-    FILE *pipe = popen((command + " 2>&1").c_str(), "r");
-    if (!pipe)
-      return -1;
-    char buffer[4096];
-    std::size_t count;
-    while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-      output.append(buffer, count);
-    int status = pclose(pipe);
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-  };
+  auto run = pecan::test_support::run_command;
 
   std::string output;
   EXPECT_EQ(run(std::string(pecan_binary) + " histogram --csv " + fixture_path() + " --report " + report, output), 0);

@@ -18,6 +18,7 @@
 #include "liberty/parser.h"
 #include "liberty/writer.h"
 #include "nldm/linear_fit.h"
+#include "support.h"
 
 namespace pecan {
 namespace {
@@ -46,13 +47,7 @@ struct ToolRun {
 
 ToolRun run_tool(const std::string &command) {
   ToolRun result;
-  FILE *pipe = popen((command + " 2>&1").c_str(), "r");
-  if (!pipe) throw std::runtime_error("cannot run " + command);
-  char buffer[4096];
-  std::size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) result.output.append(buffer, count);
-  int status = pclose(pipe);
-  result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  result.status = pecan::test_support::run_command(command, result.output);
   return result;
 }
 

@@ -189,15 +189,7 @@ TEST(Stage, CommandPrintsBothEdges) {
   const char *pecan_binary = std::getenv("PECAN");
   if (!pecan_binary)
     GTEST_SKIP() << "PECAN is not set";
-  auto run = [](const std::string &command, std::string &output) {
-    FILE *pipe = popen((command + " 2>&1").c_str(), "r");
-    char buffer[4096];
-    std::size_t count;
-    while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-      output.append(buffer, count);
-    int status = pclose(pipe);
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-  };
+  auto run = pecan::test_support::run_command;
   std::string command = std::string(pecan_binary) + " stage --lib " + library_path + " --verilog " + tiny_v +
                         " --spef " + tiny_spef + " --input-transition 50ps";
   std::string output;
