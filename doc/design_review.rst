@@ -14,7 +14,12 @@ the input capacitance change by a third, the rows from W1 on from a review of
 the power, linear-fit, histogram and fault changes by a fourth, and the rows
 from X1 on from a review of the SPEF reader, test nets, solver and solver bench
 by a fifth, and the rows from Y1 on from a review of the solver's step control
-by a sixth.
+by a sixth. Release 2's wire side added the rows from B1 on (found while
+building the wire benches), Q2 to Q7 (the plan's third review, as they came to
+be built), Z1 on (a review of the moments, Ceff and stage timing), O1 on
+(OpenSTA's side of the stage bench) and V2-1 on (a review of the stage and
+path benches), and the rows from K1 on were found when new cells were
+characterised.
 
 Serious findings of the first review
 ------------------------------------
