@@ -14,7 +14,12 @@ the input capacitance change by a third, the rows from W1 on from a review of
 the power, linear-fit, histogram and fault changes by a fourth, and the rows
 from X1 on from a review of the SPEF reader, test nets, solver and solver bench
 by a fifth, and the rows from Y1 on from a review of the solver's step control
-by a sixth.
+by a sixth. Release 2's wire side added the rows from B1 on (found while
+building the wire benches), Q2 to Q7 (the plan's third review, as they came to
+be built), Z1 on (a review of the moments, Ceff and stage timing), O1 on
+(OpenSTA's side of the stage bench) and V2-1 on (a review of the stage and
+path benches), and the rows from K1 on were found when new cells were
+characterised.
 
 Serious findings of the first review
 ------------------------------------
@@ -249,8 +254,10 @@ Minor findings of the first review
      - minor
      - Ramp plus ten times the load times 10 kOhm.
      - ``Sweep.RetriedPointPassesOnItsThirdRetry`` and
-       ``Sweep.PointFailingFourTimesStopsTheCell`` for the retry rule, and the
-       retried-points column of ``reports/characterisation.md``.
+       ``Sweep.PointFailingFourTimesStopsTheCell`` for the retry rule,
+       ``Sweep.BrokenPointStopsWithoutARetry`` for a failure that no longer
+       run cures, and the retried-points column of
+       ``reports/characterisation.md``.
    * - M15
      - No ``internal_power`` although signoff compares energy.
      - minor
@@ -486,9 +493,11 @@ Found while building Release 1
        wherever the last time point fell short of it.
      - minor
      - The supply window ends a hundredth of a step before the stop time, and
-       the point prints that end.
+       the point prints that end. That end was still printed to six digits,
+       so on sg13g2_or4_1 it came out as the stop time itself and ``find``
+       failed again (row K1).
      - ``Decks.ReadPointsRejectsMissingAndGarbledFields``, and ``make lib``
-       with 3 retried points.
+       with 3 retried points; row K1 for the window that replaced it.
    * - P11
      - The fall energy of single-stage cells is negative at small loads
        (sg13g2_inv_1 A at 18.6 ps and 1 fF: -1.25 fJ), because the rising
@@ -1503,3 +1512,89 @@ builds.
      - The stop time is four time constants of every net behind a 10 kOhm
        driver, with no figure of the model under test.
      - ``reports/path.md`` (ngspice's time per run).
+
+Found when new cells were characterised
+---------------------------------------
+
+These cases were found by running ``pecan char`` and signoff on cells the
+project had never run, as a new user would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - ``pecan char --cells sg13g2_or4_1`` stopped after three retries at
+       twice the stop time: ``meas tran vend find v(x) at=$&tend`` was out of
+       interval because ``$&`` prints six digits and ``tend`` (81.112 ns) came
+       out as the stop time itself. A longer run cannot cure that, so the
+       retries only spent time.
+     - serious
+     - The end of the window and the output there are taken from the run's
+       last time point by index, and the reader checks that the run reached
+       its stop time within one step. Only a crossing not reached by the stop
+       time is retried; any other failure stops at once naming the cell, arc,
+       side inputs, transition, load and what failed. sg13g2_or4_1 then
+       finished in 126 s with four points retried once. Against the committed
+       library only the power tables moved, by at most 0.34% (a fall_power
+       near zero).
+     - ``SweepWindow.SettleAtTheStopTimeIsMeasured`` (the or4_1 point in
+       ngspice: out of interval on the old deck, measured on the new),
+       ``Sweep.BrokenPointStopsWithoutARetry``,
+       ``Sweep.RetryThatComesBackBrokenStopsAtOnce``.
+   * - K2
+     - Two ``pecan char`` runs given the same build folder shared its run
+       folders, and the second emptied ``w0`` while the first's session was
+       still writing there.
+     - minor
+     - ``pecan char`` and ``pecan delay-equivalence``, which uses the same run
+       folders, hold a lock on the build folder for the whole run and refuse
+       a second one, naming the folder and the holder.
+     - ``BuildLock.*`` (a second lock refused, a released one taken again, a
+       file in place of the folder, both commands refusing a held folder).
+   * - K3
+     - sg13g2_inv_16 A to Y rise missed signoff's between-point item: 89.3 ps
+       from the table at 1574 ps and 24.34 fF against 95.07 ps in ngspice
+       (-6.1%, allowed 4.75 ps). The pruning judged the table only at the
+       dense points, and delay bends with input slew between two of them.
+     - serious
+     - Once a table is pruned, the centre of every cell of its written grid
+       is simulated (a centre on the dense grid takes the sweep's value) and
+       judged with the pruning's limit, a default arc against its slowest
+       state there. Misses are taken worst first, each adding its centre's
+       transition as a row and its load as a column of the pin's dense grid,
+       simulated in full for every side state, and the tables are pruned
+       again; at most four rounds, after which a table that still misses
+       stops the cell naming the arc, table, centre and both values. On
+       sg13g2_inv_16 two rounds added 306 centre points, 69 row and column
+       points and 13 breakpoints, and signoff ``arcs`` passed 12 of 12 (the
+       finding's point now reads 94.53 ps against 95.07 ps). The eight cells
+       took 18,064 transients instead of 14,097, and 49 timing tables gained
+       69 breakpoints. The plan's "Grid and pruning" says a table that misses
+       is left out of the library; with this rule the cell stops instead, and
+       the characterisation budget row should read about 18,100 transients.
+     - ``CentreRounds.*`` (a miss at a centre gets a breakpoint, a centre
+       just inside the limit none, unequal misses in both orders, a table
+       still missing after the last round, a garbled centre), signoff
+       ``arcs`` on the eight cells in ``make check``, and the grid columns of
+       ``reports/characterisation.md``.
+   * - K4
+     - No command tried every cell of the kit, so a new user's first cells
+       were the project's first sight of them.
+     - minor
+     - ``make kit-sweep`` characterises every single-output combinational
+       cell of the kit at tt in a folder of its own and runs signoff's
+       ``arcs`` on all that were built. Its last run (the cells built in
+       23.5 minutes with four at a time, the rest then resumed) built 50 of
+       59 cells, and all 1,736 arcs items passed, sg13g2_inv_16 and
+       sg13g2_or4_1 among them. The six three-state cells, sg13g2_nor2_2
+       (whose kit load axis is that of drive strength 1) and the two tie
+       cells cannot be built and stand in ``signoff/pending`` by name with
+       the reason; sg13g2_mux4_1 is left out until its side states merge
+       (``plan:char:state_merge``).
+     - ``reports/kit_sweep.md``; a score that CI does not run.

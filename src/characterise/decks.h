@@ -66,11 +66,16 @@ struct Point {
 
 struct PointResult {
   bool ok = false;
+  // A point that failed had either not finished its output swing by the stop
+  // time, which a longer run can cure, or failed in a way no retry cures.
+  bool unfinished = false;
+  std::string fault;            // what failed, for the error
   double delay = 0, slew = 0;   // s, slew already divided by the derate
   double tstop = 0, tmax = 0;   // what the session used, for a retry
   double charge = 0;            // C drawn from VDD from the input edge's start to window_end
   double out_start = 0, out_end = 0;   // V, the output at those two times
-  double window_end = 0;        // s, just before tstop
+  double window_end = 0;        // s, the last time point of the run
+  double second_crossing = 0;   // s, the output at its second slew threshold
 };
 
 // One input capacitance run: the charge drawn from the pin's source from the
@@ -95,6 +100,17 @@ std::string point_id(std::size_t arc, bool output_rise, std::size_t slew_index, 
 
 // Every arc and edge over the whole grid, in the order the grid lines run them.
 std::vector<Point> sweep_points(const CellSetup &setup);
+
+// Stop time and step of a point run on its own, outside a sweep's chain:
+// the ramp plus twice `settle` (the time from the start of the input edge to
+// the output's second slew threshold), and the sweep's share of the shorter
+// of the ramp and `output_slew` (threshold to threshold, before derating).
+struct RunLimits {
+  double tstop = 0, tmax = 0;
+};
+RunLimits run_limits(const CellSetup &setup, std::size_t arc, bool output_rise, double slew, double settle,
+                     double output_slew);
+
 // Every side state of cap_states (or arcs) and input edge, at each transition
 // of the template's axis, with the output at the smallest and at the middle
 // load of the template.
@@ -118,8 +134,10 @@ std::string sweep_deck(const std::string &template_text, const CellSetup &setup,
 
 // Reads PT lines (PT arc= rise= slew= load= delay= first= second= tstop=
 // tmax= charge= vstart= vend= tend=) for the given points. A point whose line
-// is missing or whose field is empty, garbled or still at its preset is not
-// ok.
+// is missing, whose field is empty, garbled or still at its preset, or whose
+// run ended short of its stop time is not ok. It is unfinished when the only
+// fields missing are crossings (empty, or at the preset -1) and the run
+// reached its stop time.
 std::map<std::string, PointResult> read_points(const std::string &output, const CellSetup &setup,
                                                const std::vector<Point> &points);
 // Reads PC lines: charge drawn from the pin's source up to the threshold (C,
@@ -144,6 +162,7 @@ std::map<std::string, std::vector<double>> read_levels(const std::string &output
                                                        const PinRoles &roles);
 
 std::string describe(const CellSetup &setup, const Point &point);
+std::string describe(const CellSetup &setup, std::size_t arc, bool output_rise, double slew, double load);
 
 // A number as the decks write it (%.9g), and a name as ngspice folds it.
 std::string deck_number(double value);

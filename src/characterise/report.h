@@ -11,9 +11,10 @@ namespace pecan {
 // Cores this process may run on (its CPU affinity), at least 1.
 int usable_cores();
 
-// reports/characterisation.md: side states swept and merged, cost per
-// transient of each cell in core-seconds, peak session memory, the wall time
-// of the run and every arc that stands for merged states.
+// reports/characterisation.md: side states swept, transients, centre points,
+// added row and column points and breakpoints of each cell, cost per
+// transient in core-seconds, peak session memory, the wall time of the run,
+// the grid's rule and every arc that stands for merged states.
 std::string cost_report(const std::vector<CellCost> &costs, const std::vector<MergedArc> &merged,
                         const std::string &command, double wall_seconds, const std::string &wall_label, int jobs);
 

@@ -1,14 +1,22 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
+#include <functional>
 #include <map>
+#include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
 
 #include "characterise/characterise.h"
 #include "characterise/decks.h"
+#include "support.h"
 
 namespace {
+
+namespace test_support = pecan::test_support;
 
 pecan::CellSetup small_setup() {
   pecan::CellSetup setup;
@@ -83,21 +91,66 @@ std::string section(const std::string &deck, const std::string &comment) {
   return deck.substr(start, end == std::string::npos ? std::string::npos : end - start);
 }
 
+// The PT and PC lines of a compact deck, every point and capacitance run
+// in the deck's own order, each point answered by `point` from its indices
+// and its transition (s) and load (F).
+using PointAnswer = std::function<std::string(std::size_t, bool, std::size_t, std::size_t, double, double)>;
+
+std::string answer_deck(const std::string &deck, const PointAnswer &point) {
+  std::string output;
+  std::string grid = section(deck, "* every arc and output edge over the whole grid");
+  if (!grid.empty()) {
+    DeckTables tables(grid);
+    for (int a = 0; a < tables.counts.at("arc"); ++a)
+      for (int rise = 1; rise >= 0; --rise)
+        for (int s = 0; s < tables.counts.at("si"); ++s)
+          for (int l = 0; l < tables.counts.at("li"); ++l)
+            output += point(a, rise == 1, s, l, tables.vectors.at("slews").at(s), tables.vectors.at("loads").at(l));
+  }
+  std::string listed = section(deck, "* listed points");
+  if (!listed.empty()) {
+    DeckTables tables(listed);
+    for (int p = 0; p < tables.counts.at("p"); ++p) {
+      auto s = static_cast<std::size_t>(tables.vectors.at("point_slew").at(p));
+      auto l = static_cast<std::size_t>(tables.vectors.at("point_load").at(p));
+      output += point(static_cast<std::size_t>(tables.vectors.at("point_arc").at(p)),
+                      tables.vectors.at("point_rise").at(p) == 1, s, l, tables.vectors.at("slews").at(s),
+                      tables.vectors.at("loads").at(l));
+    }
+  }
+  std::string caps = section(deck, "* capacitance runs");
+  if (!caps.empty()) {
+    DeckTables tables(caps);
+    int per_edge = tables.counts.at("si") * 2;
+    int runs = tables.counts.at("arc") * 2 * per_edge;
+    for (int run = 0; run < runs; ++run)
+      output += "PC c" + std::to_string(run) + ((run / per_edge) % 2 == 0 ? " charge=-3.6e-15\n" : " charge=3.6e-15\n");
+  }
+  return output;
+}
+
 // Answers every point and capacitance run of a compact deck, except the
-// listed points, which fail `failures` times before they pass.
+// listed points: an unfinished one misses its crossings `failures` times
+// before it passes, a broken one prints its crossings with a failed
+// end-of-run level, and a silent one prints nothing.
 struct FakeSpice {
   std::map<std::string, int> failures;
+  std::set<std::string> broken, silent;
   std::vector<std::string> decks;
 
   std::string answer(std::size_t arc, bool rise, std::size_t slew, std::size_t load) {
     std::string id = pecan::point_id(arc, rise, slew, load);
     std::string head = "PT arc=" + std::to_string(arc) + " rise=" + (rise ? "1" : "0") +
                        " slew=" + std::to_string(slew) + " load=" + std::to_string(load);
+    if (silent.count(id))
+      return "";
     if (failures.count(id) && failures[id] > 0) {
       --failures[id];
-      return head + " delay= first= second= tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
+      return head + " delay= first= second= tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n";
     }
-    return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
+    if (broken.count(id))
+      return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=-100 tend=1e-09\n";
+    return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n";
   }
 
   std::vector<pecan::RunResult> operator()(const std::vector<pecan::Job> &jobs) {
@@ -105,32 +158,10 @@ struct FakeSpice {
     for (const pecan::Job &job : jobs) {
       decks.push_back(job.deck_text);
       pecan::RunResult result;
-      std::string grid = section(job.deck_text, "* every arc and output edge over the whole grid");
-      if (!grid.empty()) {
-        DeckTables tables(grid);
-        for (int a = 0; a < tables.counts.at("arc"); ++a)
-          for (int rise = 1; rise >= 0; --rise)
-            for (int s = 0; s < tables.counts.at("si"); ++s)
-              for (int l = 0; l < tables.counts.at("li"); ++l)
-                result.output += answer(a, rise, s, l);
-      }
-      std::string listed = section(job.deck_text, "* listed points");
-      if (!listed.empty()) {
-        DeckTables tables(listed);
-        for (int p = 0; p < tables.counts.at("p"); ++p)
-          result.output += answer(static_cast<std::size_t>(tables.vectors.at("point_arc").at(p)),
-                                  tables.vectors.at("point_rise").at(p) == 1,
-                                  static_cast<std::size_t>(tables.vectors.at("point_slew").at(p)),
-                                  static_cast<std::size_t>(tables.vectors.at("point_load").at(p)));
-      }
-      std::string caps = section(job.deck_text, "* capacitance runs");
-      if (!caps.empty()) {
-        DeckTables tables(caps);
-        int per_edge = tables.counts.at("si") * 2;
-        int runs = tables.counts.at("arc") * 2 * per_edge;
-        for (int run = 0; run < runs; ++run)
-          result.output += "PC c" + std::to_string(run) + ((run / per_edge) % 2 == 0 ? " charge=-3.6e-15\n" : " charge=3.6e-15\n");
-      }
+      result.output = answer_deck(job.deck_text, [&](std::size_t arc, bool rise, std::size_t slew_index,
+                                                     std::size_t load_index, double, double) {
+        return answer(arc, rise, slew_index, load_index);
+      });
       results.push_back(result);
     }
     return results;
@@ -251,7 +282,7 @@ TEST(Decks, LongVectorsAreFilledInPieces) {
 TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
   pecan::CellSetup setup = small_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
-  const std::string tail = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n";
+  const std::string tail = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n";
   std::string output = "PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11" + tail +
                        "PT arc=0 rise=1 slew=0 load=1 delay= first=2e-11 second=4.5e-11" + tail +
                        "PT arc=0 rise=1 slew=1 load=0 delay=3e-11 first=nan second=4.5e-11" + tail +
@@ -284,16 +315,74 @@ TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
 
   // a supply measure that failed keeps its preset: 1 C, or -100 V
   const std::string good = "PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13";
-  for (const std::string &supply : {std::string(" charge=1 vstart=0 vend=1.2 tend=9.9e-10"), std::string(" charge=-2e-14 vstart=-100 vend=1.2 tend=9.9e-10"),
-                                    std::string(" charge=-2e-14 vstart=0 vend=-100 tend=9.9e-10"), std::string(" charge= vstart=0 vend=1.2 tend=9.9e-10"),
-                                    std::string(" vstart=0 vend=1.2 tend=9.9e-10")})
+  for (const std::string &supply : {std::string(" charge=1 vstart=0 vend=1.2 tend=1e-09"), std::string(" charge=-2e-14 vstart=-100 vend=1.2 tend=1e-09"),
+                                    std::string(" charge=-2e-14 vstart=0 vend=-100 tend=1e-09"), std::string(" charge= vstart=0 vend=1.2 tend=1e-09"),
+                                    std::string(" vstart=0 vend=1.2 tend=1e-09")})
     EXPECT_FALSE(pecan::read_points(good + supply + "\n", setup, points)["a0rs0l0"].ok) << supply;
+}
+
+TEST(Decks, MissedCrossingsAloneAreUnfinished) {
+  pecan::CellSetup setup = small_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  const std::string stop = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06";
+  std::string output = "PT arc=0 rise=1 slew=0 load=0 delay= first=2e-11 second=-1" + stop + " vend=0.7 tend=1e-09\n"
+                       "PT arc=0 rise=1 slew=0 load=1 delay=3e-11 first=2e-11 second=4.5e-11" + stop + " vend=nan tend=1e-09\n"
+                       "PT arc=0 rise=1 slew=1 load=0 delay= first=-1 second=-1" + stop + " vend=1.2 tend=4e-10\n"
+                       "PT arc=0 rise=1 slew=1 load=1 delay= first=-1 second=-1" + stop + " vend=1.2 tend=garbled\n";
+  auto results = pecan::read_points(output, setup, points);
+
+  // the output had not finished its swing: a longer run can cure it
+  EXPECT_FALSE(results["a0rs0l0"].ok);
+  EXPECT_TRUE(results["a0rs0l0"].unfinished);
+  EXPECT_NE(results["a0rs0l0"].fault.find("no delay, second crossing"), std::string::npos) << results["a0rs0l0"].fault;
+
+  // a garbled level, a run that ended short and a garbled end are not cured by a longer run
+  EXPECT_FALSE(results["a0rs0l1"].unfinished);
+  EXPECT_NE(results["a0rs0l1"].fault.find("vend garbled ('nan')"), std::string::npos) << results["a0rs0l1"].fault;
+  EXPECT_FALSE(results["a0rs1l0"].unfinished);
+  EXPECT_NE(results["a0rs1l0"].fault.find("short of its stop time"), std::string::npos) << results["a0rs1l0"].fault;
+  EXPECT_FALSE(results["a0rs1l1"].unfinished);
+  EXPECT_NE(results["a0rs1l1"].fault.find("tend garbled"), std::string::npos) << results["a0rs1l1"].fault;
+
+  // no line at all
+  EXPECT_FALSE(results["a0fs0l0"].unfinished);
+  EXPECT_EQ(results["a0fs0l0"].fault, "the session printed no PT line");
+}
+
+// A run counts as complete when its last point is within a step and the six
+// printed digits (1e-5 of the stop time) of the stop time: with 1 ns and
+// 0.5 ps that is 0.99949 ns.
+TEST(Decks, RunEndJustPastTheLimit) {
+  pecan::CellSetup setup = small_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  auto at = [&](const std::string &tend) {
+    return pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 "
+                              "charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=" + tend + "\n",
+                              setup, points)["a0rs0l0"];
+  };
+  EXPECT_TRUE(at("1e-09").ok);
+  EXPECT_NEAR(at("1e-09").window_end, 1e-9, 1e-21);
+  EXPECT_TRUE(at("9.995e-10").ok);
+  pecan::PointResult short_run = at("9.994e-10");
+  EXPECT_FALSE(short_run.ok);
+  EXPECT_FALSE(short_run.unfinished);
+  EXPECT_NE(short_run.fault.find("run ended at 9.994e-10 s, short of its stop time 1e-09 s"), std::string::npos)
+      << short_run.fault;
+}
+
+TEST(Decks, WindowEndsAtTheLastTimePoint) {
+  pecan::CellSetup setup = small_setup();
+  std::string lines = flat(pecan::grid_lines(setup));
+  EXPECT_NE(lines.find("let last = length(time) - 1\nlet tend = time[last]\nlet vend = v(y)[last]\n"),
+            std::string::npos)
+      << lines;
+  EXPECT_EQ(lines.find("at=$&tend"), std::string::npos) << lines;
 }
 
 TEST(Decks, SlewIsDividedByDerate) {
   pecan::CellSetup setup = small_setup();
   setup.header.slew_derate = 0.5;
-  auto results = pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=9.9e-10\n",
+  auto results = pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n",
                                     setup, pecan::sweep_points(setup));
   EXPECT_NEAR(results["a0rs0l0"].slew, 50e-12, 1e-20);
 }
@@ -391,14 +480,49 @@ TEST(Sweep, PointFailingFourTimesStopsTheCell) {
     EXPECT_NE(message.find("arc A->Y"), std::string::npos) << message;
     EXPECT_NE(message.find("output fall"), std::string::npos) << message;
     EXPECT_NE(message.find("load 0.0234 pF"), std::string::npos) << message;
+    EXPECT_NE(message.find("point a0fs1l1"), std::string::npos) << message;
+    EXPECT_NE(message.find("crossing by the stop time of 1e-09 s, still after 3 retries"), std::string::npos)
+        << message;
   }
+  EXPECT_EQ(spice.decks.size(), 4u);
+}
+
+TEST(Sweep, BrokenPointStopsWithoutARetry) {
+  pecan::CellSetup setup = small_setup();
+  FakeSpice spice;
+  spice.broken.insert("a0fs1l0");
+  test_support::expect_error([&] { pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice)); },
+                             {"sg13g2_inv_1 arc A->Y output fall, transition 0.0966 ns, load 0.001 pF",
+                              "point a0fs1l0", "vend off the rails (-100 V)", "cannot cure"});
+  EXPECT_EQ(spice.decks.size(), 1u);
+}
+
+TEST(Sweep, RetryThatComesBackBrokenStopsAtOnce) {
+  pecan::CellSetup setup = small_setup();
+  FakeSpice spice;
+  spice.failures["a0rs0l1"] = 1;
+  spice.broken.insert("a0rs0l1");
+  test_support::expect_error([&] { pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice)); },
+                             {"point a0rs0l1", "vend off the rails", "cannot cure"});
+  EXPECT_EQ(spice.decks.size(), 2u);
+}
+
+TEST(Sweep, PointWithoutALineStopsAtOnce) {
+  pecan::CellSetup setup = small_setup();
+  FakeSpice spice;
+  spice.silent.insert("a0rs1l1");
+  test_support::expect_error([&] { pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice)); },
+                             {"sg13g2_inv_1", "point a0rs1l1", "printed no PT line"});
+  EXPECT_EQ(spice.decks.size(), 1u);
 }
 
 TEST(Sweep, AssembledTablesPutEdgesInTheirTables) {
   pecan::CellSetup setup = small_setup();
   FakeSpice spice;
   auto outcomes = pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice));
-  pecan::CellData cell = pecan::assemble_cell(setup, outcomes[0], "!A", 3.6);
+  pecan::CellSamples samples = pecan::dense_samples(setup, outcomes[0]);
+  std::vector<pecan::PinArcs> pins = pecan::cell_arcs(setup, pecan::sample_tables(setup, samples));
+  pecan::CellData cell = pecan::assemble_cell(setup, samples, pins, "!A", 3.6);
   ASSERT_EQ(cell.outputs.size(), 1u);
   ASSERT_EQ(cell.outputs[0].timing.size(), 1u);
   EXPECT_DOUBLE_EQ(cell.outputs[0].timing[0].cell_rise.at(1, 1), 3e-11);
@@ -406,6 +530,132 @@ TEST(Sweep, AssembledTablesPutEdgesInTheirTables) {
   ASSERT_EQ(cell.inputs.size(), 1u);
   // 3.6 fC up to the 50% threshold of 1.2 V
   EXPECT_NEAR(cell.inputs[0].capacitance, 6.0e-15, 1e-21);
+}
+
+// Answers every PT line from the point's own transition and load in the deck: the
+// output rise delay is `rise_delay` of the transition (s) and load (F), the
+// fall delay and both slews are flat. Points for which `garbled` holds print
+// a delay that is not a number. Capacitance runs get a fixed charge.
+struct ShapedSpice {
+  explicit ShapedSpice(std::function<double(double, double)> delay) : rise_delay(std::move(delay)) {}
+
+  std::function<double(double, double)> rise_delay;
+  std::function<bool(double, double)> garbled = [](double, double) { return false; };
+  std::vector<std::string> decks;
+
+  std::vector<pecan::RunResult> operator()(const std::vector<pecan::Job> &jobs) {
+    std::vector<pecan::RunResult> results;
+    for (const pecan::Job &job : jobs) {
+      decks.push_back(job.deck_text);
+      pecan::RunResult result;
+      result.output = answer_deck(job.deck_text, [&](std::size_t arc, bool rise, std::size_t slew_index,
+                                                     std::size_t load_index, double slew, double load) {
+        std::ostringstream delay;
+        delay.precision(12);
+        if (garbled(slew, load))
+          delay << "garbage";
+        else
+          delay << (rise ? rise_delay(slew, load) : 30e-12);
+        return "PT arc=" + std::to_string(arc) + " rise=" + (rise ? "1" : "0") + " slew=" +
+               std::to_string(slew_index) + " load=" + std::to_string(load_index) + " delay=" + delay.str() +
+               " first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 "
+               "tend=1e-09\n";
+      });
+      results.push_back(result);
+    }
+    return results;
+  }
+};
+
+// A plane of about 100 ps over the small grid (18.6 and 96.6 ps, 1 and
+// 23.4 fF), and a bump that is zero on the grid's lines and at its centre
+// misses the plane by `share` of the 2.5% limit.
+double small_plane(double slew, double load) { return 100e-12 + 0.1 * slew + 0.5e-12 * load * 1e15; }
+
+std::function<double(double, double)> small_bump(double share) {
+  return [share](double slew, double load) {
+    double along_slew = (slew - 18.6e-12) / 78e-12, along_load = (load - 1e-15) / 22.4e-15;
+    double shape = along_slew > 0 && along_slew < 1 && along_load > 0 && along_load < 1
+                       ? std::sin(M_PI * along_slew) * std::sin(M_PI * along_load)
+                       : 0.0;
+    double centre = small_plane(57.6e-12, 12.2e-15);
+    return small_plane(slew, load) + shape * 0.025 * share * centre / (1 - 0.025 * share);
+  };
+}
+
+std::vector<pecan::CellSamples> dense_run(const pecan::CellSetup &setup, ShapedSpice &spice) {
+  auto outcomes = pecan::sweep_cells({setup}, sweep_template, {"* header"}, std::ref(spice));
+  return {pecan::dense_samples(setup, outcomes[0])};
+}
+
+TEST(CentreRounds, MissAtTheCentreGetsABreakpointThere) {
+  pecan::CellSetup setup = small_setup();
+  ShapedSpice spice(small_bump(1.5));
+  std::vector<pecan::CellSamples> samples = dense_run(setup, spice);
+  auto arcs = pecan::centre_rounds({setup}, samples, sweep_template, {"* header"}, std::ref(spice));
+
+  const pecan::Table &rise = arcs[0][0].arcs[0].cell_rise;
+  ASSERT_EQ(rise.rows(), 3u);
+  ASSERT_EQ(rise.cols(), 3u);
+  EXPECT_NEAR(rise.index_1[1], 57.6e-12, 1e-20);
+  EXPECT_NEAR(rise.index_2[1], 12.2e-15, 1e-23);
+  // the centre is a simulated vertex now, not an interpolated one
+  EXPECT_NEAR(rise.at(1, 1), small_bump(1.5)(57.6e-12, 12.2e-15), 1e-15);
+  EXPECT_EQ(arcs[0][0].arcs[0].cell_fall.rows(), 2u);
+
+  // one centre per edge, then the new row and column of the rise edge, then
+  // the four quarter centres, which pass
+  EXPECT_EQ(samples[0].centre_points, 6);
+  EXPECT_EQ(samples[0].added_points, 4);
+  EXPECT_EQ(samples[0].added_breakpoints, 2);
+  EXPECT_EQ(samples[0].centre_rounds, 1);
+  // the new points run with a fixed stop time and step from their neighbours
+  ASSERT_EQ(spice.decks.size(), 4u);
+  EXPECT_NE(spice.decks[1].find("let tstop = "), std::string::npos);
+  EXPECT_EQ(spice.decks[1].find("tend_prev"), std::string::npos);
+}
+
+TEST(CentreRounds, CentreJustInsideTheLimitAddsNothing) {
+  pecan::CellSetup setup = small_setup();
+  ShapedSpice spice(small_bump(0.99));
+  std::vector<pecan::CellSamples> samples = dense_run(setup, spice);
+  auto arcs = pecan::centre_rounds({setup}, samples, sweep_template, {"* header"}, std::ref(spice));
+  EXPECT_EQ(arcs[0][0].arcs[0].cell_rise.rows(), 2u);
+  EXPECT_EQ(arcs[0][0].arcs[0].cell_rise.cols(), 2u);
+  EXPECT_EQ(samples[0].centre_points, 2);
+  EXPECT_EQ(samples[0].added_points, 0);
+  EXPECT_EQ(samples[0].centre_rounds, 0);
+}
+
+TEST(CentreRounds, TableStillMissingAfterTheLastRoundStopsTheCell) {
+  pecan::CellSetup setup = small_setup();
+  ShapedSpice spice(small_bump(1.5));
+  std::vector<pecan::CellSamples> samples = dense_run(setup, spice);
+  try {
+    pecan::centre_rounds({setup}, samples, sweep_template, {"* header"}, std::ref(spice), 0);
+    FAIL() << "a table that misses at its centre was written";
+  } catch (const std::runtime_error &error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("sg13g2_inv_1 arc A->Y cell_rise still misses"), std::string::npos) << message;
+    EXPECT_NE(message.find("0.0576 ns"), std::string::npos) << message;
+  }
+}
+
+TEST(CentreRounds, MissingOrGarbledCentreMeasurementFails) {
+  pecan::CellSetup setup = small_setup();
+  ShapedSpice spice(small_bump(0.5));
+  std::vector<pecan::CellSamples> samples = dense_run(setup, spice);
+  // every centre prints a delay that is not a number, which no longer run cures, so it is not retried
+  spice.garbled = [](double slew, double) { return slew > 20e-12 && slew < 90e-12; };
+  try {
+    pecan::centre_rounds({setup}, samples, sweep_template, {"* header"}, std::ref(spice));
+    FAIL() << "a garbled centre gave a value";
+  } catch (const std::runtime_error &error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("sg13g2_inv_1 arc A->Y"), std::string::npos) << message;
+    EXPECT_NE(message.find("transition 0.0576 ns"), std::string::npos) << message;
+  }
+  EXPECT_EQ(spice.decks.size(), 2u);
 }
 
 TEST(Levels, MissingLevelFails) {
