@@ -16,6 +16,13 @@ vss VSS 0 0
 cload {{output}} 0 1f
 xdut {{ports}} {{cell}}
 
+* marker sources: their corners force time points over the input ramp and
+* the expected output edge, and they drive nothing but their own resistors
+vmark_ramp mark_ramp 0 pwl(0 0 1 0)
+rmark_ramp mark_ramp 0 1meg
+vmark_edge mark_edge 0 pwl(0 0 1 0)
+rmark_edge mark_edge 0 1meg
+
 .control
 set noaskquit
 let tend_prev = 0
@@ -28,6 +35,22 @@ let tend_first = 0
 let slew_first = 0
 let tstop = 0
 let tmax = 0
+let tend_first2 = 0
+let ramp_first = 0
+let ramp_first2 = 0
+let tend_est = 0
+let margin = 0
+let fine = 0
+let coarse = 0
+let edge_begin = 0
+let edge_end = 0
+let pad = 0
+let mark_step = 0
+let mark_count = 0
+let marks = vector(4) * 0
+let k = 0
+let attempt = 0
+let inside = 0
 {{points}}
 quit
 .endc

@@ -43,6 +43,15 @@ bool worth_retrying(const CellSetup &setup, const Point &point, const PointResul
   return true;
 }
 
+// Transients a session ran for its points, each rerun of a missed edge
+// included; a point that printed nothing counts once.
+long transients_of(const std::map<std::string, PointResult> &points) {
+  long count = 0;
+  for (const auto &[id, result] : points)
+    count += std::max(result.runs, 1);
+  return count;
+}
+
 // The control lines of a session: the whole grid, chained, or the listed
 // points at their own stop time and step; capacitance runs follow either.
 std::vector<SweepOutcome> run_sweeps(const std::vector<CellSetup> &setups,
@@ -71,6 +80,7 @@ std::vector<SweepOutcome> run_sweeps(const std::vector<CellSetup> &setups,
   for (std::size_t c = 0; c < setups.size(); ++c) {
     outcomes[c].runs.push_back(results.at(c));
     outcomes[c].points = read_points(results.at(c).output, setups[c], points[c]);
+    outcomes[c].transients += transients_of(outcomes[c].points);
     outcomes[c].charges = read_caps(results.at(c).output, setups[c].cell, cap_runs(setups[c]));
     for (const Point &point : points[c])
       if (worth_retrying(setups[c], point, outcomes[c].points[point.id]))
@@ -106,6 +116,7 @@ std::vector<SweepOutcome> run_sweeps(const std::vector<CellSetup> &setups,
       std::size_t c = owner[k];
       outcomes[c].runs.push_back(results.at(k));
       std::map<std::string, PointResult> again = read_points(results.at(k).output, setups[c], pending[c]);
+      outcomes[c].transients += transients_of(again);
       std::vector<Point> still;
       for (const Point &point : pending[c]) {
         outcomes[c].points[point.id] = again[point.id];
@@ -475,6 +486,7 @@ CellSamples dense_samples(const CellSetup &setup, const SweepOutcome &outcome) {
   samples.charges = outcome.charges;
   samples.runs = outcome.runs;
   samples.retried_points = outcome.retried_points;
+  samples.transients = outcome.transients;
   return samples;
 }
 
@@ -552,16 +564,17 @@ Wanted wanted_point(const CellSetup &setup, const CellSamples &samples, const Ed
   std::size_t i = lower(axes.slews, key.slew), j = lower(axes.loads, key.load);
   double along_slew = (key.slew - axes.slews[i]) / (axes.slews[i + 1] - axes.slews[i]);
   double along_load = (key.load - axes.loads[j]) / (axes.loads[j + 1] - axes.loads[j]);
-  double settle = 0, output_slew = 0;
+  double settle = 0, output_slew = 0, edge_settle = 0;
   for (std::size_t di : {0, 1})
     for (std::size_t dj : {0, 1}) {
       const PointResult &corner =
           sample_at(setup, samples, key.arc, key.output_rise, axes.slews[i + di], axes.loads[j + dj]);
       double weight = (di ? along_slew : 1 - along_slew) * (dj ? along_load : 1 - along_load);
       settle = std::max(settle, corner.second_crossing - input_delay);
+      edge_settle += weight * (corner.second_crossing - input_delay);
       output_slew += weight * corner.slew * setup.header.slew_derate;
     }
-  return {key, run_limits(setup, key.arc, key.output_rise, key.slew, settle, output_slew)};
+  return {key, run_limits(setup, key.arc, key.output_rise, key.slew, settle, output_slew, edge_settle)};
 }
 
 // One session per cell for its wanted points, all cells' sessions run
@@ -599,6 +612,8 @@ void simulate(const std::vector<CellSetup> &setups, std::vector<CellSamples> &sa
                  std::to_string(point.slew_index) + "l" + std::to_string(point.load_index);
       point.tstop = want.limits.tstop;
       point.tmax = want.limits.tmax;
+      point.settle = want.limits.settle;
+      point.output_slew = want.limits.output_slew;
       list.push_back(point);
       list_keys.push_back(key);
     }
@@ -618,6 +633,7 @@ void simulate(const std::vector<CellSetup> &setups, std::vector<CellSamples> &sa
       cell.points[keys[k][p]] = outcomes[k].points.at(points[k][p].id);
     cell.*count += static_cast<long>(points[k].size());
     cell.retried_points += outcomes[k].retried_points;
+    cell.transients += outcomes[k].transients;
     cell.runs.insert(cell.runs.end(), outcomes[k].runs.begin(), outcomes[k].runs.end());
   }
 }
@@ -1073,20 +1089,19 @@ CharResult characterise(const CharOptions &options) {
     cost.added_breakpoints = samples[c].added_breakpoints;
     cost.centre_rounds = samples[c].centre_rounds;
     std::vector<RunResult> runs = samples[c].runs;
-    long probe_points = 0;
+    long probe_transients = 0;
     for (std::size_t p = 0; p < probes.size(); ++p)
       if (probe_owner[p] == c) {
         runs.insert(runs.end(), probe_outcomes[p].runs.begin(), probe_outcomes[p].runs.end());
         cost.retried_points += probe_outcomes[p].retried_points;
-        probe_points += static_cast<long>(sweep_points(probes[p]).size());
+        probe_transients += probe_outcomes[p].transients;
       }
     for (const RunResult &run : runs) {
       cost.cpu_seconds += run.cpu_seconds;
       cost.peak_rss_kb = std::max(cost.peak_rss_kb, run.peak_rss_kb);
       cost.cached = cost.cached || run.cached;
     }
-    cost.transients = static_cast<long>(sweep_points(setups[c]).size() + cap_runs(setups[c]).size()) + probe_points +
-                      cost.centre_points + cost.added_points + cost.retried_points;
+    cost.transients = samples[c].transients + probe_transients + static_cast<long>(cap_runs(setups[c]).size());
     result.costs.push_back(cost);
 
     for (const ArcSweep &arc : setups[c].arcs) {

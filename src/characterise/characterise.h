@@ -90,6 +90,7 @@ struct SweepOutcome {
   std::map<std::string, double> charges;
   std::vector<RunResult> runs;
   int retried_points = 0;
+  long transients = 0;       // over every session, reruns of a missed edge and retries included
 };
 // All cells' main sessions go to the runner together, then each retry round
 // together, so that the pool stays full. label, if any, follows the cell's
@@ -129,6 +130,7 @@ struct CellSamples {
   std::map<std::string, double> charges;
   std::vector<RunResult> runs;
   int retried_points = 0;
+  long transients = 0;       // of the sweep points, centre points and added points
   long centre_points = 0, added_points = 0, added_breakpoints = 0;
   int centre_rounds = 0;
 };

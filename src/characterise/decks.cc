@@ -34,6 +34,18 @@ std::string source_name(const std::string &pin) { return "vpin_" + lower(pin); }
 constexpr double first_point_ohms = 10e3;
 constexpr double step_fraction = 20;
 constexpr double step_floor = 0.05e-12;
+// The coarse step is this share of the run, and a marker corner falls every
+// marker_steps fine steps.
+constexpr double coarse_steps = 40;
+constexpr double marker_steps = 4;
+// Expected error of an edge estimate, as a share of its time to the second
+// slew threshold: extrapolated along a row in load, and taken from the row
+// before or from the first load.
+constexpr double load_margin = 0.03;
+constexpr double row_margin = 0.1;
+// A run whose slew crossings fall outside the marked edge is run again with
+// the edge taken from that run, at most this many runs in all.
+constexpr int edge_runs = 3;
 
 double output_threshold(const KitHeader &h, bool rise) { return rise ? h.output_threshold_rise : h.output_threshold_fall; }
 double input_threshold(const KitHeader &h, bool rise) { return rise ? h.input_threshold_rise : h.input_threshold_fall; }
@@ -118,13 +130,15 @@ std::vector<Point> sweep_points(const CellSetup &setup) {
 }
 
 RunLimits run_limits(const CellSetup &setup, std::size_t arc, bool output_rise, double slew, double settle,
-                     double output_slew) {
+                     double output_slew, double edge_settle) {
   if (!(settle > 0) || !(output_slew > 0))
     throw std::runtime_error(setup.cell + ": no settling time or output slew to run a point on its own from");
   double ramp = full_ramp(setup.header, slew, input_rises(setup.arcs.at(arc), output_rise));
   RunLimits limits;
   limits.tstop = input_delay + ramp + 2 * settle;
   limits.tmax = std::max(step_floor, std::min(ramp, output_slew) / step_fraction);
+  limits.settle = edge_settle;
+  limits.output_slew = output_slew;
   return limits;
 }
 
@@ -290,49 +304,118 @@ std::string drive_lines(const CellSetup &setup) {
 // Edge of the related input from the output edge and the arc's sense.
 const char *input_edge_lines = "let in_rise = out_rise\nif arc_positive[arc] = 0\n  let in_rise = 1 - out_rise\nend\n";
 
-// Stop time and step of a grid point from its neighbours, as the chain of a
-// row runs: the first point of a sweep from an assumed weak driver, the first
-// load of a later row from the row before, the second load from the first,
-// and every further load by extrapolating the last two linearly in load.
+// Stop time and edge estimate of a grid point from its neighbours, as the
+// chain of a row runs: the first point of a sweep from an assumed weak
+// driver, the first load of a later row from the first loads of the rows
+// before, extrapolated in ramp, the second load from the first, and every
+// further load by extrapolating the last two linearly in load. The estimate
+// is the time from the start of the input edge to the output's second slew
+// threshold (tend_est) and the output slew (slew_est); zero where there is
+// none. margin is its expected error as a share of tend_est.
 std::string chained_stop_lines() {
   std::ostringstream out;
   out << "let start = " << num(input_delay) << " + ramp\n"
+      << "let tend_est = 0\nlet slew_est = 0\n"
       << "if li = 0\n"
       << "  if si = 0\n"
       << "    let estimate = " << num(first_point_ohms) << " * cap\n"
       << "    let tstop = start + 10 * estimate\n"
-      << "    let tmax = ramp\n"
-      << "    if estimate < ramp\n      let tmax = estimate\n    end\n"
-      << "    let tmax = tmax / " << num(step_fraction) << "\n"
+      << "    let slew_est = estimate\n"
       << "  else\n"
       << "    let tstop = start + 3 * tend_first\n"
       << "    let slew_est = slew_first\n"
+      << "    let tend_est = tend_first + 0.5 * (ramp - ramp_first)\n"
+      << "    if si > 1\n"
+      << "      let slope = (tend_first - tend_first2) / (ramp_first - ramp_first2)\n"
+      << "      if slope < 0\n        let slope = 0\n      end\n"
+      << "      let tend_est = tend_first + slope * (ramp - ramp_first)\n"
+      << "    end\n"
+      << "    let margin = " << num(row_margin) << "\n"
       << "  end\n"
       << "else\n"
       << "  let load_step = cap - loads[li - 1]\n"
       << "  if li = 1\n"
-      << "    let tstop = start + 2 * (tend_prev + " << num(first_point_ohms) << " * load_step)\n"
+      << "    let tend_est = tend_prev + " << num(first_point_ohms) << " * load_step\n"
       << "    let slew_est = slew_prev\n"
+      << "    let margin = " << num(row_margin) << "\n"
       << "  else\n"
       << "    let last_step = loads[li - 1] - loads[li - 2]\n"
       << "    let slope = (tend_prev - tend_prev2) / last_step\n"
       << "    if slope < 0\n      let slope = 0\n    end\n"
-      << "    let tstop = start + 2 * (tend_prev + slope * load_step)\n"
+      << "    let tend_est = tend_prev + slope * load_step\n"
       << "    let slope = (slew_prev - slew_prev2) / last_step\n"
       << "    if slope < 0\n      let slope = 0\n    end\n"
       << "    let slew_est = slew_prev + slope * load_step\n"
+      << "    let margin = " << num(load_margin) << "\n"
       << "  end\n"
+      << "  let tstop = start + 2 * tend_est\n"
       << "end\n"
-      << "if li + si > 0\n"
-      << "  let tmax = ramp / " << num(step_fraction) << "\n"
-      << "  if slew_est > 0\n    if slew_est / " << num(step_fraction) << " < tmax\n"
-      << "      let tmax = slew_est / " << num(step_fraction) << "\n    end\n  end\n"
-      << "end\n"
-      << "if tmax < " << num(step_floor) << "\n  let tmax = " << num(step_floor) << "\nend\n";
+      << "if si + li = 0\n  let tend_est = 0\nend\n";
   return out.str();
 }
 
-// The transient of one point, its measures and its PT line.
+// The step of one run. The step is held to a share of the shorter of the
+// ramp and the output slew only where the input or the output moves, and is
+// left to ngspice's own control, up to a share of the run, elsewhere. Time
+// points are forced there by the corners of two marker sources, which carry
+// no current: over the input ramp, and over the expected output edge, from a
+// slew and a margin before its first slew threshold to a margin after its
+// second. ngspice cuts its step at every corner and doubles it from a tenth
+// of the gap, so a corner every four fine steps gives about that step. A
+// point without an edge estimate runs at the fine step throughout, as does a
+// run too short for the coarse step to matter.
+std::string fine_step_lines() {
+  std::ostringstream out;
+  out << "let fine = ramp\n"
+      << "if slew_est > 0\n  if slew_est < fine\n    let fine = slew_est\n  end\nend\n"
+      << "let fine = fine / " << num(step_fraction) << "\n"
+      << "if fine < " << num(step_floor) << "\n  let fine = " << num(step_floor) << "\nend\n";
+  return out.str();
+}
+
+std::string step_lines() {
+  std::ostringstream out;
+  out << "let coarse = tstop / " << num(coarse_steps) << "\n"
+      << "let tmax = fine\nlet edge_begin = 0\nlet edge_end = tstop * 2\n"
+      << "alter @vmark_ramp[pwl] = [ 0 0 1 0 ]\nalter @vmark_edge[pwl] = [ 0 0 1 0 ]\n"
+      << "if fine < coarse\n  if tend_est > 0\n    if slew_est > 0\n"
+      << "      let tmax = coarse\n"
+      // the ramp's own corners start and end it, so three corners between
+      << "      if ramp / " << num(step_fraction) << " < coarse\n"
+      << "        let marks = vector(10) * 0\n"
+      << "        let marks[2] = " << num(input_delay) << " + ramp / 4\n"
+      << "        let marks[4] = " << num(input_delay) << " + ramp / 2\n"
+      << "        let marks[6] = " << num(input_delay) << " + 3 * ramp / 4\n"
+      << "        let marks[8] = tstop * 2\n"
+      << "        alter @vmark_ramp[pwl] = marks\n"
+      << "      end\n"
+      << "      if slew_est / " << num(step_fraction) << " < coarse\n"
+      << "        let pad = slew_est + margin * tend_est\n"
+      << "        let edge_begin = " << num(input_delay) << " + tend_est - slew_est - pad\n"
+      << "        if edge_begin < " << num(input_delay) << "\n"
+      << "          let edge_begin = " << num(input_delay) << "\n        end\n"
+      << "        let edge_end = " << num(input_delay) << " + tend_est + pad\n"
+      << "        let mark_step = " << num(marker_steps) << " * slew_est / " << num(step_fraction) << "\n"
+      << "        let mark_count = floor((edge_end - edge_begin) / mark_step) + 1\n"
+      << "        let marks = vector(2 * mark_count + 4) * 0\n"
+      << "        let k = 0\n"
+      << "        while k < mark_count\n"
+      << "          let marks[2 * k + 2] = edge_begin + k * mark_step\n"
+      << "          let k = k + 1\n"
+      << "        end\n"
+      << "        let edge_end = edge_begin + (mark_count - 1) * mark_step\n"
+      << "        let marks[2 * mark_count + 2] = edge_end + tstop\n"
+      << "        alter @vmark_edge[pwl] = marks\n"
+      << "      end\n"
+      << "    end\n  end\nend\n";
+  return out.str();
+}
+
+// The transient of one point, its measures and its PT line. A run whose
+// slew crossings fall outside the marked edge is run again with the edge
+// taken from that run's crossings, up to edge_runs runs in all; the PT line
+// says how many runs it took and whether the last one held its crossings
+// inside the marked edge.
 std::string measure_lines(const CellSetup &setup) {
   const KitHeader &h = setup.header;
   const double vdd = setup.corner.vdd;
@@ -346,13 +429,28 @@ std::string measure_lines(const CellSetup &setup) {
       << "\nelse\n  set out_dir = fall\n  set vout = " << num(output_threshold(h, false) * vdd) << "\n"
       << "  set first_v = " << num(h.slew_upper_fall * vdd) << "\n  set second_v = " << num(h.slew_lower_fall * vdd)
       << "\nend\n";
-  out << "tran $&tmax $&tstop 0 $&tmax\n";
+
+  std::ostringstream run;
+  run << step_lines();
+  run << "tran $&tmax $&tstop 0 $&tmax\n";
   // a crossing that is not found leaves this -1, and a delay that is not
   // found prints nothing, both of which the reader refuses
-  out << "let ts1 = -1\nlet ts2 = -1\n";
-  out << "meas tran dly trig v($related) val=$vin $in_dir=1 targ v(" << node << ") val=$vout $out_dir=1\n";
-  out << "meas tran ts1 when v(" << node << ")=$first_v $out_dir=1\n";
-  out << "meas tran ts2 when v(" << node << ")=$second_v $out_dir=1\n";
+  run << "let ts1 = -1\nlet ts2 = -1\n";
+  run << "meas tran dly trig v($related) val=$vin $in_dir=1 targ v(" << node << ") val=$vout $out_dir=1\n";
+  run << "meas tran ts1 when v(" << node << ")=$first_v $out_dir=1\n";
+  run << "meas tran ts2 when v(" << node << ")=$second_v $out_dir=1\n";
+  run << "let attempt = attempt + 1\nlet inside = 1\n";
+  run << "if ts1 > 0\n  if ts2 > ts1\n"
+      << "    if ts1 < edge_begin\n      let inside = 0\n    end\n"
+      << "    if ts2 > edge_end\n      let inside = 0\n    end\n"
+      << "  end\nend\n";
+  run << "if inside = 1\n  break\nend\n";
+  run << "if attempt < " << edge_runs << "\n"
+      << "  let tend_est = ts2 - " << num(input_delay) << "\n  let slew_est = ts2 - ts1\n"
+      << "  let margin = " << num(load_margin) << "\n"
+      << "  destroy all\n  setplot const\nend\n";
+  out << "let attempt = 0\nwhile attempt < " << edge_runs << "\n" << indent(run.str(), 1) << "end\n";
+
   // supply charge and output level over the window, for the internal energy
   // The window ends at the last time point, taken by index. A find at a time
   // passed through $& can fall outside the run, because $& prints six digits
@@ -364,7 +462,8 @@ std::string measure_lines(const CellSetup &setup) {
   out << "meas tran qdd integ i(vdd) from=" << num(input_delay) << " to=$&tend\n";
   out << "meas tran vbeg find v(" << node << ") at=" << num(input_delay) << "\n";
   out << "echo \"PT arc=$&arc rise=$&out_rise slew=$&si load=$&li delay=$&dly first=$&ts1 second=$&ts2"
-         " tstop=$&tstop tmax=$&tmax charge=$&qdd vstart=$&vbeg vend=$&vend tend=$&tend\"\n";
+         " tstop=$&tstop tmax=$&fine charge=$&qdd vstart=$&vbeg vend=$&vend tend=$&tend runs=$&attempt"
+         " inside=$&inside\"\n";
   return out.str();
 }
 
@@ -377,7 +476,8 @@ std::string chain_lines() {
       << "    let tend_prev = ts2 - " << num(input_delay) << "\n    let slew_prev = ts2 - ts1\n"
       << "  else\n    let tend_prev = tstop - " << num(input_delay) << "\n  end\n"
       << "else\n  let tend_prev = tstop - " << num(input_delay) << "\nend\n"
-      << "if li = 0\n  let tend_first = tend_prev\n  let slew_first = slew_prev\nend\n";
+      << "if li = 0\n  let tend_first2 = tend_first\n  let ramp_first2 = ramp_first\n"
+      << "  let tend_first = tend_prev\n  let slew_first = slew_prev\n  let ramp_first = ramp\nend\n";
   return out.str();
 }
 
@@ -390,7 +490,8 @@ std::string grid_lines(const CellSetup &setup) {
     return "";
   std::string body = input_edge_lines;
   body += "let ramp_index = slews[si]\nlet cap = loads[li]\nalter cload = cap\n";
-  body += drive_lines(setup) + chained_stop_lines() + measure_lines(setup) + chain_lines() + next_plot_lines;
+  body += drive_lines(setup) + chained_stop_lines() + fine_step_lines() + measure_lines(setup) + chain_lines() +
+          next_plot_lines;
   body += "let li = li + 1\n";
 
   std::string out = arc_table(setup, setup.arcs);
@@ -411,7 +512,7 @@ std::string grid_lines(const CellSetup &setup) {
 std::string point_lines(const CellSetup &setup, const std::vector<Point> &points) {
   if (points.empty())
     return "";
-  std::vector<double> arcs, rises, slews, loads, stops, steps;
+  std::vector<double> arcs, rises, slews, loads, stops, steps, settles, edge_slews;
   for (const Point &point : points) {
     if (!point.tstop || !point.tmax)
       throw std::runtime_error(describe(setup, point) + ": a listed point needs its own stop time and step");
@@ -421,13 +522,16 @@ std::string point_lines(const CellSetup &setup, const std::vector<Point> &points
     loads.push_back(static_cast<double>(point.load_index));
     stops.push_back(*point.tstop);
     steps.push_back(*point.tmax);
+    settles.push_back(point.settle);
+    edge_slews.push_back(point.output_slew);
   }
   std::string body = "let arc = point_arc[p]\nlet out_rise = point_rise[p]\nlet si = point_slew[p]\n"
                      "let li = point_load[p]\n";
   body += input_edge_lines;
   body += "let ramp_index = slews[si]\nlet cap = loads[li]\nalter cload = cap\n";
   body += drive_lines(setup);
-  body += "let tstop = point_tstop[p]\nlet tmax = point_tmax[p]\n";
+  body += "let tstop = point_tstop[p]\nlet fine = point_tmax[p]\nlet tend_est = point_settle[p]\n"
+          "let slew_est = point_edge_slew[p]\nlet margin = " + num(row_margin) + "\n";
   body += measure_lines(setup) + next_plot_lines + "let p = p + 1\n";
 
   std::string out = arc_table(setup, setup.arcs);
@@ -440,6 +544,8 @@ std::string point_lines(const CellSetup &setup, const std::vector<Point> &points
   out += vector_lines("point_load", loads);
   out += vector_lines("point_tstop", stops);
   out += vector_lines("point_tmax", steps);
+  out += vector_lines("point_settle", settles);
+  out += vector_lines("point_edge_slew", edge_slews);
   out += "let p = 0\nwhile p < " + count(points) + "\n" + indent(body, 1) + "end\n";
   return out;
 }
@@ -462,6 +568,7 @@ std::string cap_lines(const CellSetup &setup) {
   swing << "end\n";
 
   std::string body = "let ramp_index = cap_slews[si]\nlet cap = cap_loads[li]\nalter cload = cap\n";
+  body += "alter @vmark_ramp[pwl] = [ 0 0 1 0 ]\nalter @vmark_edge[pwl] = [ 0 0 1 0 ]\n";
   body += drive_lines(setup) + swing.str();
   body += "let cap_step = ramp / " + num(2 * step_fraction) + "\nlet cap_stop = " + num(input_delay) + " + ramp\n";
   body += "tran $&cap_step $&cap_stop 0 $&cap_step\n";
@@ -619,6 +726,18 @@ std::map<std::string, PointResult> read_points(const std::string &output, const 
     bool second = crossing("second", ts2);
     if (delay && first && second && !(ts1 > 0 && ts2 > ts1))
       faults.push_back("slew crossings out of order (first=" + num(ts1) + " second=" + num(ts2) + ")");
+
+    // runs of the point, and whether the last held its crossings inside the marked edge
+    double runs = 0, inside = 0;
+    if (number("runs", runs)) {
+      if (!(runs >= 1 && runs <= edge_runs && runs == std::floor(runs)))
+        faults.push_back("run count " + num(runs) + " is not 1 to " + std::to_string(edge_runs));
+      else
+        result.runs = static_cast<int>(runs);
+    }
+    if (number("inside", inside) && inside != 1)
+      faults.push_back(inside == 0 ? "slew crossings outside the marked output edge after " + num(runs) + " runs"
+                                   : "inside flag " + num(inside) + " is not 0 or 1");
 
     // supply charge and output levels; the presets (1 C, -100 V) stand where a measure failed
     double vdd = setup.corner.vdd;

@@ -60,8 +60,11 @@ struct Point {
   std::size_t arc = 0;
   bool output_rise = false;
   std::size_t slew_index = 0, load_index = 0;
-  // a retry runs with a fixed stop time and step
+  // a listed point runs with a fixed stop time and fine step; its output
+  // edge is expected `settle` after the start of the input edge (the second
+  // slew threshold) with a slew of `output_slew`, or nowhere known for zero
   std::optional<double> tstop, tmax;
+  double settle = 0, output_slew = 0;
 };
 
 struct PointResult {
@@ -76,6 +79,7 @@ struct PointResult {
   double out_start = 0, out_end = 0;   // V, the output at those two times
   double window_end = 0;        // s, the last time point of the run
   double second_crossing = 0;   // s, the output at its second slew threshold
+  int runs = 0;                 // transients the point took, reruns of a missed edge included
 };
 
 // One input capacitance run: the charge drawn from the pin's source from the
@@ -101,15 +105,18 @@ std::string point_id(std::size_t arc, bool output_rise, std::size_t slew_index, 
 // Every arc and edge over the whole grid, in the order the grid lines run them.
 std::vector<Point> sweep_points(const CellSetup &setup);
 
-// Stop time and step of a point run on its own, outside a sweep's chain:
-// the ramp plus twice `settle` (the time from the start of the input edge to
-// the output's second slew threshold), and the sweep's share of the shorter
-// of the ramp and `output_slew` (threshold to threshold, before derating).
+// Stop time and fine step of a point run on its own, outside a sweep's
+// chain: the ramp plus twice `settle` (the latest time expected from the
+// start of the input edge to the output's second slew threshold), and the
+// sweep's share of the shorter of the ramp and `output_slew` (threshold to
+// threshold, before derating). `edge_settle`, the best estimate of that
+// time, and `output_slew` place the marked edge; zero marks none.
 struct RunLimits {
   double tstop = 0, tmax = 0;
+  double settle = 0, output_slew = 0;
 };
 RunLimits run_limits(const CellSetup &setup, std::size_t arc, bool output_rise, double slew, double settle,
-                     double output_slew);
+                     double output_slew, double edge_settle = 0);
 
 // Every side state of cap_states (or arcs) and input edge, at each transition
 // of the template's axis, with the output at the smallest and at the middle
