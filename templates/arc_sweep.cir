@@ -50,7 +50,9 @@ let mark_count = 0
 let marks = vector(4) * 0
 let k = 0
 let attempt = 0
-let inside = 0
+let resolved = 0
+let edge_step = 0
+let marked = 0
 {{points}}
 quit
 .endc

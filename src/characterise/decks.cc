@@ -43,9 +43,11 @@ constexpr double marker_steps = 4;
 // before or from the first load.
 constexpr double load_margin = 0.03;
 constexpr double row_margin = 0.1;
-// A run whose slew crossings fall outside the marked edge is run again with
-// the edge taken from that run, at most this many runs in all.
+// A run whose output edge was not resolved is run again, at most this many
+// runs in all; an edge step this much over the fine step of the measured
+// slew still counts as resolved.
 constexpr int edge_runs = 3;
+constexpr double step_slack = 1.25;
 
 double output_threshold(const KitHeader &h, bool rise) { return rise ? h.output_threshold_rise : h.output_threshold_fall; }
 double input_threshold(const KitHeader &h, bool rise) { return rise ? h.input_threshold_rise : h.input_threshold_fall; }
@@ -360,10 +362,13 @@ std::string chained_stop_lines() {
 // points are forced there by the corners of two marker sources, which carry
 // no current: over the input ramp, and over the expected output edge, from a
 // slew and a margin before its first slew threshold to a margin after its
-// second. ngspice cuts its step at every corner and doubles it from a tenth
-// of the gap, so a corner every four fine steps gives about that step. A
-// point without an edge estimate runs at the fine step throughout, as does a
-// run too short for the coarse step to matter.
+// second. ngspice cuts its step at every corner to a tenth of the gap and
+// doubles it from there, so a corner every four fine steps gives about that
+// step. A point without an edge estimate, a run too short for the coarse
+// step to matter, and the last run of a point run at the fine step
+// throughout. edge_step is the step the output edge gets. fine_step_lines
+// sets the fine step from the ramp and the slew estimate; a listed point
+// brings its own for its first run.
 std::string fine_step_lines() {
   std::ostringstream out;
   out << "let fine = ramp\n"
@@ -376,46 +381,54 @@ std::string fine_step_lines() {
 std::string step_lines() {
   std::ostringstream out;
   out << "let coarse = tstop / " << num(coarse_steps) << "\n"
-      << "let tmax = fine\nlet edge_begin = 0\nlet edge_end = tstop * 2\n"
+      << "let tmax = fine\nlet edge_step = fine\nlet edge_begin = 0\nlet edge_end = tstop * 2\n"
       << "alter @vmark_ramp[pwl] = [ 0 0 1 0 ]\nalter @vmark_edge[pwl] = [ 0 0 1 0 ]\n"
-      << "if fine < coarse\n  if tend_est > 0\n    if slew_est > 0\n"
-      << "      let tmax = coarse\n"
-      // the ramp's own corners start and end it, so three corners between
-      << "      if ramp / " << num(step_fraction) << " < coarse\n"
-      << "        let marks = vector(10) * 0\n"
-      << "        let marks[2] = " << num(input_delay) << " + ramp / 4\n"
-      << "        let marks[4] = " << num(input_delay) << " + ramp / 2\n"
-      << "        let marks[6] = " << num(input_delay) << " + 3 * ramp / 4\n"
-      << "        let marks[8] = tstop * 2\n"
-      << "        alter @vmark_ramp[pwl] = marks\n"
-      << "      end\n"
-      << "      if slew_est / " << num(step_fraction) << " < coarse\n"
-      << "        let pad = slew_est + margin * tend_est\n"
-      << "        let edge_begin = " << num(input_delay) << " + tend_est - slew_est - pad\n"
-      << "        if edge_begin < " << num(input_delay) << "\n"
-      << "          let edge_begin = " << num(input_delay) << "\n        end\n"
-      << "        let edge_end = " << num(input_delay) << " + tend_est + pad\n"
-      << "        let mark_step = " << num(marker_steps) << " * slew_est / " << num(step_fraction) << "\n"
-      << "        let mark_count = floor((edge_end - edge_begin) / mark_step) + 1\n"
-      << "        let marks = vector(2 * mark_count + 4) * 0\n"
-      << "        let k = 0\n"
-      << "        while k < mark_count\n"
-      << "          let marks[2 * k + 2] = edge_begin + k * mark_step\n"
-      << "          let k = k + 1\n"
-      << "        end\n"
-      << "        let edge_end = edge_begin + (mark_count - 1) * mark_step\n"
-      << "        let marks[2 * mark_count + 2] = edge_end + tstop\n"
-      << "        alter @vmark_edge[pwl] = marks\n"
-      << "      end\n"
-      << "    end\n  end\nend\n";
+      << "let marked = 0\n"
+      << "if attempt < " << edge_runs - 1 << "\n  if fine < coarse\n    if tend_est > 0\n      if slew_est > 0\n"
+      << "        let marked = 1\n      end\n    end\n  end\nend\n";
+
+  std::ostringstream marked;
+  marked << "let tmax = coarse\nlet edge_step = coarse\n";
+  // the ramp's own corners start and end it, so three corners between
+  marked << "if ramp / " << num(step_fraction) << " < coarse\n"
+         << "  let marks = vector(10) * 0\n"
+         << "  let marks[2] = " << num(input_delay) << " + ramp / 4\n"
+         << "  let marks[4] = " << num(input_delay) << " + ramp / 2\n"
+         << "  let marks[6] = " << num(input_delay) << " + 3 * ramp / 4\n"
+         << "  let marks[8] = tstop * 2\n"
+         << "  alter @vmark_ramp[pwl] = marks\n"
+         << "end\n";
+  marked << "if slew_est / " << num(step_fraction) << " < coarse\n"
+         << "  let edge_step = slew_est / " << num(step_fraction) << "\n"
+         << "  if edge_step < " << num(step_floor) << "\n    let edge_step = " << num(step_floor) << "\n  end\n"
+         << "  let pad = slew_est + margin * tend_est\n"
+         << "  let edge_begin = " << num(input_delay) << " + tend_est - slew_est - pad\n"
+         << "  if edge_begin < " << num(input_delay) << "\n"
+         << "    let edge_begin = " << num(input_delay) << "\n  end\n"
+         << "  let edge_end = " << num(input_delay) << " + tend_est + pad\n"
+         << "  let mark_step = " << num(marker_steps) << " * edge_step\n"
+         << "  let mark_count = floor((edge_end - edge_begin) / mark_step) + 1\n"
+         << "  let marks = vector(2 * mark_count + 4) * 0\n"
+         << "  let k = 0\n"
+         << "  while k < mark_count\n"
+         << "    let marks[2 * k + 2] = edge_begin + k * mark_step\n"
+         << "    let k = k + 1\n"
+         << "  end\n"
+         << "  let edge_end = edge_begin + (mark_count - 1) * mark_step\n"
+         << "  let marks[2 * mark_count + 2] = edge_end + tstop\n"
+         << "  alter @vmark_edge[pwl] = marks\n"
+         << "end\n";
+  out << "if marked = 1\n" << indent(marked.str(), 1) << "end\n";
   return out.str();
 }
 
-// The transient of one point, its measures and its PT line. A run whose
-// slew crossings fall outside the marked edge is run again with the edge
-// taken from that run's crossings, up to edge_runs runs in all; the PT line
-// says how many runs it took and whether the last one held its crossings
-// inside the marked edge.
+// The transient of one point, its measures and its PT line. The output edge
+// is resolved when its slew crossings lie inside the marked edge and its step
+// was no coarser than the fine step of the measured slew, with some slack.
+// A run that misses is run again with the edge and the slew taken from its
+// own crossings, up to edge_runs runs in all, the last at the fine step
+// throughout. The PT line says how many runs the point took and whether the
+// last one resolved the edge.
 std::string measure_lines(const CellSetup &setup) {
   const KitHeader &h = setup.header;
   const double vdd = setup.corner.vdd;
@@ -439,15 +452,19 @@ std::string measure_lines(const CellSetup &setup) {
   run << "meas tran dly trig v($related) val=$vin $in_dir=1 targ v(" << node << ") val=$vout $out_dir=1\n";
   run << "meas tran ts1 when v(" << node << ")=$first_v $out_dir=1\n";
   run << "meas tran ts2 when v(" << node << ")=$second_v $out_dir=1\n";
-  run << "let attempt = attempt + 1\nlet inside = 1\n";
+  run << "let attempt = attempt + 1\nlet resolved = 1\n";
   run << "if ts1 > 0\n  if ts2 > ts1\n"
-      << "    if ts1 < edge_begin\n      let inside = 0\n    end\n"
-      << "    if ts2 > edge_end\n      let inside = 0\n    end\n"
+      << "    if ts1 < edge_begin\n      let resolved = 0\n    end\n"
+      << "    if ts2 > edge_end\n      let resolved = 0\n    end\n"
+      << "    if edge_step > " << num(step_floor) << "\n"
+      << "      if edge_step > (ts2 - ts1) * " << num(step_slack / step_fraction) << "\n"
+      << "        let resolved = 0\n      end\n    end\n"
       << "  end\nend\n";
-  run << "if inside = 1\n  break\nend\n";
+  run << "if resolved = 1\n  break\nend\n";
   run << "if attempt < " << edge_runs << "\n"
       << "  let tend_est = ts2 - " << num(input_delay) << "\n  let slew_est = ts2 - ts1\n"
       << "  let margin = " << num(load_margin) << "\n"
+      << indent(fine_step_lines(), 1)
       << "  destroy all\n  setplot const\nend\n";
   out << "let attempt = 0\nwhile attempt < " << edge_runs << "\n" << indent(run.str(), 1) << "end\n";
 
@@ -463,7 +480,7 @@ std::string measure_lines(const CellSetup &setup) {
   out << "meas tran vbeg find v(" << node << ") at=" << num(input_delay) << "\n";
   out << "echo \"PT arc=$&arc rise=$&out_rise slew=$&si load=$&li delay=$&dly first=$&ts1 second=$&ts2"
          " tstop=$&tstop tmax=$&fine charge=$&qdd vstart=$&vbeg vend=$&vend tend=$&tend runs=$&attempt"
-         " inside=$&inside\"\n";
+         " resolved=$&resolved\"\n";
   return out.str();
 }
 
@@ -474,8 +491,8 @@ std::string chain_lines() {
   out << "let tend_prev2 = tend_prev\nlet slew_prev2 = slew_prev\n"
       << "if ts1 > 0\n  if ts2 > ts1\n"
       << "    let tend_prev = ts2 - " << num(input_delay) << "\n    let slew_prev = ts2 - ts1\n"
-      << "  else\n    let tend_prev = tstop - " << num(input_delay) << "\n  end\n"
-      << "else\n  let tend_prev = tstop - " << num(input_delay) << "\nend\n"
+      << "  else\n    let tend_prev = tstop - " << num(input_delay) << "\n    let slew_prev = 0\n  end\n"
+      << "else\n  let tend_prev = tstop - " << num(input_delay) << "\n  let slew_prev = 0\nend\n"
       << "if li = 0\n  let tend_first2 = tend_first\n  let ramp_first2 = ramp_first\n"
       << "  let tend_first = tend_prev\n  let slew_first = slew_prev\n  let ramp_first = ramp\nend\n";
   return out.str();
@@ -727,17 +744,17 @@ std::map<std::string, PointResult> read_points(const std::string &output, const 
     if (delay && first && second && !(ts1 > 0 && ts2 > ts1))
       faults.push_back("slew crossings out of order (first=" + num(ts1) + " second=" + num(ts2) + ")");
 
-    // runs of the point, and whether the last held its crossings inside the marked edge
-    double runs = 0, inside = 0;
+    // runs of the point, and whether the last resolved the output edge
+    double runs = 0, resolved = 0;
     if (number("runs", runs)) {
       if (!(runs >= 1 && runs <= edge_runs && runs == std::floor(runs)))
         faults.push_back("run count " + num(runs) + " is not 1 to " + std::to_string(edge_runs));
       else
         result.runs = static_cast<int>(runs);
     }
-    if (number("inside", inside) && inside != 1)
-      faults.push_back(inside == 0 ? "slew crossings outside the marked output edge after " + num(runs) + " runs"
-                                   : "inside flag " + num(inside) + " is not 0 or 1");
+    if (number("resolved", resolved) && resolved != 1)
+      faults.push_back(resolved == 0 ? "output edge not resolved at the fine step after " + num(runs) + " runs"
+                                     : "resolved flag " + num(resolved) + " is not 0 or 1");
 
     // supply charge and output levels; the presets (1 C, -100 V) stand where a measure failed
     double vdd = setup.corner.vdd;

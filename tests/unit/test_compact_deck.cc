@@ -65,11 +65,14 @@ TEST(CompactDeck, GridAndListedPointsAgreeInNgspice) {
   EXPECT_GT(heavy.slew, light.slew);
   EXPECT_NE(grid.at("a0fs1l2").delay, heavy.delay);
 
-  // the same points listed with the stop time and step the grid used
+  // the same points listed with the stop time and fine step the grid used,
+  // their edge placed where the grid found it
   std::vector<pecan::Point> listed = {points[4], points[17]};
   for (pecan::Point &point : listed) {
     point.tstop = grid.at(point.id).tstop;
     point.tmax = grid.at(point.id).tmax;
+    point.settle = grid.at(point.id).second_crossing - pecan::input_delay;
+    point.output_slew = grid.at(point.id).slew * setup.header.slew_derate;
   }
   auto again = pecan::read_points(run(setup, pecan::point_lines(setup, listed)).output, setup, listed);
   for (const pecan::Point &point : listed) {

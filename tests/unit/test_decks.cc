@@ -146,11 +146,11 @@ struct FakeSpice {
       return "";
     if (failures.count(id) && failures[id] > 0) {
       --failures[id];
-      return head + " delay= first= second= tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n";
+      return head + " delay= first= second= tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n";
     }
     if (broken.count(id))
-      return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=-100 tend=1e-09\n";
-    return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n";
+      return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=-100 tend=1e-09 runs=1 resolved=1\n";
+    return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n";
   }
 
   std::vector<pecan::RunResult> operator()(const std::vector<pecan::Job> &jobs) {
@@ -240,10 +240,10 @@ TEST(Decks, FailedPointMovesTheChainOn) {
   std::string lines = flat(pecan::grid_lines(setup));
   // a point without its crossings hands its own stop time to the next
   EXPECT_NE(lines.find("let ts1 = -1\nlet ts2 = -1\nmeas tran dly"), std::string::npos);
-  EXPECT_NE(lines.find("else\nlet tend_prev = tstop - 1e-11\nend\n"), std::string::npos);
-  // the second load of a row takes its stop time from the first
-  EXPECT_NE(lines.find("if li = 1\nlet tstop = start + 2 * (tend_prev + 10000 * load_step)"), std::string::npos)
-      << lines;
+  EXPECT_NE(lines.find("else\nlet tend_prev = tstop - 1e-11\nlet slew_prev = 0\nend\n"), std::string::npos);
+  // the second load of a row takes its edge from the first, with a weak driver's step
+  EXPECT_NE(lines.find("if li = 1\nlet tend_est = tend_prev + 10000 * load_step\n"), std::string::npos) << lines;
+  EXPECT_NE(lines.find("let tstop = start + 2 * tend_est\n"), std::string::npos) << lines;
   EXPECT_NE(lines.find("let load_step = cap - loads[li - 1]"), std::string::npos);
 }
 
@@ -282,7 +282,7 @@ TEST(Decks, LongVectorsAreFilledInPieces) {
 TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
   pecan::CellSetup setup = small_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
-  const std::string tail = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n";
+  const std::string tail = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n";
   std::string output = "PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11" + tail +
                        "PT arc=0 rise=1 slew=0 load=1 delay= first=2e-11 second=4.5e-11" + tail +
                        "PT arc=0 rise=1 slew=1 load=0 delay=3e-11 first=nan second=4.5e-11" + tail +
@@ -315,9 +315,9 @@ TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
 
   // a supply measure that failed keeps its preset: 1 C, or -100 V
   const std::string good = "PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13";
-  for (const std::string &supply : {std::string(" charge=1 vstart=0 vend=1.2 tend=1e-09"), std::string(" charge=-2e-14 vstart=-100 vend=1.2 tend=1e-09"),
-                                    std::string(" charge=-2e-14 vstart=0 vend=-100 tend=1e-09"), std::string(" charge= vstart=0 vend=1.2 tend=1e-09"),
-                                    std::string(" vstart=0 vend=1.2 tend=1e-09")})
+  for (const std::string &supply : {std::string(" charge=1 vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1"), std::string(" charge=-2e-14 vstart=-100 vend=1.2 tend=1e-09 runs=1 resolved=1"),
+                                    std::string(" charge=-2e-14 vstart=0 vend=-100 tend=1e-09 runs=1 resolved=1"), std::string(" charge= vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1"),
+                                    std::string(" vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1")})
     EXPECT_FALSE(pecan::read_points(good + supply + "\n", setup, points)["a0rs0l0"].ok) << supply;
 }
 
@@ -325,10 +325,10 @@ TEST(Decks, MissedCrossingsAloneAreUnfinished) {
   pecan::CellSetup setup = small_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
   const std::string stop = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06";
-  std::string output = "PT arc=0 rise=1 slew=0 load=0 delay= first=2e-11 second=-1" + stop + " vend=0.7 tend=1e-09\n"
-                       "PT arc=0 rise=1 slew=0 load=1 delay=3e-11 first=2e-11 second=4.5e-11" + stop + " vend=nan tend=1e-09\n"
-                       "PT arc=0 rise=1 slew=1 load=0 delay= first=-1 second=-1" + stop + " vend=1.2 tend=4e-10\n"
-                       "PT arc=0 rise=1 slew=1 load=1 delay= first=-1 second=-1" + stop + " vend=1.2 tend=garbled\n";
+  std::string output = "PT arc=0 rise=1 slew=0 load=0 delay= first=2e-11 second=-1" + stop + " vend=0.7 tend=1e-09 runs=1 resolved=1\n"
+                       "PT arc=0 rise=1 slew=0 load=1 delay=3e-11 first=2e-11 second=4.5e-11" + stop + " vend=nan tend=1e-09 runs=1 resolved=1\n"
+                       "PT arc=0 rise=1 slew=1 load=0 delay= first=-1 second=-1" + stop + " vend=1.2 tend=4e-10 runs=1 resolved=1\n"
+                       "PT arc=0 rise=1 slew=1 load=1 delay= first=-1 second=-1" + stop + " vend=1.2 tend=garbled runs=1 resolved=1\n";
   auto results = pecan::read_points(output, setup, points);
 
   // the output had not finished its swing: a longer run can cure it
@@ -357,7 +357,7 @@ TEST(Decks, RunEndJustPastTheLimit) {
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
   auto at = [&](const std::string &tend) {
     return pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 "
-                              "charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=" + tend + "\n",
+                              "charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=" + tend + " runs=1 resolved=1\n",
                               setup, points)["a0rs0l0"];
   };
   EXPECT_TRUE(at("1e-09").ok);
@@ -382,7 +382,7 @@ TEST(Decks, WindowEndsAtTheLastTimePoint) {
 TEST(Decks, SlewIsDividedByDerate) {
   pecan::CellSetup setup = small_setup();
   setup.header.slew_derate = 0.5;
-  auto results = pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09\n",
+  auto results = pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n",
                                     setup, pecan::sweep_points(setup));
   EXPECT_NEAR(results["a0rs0l0"].slew, 50e-12, 1e-20);
 }
@@ -559,7 +559,7 @@ struct ShapedSpice {
         return "PT arc=" + std::to_string(arc) + " rise=" + (rise ? "1" : "0") + " slew=" +
                std::to_string(slew_index) + " load=" + std::to_string(load_index) + " delay=" + delay.str() +
                " first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 "
-               "tend=1e-09\n";
+               "tend=1e-09 runs=1 resolved=1\n";
       });
       results.push_back(result);
     }
