@@ -1,6 +1,10 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
+#include <iostream>
 #include <string>
+#include <vector>
 
 #include "characterise/characterise.h"
 #include "characterise/decks.h"
@@ -80,6 +84,61 @@ TEST(CompactDeck, GridAndListedPointsAgreeInNgspice) {
     EXPECT_NEAR(again.at(point.id).delay, grid.at(point.id).delay, 1e-3 * grid.at(point.id).delay) << point.id;
     EXPECT_NEAR(again.at(point.id).slew, grid.at(point.id).slew, 1e-3 * grid.at(point.id).slew) << point.id;
   }
+}
+
+// sg13g2_mux2_1 S to X with A0 low and A1 high, on the fastest and slowest
+// transitions and three loads. At 18.6 ps and 3.8 fF the first marked edge
+// took its spacing from a stale slew estimate and read 32.19 ps against
+// 31.49 ps (2.2%).
+pecan::CellSetup mux2_setup() {
+  pecan::CellSetup setup;
+  setup.cell = "sg13g2_mux2_1";
+  setup.netlist = kit_cells;
+  setup.ports = {"X", "A0", "A1", "S", "VDD", "VSS"};
+  setup.roles.inputs = {"A0", "A1", "S"};
+  setup.roles.outputs = {"X"};
+  setup.output = "X";
+  setup.arcs = {{"S", {{"A0", 0}, {"A1", 1}}, "positive_unate"}};
+  setup.header = pecan::read_kit_header(kit_typ);
+  setup.corner = {"tt", "mos_tt", 1.2, 25};
+  setup.grid.base_slews = setup.grid.slews = {18.6e-12, 2507.4e-12};
+  setup.grid.base_loads = setup.grid.loads = {1e-15, 3.8e-15, 64.8e-15};
+  setup.measure_capacitance = false;
+  return setup;
+}
+
+// Every point of the marked sweep against the same point at a quarter of
+// its fine step throughout.
+TEST(CompactDeck, MarkedEdgeAgreesWithAFineRun) {
+  pecan::CellSetup setup = mux2_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  auto marked = pecan::read_points(run(setup, pecan::grid_lines(setup)).output, setup, points);
+
+  std::vector<pecan::Point> fine;
+  for (pecan::Point point : points) {
+    const pecan::PointResult &result = marked.at(point.id);
+    if (!result.ok)
+      continue;
+    double ramp = pecan::full_ramp(setup.header, setup.grid.slews[point.slew_index],
+                                   pecan::input_rises(setup.arcs[0], point.output_rise));
+    point.tstop = result.tstop;
+    point.tmax = std::min(ramp, result.slew * setup.header.slew_derate) / 80;
+    fine.push_back(point);
+  }
+  ASSERT_GE(fine.size(), 10u);
+  auto reference = pecan::read_points(run(setup, pecan::point_lines(setup, fine)).output, setup, fine);
+  double worst_delay = 0, worst_slew = 0;
+  for (const pecan::Point &point : fine) {
+    const pecan::PointResult &test = marked.at(point.id), &truth = reference.at(point.id);
+    ASSERT_TRUE(truth.ok) << point.id << " " << truth.fault;
+    EXPECT_EQ(truth.runs, 1) << point.id;
+    worst_delay = std::max(worst_delay, std::fabs(test.delay / truth.delay - 1));
+    worst_slew = std::max(worst_slew, std::fabs(test.slew / truth.slew - 1));
+    EXPECT_NEAR(test.delay, truth.delay, 0.005 * truth.delay) << point.id;
+    EXPECT_NEAR(test.slew, truth.slew, 0.005 * truth.slew) << point.id;
+  }
+  std::cout << "marked against fine: worst delay " << 100 * worst_delay << "%, worst slew " << 100 * worst_slew
+            << "%\n";
 }
 
 TEST(CompactDeck, MeasurementPastTheStopTimeFails) {
