@@ -8,10 +8,7 @@ PECAN arc sweep {{cell}} {{corner}}
 .lib cornerMOSlv.lib {{section}}
 .include {{netlist}}
 .option num_threads=1
-* ngspice's default charge tolerance of 1e-14 C lets femtofarad nodes go
-* unchecked by its step control, which our coarse steps away from the edges
-* rely on
-.option chgtol=1e-18
+.option chgtol={{charge_tolerance}}
 .temp {{temperature}}
 
 vdd VDD 0 {{vdd}}

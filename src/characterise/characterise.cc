@@ -52,6 +52,13 @@ long transients_of(const std::map<std::string, PointResult> &points) {
   return count;
 }
 
+long reruns_of(const std::map<std::string, PointResult> &points) {
+  long count = 0;
+  for (const auto &[id, result] : points)
+    count += std::max(result.runs - 1, 0);
+  return count;
+}
+
 // The control lines of a session: the whole grid, chained, or the listed
 // points at their own stop time and step; capacitance runs follow either.
 std::vector<SweepOutcome> run_sweeps(const std::vector<CellSetup> &setups,
@@ -81,6 +88,7 @@ std::vector<SweepOutcome> run_sweeps(const std::vector<CellSetup> &setups,
     outcomes[c].runs.push_back(results.at(c));
     outcomes[c].points = read_points(results.at(c).output, setups[c], points[c]);
     outcomes[c].transients += transients_of(outcomes[c].points);
+    outcomes[c].reruns += reruns_of(outcomes[c].points);
     outcomes[c].charges = read_caps(results.at(c).output, setups[c].cell, cap_runs(setups[c]));
     for (const Point &point : points[c])
       if (worth_retrying(setups[c], point, outcomes[c].points[point.id]))
@@ -117,6 +125,7 @@ std::vector<SweepOutcome> run_sweeps(const std::vector<CellSetup> &setups,
       outcomes[c].runs.push_back(results.at(k));
       std::map<std::string, PointResult> again = read_points(results.at(k).output, setups[c], pending[c]);
       outcomes[c].transients += transients_of(again);
+      outcomes[c].reruns += reruns_of(again);
       std::vector<Point> still;
       for (const Point &point : pending[c]) {
         outcomes[c].points[point.id] = again[point.id];
@@ -487,6 +496,7 @@ CellSamples dense_samples(const CellSetup &setup, const SweepOutcome &outcome) {
   samples.runs = outcome.runs;
   samples.retried_points = outcome.retried_points;
   samples.transients = outcome.transients;
+  samples.reruns = outcome.reruns;
   return samples;
 }
 
@@ -634,6 +644,7 @@ void simulate(const std::vector<CellSetup> &setups, std::vector<CellSamples> &sa
     cell.*count += static_cast<long>(points[k].size());
     cell.retried_points += outcomes[k].retried_points;
     cell.transients += outcomes[k].transients;
+    cell.reruns += outcomes[k].reruns;
     cell.runs.insert(cell.runs.end(), outcomes[k].runs.begin(), outcomes[k].runs.end());
   }
 }
@@ -1095,12 +1106,14 @@ CharResult characterise(const CharOptions &options) {
         runs.insert(runs.end(), probe_outcomes[p].runs.begin(), probe_outcomes[p].runs.end());
         cost.retried_points += probe_outcomes[p].retried_points;
         probe_transients += probe_outcomes[p].transients;
+        cost.reruns += probe_outcomes[p].reruns;
       }
     for (const RunResult &run : runs) {
       cost.cpu_seconds += run.cpu_seconds;
       cost.peak_rss_kb = std::max(cost.peak_rss_kb, run.peak_rss_kb);
       cost.cached = cost.cached || run.cached;
     }
+    cost.reruns += samples[c].reruns;
     cost.transients = samples[c].transients + probe_transients + static_cast<long>(cap_runs(setups[c]).size());
     result.costs.push_back(cost);
 

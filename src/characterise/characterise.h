@@ -31,6 +31,7 @@ struct CharOptions {
 struct CellCost {
   std::string cell;
   long transients = 0;       // every probe and sweep point and capacitance run, retries included
+  long reruns = 0;           // transients that ran a point again for a missed output edge
   int side_states = 0;       // over every related pin
   int swept_states = 0;      // on the dense grid; the rest were merged into them
   double cpu_seconds = 0;    // ngspice user and system time of the cell's sessions
@@ -91,6 +92,7 @@ struct SweepOutcome {
   std::vector<RunResult> runs;
   int retried_points = 0;
   long transients = 0;       // over every session, reruns of a missed edge and retries included
+  long reruns = 0;           // of those, reruns of a missed edge
 };
 // All cells' main sessions go to the runner together, then each retry round
 // together, so that the pool stays full. label, if any, follows the cell's
@@ -131,6 +133,7 @@ struct CellSamples {
   std::vector<RunResult> runs;
   int retried_points = 0;
   long transients = 0;       // of the sweep points, centre points and added points
+  long reruns = 0;           // of those, reruns of a missed edge
   long centre_points = 0, added_points = 0, added_breakpoints = 0;
   int centre_rounds = 0;
 };

@@ -32,22 +32,6 @@ std::string source_name(const std::string &pin) { return "vpin_" + lower(pin); }
 // Assumed output resistance for the first point of a sweep, which has no
 // neighbour to take its stop time from.
 constexpr double first_point_ohms = 10e3;
-constexpr double step_fraction = 20;
-constexpr double step_floor = 0.05e-12;
-// The coarse step is this share of the run, and a marker corner falls every
-// marker_steps fine steps.
-constexpr double coarse_steps = 40;
-constexpr double marker_steps = 4;
-// Expected error of an edge estimate, as a share of its time to the second
-// slew threshold: extrapolated along a row in load, and taken from the row
-// before or from the first load.
-constexpr double load_margin = 0.03;
-constexpr double row_margin = 0.1;
-// A run whose output edge was not resolved is run again, at most this many
-// runs in all; an edge step this much over the fine step of the measured
-// slew still counts as resolved.
-constexpr int edge_runs = 3;
-constexpr double step_slack = 1.25;
 
 double output_threshold(const KitHeader &h, bool rise) { return rise ? h.output_threshold_rise : h.output_threshold_fall; }
 double input_threshold(const KitHeader &h, bool rise) { return rise ? h.input_threshold_rise : h.input_threshold_fall; }
@@ -642,6 +626,7 @@ std::string sweep_deck(const std::string &template_text, const CellSetup &setup,
       {"output", setup.output},
       {"ports", ports_line(setup.ports)},
       {"points", control},
+      {"charge_tolerance", num(charge_tolerance)},
   };
   return fill_template(template_text, values, "templates/arc_sweep.cir");
 }

@@ -96,6 +96,27 @@ struct CapRun {
 // Time the input ramp starts, and the full rail-to-rail ramp for a table
 // transition: slew * derate / (upper - lower) with the input edge's thresholds.
 constexpr double input_delay = 10e-12;
+
+// The step rule of a sweep transient. The fine step is 1/step_fraction of the
+// shorter of the ramp and the expected output slew, at least step_floor, and
+// a marker corner falls every marker_steps fine steps over the input ramp and
+// the expected output edge. Elsewhere the step is at most 1/coarse_steps of
+// the run. The edge estimate may be off by load_margin of its time to the
+// second slew threshold along a row in load, and by row_margin at the first
+// two loads of a row. A run whose edge was not resolved, its crossings
+// outside the marked edge or its edge step more than step_slack times the
+// fine step of the measured slew, runs again, edge_runs runs in all.
+constexpr double step_fraction = 20;
+constexpr double step_floor = 0.05e-12;
+constexpr double coarse_steps = 40;
+constexpr double marker_steps = 4;
+constexpr double load_margin = 0.03;
+constexpr double row_margin = 0.1;
+constexpr int edge_runs = 3;
+constexpr double step_slack = 1.25;
+// ngspice's default of 1e-14 C leaves femtofarad nodes unchecked by its step
+// control, on which the coarse steps rely.
+constexpr double charge_tolerance = 1e-18;
 double full_ramp(const KitHeader &header, double slew, bool input_rise);
 bool input_rises(const ArcSweep &arc, bool output_rise);
 

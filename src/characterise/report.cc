@@ -130,17 +130,18 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
          "includes loading the models once per session. The short DC session that finds each cell's function is "
          "not counted. Transients count every probe and sweep point and capacitance run, the centre points and "
          "the added row and column points included.\n\n";
-  out << "| cell | side states | swept | transients | centre points | row and column points | breakpoints added "
-         "| centre rounds | retried points | core-seconds | per transient (s) | peak session memory (MB) |\n";
-  out << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-  long total_transients = 0, total_centres = 0, total_added = 0, total_breakpoints = 0;
+  out << "| cell | side states | swept | transients | edge reruns | centre points | row and column points "
+         "| breakpoints added | centre rounds | retried points | core-seconds | per transient (s) "
+         "| peak session memory (MB) |\n";
+  out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  long total_transients = 0, total_reruns = 0, total_centres = 0, total_added = 0, total_breakpoints = 0;
   double total_seconds = 0;
   long peak = 0;
   bool any_cached = false;
   for (const CellCost &cost : costs) {
-    std::snprintf(line, sizeof line, "| %s | %d | %d | %ld | %ld | %ld | %ld | %d | %d | ", cost.cell.c_str(),
-                  cost.side_states, cost.swept_states, cost.transients, cost.centre_points, cost.added_points,
-                  cost.added_breakpoints, cost.centre_rounds, cost.retried_points);
+    std::snprintf(line, sizeof line, "| %s | %d | %d | %ld | %ld | %ld | %ld | %ld | %d | %d | ", cost.cell.c_str(),
+                  cost.side_states, cost.swept_states, cost.transients, cost.reruns, cost.centre_points,
+                  cost.added_points, cost.added_breakpoints, cost.centre_rounds, cost.retried_points);
     out << line;
     if (cost.cached) {
       any_cached = true;
@@ -151,6 +152,7 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
                     static_cast<double>(cost.peak_rss_kb) / 1024.0);
       out << line;
       total_transients += cost.transients;
+      total_reruns += cost.reruns;
       total_centres += cost.centre_points;
       total_added += cost.added_points;
       total_breakpoints += cost.added_breakpoints;
@@ -160,8 +162,8 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
       peak = cost.peak_rss_kb;
   }
   if (total_transients > 0) {
-    std::snprintf(line, sizeof line, "| all simulated | | | %ld | %ld | %ld | %ld | | | %.1f | %.3f | %.0f |\n",
-                  total_transients, total_centres, total_added, total_breakpoints, total_seconds,
+    std::snprintf(line, sizeof line, "| all simulated | | | %ld | %ld | %ld | %ld | %ld | | | %.1f | %.3f | %.0f |\n",
+                  total_transients, total_reruns, total_centres, total_added, total_breakpoints, total_seconds,
                   total_seconds / static_cast<double>(total_transients), static_cast<double>(peak) / 1024.0);
     out << line;
   }
@@ -195,8 +197,39 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
       << " rounds may add to the grid. A table that still misses at a centre after the last one stops the "
          "characterisation with the cell, arc, table and centre named.\n\n";
   out << "A point off the swept chain takes its stop time and step from the four simulated points around it. The "
-         "stop time leaves twice the latest of their second slew threshold crossings after the ramp, and the step "
-         "is the sweep's share of the shorter of the ramp and their output slew interpolated to the point.\n";
+         "stop time leaves twice the latest of their second slew threshold crossings after the ramp, the fine step "
+         "is a twentieth of the shorter of the ramp and their output slew interpolated to the point, and the "
+         "expected output edge is their second crossing interpolated to the point.\n";
+  auto text = [](double value) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%g", value);
+    return std::string(buffer);
+  };
+  out << "\n## Time step\n\n";
+  out << "A transient is stepped finely only where the input or the output moves. The fine step is 1/"
+      << text(step_fraction)
+      << " of the shorter of the input ramp and the expected output slew. It is forced over the input ramp and "
+         "over the expected output edge by the corners of two marker sources that drive nothing but their own "
+         "resistors. ngspice cuts its step at every corner to a tenth of the gap and doubles it from there, so a "
+         "corner every "
+      << text(marker_steps)
+      << " fine steps gives about the fine step. The expected edge comes from the neighbouring points of the "
+         "sweep. It runs from a slew and a margin before the first slew threshold to a margin after the second, "
+         "the margin being "
+      << text(100 * load_margin) << "% of the time to the second threshold along a row in load and "
+      << text(100 * row_margin)
+      << "% at the first two loads of a row. Elsewhere ngspice's own truncation-error control sets the step, up "
+         "to 1/"
+      << text(coarse_steps) << " of the run, with a charge tolerance of " << text(charge_tolerance)
+      << " C, because the default of 1e-14 C leaves femtofarad nodes unchecked.\n\n";
+  out << "The edge counts as resolved when both slew crossings lie inside the marked edge and its step was at "
+         "most "
+      << text(step_slack) << " times the fine step of the measured slew. A point whose edge was not resolved is "
+         "run again in the same session with the edge and slew taken from its own crossings, at most "
+      << edge_runs
+      << " runs in all, the last at the fine step throughout, and a point still unresolved stops the cell. The "
+         "edge reruns column counts these extra runs, which the transients include. The first point of each "
+         "sweep has no neighbour and runs at the fine step throughout.\n";
   out << "\n## Merged side states\n\n";
   out << "A cell whose related pin has several side states of one sense first runs a short probe session, which "
          "simulates those states on a 3 x 3 grid (the corners and centre of the template's grid and the middle of "

@@ -69,20 +69,21 @@ TEST(CompactDeck, GridAndListedPointsAgreeInNgspice) {
   EXPECT_GT(heavy.slew, light.slew);
   EXPECT_NE(grid.at("a0fs1l2").delay, heavy.delay);
 
-  // the same points listed with the stop time and fine step the grid used,
-  // their edge placed where the grid found it
+  // The same points listed with the stop time and fine step the grid used
+  // and no edge estimate, so they run at the fine step throughout. The grid
+  // marked its edges from its neighbours, so the two agree only as closely
+  // as the marked edge agrees with a fine run.
   std::vector<pecan::Point> listed = {points[4], points[17]};
   for (pecan::Point &point : listed) {
     point.tstop = grid.at(point.id).tstop;
     point.tmax = grid.at(point.id).tmax;
-    point.settle = grid.at(point.id).second_crossing - pecan::input_delay;
-    point.output_slew = grid.at(point.id).slew * setup.header.slew_derate;
   }
   auto again = pecan::read_points(run(setup, pecan::point_lines(setup, listed)).output, setup, listed);
   for (const pecan::Point &point : listed) {
     ASSERT_TRUE(again.at(point.id).ok) << point.id;
-    EXPECT_NEAR(again.at(point.id).delay, grid.at(point.id).delay, 1e-3 * grid.at(point.id).delay) << point.id;
-    EXPECT_NEAR(again.at(point.id).slew, grid.at(point.id).slew, 1e-3 * grid.at(point.id).slew) << point.id;
+    EXPECT_EQ(again.at(point.id).runs, 1) << point.id;
+    EXPECT_NEAR(again.at(point.id).delay, grid.at(point.id).delay, 5e-3 * grid.at(point.id).delay) << point.id;
+    EXPECT_NEAR(again.at(point.id).slew, grid.at(point.id).slew, 5e-3 * grid.at(point.id).slew) << point.id;
   }
 }
 

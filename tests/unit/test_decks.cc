@@ -45,6 +45,7 @@ pecan::CellSetup small_setup() {
 
 const char *sweep_template =
     "title {{cell}} {{corner}}\n{{header}}\n.lib x {{section}}\n.include {{netlist}}\n.temp {{temperature}}\n"
+    ".option chgtol={{charge_tolerance}}\n"
     "vdd VDD 0 {{vdd}}\n{{sources}}cload {{output}} 0 1f\nxdut {{ports}} {{cell}}\n.control\n{{points}}\n.endc\n";
 
 // The numbers of "compose NAME values ..." in text, and the count N of each
