@@ -362,24 +362,32 @@ std::string fine_step_lines() {
   return out.str();
 }
 
+// Ramp marks over the middle half of the ramp, a twentieth of it apart.
+constexpr double ramp_marks_from = 0.25;
+constexpr int ramp_marks = 11;
+
 std::string step_lines() {
   std::ostringstream out;
   out << "let coarse = tstop / " << num(coarse_steps) << "\n"
       << "let tmax = fine\nlet edge_step = fine\nlet edge_begin = 0\nlet edge_end = tstop * 2\n"
       << "alter @vmark_ramp[pwl] = [ 0 0 1 0 ]\nalter @vmark_edge[pwl] = [ 0 0 1 0 ]\n"
       << "let marked = 0\n"
-      << "if attempt < " << edge_runs - 1 << "\n  if fine < coarse\n    if tend_est > 0\n      if slew_est > 0\n"
+      << "if attempt < " << edge_runs - 1 << "\n  if tstop > " << num(marked_steps) << " * fine\n"
+      << "    if tend_est > 0\n      if slew_est > 0\n"
       << "        let marked = 1\n      end\n    end\n  end\nend\n";
 
   std::ostringstream marked;
   marked << "let tmax = coarse\nlet edge_step = coarse\n";
-  // the ramp's own corners start and end it, so three corners between
+  // the middle half of the ramp, where a cell switches, at the fine step of the ramp
   marked << "if ramp / " << num(step_fraction) << " < coarse\n"
-         << "  let marks = vector(10) * 0\n"
-         << "  let marks[2] = " << num(input_delay) << " + ramp / 4\n"
-         << "  let marks[4] = " << num(input_delay) << " + ramp / 2\n"
-         << "  let marks[6] = " << num(input_delay) << " + 3 * ramp / 4\n"
-         << "  let marks[8] = tstop * 2\n"
+         << "  let marks = vector(" << 2 * ramp_marks + 4 << ") * 0\n"
+         << "  let k = 0\n"
+         << "  while k < " << ramp_marks << "\n"
+         << "    let marks[2 * k + 2] = " << num(input_delay) << " + ramp * (" << num(ramp_marks_from)
+         << " + k / " << num(step_fraction) << ")\n"
+         << "    let k = k + 1\n"
+         << "  end\n"
+         << "  let marks[" << 2 * ramp_marks + 2 << "] = tstop * 2\n"
          << "  alter @vmark_ramp[pwl] = marks\n"
          << "end\n";
   marked << "if slew_est / " << num(step_fraction) << " < coarse\n"

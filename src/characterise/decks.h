@@ -98,10 +98,11 @@ struct CapRun {
 constexpr double input_delay = 10e-12;
 
 // The step rule of a sweep transient. The fine step is 1/step_fraction of the
-// shorter of the ramp and the expected output slew, at least step_floor, and
-// a marker corner falls every marker_steps fine steps over the input ramp and
-// the expected output edge. Elsewhere the step is at most 1/coarse_steps of
-// the run. The edge estimate may be off by load_margin of its time to the
+// shorter of the ramp and the expected output slew, at least step_floor. A run
+// longer than marked_steps fine steps is marked: a marker corner then falls
+// every fine step of the ramp over the middle half of the input ramp and
+// every marker_steps fine steps over the expected output edge, and elsewhere
+// the step is at most 1/coarse_steps of the run. The edge estimate may be off by load_margin of its time to the
 // second slew threshold along a row in load, and by row_margin at the first
 // two loads of a row. A run whose edge was not resolved, its crossings
 // outside the marked edge or its edge step more than step_slack times the
@@ -109,7 +110,8 @@ constexpr double input_delay = 10e-12;
 constexpr double step_fraction = 20;
 constexpr double step_floor = 0.05e-12;
 constexpr double coarse_steps = 40;
-constexpr double marker_steps = 4;
+constexpr double marker_steps = 2;
+constexpr double marked_steps = 400;
 constexpr double load_margin = 0.03;
 constexpr double row_margin = 0.1;
 constexpr int edge_runs = 3;
