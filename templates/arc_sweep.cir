@@ -54,6 +54,7 @@ let attempt = 0
 let resolved = 0
 let edge_step = 0
 let marked = 0
+let from_row = 0
 {{points}}
 quit
 .endc

@@ -302,6 +302,7 @@ std::string chained_stop_lines() {
   std::ostringstream out;
   out << "let start = " << num(input_delay) << " + ramp\n"
       << "let tend_est = 0\nlet slew_est = 0\n"
+      << "if li = 0\n  let prev_tend = row_tend\n  let prev_slew = row_slew\nend\n"
       << "if li = 0\n"
       << "  if si = 0\n"
       << "    let estimate = " << num(first_point_ohms) << " * cap\n"
@@ -320,6 +321,16 @@ std::string chained_stop_lines() {
       << "  end\n"
       << "else\n"
       << "  let load_step = cap - loads[li - 1]\n"
+      << "  let from_row = 0\n"
+      << "  if si > 0\n    if tend_prev > 0\n      if slew_prev > 0\n"
+      << "        if prev_tend[li - 1] > 0\n          if prev_tend[li] > 0\n            let from_row = 1\n"
+      << "          end\n        end\n      end\n    end\n  end\n"
+      << "  if from_row = 1\n"
+      << "    let tend_est = tend_prev + prev_tend[li] - prev_tend[li - 1]\n"
+      << "    let slew_est = slew_prev + prev_slew[li] - prev_slew[li - 1]\n"
+      << "    if slew_est < slew_prev / 2\n      let slew_est = slew_prev / 2\n    end\n"
+      << "    let margin = " << num(load_margin) << "\n"
+      << "  else\n"
       << "  if li = 1\n"
       << "    let tend_est = tend_prev + " << num(first_point_ohms) << " * load_step\n"
       << "    let slew_est = slew_prev\n"
@@ -333,6 +344,7 @@ std::string chained_stop_lines() {
       << "    if slope < 0\n      let slope = 0\n    end\n"
       << "    let slew_est = slew_prev + slope * load_step\n"
       << "    let margin = " << num(load_margin) << "\n"
+      << "  end\n"
       << "  end\n"
       << "  let tstop = start + 2 * tend_est\n"
       << "end\n"
@@ -485,6 +497,8 @@ std::string chain_lines() {
       << "    let tend_prev = ts2 - " << num(input_delay) << "\n    let slew_prev = ts2 - ts1\n"
       << "  else\n    let tend_prev = tstop - " << num(input_delay) << "\n    let slew_prev = 0\n  end\n"
       << "else\n  let tend_prev = tstop - " << num(input_delay) << "\n  let slew_prev = 0\nend\n"
+      << "let row_tend[li] = 0\nlet row_slew[li] = 0\n"
+      << "if ts1 > 0\n  if ts2 > ts1\n    let row_tend[li] = tend_prev\n    let row_slew[li] = slew_prev\n  end\nend\n"
       << "if li = 0\n  let tend_first2 = tend_first\n  let ramp_first2 = ramp_first\n"
       << "  let tend_first = tend_prev\n  let slew_first = slew_prev\n  let ramp_first = ramp\nend\n";
   return out.str();
@@ -507,6 +521,10 @@ std::string grid_lines(const CellSetup &setup) {
   out += "* every arc and output edge over the whole grid\n";
   out += vector_lines("slews", setup.grid.slews);
   out += vector_lines("loads", setup.grid.loads);
+  // the row before, for the load steps of the next; padded as vector_lines pads
+  std::string row_size = std::to_string(std::max<std::size_t>(setup.grid.loads.size(), 2));
+  for (const char *name : {"row_tend", "row_slew", "prev_tend", "prev_slew"})
+    out += std::string("let ") + name + " = vector(" + row_size + ") * 0\n";
   out += "let arc = 0\nwhile arc < " + count(setup.arcs) + "\n";
   out += "  let out_rise = 1\n  while out_rise >= 0\n";
   out += "    let si = 0\n    while si < " + count(setup.grid.slews) + "\n";
