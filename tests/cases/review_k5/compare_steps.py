@@ -5,13 +5,16 @@ Delay and slew errors are given as a share of the pruning limit (2.5% or
 1 ps, whichever is larger), and in percent; the charge in percent of the
 reference. Prints the worst points of each variant and a summary.
 
-usage: compare_steps.py DIR [SLEWS LOADS]
+usage: compare_steps.py DIR [SLEW_INDICES LOAD_INDICES]
+  (comma separated; only those points, where ref ran at its fine step)
 """
 import pathlib
 import re
 import sys
 
 folder = pathlib.Path(sys.argv[1])
+slew_pick = {int(k) for k in sys.argv[2].split(",")} if len(sys.argv) > 2 else None
+load_pick = {int(k) for k in sys.argv[3].split(",")} if len(sys.argv) > 3 else None
 
 
 def read(name):
@@ -44,6 +47,8 @@ for name in ("new", "old"):
     worst = []
     for key, fields in rows.items():
         if key not in ref:
+            continue
+        if slew_pick is not None and (key[2] not in slew_pick or key[3] not in load_pick):
             continue
         r = ref[key]
         d, dr = value(fields, "delay"), value(r, "delay")

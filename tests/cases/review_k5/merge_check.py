@@ -8,8 +8,10 @@ member with its leader on a denser run of the same states: how far the
 member is slower than the leader's values (which the merged arc carries),
 as a share of the pruning limit, and how far its supply charge differs.
 
-usage: merge_check.py PROBE_OUT[,RETRY_OUT...] DENSE_OUT FIRST_ARC LAST_ARC
+usage: merge_check.py PROBE_OUT[,RETRY_OUT...] DENSE_OUT FIRST_ARC LAST_ARC [PROBE_DECK]
+  (with the probe deck, only states of one related pin and sense group)
 """
+import re
 import sys
 
 
@@ -32,6 +34,12 @@ def read(paths):
 
 probe, dense = read(sys.argv[1]), read(sys.argv[2])
 arcs = range(int(sys.argv[3]), int(sys.argv[4]) + 1)
+kind = {a: 0 for a in arcs}
+if len(sys.argv) > 5:
+    deck = open(sys.argv[5]).read()
+    pins = re.search(r"compose arc_pin values (.*)", deck).group(1).split()
+    senses = re.search(r"compose arc_positive values (.*)", deck).group(1).split()
+    kind = {a: (pins[a], senses[a]) for a in arcs}
 keys = sorted({key[1:] for key in probe}, key=lambda k: (-k[0], k[1], k[2]))
 
 
@@ -48,7 +56,7 @@ for leader in order:
     members = [leader]
     taken.add(leader)
     for other in order:
-        if other in taken:
+        if other in taken or kind[other] != kind[leader]:
             continue
         if all(abs(probe[(leader,) + k][i] - probe[(other,) + k][i]) <= limit(probe[(other,) + k][i])
                for k in keys for i in (0, 1)):
