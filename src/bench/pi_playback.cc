@@ -1,15 +1,18 @@
 #include "bench/pi_playback.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <functional>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
 #include "bench/solver.h"
 #include "cell/netlist.h"
+#include "liberty/timing.h"
 #include "characterise/decks.h"
 #include "characterise/equivalence.h"
 #include "spice/cache.h"
@@ -90,19 +93,6 @@ std::string playback_deck(const std::string &template_text, const PiPlaybackSetu
       {"slew_end", number(output_rise ? upper : lower)},
   };
   return fill_template(template_text, values, "templates/pi_playback.cir");
-}
-
-// The when of a timing group as levels, "A2&!B1" -> A2=1, B1=0.
-std::map<std::string, int> when_levels(const std::string &when) {
-  std::map<std::string, int> levels;
-  std::istringstream terms(when);
-  std::string term;
-  while (std::getline(terms, term, '&')) {
-    term = trim(term);
-    bool low = !term.empty() && term[0] == '!';
-    levels[trim(low ? term.substr(1) : term)] = low ? 0 : 1;
-  }
-  return levels;
 }
 
 }  // namespace
@@ -186,6 +176,26 @@ PinWaveform read_playback(const RunResult &run, const std::string &where) {
   return pin;
 }
 
+namespace {
+
+// The pins a when names, "(!A1&!S)|(A1&!S)" -> A1, S.
+std::set<std::string> when_pins(const std::string &when) {
+  std::set<std::string> pins;
+  std::string name;
+  for (char c : when + "|") {
+    if (std::isalnum(static_cast<unsigned char>(c)) || c == '_') {
+      name += c;
+    } else {
+      if (!name.empty())
+        pins.insert(name);
+      name.clear();
+    }
+  }
+  return pins;
+}
+
+}  // namespace
+
 bool inverting_arc(const liberty::Group &library, const NetInstance &driver) {
   std::string where = "pi playback: " + driver.cell + " " + driver.input + "->" + driver.pin;
   std::vector<const liberty::Group *> libraries = library.groups_of("library");
@@ -208,7 +218,11 @@ bool inverting_arc(const liberty::Group &library, const NetInstance &driver) {
       continue;
     }
     ++conditional_count;
-    if (when->values.size() == 1 && when_levels(when->values[0]) == driver.ties) {
+    // the when must name exactly the tied pins, and one of its terms must hold
+    std::set<std::string> tied;
+    for (const auto &[pin_name, level] : driver.ties)
+      tied.insert(pin_name);
+    if (when->values.size() == 1 && when_pins(when->values[0]) == tied && when_holds(when->values[0], driver.ties)) {
       if (matching)
         throw std::runtime_error(where + ": more than one arc matches the ties");
       matching = timing;

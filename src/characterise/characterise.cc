@@ -205,12 +205,24 @@ std::vector<StateGroup> group_states(const std::vector<ArcSweep> &states, const 
   std::vector<std::size_t> order(states.size());
   for (std::size_t k = 0; k < order.size(); ++k)
     order[k] = k;
-  std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return total(a) > total(b); });
+  // equal sums fall back to the side levels, so that the order of the states never decides
+  std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
+    if (total(a) != total(b))
+      return total(a) > total(b);
+    return states[a].side < states[b].side;
+  });
 
+  // The leader must meet the other state within the limit, and may lie below
+  // it by a tenth of the limit at most, so that its tables stay those of the
+  // slowest state of the group at every probe point.
+  PruneLimit slack{limit.relative / 10, limit.absolute / 10};
   auto within = [&](const std::vector<double> &leader, const std::vector<double> &other) {
-    for (std::size_t i = 0; i < leader.size(); ++i)
+    for (std::size_t i = 0; i < leader.size(); ++i) {
       if (!(miss_ratio(leader[i], other[i], limit) <= 1))
         return false;
+      if (other[i] > leader[i] && !(miss_ratio(leader[i], other[i], slack) <= 1))
+        return false;
+    }
     return true;
   };
   std::vector<bool> taken(states.size(), false);

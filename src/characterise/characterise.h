@@ -147,7 +147,8 @@ CellSamples dense_samples(const CellSetup &setup, const SweepOutcome &outcome);
 // centre and last breakpoint of each template axis, so the corners and the
 // centre of the grid), chained as the dense sweep is. States whose delay
 // and slew at every probe point and edge are those of a slower state within
-// the pruning limit are merged into it, and only that slowest state is swept
+// the pruning limit, and lie above it by a tenth of the limit at most, are
+// merged into it, and only that slowest state is swept
 // on the dense grid. Its tables then stand for every state of the group,
 // which a timer may take as the slowest state the when allows.
 Grid probe_grid(const Grid &grid);
@@ -167,10 +168,11 @@ struct StateGroup {
 };
 
 // Groups states of the same related pin and sense. The slowest state left
-// (the greatest sum of probe delays, the earlier one on a tie) leads a new
-// group, and every state left whose probe values the leader's meet within
-// the limit joins it. Groups come in the order of their first member. A
-// probe count other than the state count, or probes of unequal size, throw.
+// (the greatest sum of probe delays, on a tie the lesser side levels) leads a
+// new group, and every state left whose probe values the leader's meet within
+// the limit, and exceed by no more than a tenth of it, joins it. Groups come
+// in the order of their first member. A probe count other than the state
+// count, or probes of unequal size, throw.
 std::vector<StateGroup> group_states(const std::vector<ArcSweep> &states, const std::vector<StateProbe> &probes,
                                      const PruneLimit &limit = {});
 

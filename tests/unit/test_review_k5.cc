@@ -35,13 +35,14 @@ TEST(ReviewK5, MergedStateIsNeverSlowerThanTheSweptTables) {
             << "state " << member << " merged into " << group.slowest << " at probe point " << i;
 }
 
-// Equal probe sums: the leader is whichever state comes first, so the
-// swept tables depend on the order of the states.
+// Equal probe sums, each state 0.1 ps above the other at one point, which
+// the merge allows: the swept state must not depend on the order of the
+// states.
 TEST(ReviewK5, TiedProbeSumsSweepTheSameStateInBothOrders) {
   std::vector<pecan::ArcSweep> states = mux2_a0_states();
   std::vector<pecan::ArcSweep> swapped = {states[1], states[0]};
-  pecan::StateProbe first{{100e-12, 101e-12}, {50e-12, 50e-12}};
-  pecan::StateProbe second{{101e-12, 100e-12}, {50e-12, 50e-12}};
+  pecan::StateProbe first{{100e-12, 100.1e-12}, {50e-12, 50e-12}};
+  pecan::StateProbe second{{100.1e-12, 100e-12}, {50e-12, 50e-12}};
   auto forward = pecan::group_states(states, {first, second});
   auto backward = pecan::group_states(swapped, {second, first});
   ASSERT_EQ(forward.size(), 1u);
