@@ -29,9 +29,13 @@ std::string num(double value) {
 
 std::string source_name(const std::string &pin) { return "vpin_" + lower(pin); }
 
-// Assumed output resistance for the first point of a sweep, which has no
-// neighbour to take its stop time from.
+// The first point of a session has no neighbour to take its stop time from:
+// it assumes this output resistance, and runs at least this long after the
+// ramp, which a cell of several stages needs at the smallest load. The first
+// point of every later sweep starts from the first point of the sweep
+// before.
 constexpr double first_point_ohms = 10e3;
+constexpr double first_point_window = 1e-9;
 
 double output_threshold(const KitHeader &h, bool rise) { return rise ? h.output_threshold_rise : h.output_threshold_fall; }
 double input_threshold(const KitHeader &h, bool rise) { return rise ? h.input_threshold_rise : h.input_threshold_fall; }
@@ -291,10 +295,13 @@ std::string drive_lines(const CellSetup &setup) {
 const char *input_edge_lines = "let in_rise = out_rise\nif arc_positive[arc] = 0\n  let in_rise = 1 - out_rise\nend\n";
 
 // Stop time and edge estimate of a grid point from its neighbours, as the
-// chain of a row runs: the first point of a sweep from an assumed weak
-// driver, the first load of a later row from the first loads of the rows
-// before, extrapolated in ramp, the second load from the first, and every
-// further load by extrapolating the last two linearly in load. The estimate
+// chain of a row runs: the first point of a sweep from the first point of
+// the sweep before, or from an assumed weak driver in the first sweep, the
+// first load of a later row from the first loads of the rows before,
+// extrapolated in ramp, and a further load from the same load step of the
+// row before. In the first row the second load comes from the first with
+// the weak driver, and every further load by extrapolating the last two
+// linearly in load. The estimate
 // is the time from the start of the input edge to the output's second slew
 // threshold (tend_est) and the output slew (slew_est); zero where there is
 // none. margin is its expected error as a share of tend_est.
@@ -305,9 +312,17 @@ std::string chained_stop_lines() {
       << "if li = 0\n  let prev_tend = row_tend\n  let prev_slew = row_slew\nend\n"
       << "if li = 0\n"
       << "  if si = 0\n"
-      << "    let estimate = " << num(first_point_ohms) << " * cap\n"
-      << "    let tstop = start + 10 * estimate\n"
-      << "    let slew_est = estimate\n"
+      << "    if origin_tend > 0\n"
+      << "      let tend_est = origin_tend\n      let slew_est = origin_slew\n"
+      << "      let tstop = start + 3 * origin_tend\n"
+      << "      let margin = " << num(row_margin) << "\n"
+      << "    else\n"
+      << "      let estimate = " << num(first_point_ohms) << " * cap\n"
+      << "      let tstop = start + 10 * estimate\n"
+      << "      if 10 * estimate < " << num(first_point_window) << "\n"
+      << "        let tstop = start + " << num(first_point_window) << "\n      end\n"
+      << "      let slew_est = estimate\n"
+      << "    end\n"
       << "  else\n"
       << "    let tstop = start + 3 * tend_first\n"
       << "    let slew_est = slew_first\n"
@@ -347,8 +362,7 @@ std::string chained_stop_lines() {
       << "  end\n"
       << "  end\n"
       << "  let tstop = start + 2 * tend_est\n"
-      << "end\n"
-      << "if si + li = 0\n  let tend_est = 0\nend\n";
+      << "end\n";
   return out.str();
 }
 
@@ -390,18 +404,16 @@ std::string step_lines() {
 
   std::ostringstream marked;
   marked << "let tmax = coarse\nlet edge_step = coarse\n";
-  // the middle half of the ramp, where a cell switches, at the fine step of the ramp
-  marked << "if ramp / " << num(step_fraction) << " < coarse\n"
-         << "  let marks = vector(" << 2 * ramp_marks + 4 << ") * 0\n"
-         << "  let k = 0\n"
-         << "  while k < " << ramp_marks << "\n"
-         << "    let marks[2 * k + 2] = " << num(input_delay) << " + ramp * (" << num(ramp_marks_from)
-         << " + k / " << num(step_fraction) << ")\n"
-         << "    let k = k + 1\n"
-         << "  end\n"
-         << "  let marks[" << 2 * ramp_marks + 2 << "] = tstop * 2\n"
-         << "  alter @vmark_ramp[pwl] = marks\n"
-         << "end\n";
+  // the middle half of the ramp, where a cell switches, a fine step of the ramp apart
+  marked << "let marks = vector(" << 2 * ramp_marks + 4 << ") * 0\n"
+         << "let k = 0\n"
+         << "while k < " << ramp_marks << "\n"
+         << "  let marks[2 * k + 2] = " << num(input_delay) << " + ramp * (" << num(ramp_marks_from) << " + k / "
+         << num(step_fraction) << ")\n"
+         << "  let k = k + 1\n"
+         << "end\n"
+         << "let marks[" << 2 * ramp_marks + 2 << "] = tstop * 2\n"
+         << "alter @vmark_ramp[pwl] = marks\n";
   marked << "if slew_est / " << num(step_fraction) << " < coarse\n"
          << "  let edge_step = slew_est / " << num(step_fraction) << "\n"
          << "  if edge_step < " << num(step_floor) << "\n    let edge_step = " << num(step_floor) << "\n  end\n"
@@ -466,7 +478,7 @@ std::string measure_lines(const CellSetup &setup) {
       << "  end\nend\n";
   run << "if resolved = 1\n  break\nend\n";
   run << "if attempt < " << edge_runs << "\n"
-      << "  let tend_est = ts2 - " << num(input_delay) << "\n  let slew_est = ts2 - ts1\n"
+      << "  let tend_est = ts2 - " << num(input_delay) << "\n  let slew_est = (ts2 - ts1) / " << num(step_slack) << "\n"
       << "  let margin = " << num(load_margin) << "\n"
       << indent(fine_step_lines(), 1)
       << "  destroy all\n  setplot const\nend\n";
@@ -499,6 +511,8 @@ std::string chain_lines() {
       << "else\n  let tend_prev = tstop - " << num(input_delay) << "\n  let slew_prev = 0\nend\n"
       << "let row_tend[li] = 0\nlet row_slew[li] = 0\n"
       << "if ts1 > 0\n  if ts2 > ts1\n    let row_tend[li] = tend_prev\n    let row_slew[li] = slew_prev\n  end\nend\n"
+      << "if si + li = 0\n  if row_tend[0] > 0\n    let origin_tend = row_tend[0]\n"
+      << "    let origin_slew = row_slew[0]\n  end\nend\n"
       << "if li = 0\n  let tend_first2 = tend_first\n  let ramp_first2 = ramp_first\n"
       << "  let tend_first = tend_prev\n  let slew_first = slew_prev\n  let ramp_first = ramp\nend\n";
   return out.str();

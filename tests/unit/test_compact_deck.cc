@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -114,9 +113,7 @@ pecan::CellSetup mux2_setup() {
 TEST(CompactDeck, MarkedEdgeAgreesWithAFineRun) {
   pecan::CellSetup setup = mux2_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
-  pecan::RunResult marked_run = run(setup, pecan::grid_lines(setup));
-  { std::ofstream("/tmp/exp/marked_out.txt") << marked_run.output; }
-  auto marked = pecan::read_points(marked_run.output, setup, points);
+  auto marked = pecan::read_points(run(setup, pecan::grid_lines(setup)).output, setup, points);
 
   std::vector<pecan::Point> fine;
   for (pecan::Point point : points) {
@@ -137,7 +134,6 @@ TEST(CompactDeck, MarkedEdgeAgreesWithAFineRun) {
     ASSERT_TRUE(truth.ok) << point.id << " " << truth.fault;
     EXPECT_EQ(truth.runs, 1) << point.id;
     worst_delay = std::max(worst_delay, std::fabs(test.delay / truth.delay - 1));
-    std::cout << point.id << " " << test.delay / truth.delay - 1 << " " << test.slew / truth.slew - 1 << " runs " << test.runs << "\n";
     worst_slew = std::max(worst_slew, std::fabs(test.slew / truth.slew - 1));
     EXPECT_NEAR(test.delay, truth.delay, 0.005 * truth.delay) << point.id;
     EXPECT_NEAR(test.slew, truth.slew, 0.005 * truth.slew) << point.id;

@@ -37,6 +37,32 @@ TEST(StateMerge, JustPastTheLimitStaysApart) {
   EXPECT_EQ(groups[1].members, (std::vector<std::size_t>{1}));
 }
 
+// The leader (greater sum) lies below the other state at its first probe
+// point. A tenth of the limit there is 0.25% of 100 ps (0.25 ps) or 0.1 ps.
+pecan::StateProbe leader_probe() { return {{100e-12, 200e-12, 150e-12, 300e-12}, {50e-12, 100e-12, 50e-12, 100e-12}}; }
+
+TEST(StateMerge, StateJustAboveTheLeaderMerges) {
+  pecan::StateProbe other{{100.24e-12, 199e-12, 149e-12, 299e-12}, {50e-12, 100e-12, 50e-12, 100e-12}};
+  for (bool swapped : {false, true}) {
+    auto groups = swapped ? pecan::group_states(mux2_a0_states(), {other, leader_probe()})
+                          : pecan::group_states(mux2_a0_states(), {leader_probe(), other});
+    ASSERT_EQ(groups.size(), 1u) << swapped;
+    EXPECT_EQ(groups[0].slowest, swapped ? 1u : 0u);
+  }
+}
+
+TEST(StateMerge, StateJustPastATenthAboveTheLeaderStaysApart) {
+  pecan::StateProbe other{{100.26e-12, 199e-12, 149e-12, 299e-12}, {50e-12, 100e-12, 50e-12, 100e-12}};
+  for (bool swapped : {false, true}) {
+    auto groups = swapped ? pecan::group_states(mux2_a0_states(), {other, leader_probe()})
+                          : pecan::group_states(mux2_a0_states(), {leader_probe(), other});
+    EXPECT_EQ(groups.size(), 2u) << swapped;
+  }
+  // the same for slew: 50.26 ps against 50 ps
+  pecan::StateProbe slower_slew{{99e-12, 199e-12, 149e-12, 299e-12}, {50.26e-12, 100e-12, 50e-12, 100e-12}};
+  EXPECT_EQ(pecan::group_states(mux2_a0_states(), {leader_probe(), slower_slew}).size(), 2u);
+}
+
 TEST(StateMerge, SmallValuesMeetTheAbsoluteLimit) {
   // 10 ps against 9.05 ps is 0.95 ps, within 1 ps; against 8.95 ps it is not
   EXPECT_EQ(pecan::group_states(mux2_a0_states(), {level_probe(10e-12, 5e-12), level_probe(9.05e-12, 5e-12)}).size(),
