@@ -55,8 +55,8 @@ let resolved = 0
 let edge_step = 0
 let marked = 0
 let from_row = 0
-let origin_tend = 0
-let origin_slew = 0
+let here = 0
+let loads_count = 0
 {{points}}
 quit
 .endc

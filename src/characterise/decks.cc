@@ -310,11 +310,12 @@ std::string chained_stop_lines() {
   out << "let start = " << num(input_delay) << " + ramp\n"
       << "let tend_est = 0\nlet slew_est = 0\n"
       << "if li = 0\n  let prev_tend = row_tend\n  let prev_slew = row_slew\nend\n"
+      << "if si + li = 0\n  let seen_tend = now_tend\n  let seen_slew = now_slew\nend\n"
       << "if li = 0\n"
       << "  if si = 0\n"
-      << "    if origin_tend > 0\n"
-      << "      let tend_est = origin_tend\n      let slew_est = origin_slew\n"
-      << "      let tstop = start + 3 * origin_tend\n"
+      << "    if seen_tend[here] > 0\n"
+      << "      let tend_est = seen_tend[here]\n      let slew_est = seen_slew[here]\n"
+      << "      let tstop = start + 3 * tend_est\n"
       << "      let margin = " << num(row_margin) << "\n"
       << "    else\n"
       << "      let estimate = " << num(first_point_ohms) << " * cap\n"
@@ -332,6 +333,13 @@ std::string chained_stop_lines() {
       << "      if slope < 0\n        let slope = 0\n      end\n"
       << "      let tend_est = tend_first + slope * (ramp - ramp_first)\n"
       << "    end\n"
+      // the same step in ramp of the sweep before, of the same output edge
+      << "    if tend_first > 0\n      if slew_first > 0\n"
+      << "        if seen_tend[here] > 0\n          if seen_tend[here - loads_count] > 0\n"
+      << "            let tend_est = tend_first + seen_tend[here] - seen_tend[here - loads_count]\n"
+      << "            let slew_est = slew_first + seen_slew[here] - seen_slew[here - loads_count]\n"
+      << "            if slew_est < slew_first / 2\n              let slew_est = slew_first / 2\n            end\n"
+      << "          end\n        end\n      end\n    end\n"
       << "    let margin = " << num(row_margin) << "\n"
       << "  end\n"
       << "else\n"
@@ -340,12 +348,23 @@ std::string chained_stop_lines() {
       << "  if si > 0\n    if tend_prev > 0\n      if slew_prev > 0\n"
       << "        if prev_tend[li - 1] > 0\n          if prev_tend[li] > 0\n            let from_row = 1\n"
       << "          end\n        end\n      end\n    end\n  end\n"
+      // the first row takes the same load step of the sweep before, of the same output edge
+      << "  if si = 0\n    if tend_prev > 0\n      if slew_prev > 0\n"
+      << "        if seen_tend[here - 1] > 0\n          if seen_tend[here] > 0\n            let from_row = 2\n"
+      << "          end\n        end\n      end\n    end\n  end\n"
+      << "  if from_row = 2\n"
+      << "    let tend_est = tend_prev + seen_tend[here] - seen_tend[here - 1]\n"
+      << "    let slew_est = slew_prev + seen_slew[here] - seen_slew[here - 1]\n"
+      << "    if slew_est < slew_prev / 2\n      let slew_est = slew_prev / 2\n    end\n"
+      << "    let margin = " << num(load_margin) << "\n"
+      << "  end\n"
       << "  if from_row = 1\n"
       << "    let tend_est = tend_prev + prev_tend[li] - prev_tend[li - 1]\n"
       << "    let slew_est = slew_prev + prev_slew[li] - prev_slew[li - 1]\n"
       << "    if slew_est < slew_prev / 2\n      let slew_est = slew_prev / 2\n    end\n"
       << "    let margin = " << num(load_margin) << "\n"
-      << "  else\n"
+      << "  end\n"
+      << "  if from_row = 0\n"
       << "  if li = 1\n"
       << "    let tend_est = tend_prev + " << num(first_point_ohms) << " * load_step\n"
       << "    let slew_est = slew_prev\n"
@@ -511,8 +530,7 @@ std::string chain_lines() {
       << "else\n  let tend_prev = tstop - " << num(input_delay) << "\n  let slew_prev = 0\nend\n"
       << "let row_tend[li] = 0\nlet row_slew[li] = 0\n"
       << "if ts1 > 0\n  if ts2 > ts1\n    let row_tend[li] = tend_prev\n    let row_slew[li] = slew_prev\n  end\nend\n"
-      << "if si + li = 0\n  if row_tend[0] > 0\n    let origin_tend = row_tend[0]\n"
-      << "    let origin_slew = row_slew[0]\n  end\nend\n"
+      << "let now_tend[here] = row_tend[li]\nlet now_slew[here] = row_slew[li]\n"
       << "if li = 0\n  let tend_first2 = tend_first\n  let ramp_first2 = ramp_first\n"
       << "  let tend_first = tend_prev\n  let slew_first = slew_prev\n  let ramp_first = ramp\nend\n";
   return out.str();
@@ -527,6 +545,7 @@ std::string grid_lines(const CellSetup &setup) {
     return "";
   std::string body = input_edge_lines;
   body += "let ramp_index = slews[si]\nlet cap = loads[li]\nalter cload = cap\n";
+  body += "let here = (out_rise * " + count(setup.grid.slews) + " + si) * loads_count + li\n";
   body += drive_lines(setup) + chained_stop_lines() + fine_step_lines() + measure_lines(setup) + chain_lines() +
           next_plot_lines;
   body += "let li = li + 1\n";
@@ -539,6 +558,11 @@ std::string grid_lines(const CellSetup &setup) {
   std::string row_size = std::to_string(std::max<std::size_t>(setup.grid.loads.size(), 2));
   for (const char *name : {"row_tend", "row_slew", "prev_tend", "prev_slew"})
     out += std::string("let ") + name + " = vector(" + row_size + ") * 0\n";
+  // every point of the latest sweep of each output edge, for the first row and column of the next
+  std::string grid_size = std::to_string(2 * setup.grid.slews.size() * setup.grid.loads.size());
+  for (const char *name : {"now_tend", "now_slew", "seen_tend", "seen_slew"})
+    out += std::string("let ") + name + " = vector(" + grid_size + ") * 0\n";
+  out += "let loads_count = " + count(setup.grid.loads) + "\n";
   out += "let arc = 0\nwhile arc < " + count(setup.arcs) + "\n";
   out += "  let out_rise = 1\n  while out_rise >= 0\n";
   out += "    let si = 0\n    while si < " + count(setup.grid.slews) + "\n";
