@@ -168,17 +168,55 @@ std::vector<SweepOutcome> sweep_cells(const std::vector<CellSetup> &setups,
 }
 
 Grid probe_grid(const Grid &grid) {
-  auto three = [](const std::vector<double> &base) {
-    if (base.size() < 3)
-      throw std::runtime_error("the probe grid needs three breakpoints on each axis");
-    return std::vector<double>{base.front(), base[base.size() / 2], base.back()};
-  };
+  if (grid.base_slews.size() < 3 || grid.base_loads.size() < 3)
+    throw std::runtime_error("the probe grid needs three breakpoints on each axis");
   Grid probe;
-  probe.base_slews = probe.slews = three(grid.base_slews);
-  probe.base_loads = probe.loads = three(grid.base_loads);
+  probe.base_slews = probe.slews = {grid.base_slews.front(), grid.base_slews.back()};
+  probe.base_loads = probe.loads = {grid.base_loads.front(), grid.base_loads.back()};
   return probe;
 }
 
+Grid probe_centre(const Grid &grid) {
+  if (grid.base_slews.size() < 3 || grid.base_loads.size() < 3)
+    throw std::runtime_error("the probe grid needs three breakpoints on each axis");
+  Grid centre;
+  centre.base_slews = centre.slews = {grid.base_slews[grid.base_slews.size() / 2]};
+  centre.base_loads = centre.loads = {grid.base_loads[grid.base_loads.size() / 2]};
+  return centre;
+}
+
+std::vector<Point> centre_points(const CellSetup &centre, const CellSetup &corners, const SweepOutcome &measured) {
+  std::vector<Point> points;
+  for (std::size_t a = 0; a < centre.arcs.size(); ++a)
+    for (int rise = 1; rise >= 0; --rise) {
+      double settle = 0, edge_settle = 0, output_slew = 0;
+      int count = 0;
+      for (const Point &corner : sweep_points(corners)) {
+        if (corner.arc != a || corner.output_rise != (rise == 1))
+          continue;
+        const PointResult &result = measured.points.at(corner.id);
+        if (!result.ok)
+          throw std::runtime_error(describe(corners, corner) + ": probe corner not measured: " + result.fault);
+        double tend = result.second_crossing - input_delay;
+        settle = std::max(settle, tend);
+        edge_settle += tend;
+        output_slew += result.slew * corners.header.slew_derate;
+        ++count;
+      }
+      Point point;
+      point.arc = a;
+      point.output_rise = rise == 1;
+      point.id = point_id(a, point.output_rise, 0, 0);
+      RunLimits limits = run_limits(centre, a, point.output_rise, centre.grid.slews[0], settle, output_slew / count,
+                                    edge_settle / count);
+      point.tstop = limits.tstop;
+      point.tmax = limits.tmax;
+      point.settle = limits.settle;
+      point.output_slew = limits.output_slew;
+      points.push_back(point);
+    }
+  return points;
+}
 bool needs_probe(const std::vector<ArcSweep> &arcs, std::size_t k) {
   for (std::size_t j = 0; j < arcs.size(); ++j)
     if (j != k && arcs[j].related_pin == arcs[k].related_pin && arcs[j].sense == arcs[k].sense)
@@ -213,9 +251,9 @@ std::vector<StateGroup> group_states(const std::vector<ArcSweep> &states, const 
   });
 
   // The leader must meet the other state within the limit, and may lie below
-  // it by a tenth of the limit at most, so that its tables stay those of the
-  // slowest state of the group at every probe point.
-  PruneLimit slack{limit.relative / 10, limit.absolute / 10};
+  // it by half the limit at most, so that a covered state and the pruning
+  // together stay within twice the limit.
+  PruneLimit slack{limit.relative / 2, limit.absolute / 2};
   auto within = [&](const std::vector<double> &leader, const std::vector<double> &other) {
     for (std::size_t i = 0; i < leader.size(); ++i) {
       if (!(miss_ratio(leader[i], other[i], limit) <= 1))
@@ -1056,6 +1094,14 @@ CharResult characterise(const CharOptions &options) {
     probe_owner.push_back(c);
   }
   std::vector<SweepOutcome> probe_outcomes = sweep_cells(probes, sweep_template, probe_headers, runner, "probe");
+  std::vector<CellSetup> centres = probes;
+  std::vector<std::vector<Point>> centre_lists;
+  for (std::size_t p = 0; p < probes.size(); ++p) {
+    centres[p].grid = probe_centre(setups[probe_owner[p]].grid);
+    centre_lists.push_back(centre_points(centres[p], probes[p], probe_outcomes[p]));
+  }
+  std::vector<SweepOutcome> centre_outcomes =
+      sweep_cells(centres, centre_lists, sweep_template, probe_headers, runner, "probe centre");
 
   // merged states
   std::vector<CellSetup> all_states = setups;
@@ -1070,6 +1116,11 @@ CharResult characterise(const CharOptions &options) {
       std::vector<StateProbe> values(probes[p].arcs.size());
       for (const Point &point : sweep_points(probes[p])) {
         const PointResult &measured = probe_outcomes[p].points.at(point.id);
+        values[point.arc].delay.push_back(measured.delay);
+        values[point.arc].slew.push_back(measured.slew);
+      }
+      for (const Point &point : centre_lists[p]) {
+        const PointResult &measured = centre_outcomes[p].points.at(point.id);
         values[point.arc].delay.push_back(measured.delay);
         values[point.arc].slew.push_back(measured.slew);
       }
@@ -1115,10 +1166,12 @@ CharResult characterise(const CharOptions &options) {
     long probe_transients = 0;
     for (std::size_t p = 0; p < probes.size(); ++p)
       if (probe_owner[p] == c) {
-        runs.insert(runs.end(), probe_outcomes[p].runs.begin(), probe_outcomes[p].runs.end());
-        cost.retried_points += probe_outcomes[p].retried_points;
-        probe_transients += probe_outcomes[p].transients;
-        cost.reruns += probe_outcomes[p].reruns;
+        for (const SweepOutcome *outcome : {&probe_outcomes[p], &centre_outcomes[p]}) {
+          runs.insert(runs.end(), outcome->runs.begin(), outcome->runs.end());
+          cost.retried_points += outcome->retried_points;
+          probe_transients += outcome->transients;
+          cost.reruns += outcome->reruns;
+        }
       }
     for (const RunResult &run : runs) {
       cost.cpu_seconds += run.cpu_seconds;

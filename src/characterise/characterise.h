@@ -143,15 +143,21 @@ struct CellSamples {
 CellSamples dense_samples(const CellSetup &setup, const SweepOutcome &outcome);
 
 // Side-state merging. A short probe pass simulates every state that shares
-// its related pin and sense with another state on a 3 x 3 grid (the first,
-// centre and last breakpoint of each template axis, so the corners and the
-// centre of the grid), chained as the dense sweep is. States whose delay
-// and slew at every probe point and edge are those of a slower state within
-// the pruning limit, and lie above it by a tenth of the limit at most, are
-// merged into it, and only that slowest state is swept
-// on the dense grid. Its tables then stand for every state of the group,
-// which a timer may take as the slowest state the when allows.
+// its related pin and sense with another state at the corners of the grid
+// (the first and last breakpoint of each template axis), chained as the
+// dense sweep is, and then at its centre (the middle breakpoint of each
+// axis) in a second session, with the stop time and step from the corners.
+// States whose delay and slew at every probe point and edge are those of a
+// slower state within the pruning limit, and lie above it by half the limit
+// at most, are merged into it, and only that slowest state is swept on the
+// dense grid. Its tables then stand for every state of the group, which a
+// timer may take as the slowest state the when allows.
 Grid probe_grid(const Grid &grid);
+Grid probe_centre(const Grid &grid);
+// The centre point of every arc and edge of `centre`, its stop time and
+// step from the same arc's corners as `measured` holds them; a corner that
+// was not measured throws.
+std::vector<Point> centre_points(const CellSetup &centre, const CellSetup &corners, const SweepOutcome &measured);
 
 // Whether arcs[k] shares its related pin and sense with another state.
 bool needs_probe(const std::vector<ArcSweep> &arcs, std::size_t k);
@@ -170,7 +176,7 @@ struct StateGroup {
 // Groups states of the same related pin and sense. The slowest state left
 // (the greatest sum of probe delays, on a tie the lesser side levels) leads a
 // new group, and every state left whose probe values the leader's meet within
-// the limit, and exceed by no more than a tenth of it, joins it. Groups come
+// the limit, and exceed by no more than half of it, joins it. Groups come
 // in the order of their first member. A probe count other than the state
 // count, or probes of unequal size, throw.
 std::vector<StateGroup> group_states(const std::vector<ArcSweep> &states, const std::vector<StateProbe> &probes,

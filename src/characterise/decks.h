@@ -109,8 +109,8 @@ constexpr double input_delay = 10e-12;
 // fine step of the measured slew, runs again, edge_runs runs in all.
 constexpr double step_fraction = 20;
 constexpr double step_floor = 0.05e-12;
-constexpr double coarse_steps = 40;
-constexpr double marker_steps = 2;
+constexpr double coarse_steps = 20;
+constexpr double marker_steps = 3;
 constexpr double marked_steps = 400;
 constexpr double load_margin = 0.03;
 constexpr double row_margin = 0.1;

@@ -38,11 +38,12 @@ TEST(StateMerge, JustPastTheLimitStaysApart) {
 }
 
 // The leader (greater sum) lies below the other state at its first probe
-// point. A tenth of the limit there is 0.25% of 100 ps (0.25 ps) or 0.1 ps.
+// point. Half the limit there is 1.25% of the other state's value (1.266 ps
+// at 101.3 ps) or 0.5 ps.
 pecan::StateProbe leader_probe() { return {{100e-12, 200e-12, 150e-12, 300e-12}, {50e-12, 100e-12, 50e-12, 100e-12}}; }
 
 TEST(StateMerge, StateJustAboveTheLeaderMerges) {
-  pecan::StateProbe other{{100.24e-12, 199e-12, 149e-12, 299e-12}, {50e-12, 100e-12, 50e-12, 100e-12}};
+  pecan::StateProbe other{{101.24e-12, 199e-12, 149e-12, 299e-12}, {50e-12, 100e-12, 50e-12, 100e-12}};
   for (bool swapped : {false, true}) {
     auto groups = swapped ? pecan::group_states(mux2_a0_states(), {other, leader_probe()})
                           : pecan::group_states(mux2_a0_states(), {leader_probe(), other});
@@ -51,15 +52,15 @@ TEST(StateMerge, StateJustAboveTheLeaderMerges) {
   }
 }
 
-TEST(StateMerge, StateJustPastATenthAboveTheLeaderStaysApart) {
-  pecan::StateProbe other{{100.26e-12, 199e-12, 149e-12, 299e-12}, {50e-12, 100e-12, 50e-12, 100e-12}};
+TEST(StateMerge, StateJustPastHalfTheLimitAboveTheLeaderStaysApart) {
+  pecan::StateProbe other{{101.3e-12, 199e-12, 149e-12, 299e-12}, {50e-12, 100e-12, 50e-12, 100e-12}};
   for (bool swapped : {false, true}) {
     auto groups = swapped ? pecan::group_states(mux2_a0_states(), {other, leader_probe()})
                           : pecan::group_states(mux2_a0_states(), {leader_probe(), other});
     EXPECT_EQ(groups.size(), 2u) << swapped;
   }
-  // the same for slew: 50.26 ps against 50 ps
-  pecan::StateProbe slower_slew{{99e-12, 199e-12, 149e-12, 299e-12}, {50.26e-12, 100e-12, 50e-12, 100e-12}};
+  // the same for slew: 50.64 ps against 50 ps, half the limit being 0.625 ps
+  pecan::StateProbe slower_slew{{99e-12, 199e-12, 149e-12, 299e-12}, {50.64e-12, 100e-12, 50e-12, 100e-12}};
   EXPECT_EQ(pecan::group_states(mux2_a0_states(), {leader_probe(), slower_slew}).size(), 2u);
 }
 
@@ -191,9 +192,15 @@ TEST(StateMerge, ProbeGridIsTheCornersAndCentre) {
   grid.base_slews = {1, 2, 3, 4, 5, 6, 7};
   grid.base_loads = {10, 20, 30, 40, 50, 60, 70};
   pecan::Grid probe_grid = pecan::probe_grid(grid);
-  EXPECT_EQ(probe_grid.slews, (std::vector<double>{1, 4, 7}));
-  EXPECT_EQ(probe_grid.loads, (std::vector<double>{10, 40, 70}));
+  EXPECT_EQ(probe_grid.slews, (std::vector<double>{1, 7}));
+  EXPECT_EQ(probe_grid.loads, (std::vector<double>{10, 70}));
   EXPECT_EQ(probe_grid.base_loads, probe_grid.loads);
+  pecan::Grid centre = pecan::probe_centre(grid);
+  EXPECT_EQ(centre.slews, (std::vector<double>{4}));
+  EXPECT_EQ(centre.loads, (std::vector<double>{40}));
+  grid.base_loads = {10, 70};
+  EXPECT_THROW(pecan::probe_grid(grid), std::runtime_error);
+  EXPECT_THROW(pecan::probe_centre(grid), std::runtime_error);
 }
 
 TEST(StateMerge, ReportCountsSweptStatesAndListsMergedArcs) {
