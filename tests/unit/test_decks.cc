@@ -674,3 +674,44 @@ TEST(Levels, MissingLevelFails) {
 }
 
 }  // namespace
+
+namespace {
+
+// The probe's centre takes its stop time from the latest corner, its fine
+// step and marked edge from the mean of the four corners of its edge.
+TEST(ProbeCentre, StopTimeAndEdgeFromTheCorners) {
+  pecan::CellSetup corners = small_setup();
+  pecan::SweepOutcome measured;
+  for (const pecan::Point &point : pecan::sweep_points(corners)) {
+    pecan::PointResult &result = measured.points[point.id];
+    result.ok = true;
+    // corners of the rise edge end at 100, 200, 300 and 400 ps after the input starts
+    double tend = (point.output_rise ? 100e-12 : 50e-12) * (1 + point.slew_index * 2 + point.load_index);
+    result.second_crossing = pecan::input_delay + tend;
+    result.slew = point.output_rise ? 40e-12 : 120e-12;
+  }
+  pecan::CellSetup centre = corners;
+  centre.grid.slews = centre.grid.base_slews = {57.6e-12};
+  centre.grid.loads = centre.grid.base_loads = {12.2e-15};
+  std::vector<pecan::Point> points = pecan::centre_points(centre, corners, measured);
+  ASSERT_EQ(points.size(), 2u);
+  const pecan::Point &rise = points[0], &fall = points[1];
+  EXPECT_TRUE(rise.output_rise);
+  EXPECT_EQ(rise.id, "a0rs0l0");
+  double ramp = 57.6e-12 / 0.6;
+  EXPECT_NEAR(*rise.tstop, pecan::input_delay + ramp + 2 * 400e-12, 1e-18);
+  EXPECT_NEAR(rise.settle, 250e-12, 1e-18);
+  EXPECT_NEAR(rise.output_slew, 40e-12, 1e-18);
+  EXPECT_NEAR(*rise.tmax, 40e-12 / 20, 1e-18);
+  EXPECT_NEAR(*fall.tstop, pecan::input_delay + ramp + 2 * 200e-12, 1e-18);
+  EXPECT_NEAR(fall.settle, 125e-12, 1e-18);
+  EXPECT_NEAR(*fall.tmax, ramp / 20, 1e-18);
+
+  // a corner without a measurement stops the probe
+  measured.points["a0fs1l0"].ok = false;
+  measured.points["a0fs1l0"].fault = "no delay crossing";
+  pecan::test_support::expect_error([&] { pecan::centre_points(centre, corners, measured); },
+               {"sg13g2_inv_1", "probe corner not measured", "no delay crossing"});
+}
+
+}  // namespace
