@@ -189,26 +189,30 @@ std::vector<Point> centre_points(const CellSetup &centre, const CellSetup &corne
   std::vector<Point> points;
   for (std::size_t a = 0; a < centre.arcs.size(); ++a)
     for (int rise = 1; rise >= 0; --rise) {
+      // bilinear in the corners, as the centre lies on both axes
+      const std::vector<double> &slews = corners.grid.slews, &loads = corners.grid.loads;
+      double along_slew = (centre.grid.slews[0] - slews.front()) / (slews.back() - slews.front());
+      double along_load = (centre.grid.loads[0] - loads.front()) / (loads.back() - loads.front());
       double settle = 0, edge_settle = 0, output_slew = 0;
-      int count = 0;
       for (const Point &corner : sweep_points(corners)) {
         if (corner.arc != a || corner.output_rise != (rise == 1))
           continue;
         const PointResult &result = measured.points.at(corner.id);
         if (!result.ok)
           throw std::runtime_error(describe(corners, corner) + ": probe corner not measured: " + result.fault);
+        double weight = (corner.slew_index ? along_slew : 1 - along_slew) *
+                        (corner.load_index ? along_load : 1 - along_load);
         double tend = result.second_crossing - input_delay;
         settle = std::max(settle, tend);
-        edge_settle += tend;
-        output_slew += result.slew * corners.header.slew_derate;
-        ++count;
+        edge_settle += weight * tend;
+        output_slew += weight * result.slew * corners.header.slew_derate;
       }
       Point point;
       point.arc = a;
       point.output_rise = rise == 1;
       point.id = point_id(a, point.output_rise, 0, 0);
-      RunLimits limits = run_limits(centre, a, point.output_rise, centre.grid.slews[0], settle, output_slew / count,
-                                    edge_settle / count);
+      RunLimits limits =
+          run_limits(centre, a, point.output_rise, centre.grid.slews[0], settle, output_slew, edge_settle);
       point.tstop = limits.tstop;
       point.tmax = limits.tmax;
       point.settle = limits.settle;

@@ -154,9 +154,10 @@ CellSamples dense_samples(const CellSetup &setup, const SweepOutcome &outcome);
 // timer may take as the slowest state the when allows.
 Grid probe_grid(const Grid &grid);
 Grid probe_centre(const Grid &grid);
-// The centre point of every arc and edge of `centre`, its stop time and
-// step from the same arc's corners as `measured` holds them; a corner that
-// was not measured throws.
+// The centre point of every arc and edge of `centre`: its stop time from the
+// latest of the same arc's corners as `measured` holds them, its fine step
+// and expected edge interpolated bilinearly from them. A corner that was not
+// measured throws.
 std::vector<Point> centre_points(const CellSetup &centre, const CellSetup &corners, const SweepOutcome &measured);
 
 // Whether arcs[k] shares its related pin and sense with another state.

@@ -678,7 +678,9 @@ TEST(Levels, MissingLevelFails) {
 namespace {
 
 // The probe's centre takes its stop time from the latest corner, its fine
-// step and marked edge from the mean of the four corners of its edge.
+// step and marked edge from the four corners of its edge, interpolated:
+// 57.6 ps lies halfway from 18.6 to 96.6 ps and 6.6 fF a quarter of the way
+// from 1 to 23.4 fF.
 TEST(ProbeCentre, StopTimeAndEdgeFromTheCorners) {
   pecan::CellSetup corners = small_setup();
   pecan::SweepOutcome measured;
@@ -692,7 +694,7 @@ TEST(ProbeCentre, StopTimeAndEdgeFromTheCorners) {
   }
   pecan::CellSetup centre = corners;
   centre.grid.slews = centre.grid.base_slews = {57.6e-12};
-  centre.grid.loads = centre.grid.base_loads = {12.2e-15};
+  centre.grid.loads = centre.grid.base_loads = {6.6e-15};
   std::vector<pecan::Point> points = pecan::centre_points(centre, corners, measured);
   ASSERT_EQ(points.size(), 2u);
   const pecan::Point &rise = points[0], &fall = points[1];
@@ -700,11 +702,11 @@ TEST(ProbeCentre, StopTimeAndEdgeFromTheCorners) {
   EXPECT_EQ(rise.id, "a0rs0l0");
   double ramp = 57.6e-12 / 0.6;
   EXPECT_NEAR(*rise.tstop, pecan::input_delay + ramp + 2 * 400e-12, 1e-18);
-  EXPECT_NEAR(rise.settle, 250e-12, 1e-18);
+  EXPECT_NEAR(rise.settle, 225e-12, 1e-18);
   EXPECT_NEAR(rise.output_slew, 40e-12, 1e-18);
   EXPECT_NEAR(*rise.tmax, 40e-12 / 20, 1e-18);
   EXPECT_NEAR(*fall.tstop, pecan::input_delay + ramp + 2 * 200e-12, 1e-18);
-  EXPECT_NEAR(fall.settle, 125e-12, 1e-18);
+  EXPECT_NEAR(fall.settle, 112.5e-12, 1e-18);
   EXPECT_NEAR(*fall.tmax, ramp / 20, 1e-18);
 
   // a corner without a measurement stops the probe
