@@ -18,8 +18,10 @@ by a sixth. Release 2's wire side added the rows from B1 on (found while
 building the wire benches), Q2 to Q7 (the plan's third review, as they came to
 be built), Z1 on (a review of the moments, Ceff and stage timing), O1 on
 (OpenSTA's side of the stage bench) and V2-1 on (a review of the stage and
-path benches), and the rows from K1 on were found when new cells were
-characterised.
+path benches), the rows from K1 on were found when new cells were
+characterised, and the rows from K5-1 on come from a review of the side-state
+merge, the compact sweep deck and the marked time step by a reviewer who had
+no part in them.
 
 Serious findings of the first review
 ------------------------------------
@@ -1595,6 +1597,152 @@ project had never run, as a new user would.
        sg13g2_or4_1 among them. The six three-state cells, sg13g2_nor2_2
        (whose kit load axis is that of drive strength 1) and the two tie
        cells cannot be built and stand in ``signoff/pending`` by name with
-       the reason; sg13g2_mux4_1 is left out until its side states merge
-       (``plan:char:state_merge``).
+       the reason; sg13g2_mux4_1 was left out until its side states merged
+       (rows K5-1 on).
      - ``reports/kit_sweep.md``; a score that CI does not run.
+
+Side-state merge, compact deck and marked time step
+---------------------------------------------------
+
+sg13g2_mux4_1 has 64 side states, and one session swept each of them on the
+dense grid: 33,408 transients, a control block of 1.58 million lines, and 68
+CPU minutes without finishing. Side states that agree at the corners and
+centre of the grid are now merged into one conditional arc with the tables
+of the slowest, the control block loops over compact tables of arcs, axes
+and points, and a transient steps finely only where the input or the output
+moves (``reports/characterisation.md``, "Time step"). The first version of
+that step forced the fine step at a corner every four fine steps over the
+expected output edge and three corners over the ramp. The reviewer worked
+it against fine fixed-step runs; the rows below are the findings and what
+was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K5-1
+     - 16 unit tests failed on the first version: the reader wanted the new
+       ``runs=`` field that the fixtures lacked, one test looked for the old
+       chain text, and a listed point without an edge estimate differed from
+       the marked grid run by 0.10% in delay and 0.18% in slew.
+     - serious
+     - Fixtures and chain text brought up to date. The listed-point test now
+       compares the two loops within the marked rule's own error (0.5%), as
+       the two runs are no longer step for step the same.
+     - ``ctest`` (484 tests pass), ``CompactDeck.GridAndListedPointsAgreeInNgspice``.
+   * - K5-2
+     - The first marked rule erred several times more than the fixed step:
+       sg13g2_mux2_1 A0 rise at 2.507 ns and 12.2 fF 439.50 ps against
+       442.02 ps (-0.57%), slew +0.73%; sg13g2_buf_8 rise -0.50%; against a
+       fixed step of a two-hundredth, where the old rule stayed within
+       0.11%. The coarse steps over a slow ramp moved the internal stage's
+       switching.
+     - serious
+     - Three changes, each measured against fine runs: a charge tolerance of
+       1e-18 C so that ngspice's step control sees femtofarad nodes (the
+       default 1e-14 C leaves them unchecked), corners a fine step of the
+       ramp apart over the middle half of the ramp, and edge corners every
+       three fine steps. A transient shorter than 200 fine steps keeps the
+       fine step throughout. Against fine runs at 75 points of the library's
+       worst differences (``tests/cases/review_k5/fine_check.py``), the worst errors are now +0.57%
+       (sg13g2_a21oi_2 B1 fall, 2.507 ns, 1 fF, 0.66 ps) and +0.57% (sg13g2_xor2_1
+       A fall slew, 18.6 ps, 3.8 fF, 0.17 ps); the fixed step's worst at the
+       same points was +0.57% (sg13g2_mux2_1 S rise, 0.641 ns, 300 fF), which
+       the charge tolerance brings to +0.02%. The plan's step row ("a fixed
+       fraction of the shorter of the input ramp and the expected output
+       slew") should read as the report's "Time step" section.
+     - ``CompactDeck.MarkedEdgeAgreesWithAFineRun`` (sg13g2_mux2_1 S, 12
+       points against a quarter of the fine step throughout, 0.5% bound:
+       worst 0.17% delay, 0.27% slew); the fine-run comparison of the
+       library run in the closing note.
+   * - K5-3
+     - A sweep's first point failed on its short stop time and left the
+       slew of the sweep before's last point (about 905 ps at 300 fF) as the
+       next row's estimate: sg13g2_mux4_1 A0 rise at 57.6 ps and 1 fF marked
+       its edge 19 ps apart for a 27 ps edge and read 28.62 ps against
+       26.98 ps (+6.1%) with the edge counted inside.
+     - serious
+     - A point that does not finish hands on no slew. The edge counts as
+       resolved only when its step was at most 1.25 times a twentieth of
+       the measured slew, besides lying inside the marked edge, and a point
+       that misses runs again from its own crossings, the third run at the
+       fine step throughout. A sweep's first point takes the first point of
+       the sweep before of the same output edge, or runs at least 1 ns after
+       the ramp, so that it finishes.
+     - ``CompactDeck.MarkedEdgeAgreesWithAFineRun`` (its first points run
+       after an unfinished one in the first version), ``Decks.FailedPointMovesTheChainOn``.
+   * - K5-4
+     - Supply charge with coarse steps: sg13g2_xor2_1 A fall at 2.507 ns and
+       31.2 fF 1.2472e-15 against 1.1850e-15 C (5.25%) on the first version.
+     - minor
+     - With the changes of K5-2 the worst charge error over 18 points of
+       that arc is 1.2% (1.1985e-15 against 1.2127e-15 C at 18.6 ps and
+       300 fF); the fixed step gives 0.62% there. Signoff compares energy
+       only roughly.
+     - ``tests/cases/review_k5/step_variants.py`` and ``compare_steps.py``
+       on the xor2_1 deck of the library run.
+   * - K5-5
+     - A merged arc carries its leader's power: sg13g2_mux4_1 S0 with S1=1,
+       A2=1 draws 1.2595e-14 C at output fall, 329.4 ps and 1 fF against its
+       leader's 1.0840e-14 C (+16.2%), and one group differs by -32.4%.
+     - minor
+     - Not fixed: the probe compares delay and slew only, as the
+       specification of the merge asks, and sweeping a state for its power
+       alone would undo the merge. Listed in ``signoff/pending`` as
+       ``plan:char:merged_power`` with these figures.
+     - ``tests/cases/review_k5/merge_check.py``; the pending row.
+   * - K5-6
+     - A state merged into a leader could be slower than it by up to the
+       full pruning limit at a probe point (2.4% in a unit case), and with
+       the pruning's own limit reach about twice the limit, which is
+       signoff's bound.
+     - minor
+     - A state joins only if it lies above its leader by half the pruning
+       limit at most (1.25% or 0.5 ps) at every probe point, so the two
+       stack to 1.5 times the limit. On sg13g2_mux4_1 this sweeps 12 of 64
+       states, as the first version did; a tenth of the limit would sweep
+       19.
+     - ``ReviewK5.MergedStateIsNeverSlowerThanTheSweptTables``,
+       ``StateMerge.StateJustAboveTheLeaderMerges``,
+       ``StateMerge.StateJustPastHalfTheLimitAboveTheLeaderStaysApart``.
+   * - K5-7
+     - Equal probe sums made the leader whichever state came first.
+     - minor
+     - Ties fall back to the side levels.
+     - ``ReviewK5.TiedProbeSumsSweepTheSameStateInBothOrders``.
+   * - K5-8
+     - The pi playback split a merged when such as ``(!A1&!S)|(A1&!S)`` on
+       ``&`` only and found no arc.
+     - minor
+     - It reads the when with ``when_holds`` and asks that it names exactly
+       the tied pins.
+     - ``ReviewK5.PiPlaybackFindsTheArcOfAMergedWhen``,
+       ``PiPlayback.SenseFromTheArcOfTheTies``.
+   * - K5-9
+     - sg13g2_mux4_1 took 660 core-seconds on the first version, over the
+       10 minutes asked, with 535 of the 1,152 probe points run again and
+       104 retried, because a 3 x 3 probe chain cannot estimate its edges.
+     - serious
+     - The probe runs the four corners of the grid chained and the centre
+       as a listed point interpolated from them (the corners and centre that
+       the merge asks for). Along a row a point takes the load step of the
+       row before, and a sweep's first row and column those of the sweep
+       before, so that few points run twice. The measured run is in
+       ``reports/characterisation.md`` of the kit sweep and in the closing
+       note.
+     - ``ProbeCentre.StopTimeAndEdgeFromTheCorners``,
+       ``StateMerge.ProbeGridIsTheCornersAndCentre``; the sg13g2_mux4_1 run.
+   * - K5-10
+     - Compact deck edge cases: 216 listed points (two compose pieces), one
+       listed point (vectors padded to two values), a listed point without
+       an edge estimate.
+     - none
+     - Nothing to fix.
+     - ``ReviewK5.ListedPointsPastTheComposeLimitRunInNgspice``,
+       ``ReviewK5.OneListedPointRunsInNgspice``,
+       ``ReviewK5.ListedPointWithoutSettleAgreesWithTheMarkedRun``.

@@ -385,19 +385,20 @@ std::string chained_stop_lines() {
   return out.str();
 }
 
-// The step of one run. The step is held to a share of the shorter of the
-// ramp and the output slew only where the input or the output moves, and is
-// left to ngspice's own control, up to a share of the run, elsewhere. Time
-// points are forced there by the corners of two marker sources, which carry
-// no current: over the input ramp, and over the expected output edge, from a
+// The step of one run. A run longer than marked_steps fine steps is held to
+// the fine step only where the input or the output moves, and is left to
+// ngspice's own control, up to a share of the run, elsewhere. Time points
+// are forced there by the corners of two marker sources, which carry no
+// current: over the middle half of the input ramp, where a cell switches, a
+// fine step of the ramp apart, and over the expected output edge, from a
 // slew and a margin before its first slew threshold to a margin after its
-// second. ngspice cuts its step at every corner to a tenth of the gap and
-// doubles it from there, so a corner every four fine steps gives about that
-// step. A point without an edge estimate, a run too short for the coarse
-// step to matter, and the last run of a point run at the fine step
-// throughout. edge_step is the step the output edge gets. fine_step_lines
-// sets the fine step from the ramp and the slew estimate; a listed point
-// brings its own for its first run.
+// second, marker_steps fine steps of the slew apart. ngspice cuts its step
+// at every corner to a tenth of the gap and doubles it from there, so the
+// edge gets about the fine step. A point without an edge estimate, a short
+// run and the last run of a point run at the fine step throughout.
+// edge_step is the step the output edge gets. fine_step_lines sets the fine
+// step from the ramp and the slew estimate; a listed point brings its own
+// for its first run.
 std::string fine_step_lines() {
   std::ostringstream out;
   out << "let fine = ramp\n"
@@ -424,14 +425,11 @@ std::string step_lines() {
   std::ostringstream marked;
   marked << "let tmax = coarse\nlet edge_step = coarse\n";
   // the middle half of the ramp, where a cell switches, a fine step of the ramp apart
-  marked << "let marks = vector(" << 2 * ramp_marks + 4 << ") * 0\n"
-         << "let k = 0\n"
-         << "while k < " << ramp_marks << "\n"
-         << "  let marks[2 * k + 2] = " << num(input_delay) << " + ramp * (" << num(ramp_marks_from) << " + k / "
-         << num(step_fraction) << ")\n"
-         << "  let k = k + 1\n"
-         << "end\n"
-         << "let marks[" << 2 * ramp_marks + 2 << "] = tstop * 2\n"
+  // The corners are built without a loop, each time standing twice as its
+  // own level, because the marker's level does not matter and a loop costs
+  // the session more than the transient's own steps.
+  marked << "let marks = " << num(input_delay) << " + ramp * (" << num(ramp_marks_from) << " + floor(vector("
+         << 2 * ramp_marks << ") / 2) / " << num(step_fraction) << ")\n"
          << "alter @vmark_ramp[pwl] = marks\n";
   marked << "if slew_est / " << num(step_fraction) << " < coarse\n"
          << "  let edge_step = slew_est / " << num(step_fraction) << "\n"
@@ -443,14 +441,8 @@ std::string step_lines() {
          << "  let edge_end = " << num(input_delay) << " + tend_est + pad\n"
          << "  let mark_step = " << num(marker_steps) << " * edge_step\n"
          << "  let mark_count = floor((edge_end - edge_begin) / mark_step) + 1\n"
-         << "  let marks = vector(2 * mark_count + 4) * 0\n"
-         << "  let k = 0\n"
-         << "  while k < mark_count\n"
-         << "    let marks[2 * k + 2] = edge_begin + k * mark_step\n"
-         << "    let k = k + 1\n"
-         << "  end\n"
+         << "  let marks = edge_begin + floor(vector(2 * mark_count) / 2) * mark_step\n"
          << "  let edge_end = edge_begin + (mark_count - 1) * mark_step\n"
-         << "  let marks[2 * mark_count + 2] = edge_end + tstop\n"
          << "  alter @vmark_edge[pwl] = marks\n"
          << "end\n";
   out << "if marked = 1\n" << indent(marked.str(), 1) << "end\n";

@@ -98,15 +98,17 @@ struct CapRun {
 constexpr double input_delay = 10e-12;
 
 // The step rule of a sweep transient. The fine step is 1/step_fraction of the
-// shorter of the ramp and the expected output slew, at least step_floor. A run
-// longer than marked_steps fine steps is marked: a marker corner then falls
-// every fine step of the ramp over the middle half of the input ramp and
-// every marker_steps fine steps over the expected output edge, and elsewhere
-// the step is at most 1/coarse_steps of the run. The edge estimate may be off by load_margin of its time to the
-// second slew threshold along a row in load, and by row_margin at the first
-// two loads of a row. A run whose edge was not resolved, its crossings
-// outside the marked edge or its edge step more than step_slack times the
-// fine step of the measured slew, runs again, edge_runs runs in all.
+// shorter of the ramp and the expected output slew, at least step_floor. A
+// run longer than marked_steps fine steps is marked: a marker corner then
+// falls every fine step of the ramp over the middle half of the input ramp
+// and every marker_steps fine steps of the slew over the expected output
+// edge, and elsewhere the step is at most 1/coarse_steps of the run. The
+// edge estimate may be off by load_margin of its time to the second slew
+// threshold along a row in load, and by row_margin at a row's first load or
+// from the corners of a probe. A run whose edge was not resolved, its
+// crossings outside the marked edge or its edge step more than step_slack
+// times the fine step of the measured slew, runs again, edge_runs runs in
+// all.
 constexpr double step_fraction = 20;
 constexpr double step_floor = 0.05e-12;
 constexpr double coarse_steps = 20;

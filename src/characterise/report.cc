@@ -206,35 +206,40 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
     return std::string(buffer);
   };
   out << "\n## Time step\n\n";
-  out << "A transient is stepped finely only where the input or the output moves. The fine step is 1/"
-      << text(step_fraction)
-      << " of the shorter of the input ramp and the expected output slew. It is forced over the input ramp and "
-         "over the expected output edge by the corners of two marker sources that drive nothing but their own "
-         "resistors. ngspice cuts its step at every corner to a tenth of the gap and doubles it from there, so a "
-         "corner every "
+  out << "The fine step is 1/" << text(step_fraction)
+      << " of the shorter of the input ramp and the expected output slew. A transient that would take more than "
+      << text(marked_steps)
+      << " fine steps is stepped finely only where the input or the output moves. The corners of two marker "
+         "sources, which drive nothing but their own resistors, force time points over the middle half of the "
+         "input ramp, a fine step of the ramp apart, and over the expected output edge, "
       << text(marker_steps)
-      << " fine steps gives about the fine step. The expected edge comes from the neighbouring points of the "
-         "sweep. It runs from a slew and a margin before the first slew threshold to a margin after the second, "
-         "the margin being "
-      << text(100 * load_margin) << "% of the time to the second threshold along a row in load and "
-      << text(100 * row_margin)
-      << "% at the first two loads of a row. Elsewhere ngspice's own truncation-error control sets the step, up "
-         "to 1/"
+      << " fine steps of the slew apart. ngspice cuts its step at every corner to a tenth of the gap and doubles "
+         "it from there, so the edge gets about the fine step. Elsewhere ngspice's own truncation-error control "
+         "sets the step, up to 1/"
       << text(coarse_steps) << " of the run, with a charge tolerance of " << text(charge_tolerance)
-      << " C, because the default of 1e-14 C leaves femtofarad nodes unchecked.\n\n";
+      << " C, because the default of 1e-14 C leaves femtofarad nodes unchecked. A shorter transient runs at the "
+         "fine step throughout.\n\n";
+  out << "The expected edge comes from the neighbouring points. Along a row in load a point takes the last point's "
+         "edge plus the same load step of the row before, or in the first row of a sweep the same step of the "
+         "sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep "
+         "before. The edge runs from a slew and a margin before the first slew threshold to a margin after the "
+         "second, the margin being "
+      << text(100 * load_margin) << "% of the time to the second threshold along a row and "
+      << text(100 * row_margin) << "% at a row's first load or at a probe's centre.\n\n";
   out << "The edge counts as resolved when both slew crossings lie inside the marked edge and its step was at "
          "most "
       << text(step_slack) << " times the fine step of the measured slew. A point whose edge was not resolved is "
          "run again in the same session with the edge and slew taken from its own crossings, at most "
       << edge_runs
       << " runs in all, the last at the fine step throughout, and a point still unresolved stops the cell. The "
-         "edge reruns column counts these extra runs, which the transients include. The first point of each "
-         "sweep has no neighbour and runs at the fine step throughout.\n";
+         "edge reruns column counts these extra runs, which the transients include.\n";
   out << "\n## Merged side states\n\n";
   out << "A cell whose related pin has several side states of one sense first runs a short probe session, which "
-         "simulates those states on a 3 x 3 grid (the corners and centre of the template's grid and the middle of "
-         "each edge). States whose delay and slew a slower state meets at every probe point within the pruning "
-         "limit are merged into it, and only that slowest state is swept on the dense grid.\n\n";
+         "simulates those states at the corners of the template's grid, and then a second one at its centre. "
+         "States whose delay and slew a slower state meets at every probe point within the pruning limit, and "
+         "which lie above it by half the limit at most, are merged into it, and only that slowest state is swept "
+         "on the dense grid. The merged arc's when names every state, and its tables, power included, are those "
+         "of the swept state.\n\n";
   if (merged.empty()) {
     out << "No side states were merged.\n";
     return out.str();
