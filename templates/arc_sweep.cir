@@ -56,6 +56,7 @@ let edge_step = 0
 let marked = 0
 let from_row = 0
 let here = 0
+let lag = 0
 let loads_count = 0
 {{points}}
 quit
