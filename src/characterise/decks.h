@@ -103,9 +103,10 @@ constexpr double input_delay = 10e-12;
 // falls every fine step of the ramp over the middle half of the input ramp
 // and every marker_steps fine steps of the slew over the expected output
 // edge, and elsewhere the step is at most 1/coarse_steps of the run. The
-// edge estimate may be off by load_margin of its time to the second slew
-// threshold along a row in load, and by row_margin at a row's first load or
-// from the corners of a probe. A run whose edge was not resolved, its
+// edge estimate may be off by load_margin of the time from the middle of the
+// ramp to the second slew threshold (or of the slew, if longer), and by
+// row_margin at the first row's second load, at a row's first load without
+// a sweep before, and at a probe's centre. A run whose edge was not resolved, its
 // crossings outside the marked edge or its edge step more than step_slack
 // times the fine step of the measured slew, runs again, edge_runs runs in
 // all.

@@ -222,10 +222,13 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
   out << "The expected edge comes from the neighbouring points. Along a row in load a point takes the last point's "
          "edge plus the same load step of the row before, or in the first row of a sweep the same step of the "
          "sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep "
-         "before. The edge runs from a slew and a margin before the first slew threshold to a margin after the "
-         "second, the margin being "
-      << text(100 * load_margin) << "% of the time to the second threshold along a row and "
-      << text(100 * row_margin) << "% at a row's first load or at a probe's centre.\n\n";
+         "before. The edge runs from half a slew and a margin before the first slew threshold to as much after "
+         "the second. The margin is a share of the time from the middle of the ramp to the second threshold, or of "
+         "the slew where that is longer: "
+      << text(100 * load_margin) << "% in general, and "
+      << text(100 * row_margin)
+      << "% at the first row's second load, at a row's first load without a sweep before, and at a probe's "
+         "centre.\n\n";
   out << "The edge counts as resolved when both slew crossings lie inside the marked edge and its step was at "
          "most "
       << text(step_slack) << " times the fine step of the measured slew. A point whose edge was not resolved is "
