@@ -6,66 +6,66 @@ PECAN times each test net as a stage from the written Liberty, the net's Verilog
 
 | net | input | arc | C1 (fF) | R (ohm) | C2 (fF) | Ceff (fF) | Rd (ohm) | pin delay (ps) | pin delay, ngspice (ps) | PECAN (ms) | ngspice (ms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| line_short | rise | sg13g2_buf_8 A->X rise | 2.00 | 31.7 | 10.15 | 12.15 | 275 | 144.95 | 146.30 | 18.27 | 314.7 |
-| line_short | fall | sg13g2_buf_8 A->X fall | 1.99 | 31.5 | 10.07 | 12.06 | 234 | 150.64 | 151.88 | 17.75 | 313.4 |
-| line_mid | rise | sg13g2_nand2_1 A->Y fall | 8.21 | 130.9 | 41.04 | 48.52 | 3500 | 347.96 | 347.07 | 20.69 | 338.2 |
-| line_mid | fall | sg13g2_nand2_1 A->Y rise | 8.22 | 131.1 | 41.10 | 48.60 | 2327 | 289.31 | 288.01 | 23.18 | 338.2 |
-| line_long | rise | sg13g2_a21oi_2 A1->Y fall | 19.13 | 304.9 | 95.61 | 105.77 | 1808 | 372.27 | 369.76 | 12.52 | 765.0 |
-| line_long | fall | sg13g2_a21oi_2 A1->Y rise | 19.16 | 305.4 | 95.77 | 109.41 | 2825 | 452.84 | 447.65 | 12.39 | 755.7 |
-| line_buf8 | rise | sg13g2_buf_8 A->X rise | 39.24 | 625.6 | 196.16 | 90.98 | 304 | 181.00 | 176.39 | 16.88 | 1116.8 |
-| line_buf8 | fall | sg13g2_buf_8 A->X fall | 39.23 | 625.4 | 196.08 | 88.52 | 220 | 183.63 | 179.51 | 15.44 | 1159.8 |
-| fanout3_balanced | rise | sg13g2_buf_8 A->X rise | 4.92 | 79.7 | 59.33 | 60.95 | 281 | 168.59 | 168.62 | 13.22 | 368.0 |
-| fanout3_balanced | fall | sg13g2_buf_8 A->X fall | 4.92 | 79.7 | 59.14 | 61.07 | 212 | 173.93 | 173.02 | 16.04 | 482.1 |
-| fanout3_skewed | rise | sg13g2_mux2_1 A0->X when !A1&!S rise | 16.76 | 135.7 | 75.81 | 90.94 | 2872 | 431.67 | 429.28 | 11.97 | 879.2 |
-| fanout3_skewed | fall | sg13g2_mux2_1 A0->X when !A1&!S fall | 16.71 | 135.8 | 75.54 | 89.69 | 2083 | 423.05 | 421.65 | 12.00 | 880.1 |
-| fanout3_deep | rise | sg13g2_buf_8 A->X rise | 16.08 | 257.6 | 83.54 | 77.31 | 296 | 175.24 | 172.83 | 15.74 | 503.0 |
-| fanout3_deep | fall | sg13g2_buf_8 A->X fall | 16.05 | 257.2 | 83.35 | 76.95 | 217 | 179.44 | 176.71 | 14.42 | 465.8 |
-| branch_near | rise | sg13g2_a21oi_2 A1->Y fall | 12.06 | 105.4 | 33.45 | 45.14 | 1467 | 246.77 | 246.12 | 13.01 | 319.1 |
-| branch_near | fall | sg13g2_a21oi_2 A1->Y rise | 12.15 | 105.6 | 33.50 | 45.21 | 2525 | 266.72 | 266.25 | 12.68 | 447.2 |
-| branch_far | rise | sg13g2_xor2_1 A->X when !B rise | 14.90 | 158.0 | 55.91 | 70.14 | 5777 | 571.77 | 569.19 | 9.77 | 651.6 |
-| branch_far | fall | sg13g2_xor2_1 A->X when !B fall | 14.84 | 157.9 | 55.80 | 68.45 | 2098 | 333.66 | 332.68 | 12.10 | 636.9 |
-| branch_unbalanced | rise | sg13g2_buf_8 A->X rise | 23.63 | 316.5 | 99.30 | 87.28 | 302 | 179.31 | 176.02 | 15.78 | 635.5 |
-| branch_unbalanced | fall | sg13g2_buf_8 A->X fall | 23.49 | 315.7 | 99.04 | 86.37 | 220 | 182.72 | 179.40 | 15.75 | 664.5 |
+| line_short | rise | sg13g2_buf_8 A->X rise | 2.00 | 31.7 | 10.16 | 12.15 | 276 | 144.87 | 146.30 | 35.53 | 194.9 |
+| line_short | fall | sg13g2_buf_8 A->X fall | 1.99 | 31.5 | 10.08 | 12.06 | 235 | 150.58 | 151.89 | 40.85 | 177.3 |
+| line_mid | rise | sg13g2_nand2_1 A->Y fall | 8.21 | 130.9 | 41.05 | 48.52 | 3502 | 347.96 | 347.08 | 48.20 | 283.0 |
+| line_mid | fall | sg13g2_nand2_1 A->Y rise | 8.22 | 131.1 | 41.10 | 48.60 | 2328 | 289.31 | 288.02 | 37.94 | 279.5 |
+| line_long | rise | sg13g2_a21oi_2 A1->Y fall | 19.13 | 304.9 | 95.62 | 105.78 | 1808 | 372.29 | 369.77 | 52.47 | 764.4 |
+| line_long | fall | sg13g2_a21oi_2 A1->Y rise | 19.16 | 305.5 | 95.78 | 109.41 | 2824 | 452.83 | 447.67 | 48.48 | 943.0 |
+| line_buf8 | rise | sg13g2_buf_8 A->X rise | 39.24 | 625.6 | 196.16 | 91.02 | 304 | 180.94 | 176.39 | 66.22 | 1219.2 |
+| line_buf8 | fall | sg13g2_buf_8 A->X fall | 39.23 | 625.4 | 196.08 | 88.55 | 220 | 183.56 | 179.51 | 56.38 | 1685.9 |
+| fanout3_balanced | rise | sg13g2_buf_8 A->X rise | 4.92 | 79.7 | 59.34 | 60.96 | 281 | 168.51 | 168.62 | 54.38 | 387.4 |
+| fanout3_balanced | fall | sg13g2_buf_8 A->X fall | 4.92 | 79.7 | 59.15 | 61.09 | 211 | 173.86 | 173.02 | 67.08 | 356.2 |
+| fanout3_skewed | rise | sg13g2_mux2_1 A0->X when !A1&!S rise | 16.76 | 135.6 | 75.82 | 90.95 | 2872 | 431.63 | 429.31 | 45.49 | 907.8 |
+| fanout3_skewed | fall | sg13g2_mux2_1 A0->X when !A1&!S fall | 16.71 | 135.8 | 75.55 | 89.71 | 2085 | 423.08 | 421.68 | 36.50 | 991.4 |
+| fanout3_deep | rise | sg13g2_buf_8 A->X rise | 16.08 | 257.6 | 83.55 | 77.34 | 295 | 175.17 | 172.84 | 40.99 | 502.0 |
+| fanout3_deep | fall | sg13g2_buf_8 A->X fall | 16.05 | 257.2 | 83.37 | 76.98 | 216 | 179.37 | 176.71 | 40.48 | 511.0 |
+| branch_near | rise | sg13g2_a21oi_2 A1->Y fall | 12.06 | 105.4 | 33.45 | 45.14 | 1466 | 246.74 | 246.13 | 40.86 | 384.4 |
+| branch_near | fall | sg13g2_a21oi_2 A1->Y rise | 12.16 | 105.6 | 33.51 | 45.22 | 2523 | 266.74 | 266.26 | 34.28 | 343.4 |
+| branch_far | rise | sg13g2_xor2_1 A->X when !B rise | 14.91 | 158.0 | 55.91 | 70.15 | 5776 | 571.63 | 569.22 | 18.40 | 902.9 |
+| branch_far | fall | sg13g2_xor2_1 A->X when !B fall | 14.84 | 157.9 | 55.80 | 68.45 | 2096 | 333.64 | 332.69 | 28.36 | 646.1 |
+| branch_unbalanced | rise | sg13g2_buf_8 A->X rise | 23.63 | 316.5 | 99.31 | 87.32 | 301 | 179.24 | 176.02 | 24.06 | 622.3 |
+| branch_unbalanced | fall | sg13g2_buf_8 A->X fall | 23.49 | 315.7 | 99.05 | 86.40 | 219 | 182.65 | 179.40 | 30.72 | 693.6 |
 
 Every sink:
 
 | net | input | sink | delay (ps) | slew (ps) |
 |---|---|---|---|---|
-| line_short | rise | rcv1:A | 145.34 | 29.01 |
-| line_short | fall | rcv1:A | 151.02 | 28.97 |
-| line_mid | rise | rcv1:A | 354.64 | 293.78 |
-| line_mid | fall | rcv1:A | 296.00 | 231.29 |
-| line_long | rise | rcv1:A1 | 408.75 | 358.94 |
-| line_long | fall | rcv1:A1 | 490.72 | 506.67 |
-| line_buf8 | rise | rcv1:A | 325.85 | 261.77 |
-| line_buf8 | fall | rcv1:A | 320.93 | 236.90 |
-| fanout3_balanced | rise | rcv1:A | 173.73 | 50.44 |
-| fanout3_balanced | rise | rcv2:A | 173.72 | 50.44 |
-| fanout3_balanced | rise | rcv3:A | 173.72 | 50.44 |
-| fanout3_balanced | fall | rcv1:A | 179.05 | 45.91 |
-| fanout3_balanced | fall | rcv2:A | 179.04 | 45.91 |
-| fanout3_balanced | fall | rcv3:A | 179.04 | 45.91 |
-| fanout3_skewed | rise | rcv1:A | 436.37 | 390.40 |
-| fanout3_skewed | rise | rcv2:A | 437.25 | 390.41 |
-| fanout3_skewed | rise | rcv3:A0 | 445.84 | 390.63 |
-| fanout3_skewed | fall | rcv1:A | 427.77 | 297.03 |
-| fanout3_skewed | fall | rcv2:A | 428.64 | 297.03 |
-| fanout3_skewed | fall | rcv3:A0 | 437.27 | 297.31 |
-| fanout3_deep | rise | rcv1:A1 | 199.60 | 78.62 |
-| fanout3_deep | rise | rcv2:A1 | 199.56 | 78.62 |
-| fanout3_deep | rise | rcv3:A | 199.54 | 78.62 |
-| fanout3_deep | fall | rcv1:A1 | 203.61 | 69.29 |
-| fanout3_deep | fall | rcv2:A1 | 203.56 | 69.29 |
-| fanout3_deep | fall | rcv3:A | 203.55 | 69.29 |
-| branch_near | rise | rcv1:A | 246.84 | 172.65 |
-| branch_near | rise | rcv2:A | 251.17 | 172.77 |
-| branch_near | fall | rcv1:A | 266.79 | 216.67 |
-| branch_near | fall | rcv2:A | 271.12 | 216.75 |
-| branch_far | rise | rcv1:A | 573.70 | 598.80 |
-| branch_far | rise | rcv2:A | 583.14 | 598.94 |
-| branch_far | fall | rcv1:A | 335.62 | 231.56 |
-| branch_far | fall | rcv2:A | 345.16 | 231.92 |
-| branch_unbalanced | rise | rcv1:A | 179.33 | 79.14 |
-| branch_unbalanced | rise | rcv2:A | 215.97 | 98.61 |
-| branch_unbalanced | fall | rcv1:A | 182.74 | 63.57 |
-| branch_unbalanced | fall | rcv2:A | 218.40 | 86.40 |
+| line_short | rise | rcv1:A | 145.26 | 29.05 |
+| line_short | fall | rcv1:A | 150.96 | 29.00 |
+| line_mid | rise | rcv1:A | 354.64 | 293.80 |
+| line_mid | fall | rcv1:A | 296.01 | 231.32 |
+| line_long | rise | rcv1:A1 | 408.76 | 359.06 |
+| line_long | fall | rcv1:A1 | 490.72 | 506.63 |
+| line_buf8 | rise | rcv1:A | 325.76 | 261.74 |
+| line_buf8 | fall | rcv1:A | 320.82 | 236.80 |
+| fanout3_balanced | rise | rcv1:A | 173.65 | 50.47 |
+| fanout3_balanced | rise | rcv2:A | 173.64 | 50.47 |
+| fanout3_balanced | rise | rcv3:A | 173.64 | 50.47 |
+| fanout3_balanced | fall | rcv1:A | 178.98 | 45.91 |
+| fanout3_balanced | fall | rcv2:A | 178.98 | 45.91 |
+| fanout3_balanced | fall | rcv3:A | 178.97 | 45.91 |
+| fanout3_skewed | rise | rcv1:A | 436.34 | 390.50 |
+| fanout3_skewed | rise | rcv2:A | 437.22 | 390.51 |
+| fanout3_skewed | rise | rcv3:A0 | 445.81 | 390.73 |
+| fanout3_skewed | fall | rcv1:A | 427.81 | 297.09 |
+| fanout3_skewed | fall | rcv2:A | 428.68 | 297.09 |
+| fanout3_skewed | fall | rcv3:A0 | 437.30 | 297.37 |
+| fanout3_deep | rise | rcv1:A1 | 199.54 | 78.64 |
+| fanout3_deep | rise | rcv2:A1 | 199.49 | 78.64 |
+| fanout3_deep | rise | rcv3:A | 199.48 | 78.64 |
+| fanout3_deep | fall | rcv1:A1 | 203.55 | 69.28 |
+| fanout3_deep | fall | rcv2:A1 | 203.49 | 69.28 |
+| fanout3_deep | fall | rcv3:A | 203.49 | 69.28 |
+| branch_near | rise | rcv1:A | 246.81 | 172.69 |
+| branch_near | rise | rcv2:A | 251.13 | 172.81 |
+| branch_near | fall | rcv1:A | 266.80 | 216.66 |
+| branch_near | fall | rcv2:A | 271.14 | 216.74 |
+| branch_far | rise | rcv1:A | 573.56 | 598.83 |
+| branch_far | rise | rcv2:A | 583.00 | 598.97 |
+| branch_far | fall | rcv1:A | 335.60 | 231.51 |
+| branch_far | fall | rcv2:A | 345.15 | 231.88 |
+| branch_unbalanced | rise | rcv1:A | 179.26 | 79.14 |
+| branch_unbalanced | rise | rcv2:A | 215.90 | 98.62 |
+| branch_unbalanced | fall | rcv1:A | 182.66 | 63.53 |
+| branch_unbalanced | fall | rcv2:A | 218.33 | 86.38 |
