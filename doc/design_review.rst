@@ -1732,9 +1732,11 @@ was done.
        as a listed point interpolated from them (the corners and centre that
        the merge asks for). Along a row a point takes the load step of the
        row before, and a sweep's first row and column those of the sweep
-       before, so that few points run twice. The measured run is in
-       ``reports/characterisation.md`` of the kit sweep and in the closing
-       note.
+       before, so that few points run twice (62 of 8,926 transients). The
+       run of sg13g2_mux4_1 on one core still took 685 core-seconds (11.4
+       minutes) with 12 of 64 states swept and 48 MB, so the 10 minutes
+       are not met; it stands in ``signoff/pending`` as
+       ``plan:char:mux4_cost`` with its breakdown.
      - ``ProbeCentre.StopTimeAndEdgeFromTheCorners``,
        ``StateMerge.ProbeGridIsTheCornersAndCentre``; the sg13g2_mux4_1 run.
    * - K5-10

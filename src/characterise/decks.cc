@@ -392,8 +392,8 @@ std::string chained_stop_lines() {
 // ngspice's own control, up to a share of the run, elsewhere. Time points
 // are forced there by the corners of two marker sources, which carry no
 // current: over the middle half of the input ramp, where a cell switches, a
-// fine step of the ramp apart, and over the expected output edge, from half
-// a slew and a margin before its first slew threshold to as much after its
+// fine step of the ramp apart, and over the expected output edge, from a
+// slew and a margin before its first slew threshold to as much after its
 // second, marker_steps fine steps of the slew apart. ngspice cuts its step
 // at every corner to a tenth of the gap and doubles it from there, so the
 // edge gets about the fine step. A point without an edge estimate, a short
@@ -438,7 +438,7 @@ std::string step_lines() {
          << "  if edge_step < " << num(step_floor) << "\n    let edge_step = " << num(step_floor) << "\n  end\n"
          << "  let lag = tend_est - ramp / 2\n"
          << "  if lag < slew_est\n    let lag = slew_est\n  end\n"
-         << "  let pad = slew_est / 2 + margin * lag\n"
+         << "  let pad = slew_est + margin * lag\n"
          << "  let edge_begin = " << num(input_delay) << " + tend_est - slew_est - pad\n"
          << "  if edge_begin < " << num(input_delay) << "\n"
          << "    let edge_begin = " << num(input_delay) << "\n  end\n"

@@ -222,8 +222,8 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
   out << "The expected edge comes from the neighbouring points. Along a row in load a point takes the last point's "
          "edge plus the same load step of the row before, or in the first row of a sweep the same step of the "
          "sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep "
-         "before. The edge runs from half a slew and a margin before the first slew threshold to as much after "
-         "the second. The margin is a share of the time from the middle of the ramp to the second threshold, or of "
+         "before. The edge runs from a slew and a margin before the first slew threshold to as much after the "
+         "second. The margin is a share of the time from the middle of the ramp to the second threshold, or of "
          "the slew where that is longer: "
       << text(100 * load_margin) << "% in general, and "
       << text(100 * row_margin)
