@@ -8,23 +8,23 @@ Each test net's driver, the cell's transistors from the kit netlist with its sid
 |---|---|---|---|---|---|---|---|---|---|
 | line_short | sg13g2_buf_8 A->X | rise | 12.15 | 146.37 | 146.30 | +0.05% | 29.34 | 29.43 | -0.31% |
 | line_short | sg13g2_buf_8 A->X | fall | 12.06 | 151.95 | 151.89 | +0.04% | 29.29 | 29.35 | -0.22% |
-| line_mid | sg13g2_nand2_1 A->Y | rise | 48.52 | 347.94 | 347.08 | +0.25% | 284.44 | 289.85 | -1.87% |
+| line_mid | sg13g2_nand2_1 A->Y | rise | 48.52 | 347.95 | 347.08 | +0.25% | 284.44 | 289.85 | -1.87% |
 | line_mid | sg13g2_nand2_1 A->Y | fall | 48.60 | 289.67 | 288.02 | +0.57% | 224.19 | 229.11 | -2.15% |
 | line_long | sg13g2_a21oi_2 A1->Y | rise | 105.78 | 372.33 | 369.77 | +0.69% | 310.95 | 341.02 | -8.82% |
 | line_long | sg13g2_a21oi_2 A1->Y | fall | 109.41 | 452.85 | 447.67 | +1.16% | 455.52 | 490.56 | -7.14% |
-| line_buf8 | sg13g2_buf_8 A->X | rise | 91.02 | 180.91 | 176.39 | +2.57% | 59.21 | 107.80 | -45.07% |
+| line_buf8 | sg13g2_buf_8 A->X | rise | 91.00 | 180.91 | 176.39 | +2.56% | 59.20 | 107.80 | -45.08% |
 | line_buf8 | sg13g2_buf_8 A->X | fall | 88.55 | 183.59 | 179.51 | +2.27% | 51.57 | 72.36 | -28.73% |
 | fanout3_balanced | sg13g2_buf_8 A->X | rise | 60.96 | 169.82 | 168.62 | +0.71% | 46.83 | 50.11 | -6.54% |
-| fanout3_balanced | sg13g2_buf_8 A->X | fall | 61.09 | 174.31 | 173.02 | +0.75% | 43.36 | 45.53 | -4.77% |
+| fanout3_balanced | sg13g2_buf_8 A->X | fall | 61.08 | 174.31 | 173.02 | +0.74% | 43.35 | 45.53 | -4.78% |
 | fanout3_skewed | sg13g2_mux2_1 A0->X | rise | 90.95 | 431.47 | 429.31 | +0.50% | 373.68 | 385.59 | -3.09% |
 | fanout3_skewed | sg13g2_mux2_1 A0->X | fall | 89.71 | 423.10 | 421.68 | +0.34% | 280.04 | 290.89 | -3.73% |
-| fanout3_deep | sg13g2_buf_8 A->X | rise | 77.34 | 175.97 | 172.84 | +1.81% | 53.43 | 67.16 | -20.45% |
-| fanout3_deep | sg13g2_buf_8 A->X | fall | 76.98 | 179.80 | 176.71 | +1.75% | 48.06 | 56.39 | -14.78% |
+| fanout3_deep | sg13g2_buf_8 A->X | rise | 77.33 | 175.96 | 172.84 | +1.81% | 53.42 | 67.16 | -20.46% |
+| fanout3_deep | sg13g2_buf_8 A->X | fall | 76.97 | 179.80 | 176.71 | +1.75% | 48.05 | 56.39 | -14.78% |
 | branch_near | sg13g2_a21oi_2 A1->Y | rise | 45.14 | 247.30 | 246.13 | +0.47% | 170.70 | 172.16 | -0.85% |
 | branch_near | sg13g2_a21oi_2 A1->Y | fall | 45.22 | 267.08 | 266.26 | +0.31% | 212.80 | 215.77 | -1.38% |
 | branch_far | sg13g2_xor2_1 A->X | rise | 70.15 | 571.33 | 569.22 | +0.37% | 585.09 | 594.53 | -1.59% |
-| branch_far | sg13g2_xor2_1 A->X | fall | 68.45 | 333.58 | 332.69 | +0.27% | 217.88 | 227.10 | -4.06% |
-| branch_unbalanced | sg13g2_buf_8 A->X | rise | 87.32 | 179.59 | 176.02 | +2.03% | 57.62 | 77.14 | -25.30% |
+| branch_far | sg13g2_xor2_1 A->X | fall | 68.45 | 333.59 | 332.69 | +0.27% | 217.89 | 227.10 | -4.05% |
+| branch_unbalanced | sg13g2_buf_8 A->X | rise | 87.30 | 179.58 | 176.02 | +2.02% | 57.62 | 77.14 | -25.31% |
 | branch_unbalanced | sg13g2_buf_8 A->X | fall | 86.40 | 182.90 | 179.40 | +1.95% | 50.91 | 62.08 | -17.99% |
 
-The largest delay difference is 2.57% and the largest slew difference 45.07%, in magnitude.
+The largest delay difference is 2.56% and the largest slew difference 45.08%, in magnitude.

@@ -6,17 +6,17 @@ Each cell is swept in one ngspice session, with one more session per retry round
 
 | cell | side states | swept | transients | edge reruns | centre points | row and column points | breakpoints added | centre rounds | retried points | core-seconds | per transient (s) | peak session memory (MB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 1 | 814 | 4 | 228 | 60 | 8 | 2 | 0 | 9.0 | 0.011 | 82 |
-| sg13g2_nand2_1 | 2 | 2 | 1373 | 4 | 269 | 56 | 5 | 1 | 0 | 23.7 | 0.017 | 82 |
-| sg13g2_nand3_1 | 3 | 3 | 1963 | 2 | 341 | 54 | 4 | 1 | 0 | 45.3 | 0.023 | 82 |
-| sg13g2_buf_8 | 1 | 1 | 556 | 4 | 30 | 0 | 0 | 0 | 0 | 9.1 | 0.016 | 74 |
-| sg13g2_a21oi_2 | 5 | 5 | 3699 | 22 | 854 | 183 | 31 | 2 | 0 | 83.0 | 0.022 | 82 |
-| sg13g2_o21ai_1 | 5 | 5 | 3412 | 14 | 643 | 115 | 14 | 1 | 0 | 75.6 | 0.022 | 82 |
-| sg13g2_xor2_1 | 4 | 4 | 2608 | 17 | 503 | 0 | 0 | 0 | 0 | 84.2 | 0.032 | 74 |
-| sg13g2_mux2_1 | 6 | 6 | 3890 | 20 | 642 | 56 | 8 | 1 | 0 | 169.8 | 0.044 | 82 |
-| all simulated | | | 18315 | 87 | 3510 | 524 | 70 | | | 499.7 | 0.027 | 82 |
+| sg13g2_inv_1 | 1 | 1 | 814 | 4 | 228 | 60 | 8 | 2 | 0 | 13.5 | 0.017 | 84 |
+| sg13g2_nand2_1 | 2 | 2 | 1384 | 2 | 282 | 56 | 5 | 1 | 0 | 33.9 | 0.024 | 84 |
+| sg13g2_nand3_1 | 3 | 3 | 1958 | 1 | 337 | 54 | 4 | 1 | 0 | 67.7 | 0.035 | 84 |
+| sg13g2_buf_8 | 1 | 1 | 555 | 3 | 30 | 0 | 0 | 0 | 0 | 15.0 | 0.027 | 76 |
+| sg13g2_a21oi_2 | 5 | 5 | 3780 | 18 | 928 | 194 | 35 | 2 | 0 | 124.4 | 0.033 | 84 |
+| sg13g2_o21ai_1 | 5 | 5 | 3466 | 14 | 695 | 117 | 14 | 1 | 0 | 119.1 | 0.034 | 84 |
+| sg13g2_xor2_1 | 4 | 4 | 2581 | 17 | 476 | 0 | 0 | 0 | 0 | 133.6 | 0.052 | 75 |
+| sg13g2_mux2_1 | 6 | 6 | 3749 | 19 | 502 | 56 | 8 | 1 | 0 | 217.9 | 0.058 | 84 |
+| all simulated | | | 18287 | 78 | 3478 | 537 | 74 | | | 725.0 | 0.040 | 84 |
 
-Wall time of make lib (configure, build and characterisation): 177 s with 6 workers on 8 cores.
+Wall time of make lib (configure, build and characterisation): 229 s with 7 workers on 8 cores.
 
 ## Grid
 
@@ -32,7 +32,7 @@ A point off the swept chain takes its stop time and step from the four simulated
 
 The fine step is 1/20 of the shorter of the input ramp and the expected output slew. A transient that would take more than 200 fine steps is stepped finely only where the input or the output moves. The corners of two marker sources, which drive nothing but their own resistors, force time points over the middle half of the input ramp, a fine step of the ramp apart, and over the expected output edge, 3 fine steps of the slew apart. ngspice cuts its step at every corner to a tenth of the gap and doubles it from there, so the edge gets about the fine step. Elsewhere ngspice's own truncation-error control sets the step, up to 1/20 of the run, with a charge tolerance of 1e-18 C, because the default of 1e-14 C leaves femtofarad nodes unchecked. A shorter transient runs at the fine step throughout.
 
-The expected edge comes from the neighbouring points. Along a row in load a point takes the last point's edge plus the same load step of the row before, or in the first row of a sweep the same step of the sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep before. The edge runs from half a slew and a margin before the first slew threshold to as much after the second. The margin is a share of the time from the middle of the ramp to the second threshold, or of the slew where that is longer: 3% in general, and 10% at the first row's second load, at a row's first load without a sweep before, and at a probe's centre.
+The expected edge comes from the neighbouring points. Along a row in load a point takes the last point's edge plus the same load step of the row before, or in the first row of a sweep the same step of the sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep before. The edge runs from a slew and a margin before the first slew threshold to as much after the second. The margin is a share of the time from the middle of the ramp to the second threshold, or of the slew where that is longer: 3% in general, and 10% at the first row's second load, at a row's first load without a sweep before, and at a probe's centre.
 
 The edge counts as resolved when both slew crossings lie inside the marked edge and its step was at most 1.25 times the fine step of the measured slew. A point whose edge was not resolved is run again in the same session with the edge and slew taken from its own crossings, at most 3 runs in all, the last at the fine step throughout, and a point still unresolved stops the cell. The edge reruns column counts these extra runs, which the transients include.
 

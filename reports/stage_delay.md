@@ -6,66 +6,66 @@ PECAN times each test net as a stage from the written Liberty, the net's Verilog
 
 | net | input | arc | C1 (fF) | R (ohm) | C2 (fF) | Ceff (fF) | Rd (ohm) | pin delay (ps) | pin delay, ngspice (ps) | PECAN (ms) | ngspice (ms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| line_short | rise | sg13g2_buf_8 A->X rise | 2.00 | 31.7 | 10.16 | 12.15 | 276 | 144.87 | 146.30 | 35.53 | 194.9 |
-| line_short | fall | sg13g2_buf_8 A->X fall | 1.99 | 31.5 | 10.08 | 12.06 | 235 | 150.58 | 151.89 | 40.85 | 177.3 |
-| line_mid | rise | sg13g2_nand2_1 A->Y fall | 8.21 | 130.9 | 41.05 | 48.52 | 3502 | 347.96 | 347.08 | 48.20 | 283.0 |
-| line_mid | fall | sg13g2_nand2_1 A->Y rise | 8.22 | 131.1 | 41.10 | 48.60 | 2328 | 289.31 | 288.02 | 37.94 | 279.5 |
-| line_long | rise | sg13g2_a21oi_2 A1->Y fall | 19.13 | 304.9 | 95.62 | 105.78 | 1808 | 372.29 | 369.77 | 52.47 | 764.4 |
-| line_long | fall | sg13g2_a21oi_2 A1->Y rise | 19.16 | 305.5 | 95.78 | 109.41 | 2824 | 452.83 | 447.67 | 48.48 | 943.0 |
-| line_buf8 | rise | sg13g2_buf_8 A->X rise | 39.24 | 625.6 | 196.16 | 91.02 | 304 | 180.94 | 176.39 | 66.22 | 1219.2 |
-| line_buf8 | fall | sg13g2_buf_8 A->X fall | 39.23 | 625.4 | 196.08 | 88.55 | 220 | 183.56 | 179.51 | 56.38 | 1685.9 |
-| fanout3_balanced | rise | sg13g2_buf_8 A->X rise | 4.92 | 79.7 | 59.34 | 60.96 | 281 | 168.51 | 168.62 | 54.38 | 387.4 |
-| fanout3_balanced | fall | sg13g2_buf_8 A->X fall | 4.92 | 79.7 | 59.15 | 61.09 | 211 | 173.86 | 173.02 | 67.08 | 356.2 |
-| fanout3_skewed | rise | sg13g2_mux2_1 A0->X when !A1&!S rise | 16.76 | 135.6 | 75.82 | 90.95 | 2872 | 431.63 | 429.31 | 45.49 | 907.8 |
-| fanout3_skewed | fall | sg13g2_mux2_1 A0->X when !A1&!S fall | 16.71 | 135.8 | 75.55 | 89.71 | 2085 | 423.08 | 421.68 | 36.50 | 991.4 |
-| fanout3_deep | rise | sg13g2_buf_8 A->X rise | 16.08 | 257.6 | 83.55 | 77.34 | 295 | 175.17 | 172.84 | 40.99 | 502.0 |
-| fanout3_deep | fall | sg13g2_buf_8 A->X fall | 16.05 | 257.2 | 83.37 | 76.98 | 216 | 179.37 | 176.71 | 40.48 | 511.0 |
-| branch_near | rise | sg13g2_a21oi_2 A1->Y fall | 12.06 | 105.4 | 33.45 | 45.14 | 1466 | 246.74 | 246.13 | 40.86 | 384.4 |
-| branch_near | fall | sg13g2_a21oi_2 A1->Y rise | 12.16 | 105.6 | 33.51 | 45.22 | 2523 | 266.74 | 266.26 | 34.28 | 343.4 |
-| branch_far | rise | sg13g2_xor2_1 A->X when !B rise | 14.91 | 158.0 | 55.91 | 70.15 | 5776 | 571.63 | 569.22 | 18.40 | 902.9 |
-| branch_far | fall | sg13g2_xor2_1 A->X when !B fall | 14.84 | 157.9 | 55.80 | 68.45 | 2096 | 333.64 | 332.69 | 28.36 | 646.1 |
-| branch_unbalanced | rise | sg13g2_buf_8 A->X rise | 23.63 | 316.5 | 99.31 | 87.32 | 301 | 179.24 | 176.02 | 24.06 | 622.3 |
-| branch_unbalanced | fall | sg13g2_buf_8 A->X fall | 23.49 | 315.7 | 99.05 | 86.40 | 219 | 182.65 | 179.40 | 30.72 | 693.6 |
+| line_short | rise | sg13g2_buf_8 A->X rise | 2.00 | 31.7 | 10.16 | 12.15 | 276 | 144.87 | 146.30 | 59.96 | 315.4 |
+| line_short | fall | sg13g2_buf_8 A->X fall | 1.99 | 31.5 | 10.08 | 12.06 | 234 | 150.58 | 151.89 | 49.56 | 263.6 |
+| line_mid | rise | sg13g2_nand2_1 A->Y fall | 8.21 | 130.9 | 41.05 | 48.52 | 3501 | 347.96 | 347.08 | 58.62 | 539.5 |
+| line_mid | fall | sg13g2_nand2_1 A->Y rise | 8.22 | 131.1 | 41.10 | 48.60 | 2329 | 289.31 | 288.02 | 45.92 | 372.2 |
+| line_long | rise | sg13g2_a21oi_2 A1->Y fall | 19.13 | 304.9 | 95.62 | 105.78 | 1808 | 372.29 | 369.77 | 63.38 | 1052.2 |
+| line_long | fall | sg13g2_a21oi_2 A1->Y rise | 19.16 | 305.5 | 95.78 | 109.41 | 2824 | 452.83 | 447.67 | 54.75 | 1259.5 |
+| line_buf8 | rise | sg13g2_buf_8 A->X rise | 39.24 | 625.6 | 196.16 | 91.00 | 304 | 180.95 | 176.39 | 88.77 | 1572.8 |
+| line_buf8 | fall | sg13g2_buf_8 A->X fall | 39.23 | 625.4 | 196.08 | 88.55 | 221 | 183.58 | 179.51 | 73.26 | 1192.9 |
+| fanout3_balanced | rise | sg13g2_buf_8 A->X rise | 4.92 | 79.7 | 59.34 | 60.96 | 281 | 168.53 | 168.62 | 67.00 | 617.6 |
+| fanout3_balanced | fall | sg13g2_buf_8 A->X fall | 4.92 | 79.7 | 59.15 | 61.08 | 212 | 173.87 | 173.02 | 76.21 | 545.2 |
+| fanout3_skewed | rise | sg13g2_mux2_1 A0->X when !A1&!S rise | 16.76 | 135.6 | 75.82 | 90.95 | 2872 | 431.63 | 429.31 | 59.69 | 1367.1 |
+| fanout3_skewed | fall | sg13g2_mux2_1 A0->X when !A1&!S fall | 16.71 | 135.8 | 75.55 | 89.71 | 2085 | 423.08 | 421.68 | 55.89 | 1193.5 |
+| fanout3_deep | rise | sg13g2_buf_8 A->X rise | 16.08 | 257.6 | 83.55 | 77.33 | 295 | 175.19 | 172.84 | 78.06 | 855.6 |
+| fanout3_deep | fall | sg13g2_buf_8 A->X fall | 16.05 | 257.2 | 83.37 | 76.97 | 217 | 179.38 | 176.71 | 63.69 | 652.8 |
+| branch_near | rise | sg13g2_a21oi_2 A1->Y fall | 12.06 | 105.4 | 33.45 | 45.14 | 1467 | 246.74 | 246.13 | 53.96 | 371.5 |
+| branch_near | fall | sg13g2_a21oi_2 A1->Y rise | 12.16 | 105.6 | 33.51 | 45.22 | 2523 | 266.74 | 266.26 | 43.82 | 394.3 |
+| branch_far | rise | sg13g2_xor2_1 A->X when !B rise | 14.91 | 158.0 | 55.91 | 70.15 | 5776 | 571.63 | 569.22 | 39.63 | 1267.1 |
+| branch_far | fall | sg13g2_xor2_1 A->X when !B fall | 14.84 | 157.9 | 55.80 | 68.45 | 2097 | 333.65 | 332.69 | 42.84 | 902.0 |
+| branch_unbalanced | rise | sg13g2_buf_8 A->X rise | 23.63 | 316.5 | 99.31 | 87.30 | 302 | 179.26 | 176.02 | 61.50 | 724.1 |
+| branch_unbalanced | fall | sg13g2_buf_8 A->X fall | 23.49 | 315.7 | 99.05 | 86.40 | 220 | 182.67 | 179.40 | 56.76 | 633.2 |
 
 Every sink:
 
 | net | input | sink | delay (ps) | slew (ps) |
 |---|---|---|---|---|
-| line_short | rise | rcv1:A | 145.26 | 29.05 |
-| line_short | fall | rcv1:A | 150.96 | 29.00 |
-| line_mid | rise | rcv1:A | 354.64 | 293.80 |
-| line_mid | fall | rcv1:A | 296.01 | 231.32 |
+| line_short | rise | rcv1:A | 145.26 | 29.04 |
+| line_short | fall | rcv1:A | 150.96 | 28.99 |
+| line_mid | rise | rcv1:A | 354.64 | 293.79 |
+| line_mid | fall | rcv1:A | 296.01 | 231.33 |
 | line_long | rise | rcv1:A1 | 408.76 | 359.06 |
 | line_long | fall | rcv1:A1 | 490.72 | 506.63 |
-| line_buf8 | rise | rcv1:A | 325.76 | 261.74 |
-| line_buf8 | fall | rcv1:A | 320.82 | 236.80 |
-| fanout3_balanced | rise | rcv1:A | 173.65 | 50.47 |
-| fanout3_balanced | rise | rcv2:A | 173.64 | 50.47 |
-| fanout3_balanced | rise | rcv3:A | 173.64 | 50.47 |
-| fanout3_balanced | fall | rcv1:A | 178.98 | 45.91 |
-| fanout3_balanced | fall | rcv2:A | 178.98 | 45.91 |
-| fanout3_balanced | fall | rcv3:A | 178.97 | 45.91 |
+| line_buf8 | rise | rcv1:A | 325.79 | 261.76 |
+| line_buf8 | fall | rcv1:A | 320.88 | 236.93 |
+| fanout3_balanced | rise | rcv1:A | 173.66 | 50.45 |
+| fanout3_balanced | rise | rcv2:A | 173.66 | 50.45 |
+| fanout3_balanced | rise | rcv3:A | 173.66 | 50.45 |
+| fanout3_balanced | fall | rcv1:A | 178.99 | 45.95 |
+| fanout3_balanced | fall | rcv2:A | 178.99 | 45.95 |
+| fanout3_balanced | fall | rcv3:A | 178.99 | 45.95 |
 | fanout3_skewed | rise | rcv1:A | 436.34 | 390.50 |
 | fanout3_skewed | rise | rcv2:A | 437.22 | 390.51 |
 | fanout3_skewed | rise | rcv3:A0 | 445.81 | 390.73 |
 | fanout3_skewed | fall | rcv1:A | 427.81 | 297.09 |
 | fanout3_skewed | fall | rcv2:A | 428.68 | 297.09 |
-| fanout3_skewed | fall | rcv3:A0 | 437.30 | 297.37 |
-| fanout3_deep | rise | rcv1:A1 | 199.54 | 78.64 |
-| fanout3_deep | rise | rcv2:A1 | 199.49 | 78.64 |
-| fanout3_deep | rise | rcv3:A | 199.48 | 78.64 |
-| fanout3_deep | fall | rcv1:A1 | 203.55 | 69.28 |
-| fanout3_deep | fall | rcv2:A1 | 203.49 | 69.28 |
-| fanout3_deep | fall | rcv3:A | 203.49 | 69.28 |
-| branch_near | rise | rcv1:A | 246.81 | 172.69 |
-| branch_near | rise | rcv2:A | 251.13 | 172.81 |
+| fanout3_skewed | fall | rcv3:A0 | 437.30 | 297.36 |
+| fanout3_deep | rise | rcv1:A1 | 199.55 | 78.64 |
+| fanout3_deep | rise | rcv2:A1 | 199.51 | 78.64 |
+| fanout3_deep | rise | rcv3:A | 199.49 | 78.64 |
+| fanout3_deep | fall | rcv1:A1 | 203.56 | 69.34 |
+| fanout3_deep | fall | rcv2:A1 | 203.51 | 69.34 |
+| fanout3_deep | fall | rcv3:A | 203.50 | 69.34 |
+| branch_near | rise | rcv1:A | 246.80 | 172.77 |
+| branch_near | rise | rcv2:A | 251.13 | 172.90 |
 | branch_near | fall | rcv1:A | 266.80 | 216.66 |
 | branch_near | fall | rcv2:A | 271.14 | 216.74 |
 | branch_far | rise | rcv1:A | 573.56 | 598.83 |
 | branch_far | rise | rcv2:A | 583.00 | 598.97 |
-| branch_far | fall | rcv1:A | 335.60 | 231.51 |
-| branch_far | fall | rcv2:A | 345.15 | 231.88 |
-| branch_unbalanced | rise | rcv1:A | 179.26 | 79.14 |
-| branch_unbalanced | rise | rcv2:A | 215.90 | 98.62 |
-| branch_unbalanced | fall | rcv1:A | 182.66 | 63.53 |
-| branch_unbalanced | fall | rcv2:A | 218.33 | 86.38 |
+| branch_far | fall | rcv1:A | 335.61 | 231.54 |
+| branch_far | fall | rcv2:A | 345.16 | 231.90 |
+| branch_unbalanced | rise | rcv1:A | 179.27 | 79.14 |
+| branch_unbalanced | rise | rcv2:A | 215.92 | 98.62 |
+| branch_unbalanced | fall | rcv1:A | 182.68 | 63.61 |
+| branch_unbalanced | fall | rcv2:A | 218.36 | 86.44 |
