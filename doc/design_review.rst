@@ -1648,17 +1648,21 @@ was done.
        default 1e-14 C leaves them unchecked), corners a fine step of the
        ramp apart over the middle half of the ramp, and edge corners every
        three fine steps. A transient shorter than 200 fine steps keeps the
-       fine step throughout. Against fine runs at 75 points of the library's
-       worst differences (``tests/cases/review_k5/fine_check.py``), the worst errors are now +0.57%
-       (sg13g2_a21oi_2 B1 fall, 2.507 ns, 1 fF, 0.66 ps) and +0.57% (sg13g2_xor2_1
-       A fall slew, 18.6 ps, 3.8 fF, 0.17 ps); the fixed step's worst at the
-       same points was +0.57% (sg13g2_mux2_1 S rise, 0.641 ns, 300 fF), which
-       the charge tolerance brings to +0.02%. The plan's step row ("a fixed
+       fine step throughout. At the four points of each library cell where
+       the new library differs most from the one before (24 points,
+       ``tests/cases/review_k5/fine_check.py`` against a 0.4 ps fixed step),
+       the worst error is now +0.47% (sg13g2_xor2_1 A fall slew at 18.6 ps
+       and 3.8 fF, 30.34 ps against 30.20 ps). The fixed step's worst at the
+       same points was +0.57% (sg13g2_mux2_1 S rise delay at 0.641 ns and
+       300 fF), which the charge tolerance brings to +0.02%. Edge marks
+       from half a slew either side of the crossings were tried and dropped,
+       because the foot of a fast edge then read +1.34% (sg13g2_mux2_1 S
+       rise slew at 1.263 ns and 1 fF). The plan's step row ("a fixed
        fraction of the shorter of the input ramp and the expected output
        slew") should read as the report's "Time step" section.
      - ``CompactDeck.MarkedEdgeAgreesWithAFineRun`` (sg13g2_mux2_1 S, 12
        points against a quarter of the fine step throughout, 0.5% bound:
-       worst 0.17% delay, 0.27% slew); the fine-run comparison of the
+       worst 0.17% delay, 0.29% slew); the fine-run comparison of the
        library run in the closing note.
    * - K5-3
      - A sweep's first point failed on its short stop time and left the
