@@ -12,31 +12,19 @@
 #include "spice/inputs.h"
 #include "spice/runner.h"
 #include "spice/template.h"
+#include "kit_setups.h"
 #include "support.h"
 
 namespace {
 
 using pecan::test_support::TempDir;
 
-const char *kit_typ = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
-const char *kit_cells = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+using pecan::test_support::kit_cells;
+using pecan::test_support::kit_typ;
 
-// The kit's sg13g2_nand2_1 on two transitions and three loads, A switching
-// with B high and B switching with A high.
+// The kit's sg13g2_nand2_1 on two transitions and three loads.
 pecan::CellSetup nand2_setup() {
-  pecan::CellSetup setup;
-  setup.cell = "sg13g2_nand2_1";
-  setup.netlist = kit_cells;
-  setup.ports = {"Y", "A", "B", "VDD", "VSS"};
-  setup.roles.inputs = {"A", "B"};
-  setup.roles.outputs = {"Y"};
-  setup.output = "Y";
-  setup.arcs = {{"A", {{"B", 1}}, "negative_unate"}, {"B", {{"A", 1}}, "negative_unate"}};
-  setup.header = pecan::read_kit_header(kit_typ);
-  setup.corner = {"tt", "mos_tt", 1.2, 25};
-  setup.grid.base_slews = setup.grid.slews = {18.6e-12, 474.6e-12};
-  setup.grid.base_loads = setup.grid.loads = {1e-15, 10e-15, 40e-15};
-  return setup;
+  return pecan::test_support::kit_nand2_setup({18.6e-12, 474.6e-12}, {1e-15, 10e-15, 40e-15});
 }
 
 pecan::RunResult run(const pecan::CellSetup &setup, const std::string &control) {

@@ -10,6 +10,7 @@
 #include "spice/inputs.h"
 #include "spice/runner.h"
 #include "spice/template.h"
+#include "kit_setups.h"
 #include "support.h"
 
 namespace {
@@ -71,23 +72,8 @@ library (merged) {
   EXPECT_FALSE(inverting);
 }
 
-const char *kit_typ = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
-const char *kit_cells = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
-
-pecan::CellSetup nand2_setup(std::vector<double> slews, std::vector<double> loads) {
-  pecan::CellSetup setup;
-  setup.cell = "sg13g2_nand2_1";
-  setup.netlist = kit_cells;
-  setup.ports = {"Y", "A", "B", "VDD", "VSS"};
-  setup.roles.inputs = {"A", "B"};
-  setup.roles.outputs = {"Y"};
-  setup.output = "Y";
-  setup.arcs = {{"A", {{"B", 1}}, "negative_unate"}, {"B", {{"A", 1}}, "negative_unate"}};
-  setup.header = pecan::read_kit_header(kit_typ);
-  setup.corner = {"tt", "mos_tt", 1.2, 25};
-  setup.grid.base_slews = setup.grid.slews = slews;
-  setup.grid.base_loads = setup.grid.loads = loads;
-  return setup;
+pecan::CellSetup nand2_setup(const std::vector<double> &slews, const std::vector<double> &loads) {
+  return pecan::test_support::kit_nand2_setup(slews, loads);
 }
 
 std::map<std::string, pecan::PointResult> listed_run(const pecan::CellSetup &setup,

@@ -1,0 +1,32 @@
+// Sweep setups on the kit's own cells, shared by the tests that run ngspice.
+#pragma once
+
+#include <vector>
+
+#include "characterise/decks.h"
+#include "liberty/header.h"
+
+namespace pecan::test_support {
+
+inline const char *kit_typ = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+inline const char *kit_cells = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+
+// The kit's sg13g2_nand2_1, A switching with B high and B switching with A
+// high, on the given transitions and loads.
+inline CellSetup kit_nand2_setup(const std::vector<double> &slews, const std::vector<double> &loads) {
+  CellSetup setup;
+  setup.cell = "sg13g2_nand2_1";
+  setup.netlist = kit_cells;
+  setup.ports = {"Y", "A", "B", "VDD", "VSS"};
+  setup.roles.inputs = {"A", "B"};
+  setup.roles.outputs = {"Y"};
+  setup.output = "Y";
+  setup.arcs = {{"A", {{"B", 1}}, "negative_unate"}, {"B", {{"A", 1}}, "negative_unate"}};
+  setup.header = read_kit_header(kit_typ);
+  setup.corner = {"tt", "mos_tt", 1.2, 25};
+  setup.grid.base_slews = setup.grid.slews = slews;
+  setup.grid.base_loads = setup.grid.loads = loads;
+  return setup;
+}
+
+}  // namespace pecan::test_support
