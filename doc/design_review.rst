@@ -1597,8 +1597,10 @@ project had never run, as a new user would.
        sg13g2_or4_1 among them. The six three-state cells, sg13g2_nor2_2
        (whose kit load axis is that of drive strength 1) and the two tie
        cells cannot be built and stand in ``signoff/pending`` by name with
-       the reason; sg13g2_mux4_1 was left out until its side states merged
-       (rows K5-1 on).
+       the reason. sg13g2_mux4_1 was left out until its side states merged
+       (rows K5-1 on); the run with the merge built 51 of 60 cells in 16.0
+       minutes with six at a time, sg13g2_mux4_1 among them (117 of 117
+       items), and all 1,845 arcs items passed.
      - ``reports/kit_sweep.md``; a score that CI does not run.
 
 Side-state merge, compact deck and marked time step

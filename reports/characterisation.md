@@ -6,17 +6,17 @@ Each cell is swept in one ngspice session, with one more session per retry round
 
 | cell | side states | swept | transients | edge reruns | centre points | row and column points | breakpoints added | centre rounds | retried points | core-seconds | per transient (s) | peak session memory (MB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 1 | 814 | 4 | 228 | 60 | 8 | 2 | 0 | 13.5 | 0.017 | 84 |
-| sg13g2_nand2_1 | 2 | 2 | 1384 | 2 | 282 | 56 | 5 | 1 | 0 | 33.9 | 0.024 | 84 |
-| sg13g2_nand3_1 | 3 | 3 | 1958 | 1 | 337 | 54 | 4 | 1 | 0 | 67.7 | 0.035 | 84 |
-| sg13g2_buf_8 | 1 | 1 | 555 | 3 | 30 | 0 | 0 | 0 | 0 | 15.0 | 0.027 | 76 |
-| sg13g2_a21oi_2 | 5 | 5 | 3780 | 18 | 928 | 194 | 35 | 2 | 0 | 124.4 | 0.033 | 84 |
-| sg13g2_o21ai_1 | 5 | 5 | 3466 | 14 | 695 | 117 | 14 | 1 | 0 | 119.1 | 0.034 | 84 |
-| sg13g2_xor2_1 | 4 | 4 | 2581 | 17 | 476 | 0 | 0 | 0 | 0 | 133.6 | 0.052 | 75 |
-| sg13g2_mux2_1 | 6 | 6 | 3749 | 19 | 502 | 56 | 8 | 1 | 0 | 217.9 | 0.058 | 84 |
-| all simulated | | | 18287 | 78 | 3478 | 537 | 74 | | | 725.0 | 0.040 | 84 |
+| sg13g2_inv_1 | 1 | 1 | 814 | 4 | 228 | 60 | 8 | 2 | 0 | 9.3 | 0.011 | 73 |
+| sg13g2_nand2_1 | 2 | 2 | 1384 | 2 | 282 | 56 | 5 | 1 | 0 | 28.5 | 0.021 | 73 |
+| sg13g2_nand3_1 | 3 | 3 | 1958 | 1 | 337 | 54 | 4 | 1 | 0 | 48.4 | 0.025 | 73 |
+| sg13g2_buf_8 | 1 | 1 | 555 | 3 | 30 | 0 | 0 | 0 | 0 | 10.2 | 0.018 | 65 |
+| sg13g2_a21oi_2 | 5 | 5 | 3780 | 18 | 928 | 194 | 35 | 2 | 0 | 114.7 | 0.030 | 73 |
+| sg13g2_o21ai_1 | 5 | 5 | 3466 | 14 | 695 | 117 | 14 | 1 | 0 | 84.8 | 0.024 | 73 |
+| sg13g2_xor2_1 | 4 | 4 | 2581 | 17 | 476 | 0 | 0 | 0 | 0 | 103.5 | 0.040 | 65 |
+| sg13g2_mux2_1 | 6 | 6 | 3749 | 19 | 502 | 56 | 8 | 1 | 0 | 198.5 | 0.053 | 73 |
+| all simulated | | | 18287 | 78 | 3478 | 537 | 74 | | | 597.8 | 0.033 | 73 |
 
-Wall time of make lib (configure, build and characterisation): 229 s with 7 workers on 8 cores.
+Wall time of make lib (configure, build and characterisation): 380 s with 2 workers on 2 cores.
 
 ## Grid
 
