@@ -130,6 +130,35 @@ TEST(CompactDeck, MarkedEdgeAgreesWithAFineRun) {
             << "%\n";
 }
 
+// A listed point whose expected edge lies far from the real one misses its
+// marked edge, runs again from its own crossings, and then gives the value
+// of a point told where its edge is.
+TEST(CompactDeck, MisplacedEdgeRunsAgain) {
+  pecan::CellSetup setup = nand2_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  auto grid = pecan::read_points(run(setup, pecan::grid_lines(setup)).output, setup, points);
+  pecan::Point told = points[5], misplaced = points[5];
+  const pecan::PointResult &measured = grid.at(told.id);
+  ASSERT_TRUE(measured.ok) << measured.fault;
+  for (pecan::Point *point : {&told, &misplaced}) {
+    point->tstop = 4 * measured.tstop;
+    point->tmax = measured.tmax;
+    point->output_slew = measured.slew * setup.header.slew_derate;
+    point->settle = measured.second_crossing - pecan::input_delay;
+  }
+  misplaced.settle *= 3;
+  auto told_result = pecan::read_points(run(setup, pecan::point_lines(setup, {told})).output, setup, {told});
+  auto misplaced_result =
+      pecan::read_points(run(setup, pecan::point_lines(setup, {misplaced})).output, setup, {misplaced});
+  const pecan::PointResult &right = told_result.at(told.id), &again = misplaced_result.at(misplaced.id);
+  ASSERT_TRUE(right.ok) << right.fault;
+  ASSERT_TRUE(again.ok) << again.fault;
+  EXPECT_EQ(right.runs, 1);
+  EXPECT_GE(again.runs, 2);
+  EXPECT_NEAR(again.delay, right.delay, 5e-3 * right.delay);
+  EXPECT_NEAR(again.slew, right.slew, 5e-3 * right.slew);
+}
+
 TEST(CompactDeck, MeasurementPastTheStopTimeFails) {
   pecan::CellSetup setup = nand2_setup();
   pecan::Point point = pecan::sweep_points(setup)[5];

@@ -350,6 +350,37 @@ TEST(Decks, MissedCrossingsAloneAreUnfinished) {
   EXPECT_EQ(results["a0fs0l0"].fault, "the session printed no PT line");
 }
 
+// A point may take 1 to 3 runs, and its last run must have resolved the
+// output edge; anything else, or a missing or garbled field, is a fault
+// that no longer stop time cures.
+TEST(Decks, RunCountAndResolvedEdge) {
+  pecan::CellSetup setup = small_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  auto at = [&](const std::string &tail) {
+    return pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 "
+                              "tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09" + tail + "\n",
+                              setup, points)["a0rs0l0"];
+  };
+  EXPECT_TRUE(at(" runs=1 resolved=1").ok);
+  EXPECT_EQ(at(" runs=1 resolved=1").runs, 1);
+  EXPECT_TRUE(at(" runs=3 resolved=1").ok);
+  EXPECT_EQ(at(" runs=3 resolved=1").runs, 3);
+  for (const std::string &bad : {std::string(" runs=4 resolved=1"), std::string(" runs=0 resolved=1"),
+                                 std::string(" runs=1.5 resolved=1"), std::string(" runs= resolved=1"),
+                                 std::string(" runs=x resolved=1"), std::string(" resolved=1"),
+                                 std::string(" runs=1 resolved=2"), std::string(" runs=1 resolved="),
+                                 std::string(" runs=1")}) {
+    pecan::PointResult result = at(bad);
+    EXPECT_FALSE(result.ok) << bad;
+    EXPECT_FALSE(result.unfinished) << bad;
+  }
+  pecan::PointResult unresolved = at(" runs=3 resolved=0");
+  EXPECT_FALSE(unresolved.ok);
+  EXPECT_FALSE(unresolved.unfinished);
+  EXPECT_NE(unresolved.fault.find("output edge not resolved at the fine step after 3 runs"), std::string::npos)
+      << unresolved.fault;
+}
+
 // A run counts as complete when its last point is within a step and the six
 // printed digits (1e-5 of the stop time) of the stop time: with 1 ns and
 // 0.5 ps that is 0.99949 ns.
