@@ -10,6 +10,7 @@ PECAN arc sweep {{cell}} {{corner}}
 .option num_threads=1
 .option chgtol={{charge_tolerance}}
 .temp {{temperature}}
+{{nodesets}}
 
 vdd VDD 0 {{vdd}}
 vss VSS 0 0

@@ -330,6 +330,26 @@ void check_levels(const std::map<std::string, int> &levels, const std::vector<st
 
 }  // namespace
 
+std::vector<std::string> internal_nodes(const Subckt &cell) {
+  std::vector<std::string> nodes;
+  auto known = [&](const std::string &node) {
+    if (node == "0" || same_name(node, "gnd"))
+      return true;
+    for (const std::string &port : cell.ports)
+      if (same_name(port, node))
+        return true;
+    for (const std::string &seen : nodes)
+      if (same_name(seen, node))
+        return true;
+    return false;
+  };
+  for (const Device &device : cell.devices)
+    for (const std::string &node : device.nodes)
+      if (!known(node))
+        nodes.push_back(node);
+  return nodes;
+}
+
 PinRoles pin_roles(const Subckt &cell) {
   PinRoles roles;
   roles.power.clear();

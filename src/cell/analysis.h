@@ -23,6 +23,10 @@ struct PinRoles {
 // supply, throws.
 PinRoles pin_roles(const Subckt &cell);
 
+// The nodes of the cell's devices that are not ports (nor ground), in the
+// order they are first met, as written.
+std::vector<std::string> internal_nodes(const Subckt &cell);
+
 // One output's levels over every input vector. Bit k of the row number is
 // inputs[k] (so row 5 of inputs A, B, C is A=1, B=0, C=1).
 struct TruthTable {

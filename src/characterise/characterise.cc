@@ -1058,6 +1058,7 @@ CharResult characterise(const CharOptions &options) {
     setup.cell = cell;
     setup.netlist = netlist;
     setup.ports = subckts[c].ports;
+    setup.internal_nodes = internal_nodes(subckts[c]);
     setup.roles = roles[c];
     setup.output = output;
     setup.header = header;

@@ -41,6 +41,8 @@ struct CellSetup {
   std::string cell;
   std::string netlist;       // kit cell netlist
   std::vector<std::string> ports;
+  // nodes inside the cell, which every deck presets for its operating points
+  std::vector<std::string> internal_nodes;
   PinRoles roles;
   std::string output;
   std::vector<ArcSweep> arcs;

@@ -52,6 +52,18 @@ TEST(CellPins, SyntheticAoi21AndXor2) {
   EXPECT_EQ(xor2.outputs, Names{"X"});
 }
 
+TEST(CellPins, InternalNodesOnceInOrderOfUse) {
+  // ports and ground are left out whatever their case; a node used twice is named once
+  Subckt cell = parse_subckt(".subckt two Y A B VDD VSS\nXN0 mid A vss VSS sg13_lv_nmos w=1u\n"
+                             "XN1 y B MID vss sg13_lv_nmos w=1u\nXP0 Y A Xb VDD sg13_lv_pmos w=1u\n"
+                             "XP1 Xb B vdd 0 sg13_lv_pmos w=1u\n.ends\n",
+                             "two", "two.spice");
+  EXPECT_EQ(internal_nodes(cell), (Names{"mid", "Xb"}));
+
+  EXPECT_EQ(internal_nodes(read_subckt(synthetic_path(), "syn_inv_1")), Names{});
+  EXPECT_EQ(internal_nodes(read_subckt(kit_netlist(), "sg13g2_mux4_1")).size(), 13u);
+}
+
 TEST(CellPins, FloatingPortThrows) {
   Subckt cell = read_subckt(synthetic_path(), "syn_float_1");
   expect_error([&] { pin_roles(cell); }, {"syn_float_1", "port C", "no MOS"});

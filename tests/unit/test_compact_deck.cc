@@ -7,6 +7,8 @@
 #include <vector>
 
 #include "characterise/characterise.h"
+#include "cell/analysis.h"
+#include "cell/netlist.h"
 #include "characterise/decks.h"
 #include "liberty/header.h"
 #include "spice/inputs.h"
@@ -128,6 +130,26 @@ TEST(CompactDeck, MarkedEdgeAgreesWithAFineRun) {
   }
   std::cout << "marked against fine: worst delay " << 100 * worst_delay << "%, worst slew " << 100 * worst_slew
             << "%\n";
+}
+
+// Internal nodes preset for the operating point name real nodes, and move
+// no point's delay or slew past the step rule's own noise.
+TEST(CompactDeck, PresetInternalNodesMoveNoPoint) {
+  pecan::CellSetup setup = mux2_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  auto plain = pecan::read_points(run(setup, pecan::grid_lines(setup)).output, setup, points);
+
+  setup.internal_nodes = pecan::internal_nodes(pecan::read_subckt(kit_cells, setup.cell));
+  ASSERT_FALSE(setup.internal_nodes.empty());
+  pecan::RunResult preset_run = run(setup, pecan::grid_lines(setup));
+  EXPECT_EQ(preset_run.output.find("Nodeset on non-existent node"), std::string::npos) << preset_run.output;
+  auto preset = pecan::read_points(preset_run.output, setup, points);
+  for (const pecan::Point &point : points) {
+    ASSERT_TRUE(plain.at(point.id).ok) << point.id;
+    ASSERT_TRUE(preset.at(point.id).ok) << point.id;
+    EXPECT_NEAR(preset.at(point.id).delay, plain.at(point.id).delay, 2e-3 * plain.at(point.id).delay) << point.id;
+    EXPECT_NEAR(preset.at(point.id).slew, plain.at(point.id).slew, 2e-3 * plain.at(point.id).slew) << point.id;
+  }
 }
 
 // A listed point whose expected edge lies far from the real one misses its

@@ -45,7 +45,7 @@ pecan::CellSetup small_setup() {
 
 const char *sweep_template =
     "title {{cell}} {{corner}}\n{{header}}\n.lib x {{section}}\n.include {{netlist}}\n.temp {{temperature}}\n"
-    ".option chgtol={{charge_tolerance}}\n"
+    "{{nodesets}}\n.option chgtol={{charge_tolerance}}\n"
     "vdd VDD 0 {{vdd}}\n{{sources}}cload {{output}} 0 1f\nxdut {{ports}} {{cell}}\n.control\n{{points}}\n.endc\n";
 
 // The numbers of "compose NAME values ..." in text, and the count N of each
@@ -218,9 +218,28 @@ TEST(Decks, GridLinesHoldSideInputsAtTheirLevels) {
   EXPECT_NE(lines.find("compose arc_positive values 0 1\n"), std::string::npos);
   EXPECT_NE(lines.find("compose side_a values 0 0\n"), std::string::npos);
   EXPECT_NE(lines.find("compose side_b values 1 0\n"), std::string::npos);
-  EXPECT_NE(lines.find("if side_b[arc] = 1\nalter @vpin_b[pulse] = [ 1.2 1.2 0 1e-12 1e-12 1 2 ]"),
-            std::string::npos);
+  // a side level's one corner lies a second out, past every run
+  EXPECT_NE(lines.find("if side_b[arc] = 1\nalter @vpin_b[pulse] = [ 1.2 1.2 1 1e-12 1e-12 1 2 ]\n"
+                       "else\nalter @vpin_b[pulse] = [ 0 0 1 1e-12 1e-12 1 2 ]\n"),
+            std::string::npos)
+      << lines;
   EXPECT_NE(lines.find("while arc < 2\n"), std::string::npos);
+}
+
+TEST(Decks, InternalNodesStartAtHalfTheSupply) {
+  pecan::CellSetup setup = small_setup();
+  setup.internal_nodes = {"net1", "Xb"};
+  std::string deck = pecan::sweep_deck(sweep_template, setup, "", "* header");
+  EXPECT_NE(deck.find("\n.nodeset v(xdut.net1)=0.6 v(xdut.xb)=0.6\n"), std::string::npos) << deck;
+
+  setup.corner.vdd = 1.08;
+  deck = pecan::sweep_deck(sweep_template, setup, "", "* header");
+  EXPECT_NE(deck.find("\n.nodeset v(xdut.net1)=0.54 v(xdut.xb)=0.54\n"), std::string::npos) << deck;
+
+  setup.internal_nodes.clear();
+  deck = pecan::sweep_deck(sweep_template, setup, "", "* header");
+  EXPECT_EQ(deck.find(".nodeset"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("\n* no internal nodes\n"), std::string::npos) << deck;
 }
 
 TEST(Decks, GridLinesDoNotGrowWithTheLoads) {
@@ -448,6 +467,11 @@ TEST(Decks, CapacitanceIntegratesToTheThreshold) {
             std::string::npos)
       << lines;
   EXPECT_NE(lines.find("meas tran q integ i($source) from=1e-11 to=$&cross"), std::string::npos);
+  // the run ends two steps past the crossing, not at the end of the ramp
+  EXPECT_NE(lines.find("let cap_step = ramp / 40\nlet cap_stop = cross + 2 * cap_step\n"
+                       "tran $&cap_step $&cap_stop 0 $&cap_step\n"),
+            std::string::npos)
+      << lines;
   EXPECT_NEAR(pecan::threshold_swing(setup, true), 0.48, 1e-12);
   EXPECT_NEAR(pecan::threshold_swing(setup, false), 0.72, 1e-12);
 }
