@@ -46,7 +46,7 @@ let fine = 0
 let coarse = 0
 let edge_begin = 0
 let edge_end = 0
-let pad = 0
+let late = 0
 let mark_step = 0
 let mark_count = 0
 let marks = vector(4) * 0

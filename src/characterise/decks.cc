@@ -398,8 +398,8 @@ std::string chained_stop_lines() {
 // are forced there by the corners of two marker sources, which carry no
 // current: over the middle half of the input ramp, where a cell switches, a
 // fine step of the ramp apart, and over the expected output edge, from a
-// slew and a margin before its first slew threshold to as much after its
-// second, marker_steps fine steps of the slew apart. ngspice cuts its step
+// slew and a margin before its first slew threshold to a quarter of a slew
+// and the margin after its second, marker_steps fine steps of the slew apart. ngspice cuts its step
 // at every corner to a tenth of the gap and doubles it from there, so the
 // edge gets about the fine step. A point without an edge estimate, a short
 // run and the last run of a point run at the fine step throughout.
@@ -415,9 +415,12 @@ std::string fine_step_lines() {
   return out.str();
 }
 
-// Ramp marks over the middle half of the ramp, a twentieth of it apart.
+// Ramp marks over the middle half of the ramp, a twentieth of it apart, or
+// marker_steps twentieths where the ramp is shorter than the expected output
+// slew and a twentieth of it is the fine step itself.
 constexpr double ramp_marks_from = 0.25;
 constexpr int ramp_marks = 11;
+constexpr int short_ramp_marks = 4;
 
 std::string step_lines() {
   std::ostringstream out;
@@ -437,17 +440,21 @@ std::string step_lines() {
   // the session more than the transient's own steps.
   marked << "let marks = " << num(input_delay) << " + ramp * (" << num(ramp_marks_from) << " + floor(vector("
          << 2 * ramp_marks << ") / 2) / " << num(step_fraction) << ")\n"
+         << "if ramp < slew_est\n"
+         << "  let marks = " << num(input_delay) << " + ramp * (" << num(ramp_marks_from) << " + "
+         << num(marker_steps) << " * floor(vector(" << 2 * short_ramp_marks << ") / 2) / " << num(step_fraction)
+         << ")\nend\n"
          << "alter @vmark_ramp[pwl] = marks\n";
   marked << "if slew_est / " << num(step_fraction) << " < coarse\n"
          << "  let edge_step = slew_est / " << num(step_fraction) << "\n"
          << "  if edge_step < " << num(step_floor) << "\n    let edge_step = " << num(step_floor) << "\n  end\n"
          << "  let lag = tend_est - ramp / 2\n"
          << "  if lag < slew_est\n    let lag = slew_est\n  end\n"
-         << "  let pad = slew_est + margin * lag\n"
-         << "  let edge_begin = " << num(input_delay) << " + tend_est - slew_est - pad\n"
+         << "  let late = margin * lag\n"
+         << "  let edge_begin = " << num(input_delay) << " + tend_est - 2 * slew_est - late\n"
          << "  if edge_begin < " << num(input_delay) << "\n"
          << "    let edge_begin = " << num(input_delay) << "\n  end\n"
-         << "  let edge_end = " << num(input_delay) << " + tend_est + pad\n"
+         << "  let edge_end = " << num(input_delay) << " + tend_est + " << num(edge_tail) << " * slew_est + late\n"
          << "  let mark_step = " << num(marker_steps) << " * edge_step\n"
          << "  let mark_count = floor((edge_end - edge_begin) / mark_step) + 1\n"
          << "  let marks = edge_begin + floor(vector(2 * mark_count) / 2) * mark_step\n"

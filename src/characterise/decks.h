@@ -102,9 +102,11 @@ constexpr double input_delay = 10e-12;
 // The step rule of a sweep transient. The fine step is 1/step_fraction of the
 // shorter of the ramp and the expected output slew, at least step_floor. A
 // run longer than marked_steps fine steps is marked: a marker corner then
-// falls every fine step of the ramp over the middle half of the input ramp
-// and every marker_steps fine steps of the slew over the expected output
-// edge, and elsewhere the step is at most 1/coarse_steps of the run. The
+// falls every twentieth of the ramp over the middle half of the input ramp
+// (every marker_steps twentieths where the ramp is shorter than the expected
+// output slew) and every marker_steps fine steps of the slew over the
+// expected output edge, and elsewhere the step is at most 1/coarse_steps of
+// the run. The
 // edge estimate may be off by load_margin of the time from the middle of the
 // ramp to the second slew threshold (or of the slew, if longer), and by
 // row_margin at the first row's second load, at a row's first load without
@@ -116,6 +118,10 @@ constexpr double step_fraction = 20;
 constexpr double step_floor = 0.05e-12;
 constexpr double coarse_steps = 20;
 constexpr double marker_steps = 3;
+// The marked edge ends this share of a slew, and the margin, past the
+// expected second crossing. Nothing is measured later than that crossing,
+// and the charge integral needs no fine step there.
+constexpr double edge_tail = 0.25;
 constexpr double marked_steps = 200;
 constexpr double load_margin = 0.03;
 constexpr double row_margin = 0.1;

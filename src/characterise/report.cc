@@ -211,7 +211,9 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
       << text(marked_steps)
       << " fine steps is stepped finely only where the input or the output moves. The corners of two marker "
          "sources, which drive nothing but their own resistors, force time points over the middle half of the "
-         "input ramp, a fine step of the ramp apart, and over the expected output edge, "
+         "input ramp, a twentieth of the ramp apart (" << text(marker_steps)
+      << " twentieths where the ramp is shorter than the expected output slew), and over the expected output "
+         "edge, "
       << text(marker_steps)
       << " fine steps of the slew apart. ngspice cuts its step at every corner to a tenth of the gap and doubles "
          "it from there, so the edge gets about the fine step. Elsewhere ngspice's own truncation-error control "
@@ -219,12 +221,17 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
       << text(coarse_steps) << " of the run, with a charge tolerance of " << text(charge_tolerance)
       << " C, because the default of 1e-14 C leaves femtofarad nodes unchecked. A shorter transient runs at the "
          "fine step throughout.\n\n";
+  out << "Every deck presets the cell's internal nodes to half the supply for ngspice's operating point, which "
+         "moves only where the search starts, and holds each side input at its level with no corner inside the "
+         "run, so that the step grows undisturbed up to the input edge. A capacitance run stops two of its steps "
+         "past the input's delay threshold, where its charge integral ends.\n\n";
   out << "The expected edge comes from the neighbouring points. Along a row in load a point takes the last point's "
          "edge plus the same load step of the row before, or in the first row of a sweep the same step of the "
          "sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep "
-         "before. The edge runs from a slew and a margin before the first slew threshold to as much after the "
-         "second. The margin is a share of the time from the middle of the ramp to the second threshold, or of "
-         "the slew where that is longer: "
+         "before. The edge runs from a slew and a margin before the first slew threshold to "
+      << text(edge_tail)
+      << " slews and the margin after the second, because nothing is measured later. The margin is a share of "
+         "the time from the middle of the ramp to the second threshold, or of the slew where that is longer: "
       << text(100 * load_margin) << "% in general, and "
       << text(100 * row_margin)
       << "% at the first row's second load, at a row's first load without a sweep before, and at a probe's "

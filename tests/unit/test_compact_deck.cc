@@ -181,6 +181,37 @@ TEST(CompactDeck, MisplacedEdgeRunsAgain) {
   EXPECT_NEAR(again.slew, right.slew, 5e-3 * right.slew);
 }
 
+// The marked edge ends a quarter of a slew and the margin (a tenth of the
+// lag for a listed point) past the expected second crossing. An estimate
+// that early by 0.4 slews and the margin leaves the crossing past the marks,
+// so the point runs again; told exactly, it runs once.
+TEST(CompactDeck, EdgeEndsAQuarterSlewPastTheSecondCrossing) {
+  pecan::CellSetup setup = nand2_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  auto grid = pecan::read_points(run(setup, pecan::grid_lines(setup)).output, setup, points);
+  pecan::Point told = points[5], early = points[5];
+  const pecan::PointResult &measured = grid.at(told.id);
+  ASSERT_TRUE(measured.ok) << measured.fault;
+  double slew = measured.slew * setup.header.slew_derate;
+  double ramp = pecan::full_ramp(setup.header, setup.grid.slews[told.slew_index],
+                                 pecan::input_rises(setup.arcs[told.arc], told.output_rise));
+  for (pecan::Point *point : {&told, &early}) {
+    point->tstop = 4 * measured.tstop;
+    point->tmax = measured.tmax;
+    point->output_slew = slew;
+    point->settle = measured.second_crossing - pecan::input_delay;
+  }
+  double lag = std::max(told.settle - ramp / 2, slew);
+  early.settle -= 0.4 * slew + pecan::row_margin * lag;
+  ASSERT_GT(4 * measured.tstop, pecan::marked_steps * measured.tmax) << "the point must run marked";
+  auto told_result = pecan::read_points(run(setup, pecan::point_lines(setup, {told})).output, setup, {told});
+  auto early_result = pecan::read_points(run(setup, pecan::point_lines(setup, {early})).output, setup, {early});
+  ASSERT_TRUE(told_result.at(told.id).ok) << told_result.at(told.id).fault;
+  ASSERT_TRUE(early_result.at(early.id).ok) << early_result.at(early.id).fault;
+  EXPECT_EQ(told_result.at(told.id).runs, 1);
+  EXPECT_GE(early_result.at(early.id).runs, 2);
+}
+
 TEST(CompactDeck, MeasurementPastTheStopTimeFails) {
   pecan::CellSetup setup = nand2_setup();
   pecan::Point point = pecan::sweep_points(setup)[5];
