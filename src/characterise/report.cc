@@ -177,8 +177,10 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
   std::string bound = line;
   out << "\n## Grid\n\n";
   out << "The main session sweeps every side state and output edge on the dense grid: the template's breakpoints, "
-         "the midpoint of every interval on both axes, and quarter points in the first two load intervals. Each "
-         "timing table is pruned to the template's breakpoints and those it needs to meet every dense point within "
+         "the midpoint of every transition interval and of the first two load intervals, and quarter points in "
+         "the two halves of the first load interval. The later load intervals, where delay and slew are close to "
+         "linear in load, take no midpoint and are judged at their centres alone. Each timing table is pruned to "
+         "the template's breakpoints and those it needs to meet every dense point within "
       << bound << ".\n\n";
   out << "The pruned table is then judged between its breakpoints. The centre of every cell of its grid, halfway "
          "in input transition and in load between adjacent breakpoints, is simulated in a follow-up session, and "
