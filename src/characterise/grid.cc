@@ -28,11 +28,7 @@ std::vector<double> dense_load_axis(const std::vector<double> &axis) {
     if (i > 0 && i <= 2)
       for (int quarter = 1; quarter < 4; ++quarter)
         loads.push_back(dense[i - 1] + 0.25 * quarter * (dense[i] - dense[i - 1]));
-    // past the second interval delay and slew are close to linear in load,
-    // so those cells are judged at their centres alone
-    bool late_midpoint = i % 2 == 1 && i > 3;
-    if (!late_midpoint)
-      loads.push_back(dense[i]);
+    loads.push_back(dense[i]);
   }
   return loads;
 }

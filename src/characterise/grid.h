@@ -10,9 +10,8 @@ namespace pecan {
 // The template's breakpoints plus the midpoint of every interval (7 -> 13).
 std::vector<double> dense_axis(const std::vector<double> &axis);
 
-// The dense load axis: the breakpoints, quarter spacing in the first two
-// half intervals, where delay bends most with load, and the midpoint of the
-// second interval. The later intervals take no midpoint.
+// The dense load axis with quarter spacing in its first two intervals, where
+// delay bends most with load.
 std::vector<double> dense_load_axis(const std::vector<double> &axis);
 
 struct Grid {

@@ -20,9 +20,9 @@ TEST(Grid, DenseAxisAddsMidpoints) {
 }
 
 TEST(Grid, DenseLoadAxisQuartersFirstTwoIntervals) {
-  // 1 to 23.4 fF is split in eight, 23.4 to 39 fF in two, and the rest not at all
-  std::vector<double> loads = pecan::dense_load_axis({1, 23.4, 39, 64.8, 108});
-  std::vector<double> expected = {1, 3.8, 6.6, 9.4, 12.2, 15, 17.8, 20.6, 23.4, 31.2, 39, 64.8, 108};
+  // 1 to 23.4 fF is split in eight, the rest in two
+  std::vector<double> loads = pecan::dense_load_axis({1, 23.4, 39, 64.8});
+  std::vector<double> expected = {1, 3.8, 6.6, 9.4, 12.2, 15, 17.8, 20.6, 23.4, 31.2, 39, 51.9, 64.8};
   ASSERT_EQ(loads.size(), expected.size());
   for (std::size_t i = 0; i < loads.size(); ++i)
     EXPECT_NEAR(loads[i], expected[i], 1e-9) << i;
@@ -40,7 +40,7 @@ TEST(Grid, Buf8LoadAxisReachesKitAxis) {
   EXPECT_NO_THROW(pecan::check_load_axis("sg13g2_buf_8", loads, pecan::kit_load_axis(kit_typ, "sg13g2_buf_8"), kit_typ));
   pecan::Grid grid = pecan::dense_grid(header, 8);
   EXPECT_EQ(grid.slews.size(), 13u);
-  EXPECT_EQ(grid.loads.size(), 15u);
+  EXPECT_EQ(grid.loads.size(), 19u);
   EXPECT_NEAR(grid.loads.back(), 2.4e-12, 1e-18);
 }
 
