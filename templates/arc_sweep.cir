@@ -27,6 +27,7 @@ rmark_edge mark_edge 0 1meg
 
 .control
 set noaskquit
+save all @cload[i]
 let tend_prev = 0
 let slew_prev = 0
 let tend_prev2 = 0
@@ -47,6 +48,7 @@ let coarse = 0
 let edge_begin = 0
 let edge_end = 0
 let late = 0
+let tail = 0
 let mark_step = 0
 let mark_count = 0
 let marks = vector(4) * 0

@@ -185,6 +185,10 @@ Grid probe_centre(const Grid &grid) {
   return centre;
 }
 
+// The centre's edge is interpolated from the template's far corners, and
+// lands up to 0.4 slews after the estimate, past a quarter slew of tail.
+constexpr double probe_centre_tail = 1;
+
 std::vector<Point> centre_points(const CellSetup &centre, const CellSetup &corners, const SweepOutcome &measured) {
   std::vector<Point> points;
   for (std::size_t a = 0; a < centre.arcs.size(); ++a)
@@ -217,6 +221,7 @@ std::vector<Point> centre_points(const CellSetup &centre, const CellSetup &corne
       point.tmax = limits.tmax;
       point.settle = limits.settle;
       point.output_slew = limits.output_slew;
+      point.tail = probe_centre_tail;
       points.push_back(point);
     }
   return points;
@@ -436,10 +441,9 @@ std::vector<InputPin> pin_capacitances(const CellSetup &setup, const std::map<st
   return pins;
 }
 
-double internal_energy(bool output_rise, double charge, double load, double out_start, double out_end, double vdd,
-                       double leakage_before, double leakage_after, double window) {
-  double load_charge = output_rise ? load * (out_end - out_start) : 0.0;
-  return vdd * (charge - load_charge) - 0.5 * (leakage_before + leakage_after) * window;
+double internal_energy(bool output_rise, double charge, double load_charge, double vdd, double leakage_before,
+                       double leakage_after, double window) {
+  return vdd * (charge - (output_rise ? load_charge : 0.0)) - 0.5 * (leakage_before + leakage_after) * window;
 }
 
 std::vector<InternalPower> pin_power(const std::vector<ArcSweep> &states, const std::vector<SweepTables> &tables,
@@ -514,8 +518,7 @@ const PointResult &sample_at(const CellSetup &setup, const CellSamples &samples,
 
 // Internal energy of one point, less the supply's static power of the input
 // vectors before and after the edge.
-double point_energy(const CellSetup &setup, std::size_t arc_index, bool output_rise, double load,
-                    const PointResult &result) {
+double point_energy(const CellSetup &setup, std::size_t arc_index, bool output_rise, const PointResult &result) {
   const ArcSweep &arc = setup.arcs[arc_index];
   bool in_rise = input_rises(arc, output_rise);
   std::size_t before = 0, after = 0;
@@ -526,7 +529,7 @@ double point_energy(const CellSetup &setup, std::size_t arc_index, bool output_r
     before |= static_cast<std::size_t>(level_before) << k;
     after |= static_cast<std::size_t>(level_after) << k;
   }
-  return internal_energy(output_rise, result.charge, load, result.out_start, result.out_end, setup.corner.vdd,
+  return internal_energy(output_rise, result.charge, result.load_charge, setup.corner.vdd,
                          setup.supply_leakage.at(before), setup.supply_leakage.at(after),
                          result.window_end - input_delay);
 }
@@ -572,7 +575,7 @@ std::vector<SweepTables> sample_tables(const CellSetup &setup, const CellSamples
           const PointResult &result = sample_at(setup, samples, a, rise, transition, load);
           delay.values.push_back(result.delay);
           slew.values.push_back(result.slew);
-          energy.values.push_back(point_energy(setup, a, rise, load, result));
+          energy.values.push_back(point_energy(setup, a, rise, result));
         }
     }
   return dense;

@@ -156,8 +156,8 @@ Grid probe_grid(const Grid &grid);
 Grid probe_centre(const Grid &grid);
 // The centre point of every arc and edge of `centre`: its stop time from the
 // latest of the same arc's corners as `measured` holds them, its fine step
-// and expected edge interpolated bilinearly from them. A corner that was not
-// measured throws.
+// and expected edge interpolated bilinearly from them, and its marked edge a
+// full slew past that edge. A corner that was not measured throws.
 std::vector<Point> centre_points(const CellSetup &centre, const CellSetup &corners, const SweepOutcome &measured);
 
 // Whether arcs[k] shares its related pin and sense with another state.
@@ -196,8 +196,8 @@ struct SweepTables {
 // less the charge that went into the load where the supply charged it (a
 // rising output), less leakage over the window at the mean of the leakage
 // before and after the transition.
-double internal_energy(bool output_rise, double charge, double load, double out_start, double out_end, double vdd,
-                       double leakage_before, double leakage_after, double window);
+double internal_energy(bool output_rise, double charge, double load_charge, double vdd, double leakage_before,
+                       double leakage_after, double window);
 
 // The internal_power groups of one related pin, on the template's
 // breakpoints: one group for a single swept state, otherwise one per swept

@@ -397,7 +397,8 @@ std::string chained_stop_lines() {
 // ngspice's own control, up to a share of the run, elsewhere. Time points
 // are forced there by the corners of two marker sources, which carry no
 // current: over the middle half of the input ramp, where a cell switches, a
-// fine step of the ramp apart, and over the expected output edge, from a
+// twentieth of the ramp apart (an eighth where the ramp is shorter than the
+// expected output slew), and over the expected output edge, from a
 // slew and a margin before its first slew threshold to a quarter of a slew
 // and the margin after its second, marker_steps fine steps of the slew apart. ngspice cuts its step
 // at every corner to a tenth of the gap and doubles it from there, so the
@@ -416,11 +417,12 @@ std::string fine_step_lines() {
 }
 
 // Ramp marks over the middle half of the ramp, a twentieth of it apart, or
-// marker_steps twentieths where the ramp is shorter than the expected output
-// slew and a twentieth of it is the fine step itself.
+// an eighth apart where the ramp is shorter than the expected output slew
+// and a twentieth of it is the fine step itself.
 constexpr double ramp_marks_from = 0.25;
 constexpr int ramp_marks = 11;
-constexpr int short_ramp_marks = 4;
+constexpr int short_ramp_marks = 5;
+constexpr double short_ramp_spacing = 2.5;   // twentieths of the ramp
 
 std::string step_lines() {
   std::ostringstream out;
@@ -434,7 +436,7 @@ std::string step_lines() {
 
   std::ostringstream marked;
   marked << "let tmax = coarse\nlet edge_step = coarse\n";
-  // the middle half of the ramp, where a cell switches, a fine step of the ramp apart
+  // the middle half of the ramp, where a cell switches
   // The corners are built without a loop, each time standing twice as its
   // own level, because the marker's level does not matter and a loop costs
   // the session more than the transient's own steps.
@@ -442,8 +444,8 @@ std::string step_lines() {
          << 2 * ramp_marks << ") / 2) / " << num(step_fraction) << ")\n"
          << "if ramp < slew_est\n"
          << "  let marks = " << num(input_delay) << " + ramp * (" << num(ramp_marks_from) << " + "
-         << num(marker_steps) << " * floor(vector(" << 2 * short_ramp_marks << ") / 2) / " << num(step_fraction)
-         << ")\nend\n"
+         << num(short_ramp_spacing) << " * floor(vector(" << 2 * short_ramp_marks << ") / 2) / "
+         << num(step_fraction) << ")\nend\n"
          << "alter @vmark_ramp[pwl] = marks\n";
   marked << "if slew_est / " << num(step_fraction) << " < coarse\n"
          << "  let edge_step = slew_est / " << num(step_fraction) << "\n"
@@ -454,7 +456,7 @@ std::string step_lines() {
          << "  let edge_begin = " << num(input_delay) << " + tend_est - 2 * slew_est - late\n"
          << "  if edge_begin < " << num(input_delay) << "\n"
          << "    let edge_begin = " << num(input_delay) << "\n  end\n"
-         << "  let edge_end = " << num(input_delay) << " + tend_est + " << num(edge_tail) << " * slew_est + late\n"
+         << "  let edge_end = " << num(input_delay) << " + tend_est + tail * slew_est + late\n"
          << "  let mark_step = " << num(marker_steps) << " * edge_step\n"
          << "  let mark_count = floor((edge_end - edge_begin) / mark_step) + 1\n"
          << "  let marks = edge_begin + floor(vector(2 * mark_count) / 2) * mark_step\n"
@@ -517,12 +519,16 @@ std::string measure_lines(const CellSetup &setup) {
   // and a time just short of the stop time prints as the stop time itself.
   // ngspice clips an integral that ends past the last point, so the rounded
   // end is safe for the charge.
-  out << "let qdd = 1\nlet vbeg = -100\n";
+  // The load's charge is integrated on the same steps as the supply's, so
+  // that their difference, the internal charge, keeps none of the error a
+  // coarse step puts on a large load's charge.
+  out << "let qdd = 1\nlet qload = 1\nlet vbeg = -100\n";
   out << "let last = length(time) - 1\nlet tend = time[last]\nlet vend = v(" << node << ")[last]\n";
   out << "meas tran qdd integ i(vdd) from=" << num(input_delay) << " to=$&tend\n";
+  out << "meas tran qload integ @cload[i] from=" << num(input_delay) << " to=$&tend\n";
   out << "meas tran vbeg find v(" << node << ") at=" << num(input_delay) << "\n";
   out << "echo \"PT arc=$&arc rise=$&out_rise slew=$&si load=$&li delay=$&dly first=$&ts1 second=$&ts2"
-         " tstop=$&tstop tmax=$&fine charge=$&qdd vstart=$&vbeg vend=$&vend tend=$&tend runs=$&attempt"
+         " tstop=$&tstop tmax=$&fine charge=$&qdd qload=$&qload vstart=$&vbeg vend=$&vend tend=$&tend runs=$&attempt"
          " resolved=$&resolved\"\n";
   return out.str();
 }
@@ -554,6 +560,7 @@ std::string grid_lines(const CellSetup &setup) {
   std::string body = input_edge_lines;
   body += "let ramp_index = slews[si]\nlet cap = loads[li]\nalter cload = cap\n";
   body += "let here = (out_rise * " + count(setup.grid.slews) + " + si) * loads_count + li\n";
+  body += "let tail = " + num(edge_tail) + "\n";
   body += drive_lines(setup) + chained_stop_lines() + fine_step_lines() + measure_lines(setup) + chain_lines() +
           next_plot_lines;
   body += "let li = li + 1\n";
@@ -585,7 +592,7 @@ std::string grid_lines(const CellSetup &setup) {
 std::string point_lines(const CellSetup &setup, const std::vector<Point> &points) {
   if (points.empty())
     return "";
-  std::vector<double> arcs, rises, slews, loads, stops, steps, settles, edge_slews;
+  std::vector<double> arcs, rises, slews, loads, stops, steps, settles, edge_slews, tails;
   for (const Point &point : points) {
     if (!point.tstop || !point.tmax)
       throw std::runtime_error(describe(setup, point) + ": a listed point needs its own stop time and step");
@@ -597,6 +604,7 @@ std::string point_lines(const CellSetup &setup, const std::vector<Point> &points
     steps.push_back(*point.tmax);
     settles.push_back(point.settle);
     edge_slews.push_back(point.output_slew);
+    tails.push_back(point.tail);
   }
   std::string body = "let arc = point_arc[p]\nlet out_rise = point_rise[p]\nlet si = point_slew[p]\n"
                      "let li = point_load[p]\n";
@@ -604,7 +612,7 @@ std::string point_lines(const CellSetup &setup, const std::vector<Point> &points
   body += "let ramp_index = slews[si]\nlet cap = loads[li]\nalter cload = cap\n";
   body += drive_lines(setup);
   body += "let tstop = point_tstop[p]\nlet fine = point_tmax[p]\nlet tend_est = point_settle[p]\n"
-          "let slew_est = point_edge_slew[p]\nlet margin = " + num(row_margin) + "\n";
+          "let slew_est = point_edge_slew[p]\nlet tail = point_tail[p]\nlet margin = " + num(row_margin) + "\n";
   body += measure_lines(setup) + next_plot_lines + "let p = p + 1\n";
 
   std::string out = arc_table(setup, setup.arcs);
@@ -619,6 +627,7 @@ std::string point_lines(const CellSetup &setup, const std::vector<Point> &points
   out += vector_lines("point_tmax", steps);
   out += vector_lines("point_settle", settles);
   out += vector_lines("point_edge_slew", edge_slews);
+  out += vector_lines("point_tail", tails);
   out += "let p = 0\nwhile p < " + count(points) + "\n" + indent(body, 1) + "end\n";
   return out;
 }
@@ -832,6 +841,8 @@ std::map<std::string, PointResult> read_points(const std::string &output, const 
     double vdd = setup.corner.vdd;
     if (number("charge", result.charge) && !(std::fabs(result.charge) < 1e-6))
       faults.push_back("charge not measured (" + num(result.charge) + " C)");
+    if (number("qload", result.load_charge) && !(std::fabs(result.load_charge) < 1e-6))
+      faults.push_back("load charge not measured (" + num(result.load_charge) + " C)");
     if (number("vstart", result.out_start) && !(std::fabs(result.out_start - 0.5 * vdd) <= vdd))
       faults.push_back("vstart not measured (" + num(result.out_start) + " V)");
     if (number("vend", result.out_end) && !(std::fabs(result.out_end - 0.5 * vdd) <= vdd))

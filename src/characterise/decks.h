@@ -57,6 +57,11 @@ struct CellSetup {
   bool measure_capacitance = true;
 };
 
+// The marked edge ends this share of a slew, and the margin, past the
+// expected second crossing. Nothing is measured later than that crossing,
+// and the charge integral needs no fine step there.
+constexpr double edge_tail = 0.25;
+
 struct Point {
   std::string id;            // a0r1s3l7
   std::size_t arc = 0;
@@ -64,9 +69,11 @@ struct Point {
   std::size_t slew_index = 0, load_index = 0;
   // a listed point runs with a fixed stop time and fine step; its output
   // edge is expected `settle` after the start of the input edge (the second
-  // slew threshold) with a slew of `output_slew`, or nowhere known for zero
+  // slew threshold) with a slew of `output_slew`, or nowhere known for zero,
+  // and its marked edge runs `tail` slews past that
   std::optional<double> tstop, tmax;
   double settle = 0, output_slew = 0;
+  double tail = edge_tail;
 };
 
 struct PointResult {
@@ -78,6 +85,7 @@ struct PointResult {
   double delay = 0, slew = 0;   // s, slew already divided by the derate
   double tstop = 0, tmax = 0;   // what the session used, for a retry
   double charge = 0;            // C drawn from VDD from the input edge's start to window_end
+  double load_charge = 0;       // C into the load capacitor over the same window, on the same steps
   double out_start = 0, out_end = 0;   // V, the output at those two times
   double window_end = 0;        // s, the last time point of the run
   double second_crossing = 0;   // s, the output at its second slew threshold
@@ -103,14 +111,13 @@ constexpr double input_delay = 10e-12;
 // shorter of the ramp and the expected output slew, at least step_floor. A
 // run longer than marked_steps fine steps is marked: a marker corner then
 // falls every twentieth of the ramp over the middle half of the input ramp
-// (every marker_steps twentieths where the ramp is shorter than the expected
-// output slew) and every marker_steps fine steps of the slew over the
-// expected output edge, and elsewhere the step is at most 1/coarse_steps of
-// the run. The
-// edge estimate may be off by load_margin of the time from the middle of the
-// ramp to the second slew threshold (or of the slew, if longer), and by
-// row_margin at the first row's second load, at a row's first load without
-// a sweep before, and at a probe's centre. A run whose edge was not resolved, its
+// (every eighth where the ramp is shorter than the expected output slew) and
+// every marker_steps fine steps of the slew over the expected output edge,
+// and elsewhere the step is at most 1/coarse_steps of the run. The edge
+// estimate may be off by load_margin of the time from the middle of the ramp
+// to the second slew threshold (or of the slew, if longer), and by row_margin
+// at the first row's second load, at a row's first load without a sweep
+// before, and at a probe's centre. A run whose edge was not resolved, its
 // crossings outside the marked edge or its edge step more than step_slack
 // times the fine step of the measured slew, runs again, edge_runs runs in
 // all.
@@ -118,10 +125,6 @@ constexpr double step_fraction = 20;
 constexpr double step_floor = 0.05e-12;
 constexpr double coarse_steps = 20;
 constexpr double marker_steps = 3;
-// The marked edge ends this share of a slew, and the margin, past the
-// expected second crossing. Nothing is measured later than that crossing,
-// and the charge integral needs no fine step there.
-constexpr double edge_tail = 0.25;
 constexpr double marked_steps = 200;
 constexpr double load_margin = 0.03;
 constexpr double row_margin = 0.1;
@@ -174,7 +177,7 @@ std::string sweep_deck(const std::string &template_text, const CellSetup &setup,
                        const std::string &header);
 
 // Reads PT lines (PT arc= rise= slew= load= delay= first= second= tstop=
-// tmax= charge= vstart= vend= tend=) for the given points. A point whose line
+// tmax= charge= qload= vstart= vend= tend=) for the given points. A point whose line
 // is missing, whose field is empty, garbled or still at its preset, or whose
 // run ended short of its stop time is not ok. It is unfinished when the only
 // fields missing are crossings (empty, or at the preset -1) and the run

@@ -177,10 +177,8 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
   std::string bound = line;
   out << "\n## Grid\n\n";
   out << "The main session sweeps every side state and output edge on the dense grid: the template's breakpoints, "
-         "the midpoint of every transition interval and of the first two load intervals, and quarter points in "
-         "the two halves of the first load interval. The later load intervals, where delay and slew are close to "
-         "linear in load, take no midpoint and are judged at their centres alone. Each timing table is pruned to "
-         "the template's breakpoints and those it needs to meet every dense point within "
+         "the midpoint of every interval on both axes, and quarter points in the first two load intervals. Each "
+         "timing table is pruned to the template's breakpoints and those it needs to meet every dense point within "
       << bound << ".\n\n";
   out << "The pruned table is then judged between its breakpoints. The centre of every cell of its grid, halfway "
          "in input transition and in load between adjacent breakpoints, is simulated in a follow-up session, and "
@@ -213,9 +211,8 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
       << text(marked_steps)
       << " fine steps is stepped finely only where the input or the output moves. The corners of two marker "
          "sources, which drive nothing but their own resistors, force time points over the middle half of the "
-         "input ramp, a twentieth of the ramp apart (" << text(marker_steps)
-      << " twentieths where the ramp is shorter than the expected output slew), and over the expected output "
-         "edge, "
+         "input ramp, a twentieth of the ramp apart (an eighth where the ramp is shorter than the expected output "
+         "slew), and over the expected output edge, "
       << text(marker_steps)
       << " fine steps of the slew apart. ngspice cuts its step at every corner to a tenth of the gap and doubles "
          "it from there, so the edge gets about the fine step. Elsewhere ngspice's own truncation-error control "

@@ -147,11 +147,11 @@ struct FakeSpice {
       return "";
     if (failures.count(id) && failures[id] > 0) {
       --failures[id];
-      return head + " delay= first= second= tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n";
+      return head + " delay= first= second= tstop=1e-09 tmax=5e-13 charge=-2.5e-14 qload=1.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n";
     }
     if (broken.count(id))
-      return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=-100 tend=1e-09 runs=1 resolved=1\n";
-    return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n";
+      return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 qload=1.5e-14 vstart=1e-06 vend=-100 tend=1e-09 runs=1 resolved=1\n";
+    return head + " delay=3.0e-11 first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 qload=1.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n";
   }
 
   std::vector<pecan::RunResult> operator()(const std::vector<pecan::Job> &jobs) {
@@ -302,7 +302,7 @@ TEST(Decks, LongVectorsAreFilledInPieces) {
 TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
   pecan::CellSetup setup = small_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
-  const std::string tail = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n";
+  const std::string tail = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 qload=1.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n";
   std::string output = "PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11" + tail +
                        "PT arc=0 rise=1 slew=0 load=1 delay= first=2e-11 second=4.5e-11" + tail +
                        "PT arc=0 rise=1 slew=1 load=0 delay=3e-11 first=nan second=4.5e-11" + tail +
@@ -335,16 +335,27 @@ TEST(Decks, ReadPointsRejectsMissingAndGarbledFields) {
 
   // a supply measure that failed keeps its preset: 1 C, or -100 V
   const std::string good = "PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13";
-  for (const std::string &supply : {std::string(" charge=1 vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1"), std::string(" charge=-2e-14 vstart=-100 vend=1.2 tend=1e-09 runs=1 resolved=1"),
-                                    std::string(" charge=-2e-14 vstart=0 vend=-100 tend=1e-09 runs=1 resolved=1"), std::string(" charge= vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1"),
-                                    std::string(" vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1")})
+  for (const std::string &supply : {std::string(" charge=1 qload=1.5e-14 vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1"), std::string(" charge=-2e-14 qload=1.5e-14 vstart=-100 vend=1.2 tend=1e-09 runs=1 resolved=1"),
+                                    std::string(" charge=-2e-14 qload=1.5e-14 vstart=0 vend=-100 tend=1e-09 runs=1 resolved=1"), std::string(" charge= qload=1.5e-14 vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1"),
+                                    std::string(" vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1"),
+                                    std::string(" charge=-2e-14 qload=1 vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1"),
+                                    std::string(" charge=-2e-14 qload= vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1"),
+                                    std::string(" charge=-2e-14 qload=1.5f-14 vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1"),
+                                    std::string(" charge=-2e-14 vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1")})
     EXPECT_FALSE(pecan::read_points(good + supply + "\n", setup, points)["a0rs0l0"].ok) << supply;
+
+  // the load charge is taken as printed, and the supply charge with ngspice's sign turned
+  pecan::PointResult read = pecan::read_points(
+      good + " charge=-2e-14 qload=1.5e-14 vstart=0 vend=1.2 tend=1e-09 runs=1 resolved=1\n", setup, points)["a0rs0l0"];
+  ASSERT_TRUE(read.ok) << read.fault;
+  EXPECT_DOUBLE_EQ(read.charge, 2e-14);
+  EXPECT_DOUBLE_EQ(read.load_charge, 1.5e-14);
 }
 
 TEST(Decks, MissedCrossingsAloneAreUnfinished) {
   pecan::CellSetup setup = small_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
-  const std::string stop = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06";
+  const std::string stop = " tstop=1e-09 tmax=5e-13 charge=-2.5e-14 qload=1.5e-14 vstart=1e-06";
   std::string output = "PT arc=0 rise=1 slew=0 load=0 delay= first=2e-11 second=-1" + stop + " vend=0.7 tend=1e-09 runs=1 resolved=1\n"
                        "PT arc=0 rise=1 slew=0 load=1 delay=3e-11 first=2e-11 second=4.5e-11" + stop + " vend=nan tend=1e-09 runs=1 resolved=1\n"
                        "PT arc=0 rise=1 slew=1 load=0 delay= first=-1 second=-1" + stop + " vend=1.2 tend=4e-10 runs=1 resolved=1\n"
@@ -377,7 +388,7 @@ TEST(Decks, RunCountAndResolvedEdge) {
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
   auto at = [&](const std::string &tail) {
     return pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 "
-                              "tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09" + tail + "\n",
+                              "tmax=5e-13 charge=-2.5e-14 qload=1.5e-14 vstart=1e-06 vend=1.2 tend=1e-09" + tail + "\n",
                               setup, points)["a0rs0l0"];
   };
   EXPECT_TRUE(at(" runs=1 resolved=1").ok);
@@ -408,7 +419,7 @@ TEST(Decks, RunEndJustPastTheLimit) {
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
   auto at = [&](const std::string &tend) {
     return pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 "
-                              "charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=" + tend + " runs=1 resolved=1\n",
+                              "charge=-2.5e-14 qload=1.5e-14 vstart=1e-06 vend=1.2 tend=" + tend + " runs=1 resolved=1\n",
                               setup, points)["a0rs0l0"];
   };
   EXPECT_TRUE(at("1e-09").ok);
@@ -433,7 +444,7 @@ TEST(Decks, WindowEndsAtTheLastTimePoint) {
 TEST(Decks, SlewIsDividedByDerate) {
   pecan::CellSetup setup = small_setup();
   setup.header.slew_derate = 0.5;
-  auto results = pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n",
+  auto results = pecan::read_points("PT arc=0 rise=1 slew=0 load=0 delay=3e-11 first=2e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 qload=1.5e-14 vstart=1e-06 vend=1.2 tend=1e-09 runs=1 resolved=1\n",
                                     setup, pecan::sweep_points(setup));
   EXPECT_NEAR(results["a0rs0l0"].slew, 50e-12, 1e-20);
 }
@@ -614,7 +625,7 @@ struct ShapedSpice {
           delay << (rise ? rise_delay(slew, load) : 30e-12);
         return "PT arc=" + std::to_string(arc) + " rise=" + (rise ? "1" : "0") + " slew=" +
                std::to_string(slew_index) + " load=" + std::to_string(load_index) + " delay=" + delay.str() +
-               " first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 vstart=1e-06 vend=1.2 "
+               " first=2.0e-11 second=4.5e-11 tstop=1e-09 tmax=5e-13 charge=-2.5e-14 qload=1.5e-14 vstart=1e-06 vend=1.2 "
                "tend=1e-09 runs=1 resolved=1\n";
       });
       results.push_back(result);

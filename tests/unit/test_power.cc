@@ -12,26 +12,26 @@
 
 namespace {
 
-// 30 fC drawn from 1.2 V while a 20 fF load rises by 1.2 V (24 fC), and
-// 100 pW before and 300 pW after the edge over 2 ns:
+// 30 fC drawn from 1.2 V while 24 fC went into the load, and 100 pW before
+// and 300 pW after the edge over 2 ns:
 //   1.2 * (30e-15 - 24e-15) - 200e-12 * 2e-9 = 7.2e-15 - 4e-19 J
 TEST(InternalEnergy, RisingOutputLessLoadChargeAndLeakage) {
-  double energy = pecan::internal_energy(true, 30e-15, 20e-15, 0.0, 1.2, 1.2, 100e-12, 300e-12, 2e-9);
+  double energy = pecan::internal_energy(true, 30e-15, 24e-15, 1.2, 100e-12, 300e-12, 2e-9);
   EXPECT_NEAR(energy, 7.2e-15 - 4e-19, 1e-24);
 }
 
 // A falling output discharges the load to ground, so nothing is taken off
 // for it: 1.2 * 5 fC = 6 fJ.
 TEST(InternalEnergy, FallingOutputKeepsItsSupplyCharge) {
-  double energy = pecan::internal_energy(false, 5e-15, 20e-15, 1.2, 0.0, 1.2, 0.0, 0.0, 2e-9);
+  double energy = pecan::internal_energy(false, 5e-15, -24e-15, 1.2, 0.0, 0.0, 2e-9);
   EXPECT_NEAR(energy, 6e-15, 1e-24);
 }
 
 // An output that has not settled at the window's end: the charge still to
 // come flows through the supply into the load, so it leaves both terms alike.
 TEST(InternalEnergy, UnsettledOutputGivesTheSameEnergy) {
-  double settled = pecan::internal_energy(true, 30e-15, 20e-15, 0.0, 1.2, 1.2, 0, 0, 1e-9);
-  double early = pecan::internal_energy(true, 30e-15 - 20e-15 * 0.1, 20e-15, 0.0, 1.1, 1.2, 0, 0, 1e-9);
+  double settled = pecan::internal_energy(true, 30e-15, 24e-15, 1.2, 0, 0, 1e-9);
+  double early = pecan::internal_energy(true, 30e-15 - 2e-15, 22e-15, 1.2, 0, 0, 1e-9);
   EXPECT_NEAR(settled, early, 1e-24);
 }
 
