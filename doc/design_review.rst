@@ -19,9 +19,10 @@ building the wire benches), Q2 to Q7 (the plan's third review, as they came to
 be built), Z1 on (a review of the moments, Ceff and stage timing), O1 on
 (OpenSTA's side of the stage bench) and V2-1 on (a review of the stage and
 path benches), the rows from K1 on were found when new cells were
-characterised, and the rows from K5-1 on come from a review of the side-state
+characterised, the rows from K5-1 on come from a review of the side-state
 merge, the compact sweep deck and the marked time step by a reviewer who had
-no part in them.
+no part in them, and the rows from K6-1 on from a review of the changes that
+cut the cost of a transient, by another.
 
 Serious findings of the first review
 ------------------------------------
@@ -1754,3 +1755,144 @@ was done.
      - ``ReviewK5.ListedPointsPastTheComposeLimitRunInNgspice``,
        ``ReviewK5.OneListedPointRunsInNgspice``,
        ``ReviewK5.ListedPointWithoutSettleAgreesWithTheMarkedRun``.
+
+Cost of a transient
+-------------------
+
+sg13g2_mux4_1 took 685 core-seconds in the run of the K5 rows, against the 10
+minutes asked. Run again on this machine before the change below, the same
+code took 1010 core-seconds: the machine is slower than the one that gave
+685, and the same deck run twice here took 117 and 134 core-seconds, so one
+core-second figure moves by about 15% with the machine's load. Newton
+iterations do not move, and are counted here beside the time.
+
+Four fifths of a session's time is the PSP model's own evaluation (``perf``
+on a mux4_1 sweep: ``eval_0`` of ``psp103.osdi`` and its ``pow``, ``log``
+and ``exp``), so the change cuts iterations:
+
+* each side input is held by a source whose one corner lies at 1 s, so no
+  corner restarts ngspice's step before the input edge (16 time points
+  before the edge became 8);
+* every deck presets the cell's internal nodes to half the supply for the
+  operating point (43 Newton iterations became 24 on mux4_1);
+* a capacitance run stops two of its steps past the input's delay
+  threshold, where its charge integral ends, instead of at the end of the
+  ramp;
+* the marked output edge ends a quarter of a slew and the margin past the
+  expected second crossing, instead of a full slew, since nothing is
+  measured later (a probe centre keeps a full slew, row K6-3);
+* where the input ramp is shorter than the expected output slew, the ramp
+  marks lie an eighth of the ramp apart instead of a twentieth.
+
+On the first five swept arcs of mux4_1 (2,470 points) these cut the Newton
+iterations of the main session by 13.2%. Against runs at a quarter of the
+fine step throughout, at 80 random points of those arcs the mean error
+stayed at 0.07% and the worst at 0.34%, and at about 300 points chosen where
+the variants moved most the worst stayed at 0.70% (the old rule's worst, a
+slew at 2.507 ns and 1 fF). The eight cells' timing tables moved by 0.13% at most.
+Variants that cost accuracy were measured and dropped: ramp marks three
+twentieths apart on every ramp (0.84% worst), edge marks every four fine
+steps (0.74%), and ngspice's own step over the ramp with ``trtol`` 3 (0.76%);
+so was a stop time of 1.5 instead of 2 settle times, which cut the internal
+energy's window short at large loads. A dense load axis without the
+midpoints of the last four template intervals was built and withdrawn (row
+K6-2). The reviewer had no part in the change and worked failing cases
+against it; its rows follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K6-1
+     - Internal energy at large loads: sg13g2_and2_1 A to X with B high,
+       rising output, 640.8 ps and 300 fF read 4.611 fJ against 5.176 fJ
+       from a run at a quarter of the fine step (-10.9%); the code before
+       the change read +0.35% there but +4.4% at 180 fF. In the eight-cell
+       library power values at 108 fF and up moved by up to 7%. At 300 fF
+       the load's charge is some 70 times the internal charge, so a small
+       error in the integral of the supply current over coarse steps
+       becomes a large share of the internal energy.
+     - minor
+     - The load capacitor's current is integrated over the same window and
+       steps as the supply's (``qload`` on the PT line), and a rising
+       output's internal energy is the supply charge less that integral,
+       instead of less C times the output's swing. The step's error on the
+       load's charge then cancels. The same six points now lie within
+       0.12% of the fine runs.
+     - ``ReviewK6.RisingInternalEnergyAgreesWithAFineRun`` (six points of
+       and2_1 within 2%; it failed on the change and on the code before
+       it), ``InternalEnergy.*``, ``Decks.ReadPointsRejectsMissingAndGarbledFields``
+       (a missing, empty, garbled or preset load charge fails).
+   * - K6-2
+     - With the later load midpoints dropped from the dense grid,
+       sg13g2_inv_16 needed all four centre rounds (two before): round 4
+       put back the dropped midpoint 1.3824 pF for cell_rise at 1.885 ns
+       (1.046 times the limit), so one more miss would have stopped the
+       cell. On mux4_1 the dropped points came back as 1,080 centre points
+       instead of 504, and the sparser axis saved 1.4% of its
+       core-seconds (7.7% of its iterations).
+     - minor
+     - The sparser axis is withdrawn; the dense grid is again the
+       template's breakpoints, the midpoint of every interval and quarter
+       points in the first two load intervals.
+     - ``Grid.DenseLoadAxisQuartersFirstTwoIntervals``,
+       ``ReviewK6.GridReportNamesTheLoadsTheSweepHolds``.
+   * - K6-3
+     - The probe centre takes its expected edge from the template's far
+       corners, and on mux4_1 its second crossing came 0.35 to 0.39 slews
+       after the estimate, past the quarter slew of tail: 46 of 128 points
+       ran twice, 29.3 core-seconds against 23.4 with a full slew.
+     - minor
+     - A listed point carries its own tail; the probe centre's is a full
+       slew, every other point's a quarter.
+     - ``ProbeCentre.StopTimeAndEdgeFromTheCorners``,
+       ``Decks.MarkedEdgeTailPerPoint``; the mux4_1 run (reruns below).
+   * - K6-4
+     - The short-ramp marks, three twentieths apart, stopped at 0.70 of the
+       ramp, while the code and the report said they cover the middle half.
+       No accuracy was lost: 64 such points of buf_8, xor2_1, mux2_1 and
+       a21oi_2 were within 0.19% of fine runs.
+     - none
+     - Five marks an eighth of the ramp apart, from a quarter to three
+       quarters of it.
+     - ``ReviewK6.ShortRampMarksCoverTheMiddleHalfOfTheRamp``.
+   * - K6-5
+     - sg13g2_mux4_1 still takes far more than 10 minutes of one core on
+       this machine: 880.8 core-seconds with the sparser axis of K6-2 in
+       the reviewer's run, and 41 MB of session memory.
+     - serious
+     - Not met; see the run below. It stands in ``signoff/pending`` as
+       ``plan:char:mux4_cost``.
+     - The mux4_1 run.
+   * - K6-6
+     - The report's Grid text still named a midpoint in every load interval
+       while the sparser axis was built.
+     - none
+     - Corrected, and then true again when the axis was withdrawn.
+     - ``ReviewK6.GridReportNamesTheLoadsTheSweepHolds``.
+
+The reviewer also checked, and found no fault in: the internal-node names in
+ngspice for every kit cell it tried (a wrong name draws only a warning, and
+operating points moved by 1.1 mV at most over every input vector of nine
+cells); pin capacitances (0.087% at most) and the capacitance run's stop,
+which cannot fall before the crossing; the side sources' single corner; and
+the resolved check, which reruns any point whose second crossing falls past
+the marks (reruns of the eight cells rose from 78 to 99, none needing a
+third run). It did not run signoff on the changed library, nor check other
+corners than tt.
+
+The run of the finished change, ``pecan char --cells sg13g2_mux4_1 --jobs
+1`` on this machine with nothing beside it but a short build of the unit
+tests, took 924.9 core-seconds (15.4 minutes of one
+core) and 49 MB of session memory, with 12 of 64 states swept, 8,945
+transients and 81 edge reruns; the code before the change took 1010.1
+core-seconds two hours earlier on the same machine. Counted by ngspice
+(``rusage`` appended to each of the run's decks), its sessions took
+4,307,752 Newton iterations against 5,127,071 before, 16.0% fewer, of which
+the main session 3,559,276 against 4,278,053. The 10 minutes are not met on
+this machine.

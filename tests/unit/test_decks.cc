@@ -284,6 +284,27 @@ TEST(Decks, ListedPointsNeedTheirOwnStopTime) {
   EXPECT_NE(lines.find("while p < 2\n"), std::string::npos);
 }
 
+// Each listed point carries its own tail; the grid's chained points take a
+// quarter slew.
+TEST(Decks, MarkedEdgeTailPerPoint) {
+  pecan::CellSetup setup = small_setup();
+  std::vector<pecan::Point> points = pecan::sweep_points(setup);
+  for (pecan::Point &point : points) {
+    point.tstop = 1e-9;
+    point.tmax = 1e-12;
+  }
+  points[1].tail = 1;
+  std::string listed = flat(pecan::point_lines(setup, points));
+  EXPECT_NE(listed.find("compose point_tail values 0.25 1 0.25 0.25 0.25 0.25 0.25 0.25\n"), std::string::npos)
+      << listed;
+  EXPECT_NE(listed.find("let tail = point_tail[p]\n"), std::string::npos);
+  EXPECT_NE(listed.find("let edge_end = 1e-11 + tend_est + tail * slew_est + late\n"), std::string::npos);
+
+  std::string grid = flat(pecan::grid_lines(setup));
+  EXPECT_NE(grid.find("let tail = 0.25\n"), std::string::npos) << grid;
+  EXPECT_NE(grid.find("let edge_begin = 1e-11 + tend_est - 2 * slew_est - late\n"), std::string::npos);
+}
+
 TEST(Decks, LongVectorsAreFilledInPieces) {
   pecan::CellSetup setup = small_setup();
   std::vector<pecan::Point> points;
@@ -774,6 +795,9 @@ TEST(ProbeCentre, StopTimeAndEdgeFromTheCorners) {
   EXPECT_NEAR(*fall.tstop, pecan::input_delay + ramp + 2 * 200e-12, 1e-18);
   EXPECT_NEAR(fall.settle, 112.5e-12, 1e-18);
   EXPECT_NEAR(*fall.tmax, ramp / 20, 1e-18);
+  // the centre's edge comes from far corners, so its marks run a full slew past it
+  EXPECT_EQ(rise.tail, 1.0);
+  EXPECT_EQ(fall.tail, 1.0);
 
   // a corner without a measurement stops the probe
   measured.points["a0fs1l0"].ok = false;
