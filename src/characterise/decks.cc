@@ -398,11 +398,11 @@ std::string chained_stop_lines() {
 // are forced there by the corners of two marker sources, which carry no
 // current: over the middle half of the input ramp, where a cell switches, a
 // twentieth of the ramp apart (an eighth where the ramp is shorter than the
-// expected output slew), and over the expected output edge, from a
-// slew and a margin before its first slew threshold to a quarter of a slew
-// and the margin after its second, marker_steps fine steps of the slew apart. ngspice cuts its step
-// at every corner to a tenth of the gap and doubles it from there, so the
-// edge gets about the fine step. A point without an edge estimate, a short
+// expected output slew), and over the expected output edge, from a slew and
+// a margin before its first slew threshold to `tail` slews and the margin
+// after its second, marker_steps fine steps of the slew apart. ngspice cuts
+// its step at every corner to a tenth of the gap and doubles it from there,
+// so the edge gets about the fine step. A point without an edge estimate, a short
 // run and the last run of a point run at the fine step throughout.
 // edge_step is the step the output edge gets. fine_step_lines sets the fine
 // step from the ramp and the slew estimate; a listed point brings its own
