@@ -314,7 +314,7 @@ Findings on the input capacitance
        ``[models] differs`` names ``capacitance`` with this definition. In
        the ``make check`` run on the rebuilt library the falling inputs pass
        the 3% delay equivalence (+2.80% for sg13g2_inv_1 A, +2.68% for
-       sg13g2_nand3_1 B), and the rising inputs miss it (+3.55% and +3.90%, and +3.59% and +3.97% since the charge tolerance of row K5-2).
+       sg13g2_nand3_1 B), and the rising inputs miss it (+3.55% and +3.90%, +3.59% and +3.97% since the charge tolerance of row K5-2, and +3.58% and +3.96% since the shorter capacitance runs of the K6 rows).
        The written rise value is a mean over the whole transition axis, and
        the slow edges draw more charge before the threshold (sg13g2_inv_1 A
        rises from 2.50 fF at the fastest to 3.18 fF at the slowest edge,
