@@ -1,10 +1,17 @@
 // Sweep setups on the kit's own cells, shared by the tests that run ngspice.
 #pragma once
 
+#include <string>
 #include <vector>
+
+#include <gtest/gtest.h>
 
 #include "characterise/decks.h"
 #include "liberty/header.h"
+#include "spice/kit.h"
+#include "spice/runner.h"
+#include "spice/template.h"
+#include "support.h"
 
 namespace pecan::test_support {
 
@@ -27,6 +34,17 @@ inline CellSetup kit_nand2_setup(const std::vector<double> &slews, const std::ve
   setup.grid.base_slews = setup.grid.slews = slews;
   setup.grid.base_loads = setup.grid.loads = loads;
   return setup;
+}
+
+// One sweep deck of the project's template with the given control lines,
+// run by ngspice on the kit in a folder of its own.
+inline RunResult run_sweep_deck(const CellSetup &setup, const std::string &control) {
+  std::string deck = sweep_deck(read_text_file(std::string(PECAN_SOURCE_DIR) + "/templates/arc_sweep.cir"), setup,
+                                control, "* unit test deck");
+  TempDir temp;
+  RunResult result = run_deck(temp.path.string(), deck, kit_spice_env("/opt/pdk"));
+  EXPECT_EQ(result.exit_code, 0) << result.output.substr(0, 4000);
+  return result;
 }
 
 }  // namespace pecan::test_support

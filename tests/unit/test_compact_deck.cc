@@ -19,7 +19,6 @@
 
 namespace {
 
-using pecan::test_support::TempDir;
 
 using pecan::test_support::kit_cells;
 using pecan::test_support::kit_typ;
@@ -30,13 +29,7 @@ pecan::CellSetup nand2_setup() {
 }
 
 pecan::RunResult run(const pecan::CellSetup &setup, const std::string &control) {
-  std::string deck = pecan::sweep_deck(
-      pecan::read_text_file(std::string(PECAN_SOURCE_DIR) + "/templates/arc_sweep.cir"), setup, control,
-      "* compact deck test");
-  TempDir temp;
-  pecan::RunResult result = pecan::run_deck(temp.path.string(), deck, pecan::kit_spice_env("/opt/pdk"));
-  EXPECT_EQ(result.exit_code, 0) << result.output;
-  return result;
+  return pecan::test_support::run_sweep_deck(setup, control);
 }
 
 TEST(CompactDeck, GridAndListedPointsAgreeInNgspice) {
@@ -152,6 +145,20 @@ TEST(CompactDeck, PresetInternalNodesMoveNoPoint) {
   }
 }
 
+// A grid point listed on its own, told its edge from the grid's measurement
+// and given four times the grid's stop time.
+pecan::Point told_point(const pecan::CellSetup &setup, pecan::Point point, const pecan::PointResult &measured) {
+  point.tstop = 4 * measured.tstop;
+  point.tmax = measured.tmax;
+  point.output_slew = measured.slew * setup.header.slew_derate;
+  point.settle = measured.second_crossing - pecan::input_delay;
+  return point;
+}
+
+pecan::PointResult run_listed(const pecan::CellSetup &setup, const pecan::Point &point) {
+  return pecan::read_points(run(setup, pecan::point_lines(setup, {point})).output, setup, {point}).at(point.id);
+}
+
 // A listed point whose expected edge lies far from the real one misses its
 // marked edge, runs again from its own crossings, and then gives the value
 // of a point told where its edge is.
@@ -159,20 +166,11 @@ TEST(CompactDeck, MisplacedEdgeRunsAgain) {
   pecan::CellSetup setup = nand2_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
   auto grid = pecan::read_points(run(setup, pecan::grid_lines(setup)).output, setup, points);
-  pecan::Point told = points[5], misplaced = points[5];
-  const pecan::PointResult &measured = grid.at(told.id);
+  const pecan::PointResult &measured = grid.at(points[5].id);
   ASSERT_TRUE(measured.ok) << measured.fault;
-  for (pecan::Point *point : {&told, &misplaced}) {
-    point->tstop = 4 * measured.tstop;
-    point->tmax = measured.tmax;
-    point->output_slew = measured.slew * setup.header.slew_derate;
-    point->settle = measured.second_crossing - pecan::input_delay;
-  }
+  pecan::Point told = told_point(setup, points[5], measured), misplaced = told;
   misplaced.settle *= 3;
-  auto told_result = pecan::read_points(run(setup, pecan::point_lines(setup, {told})).output, setup, {told});
-  auto misplaced_result =
-      pecan::read_points(run(setup, pecan::point_lines(setup, {misplaced})).output, setup, {misplaced});
-  const pecan::PointResult &right = told_result.at(told.id), &again = misplaced_result.at(misplaced.id);
+  pecan::PointResult right = run_listed(setup, told), again = run_listed(setup, misplaced);
   ASSERT_TRUE(right.ok) << right.fault;
   ASSERT_TRUE(again.ok) << again.fault;
   EXPECT_EQ(right.runs, 1);
@@ -189,27 +187,19 @@ TEST(CompactDeck, EdgeEndsAQuarterSlewPastTheSecondCrossing) {
   pecan::CellSetup setup = nand2_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
   auto grid = pecan::read_points(run(setup, pecan::grid_lines(setup)).output, setup, points);
-  pecan::Point told = points[5], early = points[5];
-  const pecan::PointResult &measured = grid.at(told.id);
+  const pecan::PointResult &measured = grid.at(points[5].id);
   ASSERT_TRUE(measured.ok) << measured.fault;
-  double slew = measured.slew * setup.header.slew_derate;
+  pecan::Point told = told_point(setup, points[5], measured), early = told;
   double ramp = pecan::full_ramp(setup.header, setup.grid.slews[told.slew_index],
                                  pecan::input_rises(setup.arcs[told.arc], told.output_rise));
-  for (pecan::Point *point : {&told, &early}) {
-    point->tstop = 4 * measured.tstop;
-    point->tmax = measured.tmax;
-    point->output_slew = slew;
-    point->settle = measured.second_crossing - pecan::input_delay;
-  }
-  double lag = std::max(told.settle - ramp / 2, slew);
-  early.settle -= 0.4 * slew + pecan::row_margin * lag;
-  ASSERT_GT(4 * measured.tstop, pecan::marked_steps * measured.tmax) << "the point must run marked";
-  auto told_result = pecan::read_points(run(setup, pecan::point_lines(setup, {told})).output, setup, {told});
-  auto early_result = pecan::read_points(run(setup, pecan::point_lines(setup, {early})).output, setup, {early});
-  ASSERT_TRUE(told_result.at(told.id).ok) << told_result.at(told.id).fault;
-  ASSERT_TRUE(early_result.at(early.id).ok) << early_result.at(early.id).fault;
-  EXPECT_EQ(told_result.at(told.id).runs, 1);
-  EXPECT_GE(early_result.at(early.id).runs, 2);
+  double lag = std::max(told.settle - ramp / 2, told.output_slew);
+  early.settle -= 0.4 * told.output_slew + pecan::row_margin * lag;
+  ASSERT_GT(*told.tstop, pecan::marked_steps * *told.tmax) << "the point must run marked";
+  pecan::PointResult right = run_listed(setup, told), again = run_listed(setup, early);
+  ASSERT_TRUE(right.ok) << right.fault;
+  ASSERT_TRUE(again.ok) << again.fault;
+  EXPECT_EQ(right.runs, 1);
+  EXPECT_GE(again.runs, 2);
 }
 
 TEST(CompactDeck, MeasurementPastTheStopTimeFails) {

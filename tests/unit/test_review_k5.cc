@@ -15,7 +15,6 @@
 
 namespace {
 
-using pecan::test_support::TempDir;
 
 std::vector<pecan::ArcSweep> mux2_a0_states() {
   return {{"A0", {{"A1", 0}, {"S", 0}}, "positive_unate"}, {"A0", {{"A1", 1}, {"S", 0}}, "positive_unate"}};
@@ -78,12 +77,7 @@ pecan::CellSetup nand2_setup(const std::vector<double> &slews, const std::vector
 
 std::map<std::string, pecan::PointResult> listed_run(const pecan::CellSetup &setup,
                                                      const std::vector<pecan::Point> &points) {
-  std::string deck = pecan::sweep_deck(
-      pecan::read_text_file(std::string(PECAN_SOURCE_DIR) + "/templates/arc_sweep.cir"), setup,
-      pecan::point_lines(setup, points), "* review k5 listed points");
-  TempDir temp;
-  pecan::RunResult result = pecan::run_deck(temp.path.string(), deck, pecan::kit_spice_env("/opt/pdk"));
-  EXPECT_EQ(result.exit_code, 0) << result.output.substr(0, 4000);
+  pecan::RunResult result = pecan::test_support::run_sweep_deck(setup, pecan::point_lines(setup, points));
   return pecan::read_points(result.output, setup, points);
 }
 

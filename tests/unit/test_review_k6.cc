@@ -25,19 +25,12 @@ namespace {
 
 using pecan::test_support::kit_cells;
 using pecan::test_support::kit_typ;
-using pecan::test_support::TempDir;
 
 // kit template loads of a drive-1 cell, fF
 const std::vector<double> template_loads = {1, 23.4, 39, 64.8, 108, 180, 300};
 
 pecan::RunResult run(const pecan::CellSetup &setup, const std::string &control) {
-  std::string deck = pecan::sweep_deck(
-      pecan::read_text_file(std::string(PECAN_SOURCE_DIR) + "/templates/arc_sweep.cir"), setup, control,
-      "* review k6 deck");
-  TempDir temp;
-  pecan::RunResult result = pecan::run_deck(temp.path.string(), deck, pecan::kit_spice_env("/opt/pdk"));
-  EXPECT_EQ(result.exit_code, 0) << result.output;
-  return result;
+  return pecan::test_support::run_sweep_deck(setup, control);
 }
 
 std::string lowered(std::string text) {
