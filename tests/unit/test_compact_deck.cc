@@ -182,24 +182,29 @@ TEST(CompactDeck, MisplacedEdgeRunsAgain) {
 // The marked edge ends a quarter of a slew and the margin (a tenth of the
 // lag for a listed point) past the expected second crossing. An estimate
 // that early by 0.4 slews and the margin leaves the crossing past the marks,
-// so the point runs again; told exactly, it runs once.
+// so the point runs again; told exactly, or early by a tenth of a slew, it
+// runs once.
 TEST(CompactDeck, EdgeEndsAQuarterSlewPastTheSecondCrossing) {
   pecan::CellSetup setup = nand2_setup();
   std::vector<pecan::Point> points = pecan::sweep_points(setup);
   auto grid = pecan::read_points(run(setup, pecan::grid_lines(setup)).output, setup, points);
   const pecan::PointResult &measured = grid.at(points[5].id);
   ASSERT_TRUE(measured.ok) << measured.fault;
-  pecan::Point told = told_point(setup, points[5], measured), early = told;
+  pecan::Point told = told_point(setup, points[5], measured), early = told, inside = told;
   double ramp = pecan::full_ramp(setup.header, setup.grid.slews[told.slew_index],
                                  pecan::input_rises(setup.arcs[told.arc], told.output_rise));
   double lag = std::max(told.settle - ramp / 2, told.output_slew);
   early.settle -= 0.4 * told.output_slew + pecan::row_margin * lag;
+  inside.settle -= 0.1 * told.output_slew;
   ASSERT_GT(*told.tstop, pecan::marked_steps * *told.tmax) << "the point must run marked";
-  pecan::PointResult right = run_listed(setup, told), again = run_listed(setup, early);
+  pecan::PointResult right = run_listed(setup, told), again = run_listed(setup, early),
+                     once = run_listed(setup, inside);
   ASSERT_TRUE(right.ok) << right.fault;
   ASSERT_TRUE(again.ok) << again.fault;
+  ASSERT_TRUE(once.ok) << once.fault;
   EXPECT_EQ(right.runs, 1);
   EXPECT_GE(again.runs, 2);
+  EXPECT_EQ(once.runs, 1);
 }
 
 TEST(CompactDeck, MeasurementPastTheStopTimeFails) {
