@@ -1896,3 +1896,11 @@ core-seconds two hours earlier on the same machine. Counted by ngspice
 4,307,752 Newton iterations against 5,127,071 before, 16.0% fewer, of which
 the main session 3,559,276 against 4,278,053. The 10 minutes are not met on
 this machine.
+
+``.ci/run`` on a fresh clone of the library commit, pinned to two cores with
+an empty HOME, passed in 27.4 minutes (make check 1,647 s, characterisation
+437 s, signoff 881 s with SIGNOFF PASS and arcs 308 of 308), while the kit
+sweep ran on the other six cores. That kit sweep of the finished change, six
+cells at a time, built 51 of 60 cells in 21.1 minutes, and all 1,845 arcs
+items passed; sg13g2_mux4_1 took 886.0 core-seconds there beside five other
+cells.

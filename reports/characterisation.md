@@ -6,17 +6,17 @@ Each cell is swept in one ngspice session, with one more session per retry round
 
 | cell | side states | swept | transients | edge reruns | centre points | row and column points | breakpoints added | centre rounds | retried points | core-seconds | per transient (s) | peak session memory (MB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 1 | 814 | 4 | 228 | 60 | 8 | 2 | 0 | 9.3 | 0.011 | 73 |
-| sg13g2_nand2_1 | 2 | 2 | 1384 | 2 | 282 | 56 | 5 | 1 | 0 | 28.5 | 0.021 | 73 |
-| sg13g2_nand3_1 | 3 | 3 | 1958 | 1 | 337 | 54 | 4 | 1 | 0 | 48.4 | 0.025 | 73 |
-| sg13g2_buf_8 | 1 | 1 | 555 | 3 | 30 | 0 | 0 | 0 | 0 | 10.2 | 0.018 | 65 |
-| sg13g2_a21oi_2 | 5 | 5 | 3780 | 18 | 928 | 194 | 35 | 2 | 0 | 114.7 | 0.030 | 73 |
-| sg13g2_o21ai_1 | 5 | 5 | 3466 | 14 | 695 | 117 | 14 | 1 | 0 | 84.8 | 0.024 | 73 |
-| sg13g2_xor2_1 | 4 | 4 | 2581 | 17 | 476 | 0 | 0 | 0 | 0 | 103.5 | 0.040 | 65 |
-| sg13g2_mux2_1 | 6 | 6 | 3749 | 19 | 502 | 56 | 8 | 1 | 0 | 198.5 | 0.053 | 73 |
-| all simulated | | | 18287 | 78 | 3478 | 537 | 74 | | | 597.8 | 0.033 | 73 |
+| sg13g2_inv_1 | 1 | 1 | 814 | 4 | 228 | 60 | 8 | 2 | 0 | 16.5 | 0.020 | 84 |
+| sg13g2_nand2_1 | 2 | 2 | 1386 | 4 | 282 | 56 | 5 | 1 | 0 | 41.7 | 0.030 | 84 |
+| sg13g2_nand3_1 | 3 | 3 | 1959 | 2 | 337 | 54 | 4 | 1 | 0 | 67.7 | 0.035 | 84 |
+| sg13g2_buf_8 | 1 | 1 | 556 | 4 | 30 | 0 | 0 | 0 | 0 | 16.7 | 0.030 | 75 |
+| sg13g2_a21oi_2 | 5 | 5 | 3787 | 25 | 928 | 194 | 35 | 2 | 0 | 149.9 | 0.040 | 84 |
+| sg13g2_o21ai_1 | 5 | 5 | 3416 | 15 | 645 | 116 | 14 | 1 | 0 | 126.9 | 0.037 | 84 |
+| sg13g2_xor2_1 | 4 | 4 | 2585 | 21 | 476 | 0 | 0 | 0 | 0 | 143.4 | 0.055 | 75 |
+| sg13g2_mux2_1 | 6 | 6 | 3750 | 20 | 502 | 56 | 8 | 1 | 0 | 270.5 | 0.072 | 84 |
+| all simulated | | | 18253 | 95 | 3428 | 536 | 74 | | | 833.2 | 0.046 | 84 |
 
-Wall time of make lib (configure, build and characterisation): 380 s with 2 workers on 2 cores.
+Wall time of make lib (configure, build and characterisation): 527 s with 2 workers on 2 cores.
 
 ## Grid
 
@@ -30,9 +30,11 @@ A point off the swept chain takes its stop time and step from the four simulated
 
 ## Time step
 
-The fine step is 1/20 of the shorter of the input ramp and the expected output slew. A transient that would take more than 200 fine steps is stepped finely only where the input or the output moves. The corners of two marker sources, which drive nothing but their own resistors, force time points over the middle half of the input ramp, a fine step of the ramp apart, and over the expected output edge, 3 fine steps of the slew apart. ngspice cuts its step at every corner to a tenth of the gap and doubles it from there, so the edge gets about the fine step. Elsewhere ngspice's own truncation-error control sets the step, up to 1/20 of the run, with a charge tolerance of 1e-18 C, because the default of 1e-14 C leaves femtofarad nodes unchecked. A shorter transient runs at the fine step throughout.
+The fine step is 1/20 of the shorter of the input ramp and the expected output slew. A transient that would take more than 200 fine steps is stepped finely only where the input or the output moves. The corners of two marker sources, which drive nothing but their own resistors, force time points over the middle half of the input ramp, a twentieth of the ramp apart (an eighth where the ramp is shorter than the expected output slew), and over the expected output edge, 3 fine steps of the slew apart. ngspice cuts its step at every corner to a tenth of the gap and doubles it from there, so the edge gets about the fine step. Elsewhere ngspice's own truncation-error control sets the step, up to 1/20 of the run, with a charge tolerance of 1e-18 C, because the default of 1e-14 C leaves femtofarad nodes unchecked. A shorter transient runs at the fine step throughout.
 
-The expected edge comes from the neighbouring points. Along a row in load a point takes the last point's edge plus the same load step of the row before, or in the first row of a sweep the same step of the sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep before. The edge runs from a slew and a margin before the first slew threshold to as much after the second. The margin is a share of the time from the middle of the ramp to the second threshold, or of the slew where that is longer: 3% in general, and 10% at the first row's second load, at a row's first load without a sweep before, and at a probe's centre.
+Every deck presets the cell's internal nodes to half the supply for ngspice's operating point, which moves only where the search starts, and holds each side input at its level with no corner inside the run, so that the step grows undisturbed up to the input edge. A capacitance run stops two of its steps past the input's delay threshold, where its charge integral ends.
+
+The expected edge comes from the neighbouring points. Along a row in load a point takes the last point's edge plus the same load step of the row before, or in the first row of a sweep the same step of the sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep before. The edge runs from a slew and a margin before the first slew threshold to 0.25 slews and the margin after the second, because nothing is measured later. The margin is a share of the time from the middle of the ramp to the second threshold, or of the slew where that is longer: 3% in general, and 10% at the first row's second load, at a row's first load without a sweep before, and at a probe's centre.
 
 The edge counts as resolved when both slew crossings lie inside the marked edge and its step was at most 1.25 times the fine step of the measured slew. A point whose edge was not resolved is run again in the same session with the edge and slew taken from its own crossings, at most 3 runs in all, the last at the fine step throughout, and a point still unresolved stops the cell. The edge reruns column counts these extra runs, which the transients include.
 

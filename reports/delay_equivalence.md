@@ -6,7 +6,7 @@ An sg13g2_inv_1 driver with a straight input ramp of 50 ps from rail to rail dri
 
 | receiver pin | side inputs | input edge | written capacitance (fF) | delay into the pin (ps) | delay into the capacitor (ps) | error | result |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1/A | none | fall | 2.762 | 26.55 | 27.30 | +2.83% | pass |
-| sg13g2_inv_1/A | none | rise | 2.852 | 28.66 | 29.69 | +3.59% | miss, listed |
-| sg13g2_nand3_1/B | A=1, C=1 | fall | 2.727 | 26.50 | 27.22 | +2.70% | pass |
-| sg13g2_nand3_1/B | A=1, C=1 | rise | 2.919 | 28.74 | 29.88 | +3.97% | miss, listed |
+| sg13g2_inv_1/A | none | fall | 2.763 | 26.55 | 27.30 | +2.83% | pass |
+| sg13g2_inv_1/A | none | rise | 2.852 | 28.66 | 29.69 | +3.58% | miss, listed |
+| sg13g2_nand3_1/B | A=1, C=1 | fall | 2.726 | 26.50 | 27.22 | +2.70% | pass |
+| sg13g2_nand3_1/B | A=1, C=1 | rise | 2.917 | 28.74 | 29.88 | +3.96% | miss, listed |

@@ -8,14 +8,14 @@ Each test net is drv_net of its SPEF with every receiver's pin capacitance (the 
 |---|---|---|---|---|---|---|---|
 | line_short | 12.109 | -3.232 | 1.033 | 1.994 | 31.6 | 10.115 | 0.624 |
 | line_mid | 49.291 | -220.9 | 1189 | 8.219 | 131.0 | 41.072 | 12.692 |
-| line_long | 114.841 | -2795 | 8.163e+04 | 19.144 | 305.2 | 95.697 | 70.972 |
+| line_long | 114.840 | -2795 | 8.163e+04 | 19.144 | 305.2 | 95.697 | 70.971 |
 | line_buf8 | 235.357 | -2.406e+04 | 2.951e+06 | 39.236 | 625.5 | 196.122 | 303.023 |
-| fanout3_balanced | 64.164 | -279.7 | 1321 | 4.922 | 79.7 | 59.242 | 9.913 |
+| fanout3_balanced | 64.165 | -279.7 | 1321 | 4.922 | 79.7 | 59.243 | 9.913 |
 | fanout3_skewed | 92.421 | -777.4 | 7985 | 16.737 | 135.7 | 75.683 | 33.318 |
-| fanout3_deep | 99.524 | -1793 | 3.852e+04 | 16.065 | 257.4 | 83.459 | 43.566 |
-| branch_near | 45.586 | -118.2 | 417.6 | 12.108 | 105.5 | 33.478 | 9.391 |
+| fanout3_deep | 99.523 | -1793 | 3.852e+04 | 16.065 | 257.4 | 83.458 | 43.566 |
+| branch_near | 45.587 | -118.2 | 417.6 | 12.108 | 105.5 | 33.478 | 9.391 |
 | branch_far | 70.729 | -492.9 | 4350 | 14.873 | 158.0 | 55.856 | 23.676 |
-| branch_unbalanced | 122.738 | -3109 | 9.747e+04 | 23.560 | 316.1 | 99.178 | 75.852 |
+| branch_unbalanced | 122.739 | -3109 | 9.748e+04 | 23.560 | 316.1 | 99.179 | 75.853 |
 
 At each sink, the Elmore delay, the 50% delay of the two-pole response and the solver's 50% delay, all under an ideal step at the driver pin. The bench holds the largest step delay over Elmore delay, over every node but the driver pin, at 1 or below.
 
@@ -23,23 +23,23 @@ At each sink, the Elmore delay, the 50% delay of the two-pole response and the s
 |---|---|---|---|---|---|
 | line_short | rcv1:A | 0.384 | 0.287 | 0.287 | 0.7470 |
 | line_mid | rcv1:A | 6.704 | 5.079 | 5.073 | 0.7567 |
-| line_long | rcv1:A1 | 36.480 | 27.660 | 27.625 | 0.7573 |
-| line_buf8 | rcv1:A | 153.318 | 116.274 | 116.128 | 0.7574 |
+| line_long | rcv1:A1 | 36.479 | 27.659 | 27.625 | 0.7573 |
+| line_buf8 | rcv1:A | 153.319 | 116.274 | 116.128 | 0.7574 |
 | fanout3_balanced | rcv1:A | 5.174 | 3.728 | 3.728 | 0.7205 |
-| fanout3_balanced | rcv2:A | 5.171 | 3.726 | 3.725 | 0.7203 |
+| fanout3_balanced | rcv2:A | 5.172 | 3.726 | 3.725 | 0.7203 |
 | fanout3_balanced | rcv3:A | 5.170 | 3.725 | 3.724 | 0.7202 |
 | fanout3_skewed | rcv1:A | 4.585 | 1.656 | 1.603 | 0.3497 |
 | fanout3_skewed | rcv2:A | 5.459 | 2.791 | 2.654 | 0.4861 |
 | fanout3_skewed | rcv3:A0 | 13.940 | 10.846 | 10.843 | 0.7779 |
-| fanout3_deep | rcv1:A1 | 25.866 | 19.341 | 19.324 | 0.7471 |
-| fanout3_deep | rcv2:A1 | 25.817 | 19.290 | 19.274 | 0.7466 |
-| fanout3_deep | rcv3:A | 25.806 | 19.280 | 19.264 | 0.7465 |
+| fanout3_deep | rcv1:A1 | 25.866 | 19.340 | 19.323 | 0.7471 |
+| fanout3_deep | rcv2:A1 | 25.816 | 19.290 | 19.274 | 0.7466 |
+| fanout3_deep | rcv3:A | 25.806 | 19.279 | 19.263 | 0.7465 |
 | branch_near | rcv1:A | 0.065 | 0.047 | 0.047 | 0.7229 |
 | branch_near | rcv2:A | 4.405 | 3.336 | 3.332 | 0.7563 |
 | branch_far | rcv1:A | 1.894 | 0.505 | 0.451 | 0.2381 |
 | branch_far | rcv2:A | 11.252 | 8.575 | 8.563 | 0.7611 |
 | branch_unbalanced | rcv1:A | 0.017 | 0.012 | 0.012 | 0.7052 |
-| branch_unbalanced | rcv2:A | 39.050 | 29.580 | 29.544 | 0.7566 |
+| branch_unbalanced | rcv2:A | 39.051 | 29.581 | 29.545 | 0.7566 |
 
 The two-pole fit falls back to one pole at the Elmore delay where the [1/2] Pade approximant has no pair of distinct negative real poles. These nodes fell back:
 

@@ -6,26 +6,26 @@ PECAN times each test net as a stage from the written Liberty, the net's Verilog
 
 | net | input | arc | C1 (fF) | R (ohm) | C2 (fF) | Ceff (fF) | Rd (ohm) | pin delay (ps) | pin delay, ngspice (ps) | PECAN (ms) | ngspice (ms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| line_short | rise | sg13g2_buf_8 A->X rise | 2.00 | 31.7 | 10.16 | 12.15 | 276 | 144.87 | 146.30 | 22.40 | 295.3 |
-| line_short | fall | sg13g2_buf_8 A->X fall | 1.99 | 31.5 | 10.08 | 12.06 | 234 | 150.58 | 151.89 | 18.01 | 195.0 |
-| line_mid | rise | sg13g2_nand2_1 A->Y fall | 8.21 | 130.9 | 41.05 | 48.52 | 3501 | 347.96 | 347.08 | 23.82 | 475.0 |
-| line_mid | fall | sg13g2_nand2_1 A->Y rise | 8.22 | 131.1 | 41.10 | 48.60 | 2329 | 289.31 | 288.02 | 25.13 | 486.3 |
-| line_long | rise | sg13g2_a21oi_2 A1->Y fall | 19.13 | 304.9 | 95.62 | 105.78 | 1808 | 372.29 | 369.77 | 25.03 | 845.2 |
-| line_long | fall | sg13g2_a21oi_2 A1->Y rise | 19.16 | 305.5 | 95.78 | 109.41 | 2824 | 452.83 | 447.67 | 23.69 | 830.0 |
-| line_buf8 | rise | sg13g2_buf_8 A->X rise | 39.24 | 625.6 | 196.16 | 91.00 | 304 | 180.95 | 176.39 | 32.54 | 1088.8 |
-| line_buf8 | fall | sg13g2_buf_8 A->X fall | 39.23 | 625.4 | 196.08 | 88.55 | 221 | 183.58 | 179.51 | 31.51 | 1240.5 |
-| fanout3_balanced | rise | sg13g2_buf_8 A->X rise | 4.92 | 79.7 | 59.34 | 60.96 | 281 | 168.53 | 168.62 | 25.08 | 485.9 |
-| fanout3_balanced | fall | sg13g2_buf_8 A->X fall | 4.92 | 79.7 | 59.15 | 61.08 | 212 | 173.87 | 173.02 | 27.89 | 525.1 |
-| fanout3_skewed | rise | sg13g2_mux2_1 A0->X when !A1&!S rise | 16.76 | 135.6 | 75.82 | 90.95 | 2872 | 431.63 | 429.31 | 23.91 | 1470.4 |
-| fanout3_skewed | fall | sg13g2_mux2_1 A0->X when !A1&!S fall | 16.71 | 135.8 | 75.55 | 89.71 | 2085 | 423.08 | 421.68 | 24.50 | 906.3 |
-| fanout3_deep | rise | sg13g2_buf_8 A->X rise | 16.08 | 257.6 | 83.55 | 77.33 | 295 | 175.19 | 172.84 | 37.52 | 496.7 |
-| fanout3_deep | fall | sg13g2_buf_8 A->X fall | 16.05 | 257.2 | 83.37 | 76.97 | 217 | 179.38 | 176.71 | 25.81 | 507.8 |
-| branch_near | rise | sg13g2_a21oi_2 A1->Y fall | 12.06 | 105.4 | 33.45 | 45.14 | 1467 | 246.74 | 246.13 | 24.48 | 432.4 |
-| branch_near | fall | sg13g2_a21oi_2 A1->Y rise | 12.16 | 105.6 | 33.51 | 45.22 | 2523 | 266.74 | 266.26 | 24.45 | 345.2 |
-| branch_far | rise | sg13g2_xor2_1 A->X when !B rise | 14.91 | 158.0 | 55.91 | 70.15 | 5776 | 571.63 | 569.22 | 15.82 | 631.3 |
-| branch_far | fall | sg13g2_xor2_1 A->X when !B fall | 14.84 | 157.9 | 55.80 | 68.45 | 2097 | 333.65 | 332.69 | 17.41 | 1133.0 |
-| branch_unbalanced | rise | sg13g2_buf_8 A->X rise | 23.63 | 316.5 | 99.31 | 87.30 | 302 | 179.26 | 176.02 | 27.29 | 972.7 |
-| branch_unbalanced | fall | sg13g2_buf_8 A->X fall | 23.49 | 315.7 | 99.05 | 86.40 | 220 | 182.67 | 179.40 | 27.41 | 744.3 |
+| line_short | rise | sg13g2_buf_8 A->X rise | 2.00 | 31.7 | 10.16 | 12.15 | 276 | 144.87 | 146.30 | 30.96 | 247.3 |
+| line_short | fall | sg13g2_buf_8 A->X fall | 1.99 | 31.5 | 10.08 | 12.06 | 234 | 150.58 | 151.89 | 24.35 | 246.8 |
+| line_mid | rise | sg13g2_nand2_1 A->Y fall | 8.21 | 130.9 | 41.05 | 48.52 | 3503 | 347.97 | 347.08 | 38.33 | 420.5 |
+| line_mid | fall | sg13g2_nand2_1 A->Y rise | 8.22 | 131.1 | 41.10 | 48.60 | 2332 | 289.31 | 288.02 | 44.96 | 413.9 |
+| line_long | rise | sg13g2_a21oi_2 A1->Y fall | 19.13 | 304.9 | 95.61 | 105.79 | 1807 | 372.31 | 369.77 | 39.43 | 1014.6 |
+| line_long | fall | sg13g2_a21oi_2 A1->Y rise | 19.16 | 305.5 | 95.78 | 109.40 | 2823 | 452.82 | 447.66 | 39.44 | 984.9 |
+| line_buf8 | rise | sg13g2_buf_8 A->X rise | 39.24 | 625.6 | 196.16 | 91.00 | 304 | 180.95 | 176.39 | 50.36 | 1622.5 |
+| line_buf8 | fall | sg13g2_buf_8 A->X fall | 39.23 | 625.4 | 196.08 | 88.55 | 221 | 183.58 | 179.51 | 51.35 | 1549.9 |
+| fanout3_balanced | rise | sg13g2_buf_8 A->X rise | 4.92 | 79.7 | 59.34 | 60.96 | 281 | 168.53 | 168.62 | 40.91 | 468.5 |
+| fanout3_balanced | fall | sg13g2_buf_8 A->X fall | 4.92 | 79.7 | 59.15 | 61.08 | 212 | 173.87 | 173.02 | 42.20 | 480.1 |
+| fanout3_skewed | rise | sg13g2_mux2_1 A0->X when !A1&!S rise | 16.76 | 135.6 | 75.82 | 90.95 | 2873 | 431.55 | 429.31 | 23.11 | 1333.9 |
+| fanout3_skewed | fall | sg13g2_mux2_1 A0->X when !A1&!S fall | 16.71 | 135.8 | 75.55 | 89.71 | 2084 | 423.08 | 421.68 | 19.33 | 1312.8 |
+| fanout3_deep | rise | sg13g2_buf_8 A->X rise | 16.08 | 257.6 | 83.55 | 77.33 | 295 | 175.19 | 172.84 | 24.15 | 764.2 |
+| fanout3_deep | fall | sg13g2_buf_8 A->X fall | 16.05 | 257.2 | 83.37 | 76.97 | 217 | 179.38 | 176.71 | 21.36 | 742.4 |
+| branch_near | rise | sg13g2_a21oi_2 A1->Y fall | 12.06 | 105.4 | 33.45 | 45.14 | 1468 | 246.75 | 246.13 | 20.67 | 529.4 |
+| branch_near | fall | sg13g2_a21oi_2 A1->Y rise | 12.15 | 105.6 | 33.51 | 45.22 | 2524 | 266.74 | 266.26 | 19.36 | 469.0 |
+| branch_far | rise | sg13g2_xor2_1 A->X when !B rise | 14.91 | 158.0 | 55.91 | 70.15 | 5776 | 571.77 | 569.22 | 15.13 | 917.2 |
+| branch_far | fall | sg13g2_xor2_1 A->X when !B fall | 14.84 | 157.9 | 55.80 | 68.45 | 2097 | 333.65 | 332.69 | 19.80 | 1068.4 |
+| branch_unbalanced | rise | sg13g2_buf_8 A->X rise | 23.63 | 316.5 | 99.31 | 87.30 | 302 | 179.26 | 176.02 | 24.04 | 1129.2 |
+| branch_unbalanced | fall | sg13g2_buf_8 A->X fall | 23.49 | 315.7 | 99.05 | 86.40 | 220 | 182.67 | 179.40 | 23.71 | 813.1 |
 
 Every sink:
 
@@ -33,39 +33,39 @@ Every sink:
 |---|---|---|---|---|
 | line_short | rise | rcv1:A | 145.26 | 29.04 |
 | line_short | fall | rcv1:A | 150.96 | 28.99 |
-| line_mid | rise | rcv1:A | 354.64 | 293.79 |
-| line_mid | fall | rcv1:A | 296.01 | 231.33 |
-| line_long | rise | rcv1:A1 | 408.76 | 359.06 |
-| line_long | fall | rcv1:A1 | 490.72 | 506.63 |
-| line_buf8 | rise | rcv1:A | 325.79 | 261.76 |
+| line_mid | rise | rcv1:A | 354.65 | 293.88 |
+| line_mid | fall | rcv1:A | 296.01 | 231.37 |
+| line_long | rise | rcv1:A1 | 408.77 | 359.00 |
+| line_long | fall | rcv1:A1 | 490.71 | 506.70 |
+| line_buf8 | rise | rcv1:A | 325.80 | 261.79 |
 | line_buf8 | fall | rcv1:A | 320.88 | 236.93 |
-| fanout3_balanced | rise | rcv1:A | 173.66 | 50.45 |
-| fanout3_balanced | rise | rcv2:A | 173.66 | 50.45 |
-| fanout3_balanced | rise | rcv3:A | 173.66 | 50.45 |
+| fanout3_balanced | rise | rcv1:A | 173.66 | 50.46 |
+| fanout3_balanced | rise | rcv2:A | 173.66 | 50.46 |
+| fanout3_balanced | rise | rcv3:A | 173.66 | 50.46 |
 | fanout3_balanced | fall | rcv1:A | 178.99 | 45.95 |
 | fanout3_balanced | fall | rcv2:A | 178.99 | 45.95 |
 | fanout3_balanced | fall | rcv3:A | 178.99 | 45.95 |
-| fanout3_skewed | rise | rcv1:A | 436.34 | 390.50 |
-| fanout3_skewed | rise | rcv2:A | 437.22 | 390.51 |
-| fanout3_skewed | rise | rcv3:A0 | 445.81 | 390.73 |
+| fanout3_skewed | rise | rcv1:A | 436.26 | 390.51 |
+| fanout3_skewed | rise | rcv2:A | 437.14 | 390.51 |
+| fanout3_skewed | rise | rcv3:A0 | 445.73 | 390.73 |
 | fanout3_skewed | fall | rcv1:A | 427.81 | 297.09 |
-| fanout3_skewed | fall | rcv2:A | 428.68 | 297.09 |
-| fanout3_skewed | fall | rcv3:A0 | 437.30 | 297.36 |
-| fanout3_deep | rise | rcv1:A1 | 199.55 | 78.64 |
-| fanout3_deep | rise | rcv2:A1 | 199.51 | 78.64 |
-| fanout3_deep | rise | rcv3:A | 199.49 | 78.64 |
+| fanout3_skewed | fall | rcv2:A | 428.68 | 297.10 |
+| fanout3_skewed | fall | rcv3:A0 | 437.30 | 297.37 |
+| fanout3_deep | rise | rcv1:A1 | 199.55 | 78.65 |
+| fanout3_deep | rise | rcv2:A1 | 199.51 | 78.65 |
+| fanout3_deep | rise | rcv3:A | 199.50 | 78.65 |
 | fanout3_deep | fall | rcv1:A1 | 203.56 | 69.34 |
 | fanout3_deep | fall | rcv2:A1 | 203.51 | 69.34 |
 | fanout3_deep | fall | rcv3:A | 203.50 | 69.34 |
-| branch_near | rise | rcv1:A | 246.80 | 172.77 |
-| branch_near | rise | rcv2:A | 251.13 | 172.90 |
-| branch_near | fall | rcv1:A | 266.80 | 216.66 |
-| branch_near | fall | rcv2:A | 271.14 | 216.74 |
-| branch_far | rise | rcv1:A | 573.56 | 598.83 |
-| branch_far | rise | rcv2:A | 583.00 | 598.97 |
-| branch_far | fall | rcv1:A | 335.61 | 231.54 |
-| branch_far | fall | rcv2:A | 345.16 | 231.90 |
-| branch_unbalanced | rise | rcv1:A | 179.27 | 79.14 |
-| branch_unbalanced | rise | rcv2:A | 215.92 | 98.62 |
+| branch_near | rise | rcv1:A | 246.81 | 172.77 |
+| branch_near | rise | rcv2:A | 251.14 | 172.90 |
+| branch_near | fall | rcv1:A | 266.80 | 216.65 |
+| branch_near | fall | rcv2:A | 271.14 | 216.73 |
+| branch_far | rise | rcv1:A | 573.69 | 598.83 |
+| branch_far | rise | rcv2:A | 583.14 | 598.96 |
+| branch_far | fall | rcv1:A | 335.62 | 231.58 |
+| branch_far | fall | rcv2:A | 345.16 | 231.94 |
+| branch_unbalanced | rise | rcv1:A | 179.28 | 79.16 |
+| branch_unbalanced | rise | rcv2:A | 215.92 | 98.63 |
 | branch_unbalanced | fall | rcv1:A | 182.68 | 63.61 |
 | branch_unbalanced | fall | rcv2:A | 218.36 | 86.44 |
