@@ -229,7 +229,8 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
          "sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep "
          "before. The edge runs from a slew and a margin before the first slew threshold to "
       << text(edge_tail)
-      << " slews and the margin after the second, because nothing is measured later. The margin is a share of "
+      << " slews and the margin after the second, because nothing is measured later (a full slew at a probe's "
+         "centre, whose edge comes from the grid's far corners). The margin is a share of "
          "the time from the middle of the ramp to the second threshold, or of the slew where that is longer: "
       << text(100 * load_margin) << "% in general, and "
       << text(100 * row_margin)

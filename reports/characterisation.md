@@ -34,7 +34,7 @@ The fine step is 1/20 of the shorter of the input ramp and the expected output s
 
 Every deck presets the cell's internal nodes to half the supply for ngspice's operating point, which moves only where the search starts, and holds each side input at its level with no corner inside the run, so that the step grows undisturbed up to the input edge. A capacitance run stops two of its steps past the input's delay threshold, where its charge integral ends.
 
-The expected edge comes from the neighbouring points. Along a row in load a point takes the last point's edge plus the same load step of the row before, or in the first row of a sweep the same step of the sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep before. The edge runs from a slew and a margin before the first slew threshold to 0.25 slews and the margin after the second, because nothing is measured later. The margin is a share of the time from the middle of the ramp to the second threshold, or of the slew where that is longer: 3% in general, and 10% at the first row's second load, at a row's first load without a sweep before, and at a probe's centre.
+The expected edge comes from the neighbouring points. Along a row in load a point takes the last point's edge plus the same load step of the row before, or in the first row of a sweep the same step of the sweep before of the same output edge. A row's first load takes the same step in ramp of the sweep before. The edge runs from a slew and a margin before the first slew threshold to 0.25 slews and the margin after the second, because nothing is measured later (a full slew at a probe's centre, whose edge comes from the grid's far corners). The margin is a share of the time from the middle of the ramp to the second threshold, or of the slew where that is longer: 3% in general, and 10% at the first row's second load, at a row's first load without a sweep before, and at a probe's centre.
 
 The edge counts as resolved when both slew crossings lie inside the marked edge and its step was at most 1.25 times the fine step of the measured slew. A point whose edge was not resolved is run again in the same session with the edge and slew taken from its own crossings, at most 3 runs in all, the last at the fine step throughout, and a point still unresolved stops the cell. The edge reruns column counts these extra runs, which the transients include.
 
