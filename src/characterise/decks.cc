@@ -402,8 +402,8 @@ std::string chained_stop_lines() {
 // a margin before its first slew threshold to `tail` slews and the margin
 // after its second, marker_steps fine steps of the slew apart. ngspice cuts
 // its step at every corner to a tenth of the gap and doubles it from there,
-// so the edge gets about the fine step. A point without an edge estimate, a short
-// run and the last run of a point run at the fine step throughout.
+// so the edge gets about the fine step. A point without an edge estimate, a
+// short run and the last run of a point run at the fine step throughout.
 // edge_step is the step the output edge gets. fine_step_lines sets the fine
 // step from the ramp and the slew estimate; a listed point brings its own
 // for its first run.

@@ -1,6 +1,7 @@
 // Sweep setups on the kit's own cells, shared by the tests that run ngspice.
 #pragma once
 
+#include <algorithm>
 #include <string>
 #include <vector>
 
@@ -45,6 +46,17 @@ inline RunResult run_sweep_deck(const CellSetup &setup, const std::string &contr
   RunResult result = run_deck(temp.path.string(), deck, kit_spice_env("/opt/pdk"));
   EXPECT_EQ(result.exit_code, 0) << result.output.substr(0, 4000);
   return result;
+}
+
+// A point of a marked sweep, listed again with a quarter of its fine step
+// throughout (a twentieth of the shorter of its ramp and measured slew) up
+// to the given stop time, as a reference for the marked run.
+inline Point fine_reference(const CellSetup &setup, Point point, const PointResult &measured, double stop) {
+  double ramp = full_ramp(setup.header, setup.grid.slews[point.slew_index],
+                          input_rises(setup.arcs[point.arc], point.output_rise));
+  point.tstop = stop;
+  point.tmax = std::min(ramp, measured.slew * setup.header.slew_derate) / (4 * step_fraction);
+  return point;
 }
 
 }  // namespace pecan::test_support

@@ -103,11 +103,7 @@ TEST(CompactDeck, MarkedEdgeAgreesWithAFineRun) {
     const pecan::PointResult &result = marked.at(point.id);
     if (!result.ok)
       continue;
-    double ramp = pecan::full_ramp(setup.header, setup.grid.slews[point.slew_index],
-                                   pecan::input_rises(setup.arcs[0], point.output_rise));
-    point.tstop = result.tstop;
-    point.tmax = std::min(ramp, result.slew * setup.header.slew_derate) / 80;
-    fine.push_back(point);
+    fine.push_back(pecan::test_support::fine_reference(setup, point, result, result.tstop));
   }
   ASSERT_GE(fine.size(), 10u);
   auto reference = pecan::read_points(run(setup, pecan::point_lines(setup, fine)).output, setup, fine);

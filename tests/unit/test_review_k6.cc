@@ -122,10 +122,7 @@ TEST(ReviewK6, RisingInternalEnergyAgreesWithAFineRun) {
     if (!point.output_rise || setup.grid.loads[point.load_index] < 100e-15)
       continue;
     ASSERT_TRUE(result.ok) << point.id << " " << result.fault;
-    double ramp = pecan::full_ramp(setup.header, setup.grid.slews[point.slew_index], true);
-    point.tstop = result.window_end;
-    point.tmax = std::min(ramp, result.slew * setup.header.slew_derate) / 80;
-    fine.push_back(point);
+    fine.push_back(pecan::test_support::fine_reference(setup, point, result, result.window_end));
   }
   ASSERT_EQ(fine.size(), 6u);
   auto reference = pecan::read_points(run(setup, pecan::point_lines(setup, fine)).output, setup, fine);
