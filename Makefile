@@ -1,11 +1,20 @@
-# make lib: build PECAN and characterise the typical library into build/lib.
+# make lib: build PECAN and characterise the three corners' libraries into build/lib.
 # make check: unit tests, project checks, signoff run and the pending list.
 
 BUILD ?= build
 # every test and bench runs the binary named here; a planted fault sets BUILD
 PECAN ?= $(BUILD)/pecan
 JOBS ?= $(shell nproc)
-CORNER ?= tt
+# the corners characterised, and PECAN's library of each
+CORNERS ?= tt ff ss
+LIB_tt = pecan_sg13g2_typ_1p20V_25C.lib
+LIB_ff = pecan_sg13g2_fast_1p32V_m40C.lib
+LIB_ss = pecan_sg13g2_slow_1p08V_125C.lib
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CORNER_LIST = $(subst $(space),$(comma),$(strip $(CORNERS)))
+$(foreach corner,$(CORNERS),$(if $(LIB_$(corner)),,$(error corner $(corner) has no library name; PECAN knows tt, ff and ss)))
 CELLS ?= sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nand3_1,sg13g2_buf_8,sg13g2_a21oi_2,sg13g2_o21ai_1,sg13g2_xor2_1,sg13g2_mux2_1
 STEP = .ci/step
 START := $(shell date +%s)
@@ -23,14 +32,14 @@ build: deps
 	@$(STEP) "build" cmake --build $(BUILD) --target pecan -j $(JOBS)
 
 lib: build
-	@$(STEP) "characterise $(CORNER)" $(PECAN) char --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) \
+	@$(STEP) "characterise $(CORNER_LIST)" $(PECAN) char --corner $(CORNER_LIST) --cells $(CELLS) --jobs $(JOBS) \
 	  --build $(BUILD) --since $(START)
 
 # The library rewritten into build/lib by the binary of $(BUILD), from the
 # results cached under build/. A planted fault builds its own tree this way,
 # and names that tree's binary directly so that no PECAN override reaches it.
 relib: build
-	@$(STEP) "characterise $(CORNER) from the cache" $(BUILD)/pecan char --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) \
+	@$(STEP) "characterise $(CORNER_LIST) from the cache" $(BUILD)/pecan char --corner $(CORNER_LIST) --cells $(CELLS) --jobs $(JOBS) \
 	  --build build --lib-dir build/lib --report-dir $(BUILD)/reports
 
 # A planted fault that the wire benches must see: its binary, built in
@@ -57,11 +66,15 @@ pi-hand-check: build
 	@$(STEP) "build unit tests" cmake --build $(BUILD) --target pecan_tests -j $(JOBS)
 	@$(STEP) "pi model of a uniform line" $(BUILD)/pecan_tests --gtest_filter=PiModel.FineUniformLineGivesTheDistributedValues
 
+# The device benches below run once per corner under signoff: PECAN takes the
+# corner from SIGNOFF_CORNER (tt when run by hand), checks SIGNOFF_VDD and
+# SIGNOFF_TEMP against it, and reads that corner's library from build/lib.
+
 # Run by signoff as the pi playback bench; it prints the largest differences
 # between the driver into the pi model and into the full tree.
 pi-playback:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
-	  $(PECAN) pi-playback --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/pi_playback.md \
+	  $(PECAN) pi-playback --lib-dir $(BUILD)/lib --report $$out/pi_playback.md \
 	  --work $$out --jobs $(JOBS)
 
 # Run by signoff as the Ceff playback bench; it prints the largest differences
@@ -69,28 +82,29 @@ pi-playback:
 # delay report beside its own.
 ceff-playback:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
-	  $(PECAN) ceff-playback --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/ceff_playback.md \
+	  $(PECAN) ceff-playback --lib-dir $(BUILD)/lib --report $$out/ceff_playback.md \
 	  --stage-report $$out/stage_delay.md --work $$out --jobs $(JOBS)
 
 # Run by signoff as the stage bench; it prints stage_error, PECAN's worst
 # stage delay error against transistor-level ngspice as a share of the bound.
 stage-bench:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
-	  $(PECAN) stage-bench --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/stage_bench.md \
+	  $(PECAN) stage-bench --lib-dir $(BUILD)/lib --report $$out/stage_bench.md \
 	  --work $$out --jobs $(JOBS)
 
 # Run by signoff as the path bench; it prints path_error and
 # path_error_opensta as shares of the 10% bound.
 path-bench:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; \
-	  $(PECAN) path-bench --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/path.md \
+	  $(PECAN) path-bench --lib-dir $(BUILD)/lib --report $$out/path.md \
 	  --work $$out --jobs $(JOBS)
 
 # PECAN's SDF of the path, read back by OpenSTA without a warning, must give
-# PECAN's path delay within the SDF's rounding.
+# PECAN's path delay within the SDF's rounding, with each corner's library.
 sdf-check: lib
-	@$(STEP) "SDF read back by OpenSTA" $(PECAN) sdf-check --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib \
-	  --work $(BUILD)/sdf
+	@for corner in $(CORNERS); do \
+	  $(STEP) "SDF read back by OpenSTA at $$corner" $(PECAN) sdf-check --corner $$corner --lib-dir $(BUILD)/lib \
+	    --work $(BUILD)/sdf/$$corner || exit 1; done
 
 # Every single-output combinational cell of the kit at tt, then signoff's arcs
 # check on them; a score, not a gate, which CI does not run.
@@ -105,27 +119,31 @@ pending: build
 	@$(STEP) "pending list holds no accuracy check and every corner" $(PECAN) pending-check signoff/pending signoff/pecan.toml
 
 yosys: lib
-	@$(STEP) "Yosys maps the adder" tests/cases/adder4/run $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib $(BUILD)/yosys
+	@$(foreach corner,$(CORNERS),$(STEP) "Yosys maps the adder at $(corner)" tests/cases/adder4/run \
+	  $(BUILD)/lib/$(LIB_$(corner)) $(BUILD)/yosys/$(corner) &&) true
 
 # The planted test needs the written library, so it runs here and not under ctest.
 nets-sta: lib
-	@$(STEP) "OpenSTA reads the test nets" tests/cases/nets/sta_read $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib \
-	  $(BUILD)/nets $(PECAN)
-	@$(STEP) "sta_read fails on a planted resistance-unit error" tests/cases/nets/resistance_unit_fault \
-	  $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib $(BUILD)/nets-fault $(PECAN)
+	@$(foreach corner,$(CORNERS),$(STEP) "OpenSTA reads the test nets at $(corner)" tests/cases/nets/sta_read \
+	  $(BUILD)/lib/$(LIB_$(corner)) $(BUILD)/nets/$(corner) $(PECAN) &&) true
+	@$(foreach corner,$(CORNERS),$(STEP) "sta_read fails on a planted resistance-unit error at $(corner)" \
+	  tests/cases/nets/resistance_unit_fault $(BUILD)/lib/$(LIB_$(corner)) $(BUILD)/nets-fault/$(corner) $(PECAN) &&) true
 
 equivalence: lib
 	@$(STEP) "delay equivalence of the input capacitance" $(PECAN) delay-equivalence \
-	  --lib $(BUILD)/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $(BUILD)/reports/delay_equivalence.md \
-	  --pending signoff/pending --corner $(CORNER) --build $(BUILD) --jobs $(JOBS)
+	  --lib-dir $(BUILD)/lib --report $(BUILD)/reports/delay_equivalence.md \
+	  --pending signoff/pending --corner $(CORNER_LIST) --build $(BUILD) --jobs $(JOBS)
 
 fault-tree: build
 	@$(STEP) "fault build in a copied tree" env ORIGINAL_PECAN=$(abspath $(PECAN)) tests/cases/fault_tree/run
 
 signoff: lib
 	@$(STEP) "signoff run" sh -c 'signoff run signoff/pecan.toml 2>&1 | tee $(BUILD)/signoff.out; exit $$(( $$(tail -n 1 $(BUILD)/signoff.out | grep -c -E "^SIGNOFF (PASS|OPEN)") == 0 ))'
-	@$(STEP) "kit comparison histograms" $(PECAN) histogram --csv build/signoff/pecan/models/reference.tt.csv \
+	@$(STEP) "kit comparison histograms" $(PECAN) histogram \
+	  $(foreach corner,$(CORNERS),--csv $(corner)=build/signoff/pecan/models/reference.$(corner).csv) \
 	  --report $(BUILD)/reports/kit_comparison.md
+	@$(STEP) "bench reports of every corner" scripts/join_reports build/signoff/pecan/spec $(BUILD)/reports \
+	  "$(CORNERS)"
 
 check: lib unit pending yosys nets-sta equivalence sdf-check fault-tree signoff
 	@echo "signoff/pending:"

@@ -23,9 +23,11 @@
 #include "characterise/characterise.h"
 #include "characterise/equivalence.h"
 #include "characterise/report.h"
+#include "liberty/header.h"
 #include "liberty/writer.h"
 #include "project/pending.h"
 #include "bench/ceff_playback.h"
+#include "bench/corner.h"
 #include "bench/elmore.h"
 #include "bench/nets.h"
 #include "bench/pi_playback.h"
@@ -36,6 +38,7 @@
 #include "rc/spef.h"
 #include "rc/moments.h"
 #include "report/histogram.h"
+#include "spice/kit.h"
 #include "spice/template.h"
 
 namespace {
@@ -43,25 +46,28 @@ namespace {
 const char *version = "pecan 0.1.0";
 
 const char *usage =
-    "usage: pecan char [--corner tt] --cells A,B,... [--jobs N] [--build DIR] [--lib-dir DIR]\n"
+    "usage: pecan char [--corner tt,ff,ss] --cells A,B,... [--jobs N] [--build DIR] [--lib-dir DIR]\n"
     "                  [--report-dir DIR] [--pdk-root DIR] [--templates DIR] [--since EPOCH]\n"
     "       pecan pending-check PENDING CONFIG\n"
-    "       pecan delay-equivalence --lib FILE --report FILE --pending FILE [--corner tt] [--build DIR]\n"
+    "       pecan delay-equivalence (--lib FILE | --lib-dir DIR) --report FILE --pending FILE [--corner tt,ff,ss]\n"
+    "                  [--build DIR]\n"
     "                  [--jobs N] [--pdk-root DIR] [--templates DIR]\n"
-    "       pecan histogram --csv FILE --report FILE\n"
+    "       pecan histogram --csv CORNER=FILE [--csv CORNER=FILE ...] --report FILE\n"
     "       pecan solver-bench --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
     "       pecan elmore-bench --lib FILE --report FILE [--nets DIR]\n"
     "       pecan elmore --nets DIR --net NAME --lib FILE\n"
     "       pecan stage --lib FILE --verilog FILE --spef FILE --input-transition TIME [--net NAME]\n"
-    "       pecan pi-playback --lib FILE --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
+    "       pecan pi-playback LIBRARY --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
     "                  [--templates DIR]\n"
-    "       pecan ceff-playback --lib FILE --report FILE --stage-report FILE [--nets DIR] [--work DIR] [--jobs N]\n"
+    "       pecan ceff-playback LIBRARY --report FILE --stage-report FILE [--nets DIR] [--work DIR] [--jobs N]\n"
     "                  [--pdk-root DIR] [--templates DIR]\n"
-    "       pecan stage-bench --lib FILE --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
+    "       pecan stage-bench LIBRARY --report FILE [--nets DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
     "                  [--templates DIR]\n"
-    "       pecan path-bench --lib FILE --report FILE [--path DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
+    "       pecan path-bench LIBRARY --report FILE [--path DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
     "                  [--templates DIR]\n"
-    "       pecan sdf-check --lib FILE [--sdf FILE] [--path DIR] [--work DIR] [--pdk-root DIR]\n"
+    "       pecan sdf-check LIBRARY [--sdf FILE] [--path DIR] [--work DIR] [--pdk-root DIR]\n"
+    "  LIBRARY: [--corner tt|ff|ss] --lib FILE or --lib-dir DIR (the corner's library in DIR); under signoff\n"
+    "           the corner is SIGNOFF_CORNER, and SIGNOFF_VDD and SIGNOFF_TEMP must be its supply and temperature\n"
     "       pecan --version\n";
 
 std::vector<std::string> split_list(const std::string &text) {
@@ -95,38 +101,61 @@ int run_char(int argc, char **argv) {
                                 "templates", "since"});
   auto start = std::chrono::steady_clock::now();
   pecan::CharOptions char_options;
-  char_options.corner = options.count("corner") ? options["corner"] : "tt";
+  std::string corner_list = options.count("corner") ? options["corner"] : "tt";
+  std::vector<std::string> corners = split_list(corner_list);
   char_options.cells = split_list(options["cells"]);
   const char *pdk_root = std::getenv("PDK_ROOT");
   char_options.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
   char_options.build_dir = options.count("build") ? options["build"] : "build";
   char_options.template_dir = options.count("templates") ? options["templates"] : "templates";
   char_options.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
-  char_options.generated_by = "make lib (pecan char --corner " + char_options.corner + " --cells " +
-                              options["cells"] + ")";
+  char_options.generated_by = "make lib (pecan char --corner " + corner_list + " --cells " + options["cells"] + ")";
 
-  pecan::BuildLock lock(char_options.build_dir, "pecan char --cells " + options["cells"]);
-  pecan::CharResult result = pecan::characterise(char_options);
+  // every corner and its header is read before anything is simulated
+  if (corners.empty())
+    throw std::runtime_error("--corner names no corner\n" + std::string(usage));
+  pecan::KitHeader typical = pecan::read_corner_header(pecan::kit_corner(char_options.pdk_root, "tt"));
+  std::vector<std::string> descriptions;
+  for (std::size_t k = 0; k < corners.size(); ++k) {
+    for (std::size_t j = 0; j < k; ++j)
+      if (corners[j] == corners[k])
+        throw std::runtime_error("--corner names " + corners[k] + " twice");
+    pecan::KitCorner corner = pecan::kit_corner(char_options.pdk_root, corners[k]);
+    pecan::KitHeader header = pecan::read_corner_header(corner);
+    descriptions.push_back(pecan::corner_description(corner, pecan::corner_spec(corner, header),
+                                                     pecan::header_differences(header, typical),
+                                                     char_options.pdk_root));
+  }
 
+  pecan::BuildLock lock(char_options.build_dir, "pecan char --corner " + corner_list + " --cells " + options["cells"]);
   std::string lib_dir = options.count("lib-dir") ? options["lib-dir"] : char_options.build_dir + "/lib";
-  std::string lib_path = lib_dir + "/" + result.library.name + ".lib";
   std::filesystem::create_directories(lib_dir);
-  pecan::write_liberty_file(result.library, lib_path);
-  std::cerr << "wrote " << lib_path << "\n";
+  std::vector<pecan::CornerCost> costs;
+  std::vector<pecan::CornerFit> fits;
+  for (std::size_t k = 0; k < corners.size(); ++k) {
+    auto corner_start = std::chrono::steady_clock::now();
+    char_options.corner = corners[k];
+    std::cerr << "corner " << corners[k] << "\n";
+    pecan::CharResult result = pecan::characterise(char_options);
+    std::string lib_path = lib_dir + "/" + result.library.name + ".lib";
+    pecan::write_liberty_file(result.library, lib_path);
+    std::cerr << "wrote " << lib_path << "\n";
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - corner_start).count();
+    costs.push_back({corners[k], descriptions[k], result.costs, result.merged, seconds});
+    fits.push_back({corners[k], descriptions[k], std::move(result.library), std::move(result.playback)});
+  }
 
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   std::string label = "Wall time of pecan char";
   if (options.count("since")) {
     wall = static_cast<double>(std::time(nullptr) - std::stol(options["since"]));
-    label = "Wall time of make lib (configure, build and characterisation)";
+    label = "Wall time of make lib (configure, build and characterisation of every corner)";
   }
   std::string report_dir = options.count("report-dir") ? options["report-dir"] : char_options.build_dir + "/reports";
   pecan::write_text_file(report_dir + "/characterisation.md",
-                         pecan::cost_report(result.costs, result.merged, char_options.generated_by, wall, label,
-                                            char_options.jobs));
+                         pecan::cost_report(costs, char_options.generated_by, wall, label, char_options.jobs));
   std::cerr << "wrote " << report_dir << "/characterisation.md\n";
-  pecan::write_text_file(report_dir + "/linear_fit.md",
-                         pecan::linear_fit_report(result.library, result.playback, char_options.generated_by));
+  pecan::write_text_file(report_dir + "/linear_fit.md", pecan::linear_fit_report(fits, char_options.generated_by));
   std::cerr << "wrote " << report_dir << "/linear_fit.md\n";
   return 0;
 }
@@ -155,54 +184,123 @@ int run_pending_check(int argc, char **argv) {
   return messages.empty() && corners.empty() ? 0 : 1;
 }
 
+// Every corner of --corner (a list), each with its own library: --lib for one
+// corner, or the corner's file in --lib-dir.
 int run_delay_equivalence(int argc, char **argv) {
   auto options = parse_options(argc, argv, 2,
-                               {"lib", "report", "pending", "corner", "build", "jobs", "pdk-root", "templates"});
-  for (const char *required : {"lib", "report", "pending"})
+                               {"lib", "lib-dir", "report", "pending", "corner", "build", "jobs", "pdk-root",
+                                "templates"});
+  for (const char *required : {"report", "pending"})
     if (!options.count(required))
       throw std::runtime_error(std::string("delay-equivalence needs --") + required + "\n" + usage);
+  std::vector<std::string> corners = split_list(options.count("corner") ? options["corner"] : "tt");
+  if (corners.empty())
+    throw std::runtime_error("delay-equivalence: --corner names no corner");
+  if (options.count("lib") == options.count("lib-dir"))
+    throw std::runtime_error("delay-equivalence needs one of --lib and --lib-dir\n" + std::string(usage));
+  if (options.count("lib") && corners.size() != 1)
+    throw std::runtime_error("delay-equivalence: --lib serves one corner; give --lib-dir for " +
+                             options["corner"]);
   pecan::EquivalenceOptions run;
-  run.library = options["lib"];
   const char *pdk_root = std::getenv("PDK_ROOT");
   run.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
-  run.corner = options.count("corner") ? options["corner"] : "tt";
   run.build_dir = options.count("build") ? options["build"] : "build";
   run.template_dir = options.count("templates") ? options["templates"] : "templates";
   run.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
 
   std::vector<pecan::ListedMiss> listed = pecan::listed_misses(
       pecan::read_pending(pecan::read_text_file(options["pending"]), options["pending"]), options["pending"]);
-
-  pecan::BuildLock lock(run.build_dir, "pecan delay-equivalence --lib " + run.library);
-  std::vector<pecan::EquivalenceResult> results = pecan::run_equivalence(run);
-  std::string command = "make check (pecan delay-equivalence --lib " + run.library + ")";
-  std::string report = pecan::equivalence_report(results, command, listed);
+  std::vector<pecan::CornerEquivalence> sections;
+  std::vector<std::string> failures;
+  pecan::BuildLock lock(run.build_dir, "pecan delay-equivalence --corner " + (options.count("corner") ? options["corner"] : std::string("tt")));
+  for (const std::string &name : corners) {
+    pecan::KitCorner kit = pecan::kit_corner(run.pdk_root, name);
+    pecan::CornerSpec spec = pecan::corner_spec(kit, pecan::read_corner_header(kit));
+    run.corner = name;
+    run.library = options.count("lib") ? options["lib"] : options["lib-dir"] + "/" + pecan::pecan_library_file(kit);
+    pecan::check_library_corner(run.library, spec);
+    pecan::CornerEquivalence section;
+    section.corner = name;
+    section.section = spec.section;
+    section.library = run.library;
+    section.vdd = spec.vdd;
+    section.temperature = spec.temperature;
+    section.listed = pecan::corner_misses(listed, name);
+    section.results = pecan::run_equivalence(run);
+    for (const std::string &failure : pecan::equivalence_failures(section.results, section.listed))
+      failures.push_back(name + ": " + failure);
+    sections.push_back(section);
+  }
+  // a listed miss at a corner that this run does not check is stale
+  for (const pecan::ListedMiss &miss : listed)
+    if (std::find(corners.begin(), corners.end(), miss.corner) == corners.end())
+      failures.push_back(miss.corner + ": " + miss.item + ": a pending row names a corner that the check does not run");
+  std::string command = "make check (pecan delay-equivalence --corner " +
+                        (options.count("corner") ? options["corner"] : std::string("tt")) + ")";
+  std::string report = pecan::equivalence_report(sections, command);
   pecan::write_text_file(options["report"], report);
   std::cout << report;
-  std::vector<std::string> failures = pecan::equivalence_failures(results, listed);
   for (const std::string &failure : failures)
     std::cerr << "delay equivalence: " << failure << "\n";
   return failures.empty() ? 0 : 1;
 }
 
+// --csv CORNER=FILE, once per corner, in the order given
 int run_histogram(int argc, char **argv) {
-  auto options = parse_options(argc, argv, 2, {"csv", "report"});
-  for (const char *required : {"csv", "report"})
-    if (!options.count(required))
-      throw std::runtime_error(std::string("histogram needs --") + required + "\n" + usage);
-  std::vector<pecan::ComparisonRow> rows = pecan::read_comparison(options["csv"]);
-  std::string report = pecan::comparison_report(rows, "make check (pecan histogram)", options["csv"]);
-  pecan::write_text_file(options["report"], report);
+  std::vector<std::pair<std::string, std::string>> csvs;
+  std::string report_path;
+  for (int k = 2; k < argc; k += 2) {
+    std::string word = argv[k];
+    if (k + 1 >= argc || (word != "--csv" && word != "--report"))
+      throw std::runtime_error("unknown option or missing value: " + word + "\n" + usage);
+    std::string value = argv[k + 1];
+    if (word == "--report") {
+      report_path = value;
+      continue;
+    }
+    std::size_t equals = value.find('=');
+    if (equals == std::string::npos || equals == 0 || equals + 1 == value.size())
+      throw std::runtime_error("histogram: --csv " + value + " is not CORNER=FILE");
+    for (const auto &[corner, csv] : csvs)
+      if (corner == value.substr(0, equals))
+        throw std::runtime_error("histogram: --csv names corner " + corner + " twice");
+    csvs.emplace_back(value.substr(0, equals), value.substr(equals + 1));
+  }
+  if (csvs.empty() || report_path.empty())
+    throw std::runtime_error(std::string("histogram needs --csv CORNER=FILE and --report\n") + usage);
+  const char *pdk_root = std::getenv("PDK_ROOT");
+  std::vector<pecan::CornerComparison> corners;
+  for (const auto &[corner, csv] : csvs) {
+    pecan::KitCorner kit = pecan::kit_corner(pdk_root ? pdk_root : "/opt/pdk", corner);
+    std::string kit_file = kit.kit_library.substr(kit.kit_library.find_last_of('/') + 1);
+    corners.push_back({corner, kit_file, csv, pecan::read_comparison(csv)});
+  }
+  std::string report = pecan::comparison_report(corners, "make check (pecan histogram)");
+  pecan::write_text_file(report_path, report);
   std::cout << report;
   return 0;
 }
+
+template <typename Bench, typename = void>
+struct has_corner : std::false_type {};
+template <typename Bench>
+struct has_corner<Bench, std::void_t<decltype(std::declval<Bench &>().corner)>> : std::true_type {};
 
 template <typename Bench, typename = void>
 struct has_templates : std::false_type {};
 template <typename Bench>
 struct has_templates<Bench, std::void_t<decltype(std::declval<Bench &>().template_dir)>> : std::true_type {};
 
-// a bench's common options: the kit, templates, work folder and workers
+// the options of a device bench: its own, then the corner, library, kit,
+// templates, work folder and workers
+std::vector<std::string> bench_option_names(std::vector<std::string> own) {
+  for (const char *name : {"corner", "lib", "lib-dir", "work", "jobs", "pdk-root", "templates"})
+    own.push_back(name);
+  return own;
+}
+
+// a bench's common options: the kit, templates, work folder and workers, and
+// for a device bench its corner and library
 template <typename Bench>
 void bench_options(std::map<std::string, std::string> &options, Bench &bench) {
   const char *pdk_root = std::getenv("PDK_ROOT");
@@ -211,6 +309,25 @@ void bench_options(std::map<std::string, std::string> &options, Bench &bench) {
   bench.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
   if constexpr (has_templates<Bench>::value)
     bench.template_dir = options.count("templates") ? options["templates"] : "templates";
+  if constexpr (has_corner<Bench>::value) {
+    // under signoff the corner comes from SIGNOFF_CORNER, with its supply and
+    // temperature, and the library from the corner's name in --lib-dir
+    auto setting = [](const char *name) {
+      const char *value = std::getenv(name);
+      return std::string(value ? value : "");
+    };
+    pecan::BenchCornerRequest request;
+    request.pdk_root = bench.pdk_root;
+    request.corner = options.count("corner") ? options["corner"] : "";
+    request.library = options.count("lib") ? options["lib"] : "";
+    request.library_dir = options.count("lib-dir") ? options["lib-dir"] : "";
+    request.signoff_corner = setting("SIGNOFF_CORNER");
+    request.signoff_vdd = setting("SIGNOFF_VDD");
+    request.signoff_temperature = setting("SIGNOFF_TEMP");
+    pecan::BenchCorner corner = pecan::bench_corner(request);
+    bench.corner = corner.kit.name;
+    bench.library = corner.library;
+  }
 }
 
 int run_solver_bench(int argc, char **argv) {
@@ -310,17 +427,15 @@ int run_stage(int argc, char **argv) {
 }
 
 int run_pi_playback(int argc, char **argv) {
-  auto options = parse_options(argc, argv, 2, {"lib", "report", "nets", "work", "jobs", "pdk-root", "templates"});
-  for (const char *required : {"lib", "report"})
-    if (!options.count(required))
-      throw std::runtime_error(std::string("pi-playback needs --") + required + "\n" + usage);
+  auto options = parse_options(argc, argv, 2, bench_option_names({"report", "nets"}));
+  if (!options.count("report"))
+    throw std::runtime_error(std::string("pi-playback needs --report\n") + usage);
   pecan::PiPlaybackOptions bench;
-  bench.library = options["lib"];
   bench.nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
   bench_options(options, bench);
 
   pecan::PiPlaybackRun run = pecan::run_pi_playback(bench);
-  std::string command = "signoff run signoff/pecan.toml (bench pi_playback, make pi-playback)";
+  std::string command = "signoff run signoff/pecan.toml (bench pi_playback at corner " + bench.corner + ", make pi-playback)";
   pecan::write_text_file(options["report"], pecan::pi_playback_report(run, command));
   auto percent = [](double pi, double tree) { return std::fabs(pecan::playback_difference(pi, tree)) * 100; };
   const pecan::PiPlaybackRow &delay = pecan::largest_difference(run.rows, false);
@@ -333,18 +448,16 @@ int run_pi_playback(int argc, char **argv) {
 }
 
 int run_ceff_playback(int argc, char **argv) {
-  auto options = parse_options(argc, argv, 2,
-                               {"lib", "report", "stage-report", "nets", "work", "jobs", "pdk-root", "templates"});
-  for (const char *required : {"lib", "report", "stage-report"})
+  auto options = parse_options(argc, argv, 2, bench_option_names({"report", "stage-report", "nets"}));
+  for (const char *required : {"report", "stage-report"})
     if (!options.count(required))
       throw std::runtime_error(std::string("ceff-playback needs --") + required + "\n" + usage);
   pecan::PiPlaybackOptions bench;
-  bench.library = options["lib"];
   bench.nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
   bench_options(options, bench);
 
   pecan::CeffPlaybackRun run = pecan::run_ceff_playback(bench);
-  std::string command = "signoff run signoff/pecan.toml (bench ceff_playback, make ceff-playback)";
+  std::string command = "signoff run signoff/pecan.toml (bench ceff_playback at corner " + bench.corner + ", make ceff-playback)";
   pecan::write_text_file(options["report"], pecan::ceff_playback_report(run, command));
   pecan::write_text_file(options["stage-report"], pecan::stage_delay_report(run, command));
   std::cout << run.rows.size() << " net and edge pairs, the driver into Ceff and into the tree; "
@@ -355,17 +468,15 @@ int run_ceff_playback(int argc, char **argv) {
 }
 
 int run_stage_bench(int argc, char **argv) {
-  auto options = parse_options(argc, argv, 2, {"lib", "report", "nets", "work", "jobs", "pdk-root", "templates"});
-  for (const char *required : {"lib", "report"})
-    if (!options.count(required))
-      throw std::runtime_error(std::string("stage-bench needs --") + required + "\n" + usage);
+  auto options = parse_options(argc, argv, 2, bench_option_names({"report", "nets"}));
+  if (!options.count("report"))
+    throw std::runtime_error(std::string("stage-bench needs --report\n") + usage);
   pecan::StageBenchOptions bench;
-  bench.library = options["lib"];
   bench.nets_dir = options.count("nets") ? options["nets"] : "tests/cases/nets";
   bench_options(options, bench);
 
   std::vector<pecan::StageBenchRow> rows = pecan::run_stage_bench(bench);
-  std::string command = "signoff run signoff/pecan.toml (bench stage, make stage-bench)";
+  std::string command = "signoff run signoff/pecan.toml (bench stage at corner " + bench.corner + ", make stage-bench)";
   pecan::write_text_file(options["report"], pecan::stage_bench_report(rows, command));
   const pecan::StageBenchRow &worst = pecan::worst_stage(rows);
   std::cout << rows.size() << " sinks compared; the worst is " << worst.net << " " << worst.sink << "\n";
@@ -378,19 +489,18 @@ int run_stage_bench(int argc, char **argv) {
 
 pecan::PathBenchOptions path_options(std::map<std::string, std::string> &options) {
   pecan::PathBenchOptions bench;
-  bench.library = options["lib"];
   bench.path_dir = options.count("path") ? options["path"] : "tests/cases/path";
   bench_options(options, bench);
   return bench;
 }
 
 int run_path_bench(int argc, char **argv) {
-  auto options = parse_options(argc, argv, 2, {"lib", "report", "path", "work", "jobs", "pdk-root", "templates"});
-  for (const char *required : {"lib", "report"})
-    if (!options.count(required))
-      throw std::runtime_error(std::string("path-bench needs --") + required + "\n" + usage);
-  std::vector<pecan::PathRun> runs = pecan::run_path_bench(path_options(options));
-  std::string command = "signoff run signoff/pecan.toml (bench path, make path-bench)";
+  auto options = parse_options(argc, argv, 2, bench_option_names({"report", "path"}));
+  if (!options.count("report"))
+    throw std::runtime_error(std::string("path-bench needs --report\n") + usage);
+  pecan::PathBenchOptions bench = path_options(options);
+  std::vector<pecan::PathRun> runs = pecan::run_path_bench(bench);
+  std::string command = "signoff run signoff/pecan.toml (bench path at corner " + bench.corner + ", make path-bench)";
   pecan::write_text_file(options["report"], pecan::path_report(runs, command));
   std::cout << runs.size() << " path runs at transistor level\n";
   std::cout << "path_error = " << pecan::worst_path_error(runs, &pecan::PathSinkRow::pecan) << "\n";
@@ -399,9 +509,7 @@ int run_path_bench(int argc, char **argv) {
 }
 
 int run_sdf_check(int argc, char **argv) {
-  auto options = parse_options(argc, argv, 2, {"lib", "sdf", "path", "work", "pdk-root"});
-  if (!options.count("lib"))
-    throw std::runtime_error(std::string("sdf-check needs --lib\n") + usage);
+  auto options = parse_options(argc, argv, 2, {"lib", "lib-dir", "corner", "sdf", "path", "work", "pdk-root"});
   pecan::SdfCheck check = pecan::check_sdf(path_options(options), options.count("sdf") ? options["sdf"] : "");
   std::printf("%s read by OpenSTA without a warning: path delay %.4f ps (rise) and %.4f ps (fall), PECAN %.4f ps "
               "and %.4f ps\n",

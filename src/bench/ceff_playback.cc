@@ -43,10 +43,10 @@ double largest_ceff_difference(const std::vector<CeffPlaybackRow> &rows, bool sl
 }
 
 CeffPlaybackRun run_ceff_playback(const PiPlaybackOptions &options) {
-  KitCorner corner = kit_corner(options.pdk_root, "tt");
+  KitCorner corner = kit_corner(options.pdk_root, options.corner);
   SpiceEnv env = kit_spice_env(options.pdk_root);
   CeffPlaybackRun result;
-  result.header = read_kit_header(corner.kit_library);
+  result.header = read_corner_header(corner);
   const KitHeader &header = result.header;
   if (header.index_1.size() != 7)
     throw std::runtime_error("Ceff playback: the template's transition axis has " +

@@ -259,9 +259,9 @@ OpenStaPath opensta_path(const std::string &library, const std::string &path_dir
 }
 
 std::vector<PathRun> run_path_bench(const PathBenchOptions &options) {
-  KitCorner corner = kit_corner(options.pdk_root, "tt");
+  KitCorner corner = kit_corner(options.pdk_root, options.corner);
   SpiceEnv env = kit_spice_env(options.pdk_root);
-  KitHeader header = read_kit_header(corner.kit_library);
+  KitHeader header = read_corner_header(corner);
   if (header.index_1.size() != 7)
     throw std::runtime_error("path bench: the template's transition axis has " +
                              std::to_string(header.index_1.size()) + " points, 7 expected");
@@ -546,7 +546,7 @@ std::string path_report(const std::vector<PathRun> &runs, const std::string &com
 }
 
 SdfCheck check_sdf(const PathBenchOptions &options, const std::string &sdf) {
-  KitHeader header = read_kit_header(kit_corner(options.pdk_root, "tt").kit_library);
+  KitHeader header = read_corner_header(kit_corner(options.pdk_root, options.corner));
   TimingLibrary library = read_timing_library(options.library);
   PathDesign design = read_design(options.path_dir);
   double transition = header.index_1.at(middle_transition);

@@ -19,6 +19,7 @@ constexpr double path_output_load = 5e-15;   // F on the last receiver's output
 struct PathBenchOptions {
   std::string library;
   std::string path_dir = "tests/cases/path";
+  std::string corner = "tt";                // tt, ff or ss
   std::string pdk_root;
   std::string template_dir = "templates";
   std::string work_dir = "build/bench";

@@ -260,10 +260,10 @@ const PiPlaybackRow &largest_difference(const std::vector<PiPlaybackRow> &rows, 
 }
 
 PiPlaybackRun run_pi_playback(const PiPlaybackOptions &options) {
-  KitCorner corner = kit_corner(options.pdk_root, "tt");
+  KitCorner corner = kit_corner(options.pdk_root, options.corner);
   SpiceEnv env = kit_spice_env(options.pdk_root);
   PiPlaybackRun result;
-  result.header = read_kit_header(corner.kit_library);
+  result.header = read_corner_header(corner);
   const KitHeader &header = result.header;
   if (header.index_1.size() != 7)
     throw std::runtime_error("pi playback: the template's transition axis has " +

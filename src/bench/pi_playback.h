@@ -80,6 +80,7 @@ const PiPlaybackRow &largest_difference(const std::vector<PiPlaybackRow> &rows, 
 struct PiPlaybackOptions {
   std::string library;                      // the written Liberty
   std::string nets_dir = "tests/cases/nets";
+  std::string corner = "tt";                // tt, ff or ss
   std::string pdk_root;
   std::string template_dir = "templates";
   std::string work_dir = "build/bench";

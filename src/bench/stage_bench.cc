@@ -189,9 +189,9 @@ const StageBenchRow &worst_stage(const std::vector<StageBenchRow> &rows, StageTi
 }
 
 std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
-  KitCorner corner = kit_corner(options.pdk_root, "tt");
+  KitCorner corner = kit_corner(options.pdk_root, options.corner);
   SpiceEnv env = kit_spice_env(options.pdk_root);
-  KitHeader header = read_kit_header(corner.kit_library);
+  KitHeader header = read_corner_header(corner);
   if (header.index_1.size() != 7)
     throw std::runtime_error("stage bench: the template's transition axis has " +
                              std::to_string(header.index_1.size()) + " points, 7 expected");

@@ -62,6 +62,7 @@ struct StageBenchRow {
 struct StageBenchOptions {
   std::string library;
   std::string nets_dir = "tests/cases/nets";
+  std::string corner = "tt";                // tt, ff or ss
   std::string pdk_root;
   std::string template_dir = "templates";
   std::string work_dir = "build/bench";

@@ -1008,7 +1008,7 @@ CharResult characterise(const CharOptions &options) {
     throw std::runtime_error("no cells to characterise");
   KitCorner corner = kit_corner(options.pdk_root, options.corner);
   SpiceEnv env = kit_spice_env(options.pdk_root);
-  KitHeader header = read_kit_header(corner.kit_library);
+  KitHeader header = read_corner_header(corner);
   std::string version = ngspice_version(env);
   std::string netlist = kit_cell_netlist(options.pdk_root);
   std::string lef = options.pdk_root + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";

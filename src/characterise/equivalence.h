@@ -86,16 +86,19 @@ struct EquivalenceResult {
 // build/cache) and returns the measured delays.
 std::vector<EquivalenceResult> run_equivalence(const EquivalenceOptions &options);
 
-// A listed miss is the pending row plan:char:delay_equivalence:CELL/PIN/EDGE
-// (EDGE is the receiver's input edge, rise or fall), whose reason starts with
-// the measured error in percent, such as +3.55%.
+// A listed miss is the pending row
+// plan:char:delay_equivalence:CORNER:CELL/PIN/EDGE (EDGE is the receiver's
+// input edge, rise or fall), whose reason starts with the measured error in
+// percent, such as +3.55%.
 const char *const equivalence_pending_prefix = "plan:char:delay_equivalence:";
 struct ListedMiss {
   std::string item;                     // sg13g2_inv_1/A/rise
   double error = 0;                     // as a fraction
+  std::string corner = "tt";
 };
 // The listed misses among the pending rows. A row under the prefix whose
-// reason does not start with a signed percentage throws, naming its line.
+// reason does not start with a signed percentage, or whose key names no
+// corner PECAN knows, throws, naming its line.
 std::vector<ListedMiss> listed_misses(const std::vector<PendingRow> &rows, const std::string &origin);
 
 // How far, in fraction, a listed miss may drift from its row's figure.
@@ -111,7 +114,19 @@ std::vector<std::string> equivalence_failures(const std::vector<EquivalenceResul
                                               const std::vector<ListedMiss> &listed);
 
 // The report: one row per case and edge, with pass, miss or listed miss.
+// The listed misses of one corner.
+std::vector<ListedMiss> corner_misses(const std::vector<ListedMiss> &listed, const std::string &corner);
+
 std::string equivalence_report(const std::vector<EquivalenceResult> &results, const std::string &command,
                                const std::vector<ListedMiss> &listed);
+
+// One section per corner.
+struct CornerEquivalence {
+  std::string corner, section, library;
+  double vdd = 0, temperature = 0;
+  std::vector<EquivalenceResult> results;
+  std::vector<ListedMiss> listed;       // this corner's
+};
+std::string equivalence_report(const std::vector<CornerEquivalence> &corners, const std::string &command);
 
 }  // namespace pecan

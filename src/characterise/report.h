@@ -5,6 +5,7 @@
 
 #include "characterise/characterise.h"
 #include "liberty/library.h"
+#include "spice/kit.h"
 
 namespace pecan {
 
@@ -15,8 +16,24 @@ int usable_cores();
 // added row and column points and breakpoints of each cell, cost per
 // transient in core-seconds, peak session memory, the wall time of the run,
 // the grid's rule and every arc that stands for merged states.
-std::string cost_report(const std::vector<CellCost> &costs, const std::vector<MergedArc> &merged,
-                        const std::string &command, double wall_seconds, const std::string &wall_label, int jobs);
+// A paragraph on a corner: its model section, supply and temperature, the
+// kit library its header was read from (named under $PDK_ROOT), and the
+// header values in which it differs from the typical corner's, which the
+// corner follows from its own file.
+std::string corner_description(const KitCorner &corner, const CornerSpec &spec,
+                               const std::vector<std::string> &differences_from_typical,
+                               const std::string &pdk_root);
+
+// One section for each corner characterised in the run.
+struct CornerCost {
+  std::string corner;                   // tt
+  std::string description;              // its models, supply, temperature and header, as a paragraph
+  std::vector<CellCost> costs;
+  std::vector<MergedArc> merged;
+  double wall_seconds = 0;              // this corner's characterisation alone
+};
+std::string cost_report(const std::vector<CornerCost> &corners, const std::string &command, double wall_seconds,
+                        const std::string &wall_label, int jobs);
 
 // One point simulated in ngspice, against the table lookup and the linear
 // model of the same table. SI units.
@@ -25,5 +42,14 @@ std::string cost_report(const std::vector<CellCost> &costs, const std::vector<Me
 // points. Throws std::invalid_argument for a table that cannot be fitted.
 std::string linear_fit_report(const LibraryData &library, const std::vector<PlaybackRow> &playback,
                               const std::string &command);
+
+// The same for several corners, one section each.
+struct CornerFit {
+  std::string corner;                   // tt
+  std::string description;
+  LibraryData library;
+  std::vector<PlaybackRow> playback;
+};
+std::string linear_fit_report(const std::vector<CornerFit> &corners, const std::string &command);
 
 }  // namespace pecan

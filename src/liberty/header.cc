@@ -231,4 +231,34 @@ std::vector<double> kit_load_axis(const std::string &path, const std::string &ce
   return axis(*source, "index_2", load_unit(library, path).si, path);
 }
 
+std::vector<std::string> header_differences(const KitHeader &a, const KitHeader &b) {
+  std::vector<std::string> names;
+  auto number = [&](const char *name, double x, double y) {
+    if (x != y) names.push_back(name);
+  };
+  number("input_threshold_pct_rise", a.input_threshold_rise, b.input_threshold_rise);
+  number("input_threshold_pct_fall", a.input_threshold_fall, b.input_threshold_fall);
+  number("output_threshold_pct_rise", a.output_threshold_rise, b.output_threshold_rise);
+  number("output_threshold_pct_fall", a.output_threshold_fall, b.output_threshold_fall);
+  number("slew_lower_threshold_pct_rise", a.slew_lower_rise, b.slew_lower_rise);
+  number("slew_lower_threshold_pct_fall", a.slew_lower_fall, b.slew_lower_fall);
+  number("slew_upper_threshold_pct_rise", a.slew_upper_rise, b.slew_upper_rise);
+  number("slew_upper_threshold_pct_fall", a.slew_upper_fall, b.slew_upper_fall);
+  number("slew_derate_from_library", a.slew_derate, b.slew_derate);
+  number("nom_process", a.nom_process, b.nom_process);
+  auto unit = [&](const char *name, const Unit &x, const Unit &y) {
+    if (x.si != y.si) names.push_back(name);
+  };
+  unit("time_unit", a.time_unit, b.time_unit);
+  unit("capacitive_load_unit", a.capacitive_load_unit, b.capacitive_load_unit);
+  unit("voltage_unit", a.voltage_unit, b.voltage_unit);
+  unit("current_unit", a.current_unit, b.current_unit);
+  unit("leakage_power_unit", a.leakage_power_unit, b.leakage_power_unit);
+  unit("pulling_resistance_unit", a.pulling_resistance_unit, b.pulling_resistance_unit);
+  if (a.template_name != b.template_name) names.push_back("template name");
+  if (a.index_1 != b.index_1) names.push_back(a.template_name + " index_1");
+  if (a.index_2 != b.index_2) names.push_back(a.template_name + " index_2");
+  return names;
+}
+
 }  // namespace pecan

@@ -39,6 +39,11 @@ struct KitHeader {
 KitHeader read_kit_header(const std::string &path,
                           const std::string &template_name = "TIMING_DELAY_7x7ds1");
 
+// The names of the header values in which two headers differ: thresholds,
+// derate, units, nominal process and the template's breakpoints (nominal
+// voltage and temperature, which name the corner, are left out).
+std::vector<std::string> header_differences(const KitHeader &a, const KitHeader &b);
+
 // The load axis (F) of the first cell_rise table of a cell in a kit library,
 // or an empty vector when the library has no such cell.
 std::vector<double> kit_load_axis(const std::string &path, const std::string &cell);

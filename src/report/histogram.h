@@ -54,4 +54,13 @@ std::string render_histogram(const Histogram &histogram);
 std::string comparison_report(const std::vector<ComparisonRow> &rows, const std::string &command,
                               const std::string &origin);
 
+// One section per corner, each against the kit's library of that corner.
+struct CornerComparison {
+  std::string corner;                   // tt
+  std::string kit_library;              // the kit's Liberty of the corner, as the report names it
+  std::string origin;                   // the csv read
+  std::vector<ComparisonRow> rows;
+};
+std::string comparison_report(const std::vector<CornerComparison> &corners, const std::string &command);
+
 }  // namespace pecan

@@ -27,6 +27,24 @@ struct CornerSpec {
 // temperature.
 CornerSpec corner_spec(const KitCorner &corner, const KitHeader &header);
 
+// The header of the corner's own kit library. A missing or unreadable
+// attribute throws std::runtime_error naming the corner, the attribute and
+// the file.
+KitHeader read_corner_header(const KitCorner &corner);
+
+// The names of the corners PECAN knows, in the order tt, ff, ss.
+const char *const *known_corners();
+constexpr int known_corner_count = 3;
+
+// The file name of PECAN's library at a corner, from its kit library's name:
+// sg13g2_stdcell_fast_1p32V_m40C gives pecan_sg13g2_fast_1p32V_m40C.lib.
+std::string pecan_library_file(const KitCorner &corner);
+
+// Throws unless the supply and temperature that a caller was given (signoff's
+// SIGNOFF_VDD and SIGNOFF_TEMP, as text; empty when not set) are the corner's.
+void check_corner_conditions(const CornerSpec &corner, const std::string &vdd, const std::string &temperature,
+                             const std::string &origin);
+
 // The kit's standard-cell netlist under a PDK root.
 std::string kit_cell_netlist(const std::string &pdk_root);
 

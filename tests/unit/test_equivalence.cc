@@ -124,16 +124,30 @@ TEST(Equivalence, FailuresHonourThePendingList) {
 }
 
 TEST(Equivalence, ListedMissesNeedTheirFigure) {
-  auto rows = pecan::read_pending("plan:char:delay_equivalence:sg13g2_inv_1/A/rise  +3.55%: misses on the rising input\n"
+  auto rows = pecan::read_pending("plan:char:delay_equivalence:tt:sg13g2_inv_1/A/rise  +3.55%: misses on the rising input\n"
+                                  "plan:char:delay_equivalence:ss:sg13g2_inv_1/A/rise  +4.10%: at the slow corner\n"
                                   "plan:char:other  not built yet\n",
                                   "pending");
   auto listed = pecan::listed_misses(rows, "pending");
-  ASSERT_EQ(listed.size(), 1u);
+  ASSERT_EQ(listed.size(), 2u);
   EXPECT_EQ(listed[0].item, "sg13g2_inv_1/A/rise");
+  EXPECT_EQ(listed[0].corner, "tt");
   EXPECT_NEAR(listed[0].error, 0.0355, 1e-12);
+  EXPECT_EQ(listed[1].corner, "ss");
+  EXPECT_NEAR(listed[1].error, 0.0410, 1e-12);
+  // each corner's run takes its own rows only
+  ASSERT_EQ(pecan::corner_misses(listed, "ss").size(), 1u);
+  EXPECT_EQ(pecan::corner_misses(listed, "ss")[0].error, listed[1].error);
+  EXPECT_TRUE(pecan::corner_misses(listed, "ff").empty());
+  // a key without a corner, or with one PECAN does not know, is refused
+  for (const std::string &key : {std::string("sg13g2_inv_1/A/rise"), std::string("nocorner:sg13g2_inv_1/A/rise"),
+                                 std::string(":sg13g2_inv_1/A/rise")}) {
+    auto bad = pecan::read_pending("plan:char:delay_equivalence:" + key + "  +3.55%: misses\n", "pending");
+    EXPECT_THROW(pecan::listed_misses(bad, "pending"), std::runtime_error) << key;
+  }
   for (const std::string &reason : {std::string("misses by +3.55%"), std::string("3.55%: no sign"),
                                     std::string("+x%: garbled"), std::string("+3.55 without a percent sign")}) {
-    auto bad = pecan::read_pending("plan:char:delay_equivalence:sg13g2_inv_1/A/rise  " + reason + "\n", "pending");
+    auto bad = pecan::read_pending("plan:char:delay_equivalence:tt:sg13g2_inv_1/A/rise  " + reason + "\n", "pending");
     EXPECT_THROW(pecan::listed_misses(bad, "pending"), std::runtime_error) << reason;
   }
 }

@@ -170,13 +170,31 @@ TEST(Histogram, CommandWritesReport) {
   auto run = pecan::test_support::run_command;
 
   std::string output;
-  EXPECT_EQ(run(std::string(pecan_binary) + " histogram --csv " + fixture_path() + " --report " + report, output), 0);
+  EXPECT_EQ(run(std::string(pecan_binary) + " histogram --csv tt=" + fixture_path() + " --csv ss=" + fixture_path() +
+                    " --report " + report,
+                output),
+            0);
   EXPECT_EQ(output, pecan::read_text_file(report));
+  // one section per corner, in the order given, each against the kit's library of that corner
+  std::size_t typical = output.find("\n## Corner tt\n\nAgainst `sg13g2_stdcell_typ_1p20V_25C.lib`");
+  std::size_t slow = output.find("\n## Corner ss\n\nAgainst `sg13g2_stdcell_slow_1p08V_125C.lib`");
+  EXPECT_NE(typical, std::string::npos) << output;
+  EXPECT_NE(slow, std::string::npos) << output;
+  EXPECT_LT(typical, slow);
+  EXPECT_NE(output.find("\n#### cell_rise\n\n```text\n", slow), std::string::npos);
 
   std::string absent = (folder.path / "absent.csv").string();
+  for (const std::string &csv : {"tt=" + absent, fixture_path(), "nocorner=" + fixture_path(), "=" + fixture_path(),
+                                 "tt=" + fixture_path() + " --csv tt=" + fixture_path()}) {
+    output.clear();
+    EXPECT_EQ(run(std::string(pecan_binary) + " histogram --csv " + csv + " --report " + report, output), 1) << csv;
+  }
   output.clear();
-  EXPECT_EQ(run(std::string(pecan_binary) + " histogram --csv " + absent + " --report " + report, output), 1);
-  EXPECT_EQ(output.find("pecan: cannot read " + absent), 0u);
+  run(std::string(pecan_binary) + " histogram --csv tt=" + absent + " --report " + report, output);
+  EXPECT_EQ(output.find("pecan: cannot read " + absent), 0u) << output;
+  output.clear();
+  run(std::string(pecan_binary) + " histogram --csv nocorner=" + fixture_path() + " --report " + report, output);
+  EXPECT_NE(output.find("unknown corner 'nocorner'"), std::string::npos) << output;
 }
 
 }  // namespace

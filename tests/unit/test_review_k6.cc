@@ -48,7 +48,7 @@ TEST(ReviewK6, GridReportNamesTheLoadsTheSweepHolds) {
 
   pecan::CellCost cost;
   cost.cell = "sg13g2_inv_1";
-  std::string report = pecan::cost_report({cost}, {}, "make lib", 100, "Wall time", 2);
+  std::string report = pecan::cost_report({{"tt", "", {cost}, {}, 100}}, "make lib", 100, "Wall time", 2);
   // the report must name the midpoints that the sweep holds
   EXPECT_NE(report.find("the midpoint of every interval on both axes"), std::string::npos)
       << report.substr(report.find("## Grid"), 600);

@@ -211,12 +211,12 @@ TEST(StateMerge, ReportCountsSweptStatesAndListsMergedArcs) {
   cost.transients = 2100;
   std::vector<pecan::MergedArc> merged = {{"sg13g2_mux2_1", "A0", "(!A1&!S)|(A1&!S)", 2, "A1&!S"},
                                           {"sg13g2_mux4_1", "A0", "", 8, "A1&!A2&A3&!S0&!S1"}};
-  std::string report = pecan::cost_report({cost}, merged, "make lib", 100, "Wall time", 2);
+  std::string report = pecan::cost_report({{"tt", "", {cost}, merged, 100}}, "make lib", 100, "Wall time", 2);
   EXPECT_NE(report.find("| sg13g2_mux2_1 | 6 | 4 | 2100 |"), std::string::npos) << report;
   // a bar inside a table cell is escaped
   EXPECT_NE(report.find("| sg13g2_mux2_1 | A0 | 2 | `(!A1&!S)\\|(A1&!S)` | `A1&!S` |"), std::string::npos) << report;
   EXPECT_NE(report.find("| sg13g2_mux4_1 | A0 | 8 | none |"), std::string::npos);
-  EXPECT_NE(pecan::cost_report({cost}, {}, "make lib", 100, "Wall time", 2).find("No side states were merged."),
+  EXPECT_NE(pecan::cost_report({{"tt", "", {cost}, {}, 100}}, "make lib", 100, "Wall time", 2).find("No side states were merged."),
             std::string::npos);
 }
 

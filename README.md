@@ -6,8 +6,8 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 
 | command | what it does |
 |---|---|
-| `make lib` | builds PECAN and characterises the typical library into `build/lib/`, with its cost report in `build/reports/` |
-| `make check` | the tests: `make lib`, the unit tests, the pending-list check, the Yosys mapping test, the delay-equivalence check of the input capacitance, the SDF read-back, OpenSTA reading every test net's SPEF (wire capacitance and each sink's Elmore delay against PECAN's) and the same check on a planted resistance-unit error, the fault-build test, `signoff run signoff/pecan.toml` and the histograms of its comparison with the kit (`pecan histogram`), then prints `signoff/pending` |
+| `make lib` | builds PECAN and characterises the three corners' libraries into `build/lib/` (`pecan_sg13g2_typ_1p20V_25C.lib`, `pecan_sg13g2_fast_1p32V_m40C.lib`, `pecan_sg13g2_slow_1p08V_125C.lib`), with their cost and linear-fit reports, one section per corner, in `build/reports/`; `CORNERS="tt"` builds fewer |
+| `make check` | the tests: `make lib`, the unit tests, the pending-list check, and with each corner's library the Yosys mapping test, the delay-equivalence check of the input capacitance, the SDF read-back, OpenSTA reading every test net's SPEF (wire capacitance and each sink's Elmore delay against PECAN's) and the same check on a planted resistance-unit error, then the fault-build test, `signoff run signoff/pecan.toml` at every corner, the histograms of its comparison with the kit's library of each corner (`pecan histogram`) and the bench reports joined over the corners (`scripts/join_reports`), then prints `signoff/pending` |
 | `make solver-bench` | the solver bench, which `signoff run` calls as its `[[bench]]`; it prints `worst_error_pct` and `median_speedup` and writes its report into `SIGNOFF_DIR` or `$(BUILD)/bench` |
 | `make elmore-bench` | the Elmore-bound bench, which `signoff run` calls as its `[[bench]]`; it prints `largest_ratio` and writes the moments and pi report `rc_models.md` beside the solver bench's |
 | `make pi-hand-check` | the pi model's hand calculation on a fine uniform line, which the `pi_swap` fault runs as its own test |
@@ -20,11 +20,13 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | `make kit-sweep` | characterises every single-output combinational cell of the kit at tt, each in its own folder under `build/kit-sweep/`, runs signoff's `arcs` check on all that were built, and writes `reports/kit_sweep.md` with each cell's cost, arcs items and failures; a score that CI does not run |
 | `make relib BUILD=DIR` | rewrites `build/lib/` with the binary built in `DIR` from the results cached under `build/`; a planted fault builds its copy this way |
 
+The device benches (pi and Ceff playback, stage, path) and `pecan sdf-check` run at one corner: under signoff the one that `SIGNOFF_CORNER` names, whose `SIGNOFF_VDD` and `SIGNOFF_TEMP` must be that corner's supply and temperature, or `--corner` when run by hand (tt by default). Each takes that corner's models and kit header, and with `--lib-dir DIR` reads PECAN's library of the corner from `DIR`; a library whose `nom_voltage` or `nom_temperature` is not the corner's is refused, and so is a corner that PECAN does not know. The solver and Elmore benches have no device model.
+
 Both install missing Debian packages first when run as root. `JOBS=N` sets the number of ngspice workers (default: the core count), and `BUILD=DIR` the build tree, whose `pecan` binary every test and bench runs.
 
 `pecan char` and `pecan delay-equivalence` run ngspice in the `runs/` folders of their build folder, so each holds a lock on `pecan.lock` there for the whole run. A second run on the same build folder is refused with a message that names the folder, and must be given its own `--build`.
 
-The committed `lib/` and `reports/` are copies of a `make lib` and `make check` output. `reports/characterisation.md` holds the cost per cell, `reports/linear_fit.md` the plane fitted to every table with its playback against direct ngspice runs and the delay tables that fall with rising input transition, `reports/delay_equivalence.md` the input capacitance check, and `reports/kit_comparison.md` the error against the kit's tables, `reports/solver_bench.md` the transient solver against ngspice, and `reports/rc_models.md` the moments, pi model and Elmore bound of the test nets, `reports/pi_playback.md` and `reports/ceff_playback.md` the transistor driver into the pi model and into Ceff against the full tree, `reports/stage_delay.md` PECAN's timing of every test net as a stage, `reports/stage_bench.md` the stage bench, and `reports/path.md` the five-stage path. Signoff's `rebuilt` check holds `lib/` equal to what `make check` has just built.
+The committed `lib/` and `reports/` are copies of a `make lib` and `make check` output, and every report that holds figures of a corner has a section per corner. `reports/characterisation.md` holds the cost per cell and the wall time of each corner, `reports/linear_fit.md` the plane fitted to every table with its playback against direct ngspice runs and the delay tables that fall with rising input transition, `reports/delay_equivalence.md` the input capacitance check, and `reports/kit_comparison.md` the error against the kit's tables, `reports/solver_bench.md` the transient solver against ngspice, and `reports/rc_models.md` the moments, pi model and Elmore bound of the test nets, `reports/pi_playback.md` and `reports/ceff_playback.md` the transistor driver into the pi model and into Ceff against the full tree, `reports/stage_delay.md` PECAN's timing of every test net as a stage, `reports/stage_bench.md` the stage bench, and `reports/path.md` the five-stage path. Signoff's `rebuilt` check holds `lib/` equal to what `make check` has just built.
 
 ## Tools
 
