@@ -17,10 +17,17 @@ CORNER_LIST = $(subst $(space),$(comma),$(strip $(CORNERS)))
 $(foreach corner,$(CORNERS),$(if $(LIB_$(corner)),,$(error corner $(corner) has no library name; PECAN knows tt, ff and ss)))
 CELLS ?= sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nand3_1,sg13g2_buf_8,sg13g2_a21oi_2,sg13g2_o21ai_1,sg13g2_xor2_1,sg13g2_mux2_1
 STEP = .ci/step
+# Every build goes through ccache with paths taken relative to the project's
+# root. A planted fault rebuilds PECAN in a copy of the project, in a tree at
+# the same depth as build/ (build-fault), so a source that the fault leaves
+# alone and that holds no path of the project is served from the cache. A
+# tree other than build/ is configured afresh, because a copy may carry one
+# configured for another folder.
+export CCACHE_BASEDIR := $(CURDIR)
 START := $(shell date +%s)
 
 .PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check pi-playback ceff-playback stage-bench path-bench sdf-check kit-sweep check unit pending \
-	yosys nets-sta fault-tree equivalence signoff print-pecan
+	yosys nets-sta fault-tree equivalence signoff print-pecan all-corners
 
 all: lib
 
@@ -28,7 +35,8 @@ deps:
 	@$(STEP) "Debian packages" .ci/deps
 
 build: deps
-	@$(STEP) "configure" cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	@$(STEP) "configure" cmake $(if $(filter build,$(BUILD)),,--fresh) -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release \
+	  -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 	@$(STEP) "build" cmake --build $(BUILD) --target pecan -j $(JOBS)
 
 lib: build
@@ -58,7 +66,7 @@ solver-bench:
 # the moments and pi report.
 elmore-bench:
 	@out=$${SIGNOFF_DIR:-$(BUILD)/bench}; mkdir -p $$out; \
-	  $(PECAN) elmore-bench --lib build/lib/pecan_sg13g2_typ_1p20V_25C.lib --report $$out/rc_models.md
+	  $(PECAN) elmore-bench --lib $(BUILD)/lib/$(LIB_tt) --report $$out/rc_models.md
 
 # The pi model's hand calculation on a fine uniform line, which a planted
 # fault runs as its own test.
@@ -145,9 +153,13 @@ signoff: lib
 	@$(STEP) "bench reports of every corner" scripts/join_reports build/signoff/pecan/spec $(BUILD)/reports \
 	  "$(CORNERS)"
 
-check: lib unit pending yosys nets-sta equivalence sdf-check fault-tree signoff
+# signoff judges every corner of signoff/pecan.toml, so make check builds all three
+check: all-corners lib unit pending yosys nets-sta equivalence sdf-check fault-tree signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+all-corners:
+	@test "$(strip $(CORNERS))" = "tt ff ss" || { echo "make check needs CORNERS=\"tt ff ss\", not \"$(CORNERS)\"" >&2; exit 1; }
 
 print-pecan:
 	@echo $(PECAN)

@@ -70,6 +70,21 @@ const char *usage =
     "           the corner is SIGNOFF_CORNER, and SIGNOFF_VDD and SIGNOFF_TEMP must be its supply and temperature\n"
     "       pecan --version\n";
 
+// A comma-separated list of corners; an empty item is refused.
+std::vector<std::string> corner_list(const std::string &text) {
+  std::vector<std::string> items;
+  std::string item;
+  std::istringstream in(text);
+  while (std::getline(in, item, ','))
+    items.push_back(item);
+  if (text.empty() || text.back() == ',')
+    items.push_back("");
+  for (const std::string &name : items)
+    if (name.empty())
+      throw std::runtime_error("--corner " + text + " has an empty item; give corners as tt,ff,ss");
+  return items;
+}
+
 std::vector<std::string> split_list(const std::string &text) {
   std::vector<std::string> items;
   std::string item;
@@ -101,15 +116,15 @@ int run_char(int argc, char **argv) {
                                 "templates", "since"});
   auto start = std::chrono::steady_clock::now();
   pecan::CharOptions char_options;
-  std::string corner_list = options.count("corner") ? options["corner"] : "tt";
-  std::vector<std::string> corners = split_list(corner_list);
+  std::string corner_names = options.count("corner") ? options["corner"] : "tt";
+  std::vector<std::string> corners = corner_list(corner_names);
   char_options.cells = split_list(options["cells"]);
   const char *pdk_root = std::getenv("PDK_ROOT");
   char_options.pdk_root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
   char_options.build_dir = options.count("build") ? options["build"] : "build";
   char_options.template_dir = options.count("templates") ? options["templates"] : "templates";
   char_options.jobs = options.count("jobs") ? std::stoi(options["jobs"]) : pecan::usable_cores();
-  char_options.generated_by = "make lib (pecan char --corner " + corner_list + " --cells " + options["cells"] + ")";
+  char_options.generated_by = "make lib (pecan char --corner " + corner_names + " --cells " + options["cells"] + ")";
 
   // every corner and its header is read before anything is simulated
   if (corners.empty())
@@ -127,7 +142,7 @@ int run_char(int argc, char **argv) {
                                                      char_options.pdk_root));
   }
 
-  pecan::BuildLock lock(char_options.build_dir, "pecan char --corner " + corner_list + " --cells " + options["cells"]);
+  pecan::BuildLock lock(char_options.build_dir, "pecan char --corner " + corner_names + " --cells " + options["cells"]);
   std::string lib_dir = options.count("lib-dir") ? options["lib-dir"] : char_options.build_dir + "/lib";
   std::filesystem::create_directories(lib_dir);
   std::vector<pecan::CornerCost> costs;
@@ -193,9 +208,7 @@ int run_delay_equivalence(int argc, char **argv) {
   for (const char *required : {"report", "pending"})
     if (!options.count(required))
       throw std::runtime_error(std::string("delay-equivalence needs --") + required + "\n" + usage);
-  std::vector<std::string> corners = split_list(options.count("corner") ? options["corner"] : "tt");
-  if (corners.empty())
-    throw std::runtime_error("delay-equivalence: --corner names no corner");
+  std::vector<std::string> corners = corner_list(options.count("corner") ? options["corner"] : "tt");
   if (options.count("lib") == options.count("lib-dir"))
     throw std::runtime_error("delay-equivalence needs one of --lib and --lib-dir\n" + std::string(usage));
   if (options.count("lib") && corners.size() != 1)

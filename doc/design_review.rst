@@ -22,7 +22,9 @@ path benches), the rows from K1 on were found when new cells were
 characterised, the rows from K5-1 on come from a review of the side-state
 merge, the compact sweep deck and the marked time step by a reviewer who had
 no part in them, and the rows from K6-1 on from a review of the changes that
-cut the cost of a transient, by another.
+cut the cost of a transient, by another. Row T1 comes from the plan's review
+of Release 3 before any of it was built, and the rows from R3-1 on from a
+review of the fast and slow corners by a reviewer who had no part in them.
 
 Serious findings of the first review
 ------------------------------------
@@ -117,12 +119,15 @@ Serious findings of the first review
        tree holds absolute paths.
      - serious
      - A fault configures a fresh tree inside the copy by a relative path
-       (``cmake -S . -B build/fault``), and every test and bench runs the binary
-       named by the Makefile's ``PECAN``, set through ``BUILD``.
+       (``cmake -S . -B build/fault``, since Release 3's corners ``make build
+       BUILD=build-fault``, compiled through ccache, row T1), and every test
+       and bench runs the binary named by the Makefile's ``PECAN``, set
+       through ``BUILD``.
      - ``tests/cases/fault_tree/run`` in ``make check``: it changes the version
-       string in a copy, builds ``build/fault`` there, and checks that
-       ``make print-pecan BUILD=build/fault`` names a binary that prints the
-       copy's string. The four faults are not built (``plan:fault:*``).
+       string in a copy, builds ``build-fault`` there, and checks that
+       ``make print-pecan BUILD=build-fault`` names a binary that prints the
+       copy's string, so ccache did not serve the original's object. The
+       four faults were not built when this row was written (``plan:fault:*``).
    * - S8
      - Taking the slew slope as Rd made the driver 1.39 times too slow.
      - serious
@@ -174,7 +179,7 @@ Minor findings of the first review
      - minor
      - Plant the swap on the B1 arc with A1 and A2 low.
      - ``tests/faults/a21oi_rise_fall_swap.patch`` under ``[[fault]]``, built
-       by ``make relib BUILD=build/fault`` in the copy. The signoff run on the
+       by ``make relib BUILD=build-fault`` in the copy. The signoff run on the
        library with power caught it on
        ``arcs:sg13g2_a21oi_2/tt/delay/B1-Y@!A1&!A2/fall``: 1348 ps in the
        table against 747.9 ps in ngspice at 174 ps and 600 fF.
@@ -1904,3 +1909,161 @@ sweep ran on the other six cores. That kit sweep of the finished change, six
 cells at a time, built 51 of 60 cells in 21.1 minutes, and all 1,845 arcs
 items passed; sg13g2_mux4_1 took 886.0 core-seconds there beside five other
 cells.
+
+
+Release 3: the fast and slow corners
+------------------------------------
+
+``pecan char --corner tt,ff,ss`` reads every corner's kit header before it
+simulates anything and then characterises the corners one after another,
+each with its own models, supply, temperature, thresholds and template, into
+its own library. The three kit headers agree on every threshold, the derate,
+the units and the template's breakpoints, and differ only in nominal voltage
+and temperature, which ``reports/characterisation.md`` states for each
+corner. The device benches take their corner from ``SIGNOFF_CORNER``, and the
+delay-equivalence check, the Yosys mapping, the SDF read-back and OpenSTA's
+read of every test net run with each corner's library.
+
+In the 2-core run below all eight cells passed ``liberty``, ``logic``,
+``arcs`` (921 of 921 items) and ``reference`` at the three corners, and the
+benches gave the following figures, where the first two are gates with a
+limit of 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ff
+     - ss
+   * - ``stage_error``
+     - 0.962
+     - 0.867
+     - 0.810
+   * - ``path_error``
+     - 0.574
+     - 0.543
+     - 0.593
+   * - ``stage_error_dmp`` (stretch)
+     - 0.971
+     - 0.996
+     - 0.851
+   * - ``stage_error_arnoldi`` (stretch)
+     - 1.256
+     - 1.019
+     - 1.022
+   * - ``path_error_opensta`` (stretch)
+     - 0.660
+     - 0.580
+     - 0.662
+   * - kit median error of delays and slews
+     - 3.38%
+     - 3.37%
+     - 2.90%
+
+The delay-equivalence check missed at ff on all four edges (+3.49% to
++5.04%) and at ss on three (+3.04% to +3.75%), against two at tt. The misses
+stand in ``signoff/pending`` by corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Two planted faults of the Release 3 plan, the corners' models and the
+       input edge, change every deck's text, so the copy's result cache would
+       miss and its build would characterise again, at 12.7 minutes of 2-core
+       time for ff and ss.
+     - serious
+     - Those faults are not planted. The corners are guarded by signoff's
+       ``arcs``, which simulates each corner with its own models, and by a
+       unit test on the deck text of one point at each corner. The one
+       fault that rebuilds the library (``a21oi_rise_fall_swap.patch``)
+       plants an error in the writer, which ``make relib`` rewrites at the
+       three corners from the cache (6 s in the run below). Every build now
+       goes through ccache, and a fault builds in ``build-fault``, at the
+       depth of ``build``, so the sources a fault leaves alone are not
+       compiled again.
+     - ``Corners.DeckOfOnePointAtEachCorner``, and the 2-core run of
+       ``.ci/run`` on a fresh clone of the commit that added the corners,
+       pinned to cores 0 and 1 with an empty HOME: 48.3 minutes in all,
+       ``make check`` 2,899 s, characterisation 1,129 s (tt 365 s, ff
+       376 s, ss 388 s, 18,253, 18,856 and 18,108 transients), signoff
+       1,397 s with SIGNOFF PASS, its faults 783 s. The a21oi fault failed
+       ``arcs`` on 8 items at each corner. That run compiled each fault's
+       copy from scratch (88 to 191 s a build); the closing run with ccache
+       is given in ``reports/characterisation.md``'s commit.
+   * - R3-1
+     - The result cache is keyed on the deck text alone. A fault planted in
+       the code that writes a run folder's script (``exit 3`` in place of
+       ngspice) and built with ``make relib`` took every result from the
+       cache and wrote the three clean libraries.
+     - minor
+     - Not changed: a key that held the run script would hold the run
+       folder's path, and the copy's cache would then miss everywhere,
+       which is the cost that T1 avoids. The planted faults lie in the
+       writer and the wire code, after the cache lookup.
+     - ``plan:spice:cache_key`` in ``signoff/pending``.
+   * - R3-2
+     - ``make check CORNERS=tt`` failed in the delay-equivalence check on the
+       rows of ff and ss, and signoff would still judge whatever ff and ss
+       libraries were left in ``build/lib``.
+     - minor
+     - ``make check`` refuses any ``CORNERS`` but ``tt ff ss`` before it
+       builds, and ``make lib CORNERS=...`` stays for work on one corner.
+     - The ``all-corners`` step of ``make check``.
+   * - R3-3
+     - ``scripts/join_reports`` turned ``# a comment`` inside a fenced block,
+       and ``#3 worst sink`` in text, into headings.
+     - minor
+     - Only a heading line (``#`` and a space) outside a fenced block moves
+       one level down.
+     - ``Corners.BenchReportsJoinedPerCorner``.
+   * - R3-4
+     - A ``build-fault`` tree configured for another folder and carried into
+       the copy stopped the fault's build with CMake's cache mismatch.
+     - minor
+     - A tree other than ``build`` is configured with ``cmake --fresh``.
+     - ``tests/cases/fault_tree/run``, which now plants such a tree in its
+       copy.
+   * - R3-5
+     - ``make elmore-bench`` named ``build/lib`` and the typical file by hand,
+       not ``$(BUILD)``.
+     - minor
+     - ``$(BUILD)/lib/$(LIB_tt)``. The bench has no device model and takes
+       the typical pin capacitances at every corner that signoff runs it at.
+     - The ``elmore_bound`` row, equal at the three corners (0.778).
+   * - R3-6
+     - The committed ``reports/`` were still those of a run at tt alone.
+     - minor
+     - The reports of the run above are committed, with a section per
+       corner.
+     - ``reports/``.
+   * - R3-7
+     - The README and this table named a row before it existed and said that
+       only the changed sources of a fault compile again, when every source
+       that holds the project's path does too.
+     - minor
+     - Reworded.
+     - This section.
+   * - R3-8
+     - ``--corner tt,`` and ``--corner tt,,ff`` were taken without a word.
+     - minor
+     - A list with an empty item is refused before anything runs.
+     - ``Corners.CharRefusesAnUnknownCornerAndAHeaderWithoutAnAttribute``.
+
+The reviewer also checked, and found no fault in: a header-only patch and a
+patch of ``opensta.cc`` through ccache (both compiled again), the result
+cache across corners (the decks carry the section, ``.temp`` and the kit's
+hashes), ``SIGNOFF_VDD`` written as ``1.320`` or ``1.32e0`` (taken) and as
+``nan`` or another corner's supply (refused), a slow-corner header without
+``slew_derate_from_library`` (refused before any simulation, naming corner,
+attribute and file), and the written ff and ss headers against the kit's.
+It did not run signoff whole or its faults, nor characterise ff or ss from
+scratch.
+

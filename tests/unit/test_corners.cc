@@ -122,6 +122,17 @@ TEST(Corners, CharRefusesAnUnknownCornerAndAHeaderWithoutAnAttribute) {
                         output),
             1);
   EXPECT_NE(output.find("names ff twice"), std::string::npos) << output;
+
+  for (const std::string &list : {"tt,", "tt,,ff", ",ff", "''"}) {
+    output.clear();
+    EXPECT_EQ(run_command(std::string(binary) + " char --corner " + list + " --cells sg13g2_inv_1 --jobs 1 --build " +
+                              build,
+                          output),
+              1)
+        << list;
+    EXPECT_NE(output.find("has an empty item"), std::string::npos) << list << ": " << output;
+  }
+  EXPECT_FALSE(fs::exists(build + "/runs")) << "simulated before refusing";
 }
 
 TEST(Corners, HeaderDifferencesNameEachValue) {
@@ -266,6 +277,76 @@ TEST(Corners, LibraryCornerReadFromItsHeader) {
   expect_error([&] { pecan::check_library_corner(write("  nom_voltage : 1.08x;\n  nom_temperature : 125;\n"), ss); },
                {"no plain nom_voltage"});
   expect_error([&] { pecan::check_library_corner((temp.path / "none.lib").string(), ss); }, {"none.lib"});
+}
+
+}  // namespace
+
+namespace {
+
+// scripts/join_reports: one report per bench with a section per corner
+TEST(Corners, BenchReportsJoinedPerCorner) {
+  TempDir temp;
+  std::string spec = (temp.path / "spec").string(), out = (temp.path / "out").string();
+  auto write = [&](const std::string &relative, const std::string &text) {
+    fs::path path = fs::path(spec) / relative;
+    fs::create_directories(path.parent_path());
+    std::ofstream(path) << text;
+  };
+  auto write_all = [&](const std::vector<std::string> &corners) {
+    for (const std::string &corner : corners) {
+      write("pi_playback/" + corner + "/pi_playback.md",
+            "# Pi playback\n\nat " + corner + "\n\n## Rows\n\n```text\n# a comment\n```\n#3 is no heading\n");
+      write("ceff_playback/" + corner + "/ceff_playback.md", "# Ceff playback\n\nat " + corner + "\n");
+      write("ceff_playback/" + corner + "/stage_delay.md", "# Stage delay\n\nat " + corner + "\n");
+      write("stage/" + corner + "/stage_bench.md", "# Stage bench\n\nat " + corner + "\n");
+      write("path/" + corner + "/path.md", "# Path\n\nat " + corner + "\n");
+    }
+    write("solver/tt/solver_bench.md", "# Solver bench\n");
+    write("elmore/tt/rc_models.md", "# RC models\n");
+  };
+  std::string script = std::string(PECAN_SOURCE_DIR) + "/scripts/join_reports";
+  auto join = [&](const std::string &corners) {
+    std::string output;
+    int status = run_command(script + " " + spec + " " + out + " '" + corners + "'", output);
+    return std::make_pair(status, output);
+  };
+
+  write_all({"tt", "ff", "ss"});
+  auto [status, output] = join("tt ff ss");
+  ASSERT_EQ(status, 0) << output;
+  std::string joined = pecan::read_text_file(out + "/pi_playback.md");
+  EXPECT_EQ(joined.find("# Pi playback\n"), 0u) << joined;
+  std::size_t tt = joined.find("\n## Corner tt\n"), ff = joined.find("\n## Corner ff\n"),
+              ss = joined.find("\n## Corner ss\n");
+  ASSERT_NE(ss, std::string::npos) << joined;
+  EXPECT_LT(tt, ff);
+  EXPECT_LT(ff, ss);
+  // each corner's own text under its heading, its headings one level down
+  EXPECT_NE(joined.find("at ff\n\n### Rows\n\n```text\n# a comment\n```\n#3 is no heading\n", ff),
+            std::string::npos)
+      << joined;
+  EXPECT_EQ(pecan::read_text_file(out + "/solver_bench.md"), "# Solver bench\n");
+
+  // a corner's report missing, a report without a title, or one titled
+  // otherwise fails
+  fs::remove(fs::path(spec) / "stage/ss/stage_bench.md");
+  std::tie(status, output) = join("tt ff ss");
+  EXPECT_EQ(status, 1);
+  EXPECT_NE(output.find("no " + spec + "/stage/ss/stage_bench.md"), std::string::npos) << output;
+  write_all({"tt", "ff", "ss"});
+  write("path/ff/path.md", "Path without a title\n");
+  std::tie(status, output) = join("tt ff ss");
+  EXPECT_EQ(status, 1);
+  EXPECT_NE(output.find("does not start with a title"), std::string::npos) << output;
+  write("path/ff/path.md", "# Another path\n");
+  std::tie(status, output) = join("tt ff ss");
+  EXPECT_EQ(status, 1);
+  EXPECT_NE(output.find("not '# Path'"), std::string::npos) << output;
+  write_all({"tt", "ff", "ss"});
+  fs::remove(fs::path(spec) / "elmore/tt/rc_models.md");
+  std::tie(status, output) = join("tt ff ss");
+  EXPECT_EQ(status, 1);
+  EXPECT_NE(output.find("rc_models.md"), std::string::npos) << output;
 }
 
 }  // namespace

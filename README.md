@@ -38,6 +38,7 @@ The committed `lib/` and `reports/` are copies of a `make lib` and `make check` 
 | `yosys` | mapping a small design onto the written Liberty |
 | `signoff` | the project's sign-off; CI runs `signoff run signoff/pecan.toml` on what it has just built |
 | cmake, g++, Eigen, GoogleTest | the build and the unit tests |
+| ccache | every compile: a planted fault rebuilds PECAN in a copy of the project (in `build-fault`, at the depth of `build`), and with paths taken relative to the project's root (`CCACHE_BASEDIR`) a source that the fault leaves alone and that holds no path of the project is served from the cache |
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the plan not yet built. Signoff reads only the rows in its own form; the rows under our own `plan:` keys name parts it cannot see, so a run can end `SIGNOFF PASS` while the list still holds rows, and no release is cut until it is empty. A row whose reason starts with `tool:` records where signoff itself does not serve the design, together with our own check that stands in.
 
