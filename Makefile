@@ -75,7 +75,7 @@ pi-hand-check: build
 	@$(STEP) "pi model of a uniform line" $(BUILD)/pecan_tests --gtest_filter=PiModel.FineUniformLineGivesTheDistributedValues
 
 # The device benches below run once per corner under signoff: PECAN takes the
-# corner from SIGNOFF_CORNER (tt when run by hand), checks SIGNOFF_VDD and
+# corner from SIGNOFF_CORNER (tt outside signoff), checks SIGNOFF_VDD and
 # SIGNOFF_TEMP against it, and reads that corner's library from build/lib.
 
 # Run by signoff as the pi playback bench; it prints the largest differences

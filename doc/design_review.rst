@@ -1924,7 +1924,7 @@ corner. The device benches take their corner from ``SIGNOFF_CORNER``, and the
 delay-equivalence check, the Yosys mapping, the SDF read-back and OpenSTA's
 read of every test net run with each corner's library.
 
-In the 2-core run below all eight cells passed ``liberty``, ``logic``,
+In the 2-core runs below all eight cells passed ``liberty``, ``logic``,
 ``arcs`` (921 of 921 items) and ``reference`` at the three corners, and the
 benches gave the following figures, where the first two are gates with a
 limit of 1.
@@ -1989,15 +1989,19 @@ stand in ``signoff/pending`` by corner.
        goes through ccache, and a fault builds in ``build-fault``, at the
        depth of ``build``, so the sources a fault leaves alone are not
        compiled again.
-     - ``Corners.DeckOfOnePointAtEachCorner``, and the 2-core run of
-       ``.ci/run`` on a fresh clone of the commit that added the corners,
-       pinned to cores 0 and 1 with an empty HOME: 48.3 minutes in all,
-       ``make check`` 2,899 s, characterisation 1,129 s (tt 365 s, ff
-       376 s, ss 388 s, 18,253, 18,856 and 18,108 transients), signoff
-       1,397 s with SIGNOFF PASS, its faults 783 s. The a21oi fault failed
-       ``arcs`` on 8 items at each corner. That run compiled each fault's
-       copy from scratch (88 to 191 s a build); the closing run with ccache
-       is given in ``reports/characterisation.md``'s commit.
+     - ``Corners.DeckOfOnePointAtEachCorner``, and two 2-core runs of
+       ``.ci/run`` on a fresh clone, pinned to cores 0 and 1 with an empty
+       HOME. The run of the commit that added the corners, whose fault
+       builds compiled each copy from scratch (88 to 191 s a build), took
+       48.3 minutes: ``make check`` 2,899 s, characterisation 1,129 s (tt
+       365 s, ff 376 s, ss 388 s, with 18,253, 18,856 and 18,108
+       transients), signoff 1,397 s with SIGNOFF PASS, its faults 783 s. The
+       run of commit 52a334c, with ccache and ``build-fault``, took 40.1
+       minutes: ``make check`` 2,405 s, characterisation 1,197 s (tt 390 s,
+       ff 402 s, ss 404 s), signoff 873 s with SIGNOFF PASS, its faults
+       254 s (fault builds 13 to 31 s), and the fault-build test 24 s
+       against 83 s. The a21oi fault failed ``arcs`` on 8 items at each
+       corner. The committed ``reports/`` come from that run.
    * - R3-1
      - The result cache is keyed on the deck text alone. A fault planted in
        the code that writes a run folder's script (``exit 3`` in place of
@@ -2032,7 +2036,7 @@ stand in ``signoff/pending`` by corner.
      - ``tests/cases/fault_tree/run``, which now plants such a tree in its
        copy.
    * - R3-5
-     - ``make elmore-bench`` named ``build/lib`` and the typical file by hand,
+     - ``make elmore-bench`` wrote out ``build/lib`` and the typical file's name,
        not ``$(BUILD)``.
      - minor
      - ``$(BUILD)/lib/$(LIB_tt)``. The bench has no device model and takes

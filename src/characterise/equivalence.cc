@@ -343,15 +343,6 @@ void write_equivalence_table(std::ostream &out, const std::vector<EquivalenceRes
 
 }  // namespace
 
-std::string equivalence_report(const std::vector<EquivalenceResult> &results, const std::string &command,
-                               const std::vector<ListedMiss> &listed) {
-  std::ostringstream out;
-  write_equivalence_intro(out, command);
-  out << "\n";
-  write_equivalence_table(out, results, listed);
-  return out.str();
-}
-
 std::string equivalence_report(const std::vector<CornerEquivalence> &corners, const std::string &command) {
   std::ostringstream out;
   write_equivalence_intro(out, command);

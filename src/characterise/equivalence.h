@@ -117,10 +117,7 @@ std::vector<std::string> equivalence_failures(const std::vector<EquivalenceResul
 // The listed misses of one corner.
 std::vector<ListedMiss> corner_misses(const std::vector<ListedMiss> &listed, const std::string &corner);
 
-std::string equivalence_report(const std::vector<EquivalenceResult> &results, const std::string &command,
-                               const std::vector<ListedMiss> &listed);
-
-// One section per corner.
+// reports/delay_equivalence.md, one section per corner.
 struct CornerEquivalence {
   std::string corner, section, library;
   double vdd = 0, temperature = 0;

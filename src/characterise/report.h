@@ -35,15 +35,10 @@ struct CornerCost {
 std::string cost_report(const std::vector<CornerCost> &corners, const std::string &command, double wall_seconds,
                         const std::string &wall_label, int jobs);
 
-// One point simulated in ngspice, against the table lookup and the linear
-// model of the same table. SI units.
 // reports/linear_fit.md: the plane fitted to every delay and slew table,
 // the delay tables that fall with rising input transition, and the playback
-// points. Throws std::invalid_argument for a table that cannot be fitted.
-std::string linear_fit_report(const LibraryData &library, const std::vector<PlaybackRow> &playback,
-                              const std::string &command);
-
-// The same for several corners, one section each.
+// points, one section for each corner. Throws std::invalid_argument for a
+// table that cannot be fitted.
 struct CornerFit {
   std::string corner;                   // tt
   std::string description;

@@ -230,7 +230,7 @@ TEST(Corners, BenchCornerFromSignoffAndItsLibrary) {
   pecan::BenchCornerRequest request;
   request.pdk_root = pdk;
   request.library_dir = lib_dir;
-  // by hand, the typical corner
+  // outside signoff, the typical corner
   pecan::BenchCorner typical = pecan::bench_corner(request);
   EXPECT_EQ(typical.kit.name, "tt");
   EXPECT_EQ(typical.library, lib_dir + "/pecan_sg13g2_typ_1p20V_25C.lib");

@@ -173,7 +173,7 @@ TEST(LinearFitReport, TinyLibrary) {
   row.ngspice = 80e-12;
   row.table_value = 82e-12;
   row.linear_value = 76e-12;
-  std::vector<std::string> lines = lines_of(pecan::linear_fit_report(tiny_library(), {row}, "pecan fit"));
+  std::vector<std::string> lines = lines_of(pecan::linear_fit_report({{"tt", "", tiny_library(), {row}}}, "pecan fit"));
 
   ASSERT_GE(lines.size(), 3u);
   EXPECT_EQ(lines[0], "# Linear model and monotonicity");
@@ -182,7 +182,7 @@ TEST(LinearFitReport, TinyLibrary) {
   // one fit row per table, before the monotonicity section
   int fit_rows = 0;
   for (const std::string &line : lines) {
-    if (line == "## Monotonicity") break;
+    if (line == "### Monotonicity") break;
     if (line.rfind("| pecan_nand2 | B->Y when !A | ", 0) == 0) ++fit_rows;
   }
   EXPECT_EQ(fit_rows, 4);
@@ -197,7 +197,7 @@ TEST(LinearFitReport, TinyLibrary) {
 TEST(LinearFitReport, NoDipsAndNoPlayback) {
   pecan::LibraryData library = tiny_library();
   library.cells[0].outputs[0].timing[0].cell_fall = plane_table(50e-12, 0.01, 3e3, {20e-12, 2e-9}, loads);
-  std::string text = pecan::linear_fit_report(library, {}, "pecan fit");
+  std::string text = pecan::linear_fit_report({{"tt", "", library, {}}}, "pecan fit");
   EXPECT_NE(text.find("No delay table falls with rising input transition."), std::string::npos) << text;
   EXPECT_NE(text.find("No playback points were run."), std::string::npos) << text;
 }

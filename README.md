@@ -20,7 +20,7 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | `make kit-sweep` | characterises every single-output combinational cell of the kit at tt, each in its own folder under `build/kit-sweep/`, runs signoff's `arcs` check on all that were built, and writes `reports/kit_sweep.md` with each cell's cost, arcs items and failures; a score that CI does not run |
 | `make relib BUILD=DIR` | rewrites `build/lib/` with the binary built in `DIR` from the results cached under `build/`; a planted fault builds its copy this way |
 
-The device benches (pi and Ceff playback, stage, path) and `pecan sdf-check` run at one corner: under signoff the one that `SIGNOFF_CORNER` names, whose `SIGNOFF_VDD` and `SIGNOFF_TEMP` must be that corner's supply and temperature, or `--corner` when run by hand (tt by default). Each takes that corner's models and kit header, and with `--lib-dir DIR` reads PECAN's library of the corner from `DIR`; a library whose `nom_voltage` or `nom_temperature` is not the corner's is refused, and so is a corner that PECAN does not know. The solver and Elmore benches have no device model.
+The device benches (pi and Ceff playback, stage, path) and `pecan sdf-check` run at one corner: under signoff the one that `SIGNOFF_CORNER` names, whose `SIGNOFF_VDD` and `SIGNOFF_TEMP` must be that corner's supply and temperature, or `--corner` outside signoff (tt by default). Each takes that corner's models and kit header, and with `--lib-dir DIR` reads PECAN's library of the corner from `DIR`; a library whose `nom_voltage` or `nom_temperature` is not the corner's is refused, and so is a corner that PECAN does not know. The solver and Elmore benches have no device model.
 
 Both install missing Debian packages first when run as root. `JOBS=N` sets the number of ngspice workers (default: the core count), and `BUILD=DIR` the build tree, whose `pecan` binary every test and bench runs.
 
