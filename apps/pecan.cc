@@ -227,11 +227,15 @@ int run_delay_equivalence(int argc, char **argv) {
   std::vector<std::string> failures;
   pecan::BuildLock lock(run.build_dir, "pecan delay-equivalence --corner " + (options.count("corner") ? options["corner"] : std::string("tt")));
   for (const std::string &name : corners) {
-    pecan::KitCorner kit = pecan::kit_corner(run.pdk_root, name);
-    pecan::CornerSpec spec = pecan::corner_spec(kit, pecan::read_corner_header(kit));
+    pecan::BenchCornerRequest request;
+    request.pdk_root = run.pdk_root;
+    request.corner = name;
+    request.library = options.count("lib") ? options["lib"] : "";
+    request.library_dir = options.count("lib-dir") ? options["lib-dir"] : "";
+    pecan::BenchCorner corner = pecan::bench_corner(request);
+    const pecan::CornerSpec &spec = corner.spec;
     run.corner = name;
-    run.library = options.count("lib") ? options["lib"] : options["lib-dir"] + "/" + pecan::pecan_library_file(kit);
-    pecan::check_library_corner(run.library, spec);
+    run.library = corner.library;
     pecan::CornerEquivalence section;
     section.corner = name;
     section.section = spec.section;

@@ -5,6 +5,7 @@
 #include <stdexcept>
 
 #include "liberty/parser.h"
+#include "spice/measure.h"
 
 namespace pecan {
 
@@ -26,15 +27,7 @@ void check_library_corner(const std::string &library, const CornerSpec &corner) 
   auto check = [&](const char *name, double expected) {
     const liberty::Attribute *attribute = groups.front()->attribute(name);
     double value = 0;
-    std::size_t used = 0;
-    if (attribute && attribute->values.size() == 1) {
-      try {
-        value = std::stod(attribute->values.front(), &used);
-      } catch (const std::exception &) {
-        used = 0;
-      }
-    }
-    if (!attribute || attribute->values.size() != 1 || used != attribute->values.front().size())
+    if (!attribute || attribute->values.size() != 1 || !parse_field(attribute->values.front(), value))
       throw std::runtime_error(library + ": no plain " + name + ", so its corner is unknown");
     if (std::fabs(value - expected) > 1e-9 * std::max(1.0, std::fabs(expected)))
       throw std::runtime_error(library + ": " + name + " " + text_of(value) + " is not corner " + corner.name +

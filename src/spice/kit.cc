@@ -4,6 +4,8 @@
 #include <cstdio>
 #include <stdexcept>
 
+#include "spice/measure.h"
+
 namespace pecan {
 
 KitCorner kit_corner(const std::string &pdk_root, const std::string &name) {
@@ -45,14 +47,8 @@ void check_corner_conditions(const CornerSpec &corner, const std::string &vdd, c
   auto check = [&](const std::string &text, double expected, const char *what, const char *unit) {
     if (text.empty())
       return;
-    std::size_t used = 0;
     double value = 0;
-    try {
-      value = std::stod(text, &used);
-    } catch (const std::exception &) {
-      used = 0;
-    }
-    if (used != text.size() || !std::isfinite(value))
+    if (!parse_field(text, value))
       throw std::runtime_error(origin + ": " + what + " '" + text + "' is not a number");
     if (std::fabs(value - expected) > 1e-9 * std::max(1.0, std::fabs(expected)))
     {

@@ -123,7 +123,7 @@ TEST(Corners, CharRefusesAnUnknownCornerAndAHeaderWithoutAnAttribute) {
             1);
   EXPECT_NE(output.find("names ff twice"), std::string::npos) << output;
 
-  for (const std::string &list : {"tt,", "tt,,ff", ",ff", "''"}) {
+  for (const char *list : {"tt,", "tt,,ff", ",ff", "''"}) {
     output.clear();
     EXPECT_EQ(run_command(std::string(binary) + " char --corner " + list + " --cells sg13g2_inv_1 --jobs 1 --build " +
                               build,
@@ -205,8 +205,9 @@ TEST(Corners, DeckOfOnePointAtEachCorner) {
     loop_holds(std::string("set first_v = ") + expected.upper);
     loop_holds(std::string("set second_v = ") + expected.lower);
     for (const char *other : {"mos_tt", "mos_ff", "mos_ss"})
-      if (std::string(other) != expected.section)
+      if (std::string(other) != expected.section) {
         EXPECT_EQ(deck.find(other), std::string::npos) << expected.name << " deck names " << other;
+      }
   }
 }
 
@@ -223,6 +224,9 @@ TEST(Corners, SupplyAndTemperatureFromSignoffMustBeTheCorners) {
   EXPECT_NO_THROW(pecan::check_corner_conditions(ff, "1.3200000001", "", "bench"));
   expect_error([&] { pecan::check_corner_conditions(ff, "1.32V", "", "bench"); }, {"'1.32V' is not a number"});
   expect_error([&] { pecan::check_corner_conditions(ff, "", "hot", "bench"); }, {"'hot' is not a number"});
+  for (const char *garbled : {" 1.32", "0x1.51eb851eb851fp+0", "nan", "inf", "1.32 "})
+    expect_error([&] { pecan::check_corner_conditions(ff, garbled, "", "bench"); }, {"is not a number"});
+  EXPECT_NO_THROW(pecan::check_corner_conditions(ff, "1.320", "-4e1", "bench"));
 }
 
 TEST(Corners, BenchCornerFromSignoffAndItsLibrary) {
@@ -276,6 +280,8 @@ TEST(Corners, LibraryCornerReadFromItsHeader) {
                {"no plain nom_voltage"});
   expect_error([&] { pecan::check_library_corner(write("  nom_voltage : 1.08x;\n  nom_temperature : 125;\n"), ss); },
                {"no plain nom_voltage"});
+  expect_error([&] { pecan::check_library_corner(write("  nom_voltage : 1.08;\n  nom_temperature : nan;\n"), ss); },
+               {"no plain nom_temperature"});
   expect_error([&] { pecan::check_library_corner((temp.path / "none.lib").string(), ss); }, {"none.lib"});
 }
 
