@@ -2071,3 +2071,35 @@ attribute and file), and the written ff and ss headers against the kit's.
 It did not run signoff whole or its faults, nor characterise ff or ss from
 scratch.
 
+
+Found by the project's CI on the three-corner commits, after the review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-9
+     - CI's run of commit e46ae86 failed ``solver_speedup`` at tt with a
+       median of 9.95 (19.3 at the slowest corner's run), where the same
+       bench on an idle machine gave 45.8. Signoff runs the solver bench
+       once per corner, and the three runs share the two cores with each
+       other; the bench divided ngspice's processor time, which waiting for
+       a core does not stretch, by the solver's wall time, which it does. On
+       line_mid the wall time of one pair rose from 1.1 ms to 6.7 ms while
+       its steps and factorisations stayed the same.
+     - serious
+     - The solver's time is now the processor time of its own thread over
+       its two runs (``CLOCK_THREAD_CPUTIME_ID``), the same kind of time as
+       ngspice's user and system time; the bound stays at 10. The report
+       keeps the wall time in its own column, which gates nothing.
+     - ``SolverBench.ThreadProcessorTimeCountsWorkAndNotWaiting`` (a 50 ms
+       wait adds under 10 ms, work adds more than none), the
+       ``MedianSpeedup*`` tests, and three solver benches run at once on
+       two cores, each with two workers, which gave medians of 58.9, 62.7
+       and 59.0, with one pair's wall time at 3.5 ms against 0.93 ms of
+       processor time.

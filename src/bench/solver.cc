@@ -9,6 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <thread>
+#include <time.h>
 
 #include "bench/nets.h"
 #include "cell/netlist.h"
@@ -147,6 +148,13 @@ TwinTotals twin_totals(const std::string &twin_path) {
   return {ohms, farads};
 }
 
+double thread_cpu_seconds() {
+  timespec now{};
+  if (clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now) != 0)
+    throw std::runtime_error("solver bench: the thread's processor clock cannot be read");
+  return double(now.tv_sec) + double(now.tv_nsec) * 1e-9;
+}
+
 std::size_t twin_port(const std::string &sink_node) {
   std::size_t colon = sink_node.find(':');
   std::string instance = sink_node.substr(0, colon);
@@ -210,7 +218,7 @@ std::vector<BenchRow> run_solver_bench(const BenchOptions &options) {
 
   // the solver on the same pairs, spread over the workers
   std::vector<TransientResult> results(jobs.size());
-  std::vector<double> seconds(jobs.size(), 0);
+  std::vector<double> seconds(jobs.size(), 0), wall_seconds(jobs.size(), 0);
   std::atomic<std::size_t> next{0};
   std::vector<std::string> errors(jobs.size());
   auto work = [&] {
@@ -219,8 +227,10 @@ std::vector<BenchRow> run_solver_bench(const BenchOptions &options) {
       const Source &source = sources[k % sources.size()].source;
       try {
         auto begin = std::chrono::steady_clock::now();
+        double cpu_begin = thread_cpu_seconds();
         results[k] = simulate(item.network, source, transient);
-        seconds[k] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+        seconds[k] = thread_cpu_seconds() - cpu_begin;
+        wall_seconds[k] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
       } catch (const std::exception &error) {
         errors[k] = error.what();
       }
@@ -243,13 +253,14 @@ std::vector<BenchRow> run_solver_bench(const BenchOptions &options) {
       const RunResult &run = runs.at(n);
       const TransientResult &result = results.at(n);
       const std::string &where = jobs.at(n).name;
-      double solver_seconds = seconds.at(n++);
+      double solver_seconds = seconds.at(n), solver_wall_seconds = wall_seconds.at(n);
+      ++n;
       if (run.exit_code != 0)
         throw std::runtime_error(where + ": ngspice failed (exit " + std::to_string(run.exit_code) + ")");
       std::vector<std::vector<double>> reference = read_bench(run.output, where, item.sinks.size(), thresholds.size());
 
-      BenchRow row{item.net, source.label, {}, solver_seconds, run.cpu_seconds, result.steps, result.retaken,
-                   result.factorisations + result.replay_factorisations};
+      BenchRow row{item.net, source.label, {}, solver_seconds, solver_wall_seconds, run.cpu_seconds, result.steps,
+                   result.retaken, result.factorisations + result.replay_factorisations};
       for (std::size_t j = 0; j < thresholds.size(); ++j) {
         std::vector<double> solver, ngspice;
         double source_time = source_crossing(source.source, thresholds[j]);
@@ -288,21 +299,23 @@ std::string solver_bench_report(const std::vector<BenchRow> &rows, const std::st
          "crossing time over the sinks, divided by the net's largest delay from the source's crossing to a sink's "
          "at that threshold. The solver's step is set by its local truncation error. Steps are those the first "
          "run kept (retaken ones in parentheses), and factorisations count both runs, the second replaying the "
-         "first at half of every step. The solver's time is the wall time of both of its runs, and ngspice's the "
-         "user and system time of its process, start-up included, on the same net and source in the same run. "
-         "Speed is ngspice's time divided by the solver's.\n\n";
+         "first at half of every step. The solver's time is the processor time of its thread over both of its "
+         "runs, and ngspice's the user and system time of its process, start-up included, on the same net and "
+         "source in the same run; speed is ngspice's time divided by the solver's. The solver's wall time is "
+         "given beside it: it also counts the time the thread waited for a core while other runs shared them, "
+         "and gates nothing.\n\n";
   out << "| net | source | error at 20% | error at 50% | error at 80% | steps | factorisations | solver (ms) | "
-         "ngspice (ms) | speed |\n";
-  out << "|---|---|---|---|---|---|---|---|---|---|\n";
+         "solver wall (ms) | ngspice (ms) | speed |\n";
+  out << "|---|---|---|---|---|---|---|---|---|---|---|\n";
   char line[320];
   double worst = 0, slowest = 0;
   bool first = true;
   for (const BenchRow &row : rows) {
     double speed = row.ngspice_seconds / row.solver_seconds;
-    std::snprintf(line, sizeof line, "| %s | %s | %.4f%% | %.4f%% | %.4f%% | %ld (%ld) | %ld | %.2f | %.1f | %.1f |\n",
+    std::snprintf(line, sizeof line, "| %s | %s | %.4f%% | %.4f%% | %.4f%% | %ld (%ld) | %ld | %.2f | %.2f | %.1f | %.1f |\n",
                   row.net.c_str(), row.source.c_str(), row.error_share.at(0) * 100, row.error_share.at(1) * 100,
                   row.error_share.at(2) * 100, row.steps, row.retaken, row.factorisations, row.solver_seconds * 1e3,
-                  row.ngspice_seconds * 1e3, speed);
+                  row.solver_wall_seconds * 1e3, row.ngspice_seconds * 1e3, speed);
     out << line;
     for (double error : row.error_share)
       worst = std::max(worst, error);

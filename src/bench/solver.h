@@ -41,19 +41,25 @@ struct TwinTotals {
 };
 TwinTotals twin_totals(const std::string &twin_path);
 
+// Processor time used so far by the calling thread, in seconds.
+double thread_cpu_seconds();
+
 // The sink's port number in the twin (rcv3:A -> 3); throws for another name.
 std::size_t twin_port(const std::string &sink_node);
 
 struct BenchRow {
   std::string net, source;
   std::vector<double> error_share;      // per threshold, worst over the sinks
-  double solver_seconds = 0, ngspice_seconds = 0;
+  // the solver's processor time on its own thread over both runs, the same
+  // kind of time as ngspice's user and system time, and its wall time, which
+  // other processes sharing the cores stretch and which is only reported
+  double solver_seconds = 0, solver_wall_seconds = 0, ngspice_seconds = 0;
   long steps = 0, retaken = 0;          // first run
   long factorisations = 0;              // both runs
 };
 
-// Median over the rows of ngspice's time divided by the solver's; throws for
-// no rows or a time that is not positive.
+// Median over the rows of ngspice's processor time divided by the solver's;
+// throws for no rows or a time that is not positive.
 double median_speedup(const std::vector<BenchRow> &rows);
 
 struct BenchOptions {

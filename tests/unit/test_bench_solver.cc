@@ -1,9 +1,11 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <fstream>
 #include <stdexcept>
+#include <thread>
 
 #include "bench/solver.h"
 #include "support.h"
@@ -106,6 +108,22 @@ TEST(SolverBench, MedianSpeedupInEitherOrder) {
   // an even count takes the mean of the middle two
   rows.push_back(timed(1e-3, 11e-3));
   EXPECT_DOUBLE_EQ(pecan::median_speedup(rows), 10.5);
+}
+
+TEST(SolverBench, ThreadProcessorTimeCountsWorkAndNotWaiting) {
+  // a thread that waits 50 ms uses far less than that of its processor time,
+  // and one that works uses more than none: the speed row's solver time is
+  // the work of its own thread, whatever else shares the cores
+  double before = pecan::thread_cpu_seconds();
+  std::this_thread::sleep_for(std::chrono::milliseconds(50));
+  double waited = pecan::thread_cpu_seconds() - before;
+  EXPECT_GE(waited, 0);
+  EXPECT_LT(waited, 10e-3);
+  before = pecan::thread_cpu_seconds();
+  volatile double sum = 0;
+  for (int k = 0; k < 2000000; ++k)
+    sum = sum + 1.0 / (k + 1);
+  EXPECT_GT(pecan::thread_cpu_seconds() - before, 0);
 }
 
 TEST(SolverBench, MedianSpeedupRefusesNoRunsOrATimeOfZero) {
