@@ -8,7 +8,7 @@
 
 #include "rc/moments.h"
 #include "rc/transient.h"
-#include "spice/template.h"
+#include "text/text.h"
 
 namespace pecan {
 

@@ -5,7 +5,7 @@
 #include <stdexcept>
 
 #include "liberty/parser.h"
-#include "spice/measure.h"
+#include "text/text.h"
 
 namespace pecan {
 

@@ -7,7 +7,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "spice/template.h"
+#include "text/text.h"
 
 namespace pecan {
 

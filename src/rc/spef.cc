@@ -14,8 +14,7 @@
 #include <stdexcept>
 #include <unordered_map>
 
-#include "spice/measure.h"
-#include "spice/template.h"
+#include "text/text.h"
 
 namespace pecan {
 

@@ -29,49 +29,5 @@ std::vector<Tagged> tagged_lines(const std::string &output, const std::string &t
   return found;
 }
 
-bool parse_field(const std::string &field, double &value) {
-  // Accept exactly [sign] digits [. digits] [e|E [sign] digits]. A plain
-  // strtod would also take "nan", "inf", hex floats and leading blanks.
-  size_t i = 0, n = field.size();
-  if (i < n && (field[i] == '+' || field[i] == '-'))
-    ++i;
-  size_t mantissa_digits = 0;
-  while (i < n && std::isdigit(static_cast<unsigned char>(field[i]))) {
-    ++i;
-    ++mantissa_digits;
-  }
-  if (i < n && field[i] == '.') {
-    ++i;
-    while (i < n && std::isdigit(static_cast<unsigned char>(field[i]))) {
-      ++i;
-      ++mantissa_digits;
-    }
-  }
-  if (mantissa_digits == 0)
-    return false;
-  if (i < n && (field[i] == 'e' || field[i] == 'E')) {
-    ++i;
-    if (i < n && (field[i] == '+' || field[i] == '-'))
-      ++i;
-    size_t exponent_digits = 0;
-    while (i < n && std::isdigit(static_cast<unsigned char>(field[i]))) {
-      ++i;
-      ++exponent_digits;
-    }
-    if (exponent_digits == 0)
-      return false;
-  }
-  if (i != n)
-    return false;
-
-  // from_chars takes no leading '+' and ignores the locale
-  size_t start = field[0] == '+' ? 1 : 0;
-  double parsed = 0;
-  auto result = std::from_chars(field.data() + start, field.data() + n, parsed);
-  if (result.ec != std::errc() || result.ptr != field.data() + n || !std::isfinite(parsed))
-    return false;
-  value = parsed;
-  return true;
-}
 
 }  // namespace pecan

@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "text/text.h"
+
 namespace pecan {
 
 // One tagged line printed by a deck: "TAG f1 f2 ...". A field that ngspice
@@ -16,7 +18,5 @@ struct Tagged {
 
 std::vector<Tagged> tagged_lines(const std::string &output, const std::string &tag);
 
-// Parses a number field; returns false for an empty or garbled field.
-bool parse_field(const std::string &field, double &value);
 
 }  // namespace pecan
