@@ -27,7 +27,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 START := $(shell date +%s)
 
 .PHONY: all deps build lib relib fault-binary solver-bench elmore-bench pi-hand-check pi-playback ceff-playback stage-bench path-bench sdf-check kit-sweep check unit pending \
-	yosys nets-sta fault-tree equivalence signoff print-pecan all-corners
+	yosys nets-sta fault-tree equivalence signoff print-pecan all-corners magic-nets
 
 all: lib
 
@@ -130,10 +130,19 @@ yosys: lib
 	@$(foreach corner,$(CORNERS),$(STEP) "Yosys maps the adder at $(corner)" tests/cases/adder4/run \
 	  $(BUILD)/lib/$(LIB_$(corner)) $(BUILD)/yosys/$(corner) &&) true
 
+# The Magic test nets, extracted at each corner's style into build/magic_nets;
+# signoff's rebuilt check holds the committed ones in tests/cases/magic_nets
+# equal to these.
+magic-nets: build
+	@$(STEP) "Magic extracts the test nets at $(CORNER_LIST)" magic/extract_nets --pecan $(PECAN) \
+	  --out $(BUILD)/magic_nets --work $(BUILD)/magic --corners "$(CORNERS)" --jobs $(JOBS)
+
 # The planted test needs the written library, so it runs here and not under ctest.
-nets-sta: lib
+nets-sta: lib magic-nets
 	@$(foreach corner,$(CORNERS),$(STEP) "OpenSTA reads the test nets at $(corner)" tests/cases/nets/sta_read \
 	  $(BUILD)/lib/$(LIB_$(corner)) $(BUILD)/nets/$(corner) $(PECAN) &&) true
+	@$(foreach corner,$(CORNERS),$(STEP) "OpenSTA reads the Magic nets at $(corner)" tests/cases/nets/sta_read \
+	  $(BUILD)/lib/$(LIB_$(corner)) $(BUILD)/magic-sta/$(corner) $(PECAN) tests/cases/magic_nets/$(corner) &&) true
 	@$(foreach corner,$(CORNERS),$(STEP) "sta_read fails on a planted resistance-unit error at $(corner)" \
 	  tests/cases/nets/resistance_unit_fault $(BUILD)/lib/$(LIB_$(corner)) $(BUILD)/nets-fault/$(corner) $(PECAN) &&) true
 
@@ -154,7 +163,7 @@ signoff: lib
 	  "$(CORNERS)"
 
 # signoff judges every corner of signoff/pecan.toml, so make check builds all three
-check: all-corners lib unit pending yosys nets-sta equivalence sdf-check fault-tree signoff
+check: all-corners lib unit pending magic-nets yosys nets-sta equivalence sdf-check fault-tree signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

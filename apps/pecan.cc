@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <ctime>
 #include <filesystem>
+#include <set>
 #include <fstream>
 #include <iomanip>
 #include <cstdio>
@@ -37,6 +38,7 @@
 #include "dcalc/stage.h"
 #include "rc/spef.h"
 #include "rc/moments.h"
+#include "rc/magic.h"
 #include "report/histogram.h"
 #include "spice/kit.h"
 #include "spice/template.h"
@@ -65,6 +67,8 @@ const char *usage =
     "                  [--templates DIR]\n"
     "       pecan path-bench LIBRARY --report FILE [--path DIR] [--work DIR] [--jobs N] [--pdk-root DIR]\n"
     "                  [--templates DIR]\n"
+    "       pecan magic-spef --dir RUN --net NAME --corner tt|ff|ss --verilog FILE --out DIR [--summary FILE]\n"
+    "                  [--tech FILE] [--pdk-root DIR]\n"
     "       pecan sdf-check LIBRARY [--sdf FILE] [--path DIR] [--work DIR] [--pdk-root DIR]\n"
     "  LIBRARY: [--corner tt|ff|ss] --lib FILE or --lib-dir DIR (the corner's library in DIR); under signoff\n"
     "           the corner is SIGNOFF_CORNER, and SIGNOFF_VDD and SIGNOFF_TEMP must be its supply and temperature\n"
@@ -535,6 +539,78 @@ int run_sdf_check(int argc, char **argv) {
   return 0;
 }
 
+// One net extracted by magic/extract_net.tcl into RUN, written as DIR/NAME.spef
+// and DIR/NAME.sp with the Verilog's receivers as the twin's ports, and a
+// summary of Magic's figures.
+int run_magic_spef(int argc, char **argv) {
+  auto options = parse_options(argc, argv, 2, {"dir", "net", "corner", "verilog", "out", "summary", "tech", "pdk-root"});
+  for (const char *required : {"dir", "net", "corner", "verilog", "out"})
+    if (!options.count(required))
+      throw std::runtime_error(std::string("magic-spef needs --") + required + "\n" + usage);
+  const char *pdk_root = std::getenv("PDK_ROOT");
+  std::string root = options.count("pdk-root") ? options["pdk-root"] : (pdk_root ? pdk_root : "/opt/pdk");
+  pecan::KitCorner corner = pecan::kit_corner(root, options["corner"]);
+  std::string tech = options.count("tech") ? options["tech"] : root + "/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech";
+  pecan::MagicRules rules = pecan::read_magic_rules(tech, corner.magic_style);
+  const std::string &name = options["net"];
+  std::filesystem::path verilog(options["verilog"]);
+  if (verilog.filename() != name + ".v")
+    throw std::runtime_error("magic-spef: --verilog must name " + name + ".v, not " + options["verilog"]);
+  pecan::TestNet test = pecan::read_test_net(verilog.parent_path().string(), name);
+  pecan::MagicNet net = pecan::read_magic_net(options["dir"], name, rules, "drv_net");
+
+  // the Verilog's driver and receivers are the extracted net's cell pins
+  std::string driver = test.driver.instance + ":" + test.driver.pin;
+  if (net.driver != driver)
+    throw std::runtime_error("magic-spef: " + name + "'s driver pin is " + net.driver + " in Magic's extraction and " +
+                             driver + " in " + options["verilog"]);
+  std::vector<std::string> order;
+  std::set<std::string> expected;
+  for (const pecan::NetInstance &receiver : test.receivers) {
+    order.push_back(receiver.instance);
+    expected.insert(receiver.instance + ":" + receiver.pin);
+  }
+  std::set<std::string> found;
+  for (std::size_t sink : net.network.sinks)
+    found.insert(net.network.nodes[sink]);
+  if (found != expected) {
+    std::string text;
+    for (const std::string &pin : found)
+      text += " " + pin;
+    throw std::runtime_error("magic-spef: " + name + " reaches the cell pins" + text + " in Magic's extraction, not "
+                             "the receivers of " + options["verilog"]);
+  }
+  std::string generator = "tests/cases/magic_nets/make_magic_nets, magic/extract_net.tcl at Magic style " +
+                          corner.magic_style + " (corner " + corner.name + ") and pecan magic-spef";
+  pecan::write_text_file(options["out"] + "/" + name + ".spef", pecan::magic_spef(net, name, generator));
+  pecan::write_text_file(options["out"] + "/" + name + ".sp", pecan::magic_twin(net, name, order, generator));
+
+  std::ostringstream summary;
+  summary << std::setprecision(9);
+  summary << "net = " << name << "\ncorner = " << corner.name << "\nstyle = " << corner.magic_style << "\n";
+  summary << "magic_farads = " << net.magic_farads << "\n";
+  summary << "rule_farads = " << net.rule_farads << "\n";
+  summary << "grounded_coupling_farads = " << net.grounded_coupling_farads << "\n";
+  summary << "grounded_couplings = " << net.grounded_couplings << "\n";
+  summary << "vias = " << net.vias << "\npin_resistors = " << net.pin_resistors << "\n";
+  double total_ohms = 0;
+  for (const pecan::Resistor &resistor : net.network.resistors)
+    total_ohms += resistor.ohms;
+  summary << "total_ohms = " << total_ohms << "\n";
+  double largest = 0;
+  for (const auto &[pin, ohms] : net.path_ohms) {
+    summary << "path_ohms " << pin << " = " << ohms << "\n";
+    largest = std::max(largest, ohms);
+  }
+  summary << "largest_path_ohms = " << largest << "\n";
+  for (const auto &[type, use] : net.layers)
+    summary << "layer " << type << " = " << use.length_um << " um " << use.ohms << " ohm " << use.farads << " F\n";
+  if (options.count("summary"))
+    pecan::write_text_file(options["summary"], summary.str());
+  std::cout << summary.str();
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -566,6 +642,8 @@ int main(int argc, char **argv) {
       return run_histogram(argc, argv);
     if (command == "elmore")
       return run_elmore(argc, argv);
+    if (command == "magic-spef")
+      return run_magic_spef(argc, argv);
     if (command == "--version" || command == "version") {
       std::cout << version << "\n";
       return 0;

@@ -11,11 +11,11 @@ namespace pecan {
 KitCorner kit_corner(const std::string &pdk_root, const std::string &name) {
   std::string lib_dir = pdk_root + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/";
   if (name == "tt")
-    return {"tt", "mos_tt", lib_dir + "sg13g2_stdcell_typ_1p20V_25C.lib"};
+    return {"tt", "mos_tt", lib_dir + "sg13g2_stdcell_typ_1p20V_25C.lib", "ngspice()"};
   if (name == "ff")
-    return {"ff", "mos_ff", lib_dir + "sg13g2_stdcell_fast_1p32V_m40C.lib"};
+    return {"ff", "mos_ff", lib_dir + "sg13g2_stdcell_fast_1p32V_m40C.lib", "ngspice(lrlc)"};
   if (name == "ss")
-    return {"ss", "mos_ss", lib_dir + "sg13g2_stdcell_slow_1p08V_125C.lib"};
+    return {"ss", "mos_ss", lib_dir + "sg13g2_stdcell_slow_1p08V_125C.lib", "ngspice(hrhc)"};
   throw std::runtime_error("unknown corner '" + name + "': PECAN knows tt, ff and ss");
 }
 

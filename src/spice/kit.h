@@ -11,6 +11,7 @@ struct KitCorner {
   std::string name;          // tt
   std::string section;       // mos_tt
   std::string kit_library;   // the kit Liberty of the same corner, read for its header
+  std::string magic_style;   // Magic's extraction style for the corner's wires
 };
 
 // The corners PECAN knows, by name; throws for any other.
