@@ -161,6 +161,8 @@ signoff: lib
 	  --report $(BUILD)/reports/kit_comparison.md
 	@$(STEP) "bench reports of every corner" scripts/join_reports build/signoff/pecan/spec $(BUILD)/reports \
 	  "$(CORNERS)"
+	@$(STEP) "Magic nets report" scripts/magic_report --work $(BUILD)/magic --spec build/signoff/pecan/spec \
+	  --lib-dir $(BUILD)/lib --corners "$(CORNERS)" --report $(BUILD)/reports/magic_nets.md
 
 # signoff judges every corner of signoff/pecan.toml, so make check builds all three
 check: all-corners lib unit pending magic-nets yosys nets-sta equivalence sdf-check fault-tree signoff

@@ -582,7 +582,10 @@ int run_magic_spef(int argc, char **argv) {
   }
   std::string generator = "tests/cases/magic_nets/make_magic_nets, magic/extract_net.tcl at Magic style " +
                           corner.magic_style + " (corner " + corner.name + ") and pecan magic-spef";
-  pecan::write_text_file(options["out"] + "/" + name + ".spef", pecan::magic_spef(net, name, generator));
+  std::string spef = pecan::magic_spef(net, name, generator);
+  std::string spef_path = options["out"] + "/" + name + ".spef";
+  pecan::check_against_magic(net, pecan::parse_spef(spef, spef_path).at(0), spef_path);
+  pecan::write_text_file(spef_path, spef);
   pecan::write_text_file(options["out"] + "/" + name + ".sp", pecan::magic_twin(net, name, order, generator));
 
   std::ostringstream summary;

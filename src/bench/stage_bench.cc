@@ -1,5 +1,7 @@
 #include "bench/stage_bench.h"
 
+#include "project/pending.h"
+
 #include <algorithm>
 #include <atomic>
 #include <thread>
@@ -7,6 +9,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <functional>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 
@@ -176,16 +179,56 @@ double stage_error_share(double model, double ngspice) {
 }
 
 const StageBenchRow &worst_stage(const std::vector<StageBenchRow> &rows, StageTimer timer) {
-  if (rows.empty())
-    throw std::runtime_error("stage bench: no rows");
   auto error = [timer](const StageBenchRow &row) {
     return timer == StageTimer::pecan ? row.error : timer == StageTimer::dmp ? row.dmp_error : row.arnoldi_error;
   };
-  const StageBenchRow *worst = &rows.front();
+  const StageBenchRow *worst = nullptr;
   for (const StageBenchRow &row : rows)
-    if (error(row) > error(*worst))
+    if (row.gated && (!worst || error(row) > error(*worst)))
       worst = &row;
+  if (!worst)
+    throw std::runtime_error("stage bench: no rows");
   return *worst;
+}
+
+std::vector<std::string> magic_bench_nets() {
+  return {"magic_tap4", "magic_htree", "magic_layers", "magic_near_heavy"};
+}
+
+std::string magic_stage_key(const std::string &corner, const std::string &net) {
+  return "plan:stage:magic:" + corner + ":" + net;
+}
+
+void apply_magic_pending(std::vector<StageBenchRow> &rows, const std::string &corner, const std::string &pending_text,
+                         const std::string &origin) {
+  std::vector<PendingRow> pending = read_pending(pending_text, origin);
+  for (const PendingRow &entry : pending) {
+    const std::string prefix = "plan:stage:magic:";
+    if (entry.key.compare(0, prefix.size(), prefix) != 0)
+      continue;
+    std::string rest = entry.key.substr(prefix.size());
+    std::size_t colon = rest.find(':');
+    if (colon == std::string::npos)
+      throw std::runtime_error(origin + ":" + std::to_string(entry.line) + ": " + entry.key +
+                               " is not plan:stage:magic:CORNER:NET");
+    std::string listed_corner = rest.substr(0, colon), net = rest.substr(colon + 1);
+    kit_corner("", listed_corner);
+    if (listed_corner != corner)
+      continue;
+    double worst = -1;
+    for (StageBenchRow &row : rows)
+      if (row.magic && row.net == net) {
+        row.gated = false;
+        worst = std::max(worst, row.error);
+      }
+    if (worst < 0)
+      throw std::runtime_error(origin + ":" + std::to_string(entry.line) + ": " + entry.key +
+                               " names no Magic net of the stage bench");
+    if (worst <= 1)
+      throw std::runtime_error(origin + ":" + std::to_string(entry.line) + ": " + entry.key + ": " + net +
+                               " now meets the bound at " + corner + " (worst " + number(worst) +
+                               "), so the row must go");
+  }
 }
 
 std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
@@ -211,9 +254,23 @@ std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
   std::vector<StageTiming> timings;
   std::vector<std::size_t> owner;
   std::vector<Job> jobs, capacitor_jobs;
-  for (const std::string &name : bench_nets()) {
+  struct BenchNet {
+    std::string dir, name;
+    bool magic;
+  };
+  std::vector<BenchNet> nets;
+  for (const std::string &name : bench_nets())
+    nets.push_back({options.nets_dir, name, false});
+  for (const std::string &name : magic_bench_nets())
+    nets.push_back({options.magic_dir + "/" + options.corner, name, true});
+  std::vector<std::string> net_dirs;
+  std::vector<bool> net_magic;
+  for (const BenchNet &item : nets) {
+    const std::string &name = item.name;
     StageDeckSetup setup;
-    setup.net = read_test_net(options.nets_dir, name);
+    setup.net = read_test_net(item.dir, name);
+    net_dirs.push_back(item.dir);
+    net_magic.push_back(item.magic);
     setup.netlist = netlist;
     setup.driver_ports = read_subckt(netlist, setup.net.driver.cell).ports;
     for (const NetInstance &receiver : setup.net.receivers)
@@ -283,7 +340,7 @@ std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
     for (const std::string &calculator : calculators) {
       OpenStaStage run;
       run.library = options.library;
-      run.nets_dir = options.nets_dir;
+      run.nets_dir = net_dirs[owner[k]];
       run.net = setups[owner[k]].net.name;
       run.calculator = calculator;
       run.input_transition = timings[k].input_transition;
@@ -328,6 +385,7 @@ std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
         throw std::runtime_error(jobs[k].name + ": PECAN has no sink " + node);
       StageBenchRow row;
       row.net = setup.net.name;
+      row.magic = net_magic[owner[k]];
       row.sink = receiver.instance + "/" + receiver.pin;
       row.arc = timing.arc;
       row.transition = timing.input_transition;
@@ -351,6 +409,7 @@ std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options) {
       rows.push_back(row);
     }
   }
+  apply_magic_pending(rows, options.corner, read_text_file(options.pending), options.pending);
   return rows;
 }
 
@@ -360,7 +419,8 @@ std::string stage_bench_report(const std::vector<StageBenchRow> &rows, const std
   out << "# Stage bench\n\n";
   out << "Generated by `" << command << "`; do not edit.\n\n";
   std::snprintf(text, sizeof text,
-                "Every test net is simulated in ngspice with its driver and every receiver as the kit's transistor "
+                "The ten hand-written test nets and the four nets drawn and extracted with Magic at the corner's "
+                "own style are timed alike. Every test net is simulated in ngspice with its driver and every receiver as the kit's transistor "
                 "netlists, side inputs tied as in the net's Verilog, on the generator's SPICE twin of the net, each "
                 "receiver's output loaded by %.0f fF. PECAN times the same stage from the written Liberty and the "
                 "SPEF, with the receivers as their written pin capacitance. ",
@@ -397,8 +457,21 @@ std::string stage_bench_report(const std::vector<StageBenchRow> &rows, const std
     out << text;
   }
   const StageBenchRow &worst = worst_stage(rows);
+  out << "\n";
+  std::map<std::string, std::pair<double, bool>> magic;
+  for (const StageBenchRow &row : rows)
+    if (row.magic) {
+      auto &entry = magic[row.net];
+      entry.first = std::max(entry.first, row.error);
+      entry.second = row.gated;
+    }
+  for (const auto &[net, entry] : magic) {
+    std::snprintf(text, sizeof text, "Magic net %s: worst error %.3f of the bound, %s.\n", net.c_str(), entry.first,
+                  entry.second ? "gated" : "listed in signoff/pending and left out of the gated figure");
+    out << text;
+  }
   std::snprintf(text, sizeof text,
-                "\nPECAN's worst error is %.3f of the bound (%s %s, input %s at %.1f ps: %.2f ps against %.2f ps).\n",
+                "\nPECAN's worst gated error is %.3f of the bound (%s %s, input %s at %.1f ps: %.2f ps against %.2f ps).\n",
                 worst.error, worst.net.c_str(), worst.sink.c_str(), edge_name(worst.input_rise).c_str(),
                 worst.transition * 1e12, worst.pecan * 1e12, worst.ngspice * 1e12);
   out << text;

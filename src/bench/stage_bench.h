@@ -57,11 +57,15 @@ struct StageBenchRow {
   double error = 0;                             // PECAN's share of the bound
   double dmp = 0, arnoldi = 0;                  // OpenSTA's delays, s
   double dmp_error = 0, arnoldi_error = 0;      // their shares of the bound
+  bool magic = false;                           // a net extracted by Magic
+  bool gated = true;                            // false for a Magic net that stands in the pending list
 };
 
 struct StageBenchOptions {
   std::string library;
   std::string nets_dir = "tests/cases/nets";
+  std::string magic_dir = "tests/cases/magic_nets";   // CORNER/NET.spef, .sp and .v
+  std::string pending = "signoff/pending";
   std::string corner = "tt";                // tt, ff or ss
   std::string pdk_root;
   std::string template_dir = "templates";
@@ -71,8 +75,20 @@ struct StageBenchOptions {
 
 std::vector<StageBenchRow> run_stage_bench(const StageBenchOptions &options);
 
-// The row with the largest error of PECAN, of OpenSTA's dmp_ceff_elmore or
-// of its arnoldi; the first on a tie. No rows throws.
+// The Magic nets the stage bench times beside the ten nets, at its corner.
+std::vector<std::string> magic_bench_nets();
+
+// The pending key of a Magic net whose stage misses the bound at a corner.
+std::string magic_stage_key(const std::string &corner, const std::string &net);
+
+// Marks the rows of every Magic net listed in the pending text as not gated.
+// A listed net whose rows all meet the bound throws, naming its row, since
+// the row must then go; a net not listed stays gated whatever its error.
+void apply_magic_pending(std::vector<StageBenchRow> &rows, const std::string &corner, const std::string &pending_text,
+                         const std::string &origin);
+
+// The gated row with the largest error of PECAN, of OpenSTA's
+// dmp_ceff_elmore or of its arnoldi; the first on a tie. No gated row throws.
 enum class StageTimer { pecan, dmp, arnoldi };
 const StageBenchRow &worst_stage(const std::vector<StageBenchRow> &rows, StageTimer timer = StageTimer::pecan);
 

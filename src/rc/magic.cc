@@ -826,6 +826,44 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
   return net;
 }
 
+void check_against_magic(const MagicNet &net, const RcNetwork &read_back, const std::string &origin) {
+  double farads = 0;
+  for (const GroundCapacitor &cap : read_back.capacitors)
+    farads += cap.farads;
+  if (!(std::fabs(farads - net.magic_farads) <= 1e-6 * net.magic_farads))
+    throw std::runtime_error(origin + ": total capacitance " + std::to_string(farads * 1e15) + " fF, Magic's " +
+                             std::to_string(net.magic_farads * 1e15) + " fF");
+  std::vector<std::vector<std::pair<std::size_t, double>>> next(read_back.nodes.size());
+  for (const Resistor &res : read_back.resistors) {
+    next[res.a].push_back({res.b, res.ohms});
+    next[res.b].push_back({res.a, res.ohms});
+  }
+  std::vector<double> ohms(read_back.nodes.size(), -1);
+  std::queue<std::size_t> queue;
+  ohms[read_back.driver] = 0;
+  queue.push(read_back.driver);
+  while (!queue.empty()) {
+    std::size_t k = queue.front();
+    queue.pop();
+    for (auto [other, value] : next[k])
+      if (ohms[other] < 0) {
+        ohms[other] = ohms[k] + value;
+        queue.push(other);
+      }
+  }
+  if (read_back.sinks.size() != net.path_ohms.size())
+    throw std::runtime_error(origin + ": " + std::to_string(read_back.sinks.size()) + " sinks, Magic's net " +
+                             std::to_string(net.path_ohms.size()));
+  for (std::size_t sink : read_back.sinks) {
+    auto magic = net.path_ohms.find(read_back.nodes[sink]);
+    if (magic == net.path_ohms.end())
+      throw std::runtime_error(origin + ": sink " + read_back.nodes[sink] + " is not on Magic's net");
+    if (!(std::fabs(ohms[sink] - magic->second) <= 1e-6 * magic->second))
+      throw std::runtime_error(origin + ": path resistance to " + read_back.nodes[sink] + " is " +
+                               std::to_string(ohms[sink]) + " ohm, Magic's " + std::to_string(magic->second) + " ohm");
+  }
+}
+
 namespace {
 
 std::string figure(double value) {

@@ -95,6 +95,11 @@ struct MagicNet {
 MagicNet read_magic_net(const std::string &dir, const std::string &cell, const MagicRules &rules,
                         const std::string &net_name);
 
+// Holds a network read back from the written SPEF to Magic's figures: every
+// sink's path resistance from the driver against .res.ext's and the total
+// capacitance against .ext's, each within a millionth. Throws naming origin.
+void check_against_magic(const MagicNet &net, const RcNetwork &read_back, const std::string &origin);
+
 // The net as SPEF (OHM and FF), every cell pin in *CONN, and as an ngspice
 // subcircuit whose ports are the driver's instance and then each sink's
 // instance in the order given. The first line of each names the generator.

@@ -57,6 +57,55 @@ TEST(StageBench, WorstStageInEitherOrder) {
   expect_error([] { pecan::worst_stage({}); }, {"no rows"});
 }
 
+std::vector<pecan::StageBenchRow> magic_rows() {
+  std::vector<pecan::StageBenchRow> rows(3);
+  rows[0].net = "line_mid";
+  rows[0].error = 0.6;
+  rows[1].net = "magic_tap4";
+  rows[1].magic = true;
+  rows[1].error = 1.2;
+  rows[2].net = "magic_htree";
+  rows[2].magic = true;
+  rows[2].error = 0.3;
+  return rows;
+}
+
+TEST(StageBench, ListedMagicNetLeavesTheGatedFigure) {
+  std::vector<pecan::StageBenchRow> rows = magic_rows();
+  EXPECT_EQ(pecan::worst_stage(rows).net, "magic_tap4");
+  pecan::apply_magic_pending(rows, "tt", "plan:stage:magic:tt:magic_tap4  1.2 of the bound\n", "pending");
+  EXPECT_FALSE(rows[1].gated);
+  EXPECT_TRUE(rows[0].gated && rows[2].gated);
+  EXPECT_EQ(pecan::worst_stage(rows).net, "line_mid");
+  std::reverse(rows.begin(), rows.end());
+  EXPECT_EQ(pecan::worst_stage(rows).net, "line_mid");
+
+  // a row of another corner leaves this corner's figure alone
+  rows = magic_rows();
+  pecan::apply_magic_pending(rows, "ff", "plan:stage:magic:tt:magic_tap4  1.2 of the bound\n", "pending");
+  EXPECT_EQ(pecan::worst_stage(rows).net, "magic_tap4");
+  EXPECT_EQ(pecan::magic_stage_key("ss", "magic_tap4"), "plan:stage:magic:ss:magic_tap4");
+}
+
+TEST(StageBench, MagicRowThatNowPassesOrNamesNothingFails) {
+  std::vector<pecan::StageBenchRow> rows = magic_rows();
+  rows[1].error = 1.0;
+  expect_error([&] { pecan::apply_magic_pending(rows, "tt", "plan:stage:magic:tt:magic_tap4  x\n", "pending"); },
+               {"pending:1", "now meets the bound", "must go"});
+  rows = magic_rows();
+  expect_error([&] { pecan::apply_magic_pending(rows, "tt", "plan:stage:magic:tt:magic_nonet  x\n", "pending"); },
+               {"pending:1", "names no Magic net"});
+  expect_error([&] { pecan::apply_magic_pending(rows, "tt", "plan:stage:magic:tt  x\n", "pending"); },
+               {"pending:1", "not plan:stage:magic:CORNER:NET"});
+  expect_error([&] { pecan::apply_magic_pending(rows, "tt", "plan:stage:magic:nocorner:magic_tap4  x\n", "pending"); },
+               {"nocorner"});
+  // every row left out of the figure is no figure at all
+  rows = magic_rows();
+  for (pecan::StageBenchRow &row : rows)
+    row.gated = false;
+  expect_error([&] { pecan::worst_stage(rows); }, {"no rows"});
+}
+
 TEST(StageBench, ReaderRefusesMissingRepeatedOrGarbledLines) {
   pecan::RunResult run;
   run.output = "ST 1 delay=3e-11 slew=2e-11\nST 2 delay=4e-11 slew=2.5e-11\n";
