@@ -2103,3 +2103,233 @@ Found by the project's CI on the three-corner commits, after the review:
        two cores, each with two workers, which gave medians of 58.9, 62.7
        and 59.0, with one pair's wall time at 3.5 ms against 0.93 ms of
        processor time.
+
+
+Release 3: nets extracted with Magic
+------------------------------------
+
+Four nets of the plan's table (magic_tap4, magic_htree, magic_layers and
+magic_near_heavy) are described by one line each in
+``tests/cases/magic_nets/make_magic_nets``, which writes their Magic layout
+and Verilog. ``magic/extract_net.tcl`` draws a layout over the kit's LEF
+abstracts and extracts it at one style, and ``pecan magic-spef`` turns
+Magic's files into the net's SPEF and SPICE twin. ``make magic-nets``
+extracts all four at the three corners (tt with ``ngspice()``, ff with
+``ngspice(lrlc)``, ss with ``ngspice(hrhc)``), and signoff's ``rebuilt``
+check holds the committed copies equal to what CI has just extracted.
+
+Magic's resistor file names no layer, and it merges a run of wire through
+bends and vias into one resistor. The generator therefore puts a plain label
+at the end of every leg, so that each resistor runs straight on one layer,
+and ``pecan magic-spef`` also reads the layout Magic saved, taking each
+resistor's layer and width from the paint under its midpoint. Magic also
+walks into the abstracts' Metal1 pin shapes and repeats the pin's name at
+several places, so all places of one cell pin are read as that pin, which is
+one node in the cell's netlist. These two readings go beyond the plan's,
+which had the reader take ``.ext`` and ``.res.ext`` alone.
+
+The stage bench times the Magic nets at its corner beside the ten nets.
+magic_tap4 was drawn 9 mm long so that its wire (3996 ohm at tt) is 11.3
+times its driver's output resistance (353 ohm, sg13g2_buf_8, as
+``make_nets`` takes it), and with the Thevenin driver it misses the stage
+bound at every corner, as the plan expected. In stage bench runs of commit
+80d8dff's successor at each corner on this machine the worst errors were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - tt
+     - ff
+     - ss
+   * - magic_tap4 (listed in ``signoff/pending``, not gated)
+     - 2.881
+     - 2.267
+     - 3.391
+   * - magic_htree
+     - 0.107
+     - 0.155
+     - 0.127
+   * - magic_layers
+     - 0.508
+     - 0.570
+     - 0.440
+   * - magic_near_heavy
+     - 0.134
+     - 0.172
+     - 0.099
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T2
+     - magic_near_heavy named sg13g2_buf_16 as its heavy receiver, which
+       has no pin capacitance of ours.
+     - serious
+     - The stub ends at two sg13g2_buf_8, as the plan's table now says.
+     - ``make_magic_nets``'s line for magic_near_heavy, and the stage bench
+       rows of that net at each corner (worst 0.134, 0.172 and 0.099 of the
+       bound in the runs above).
+   * - T6
+     - The plan said the load axis is the template's times the drive
+       strength, where the kit's sg13g2_buf_8 axis keeps 1 fF as its first
+       point.
+     - minor (text)
+     - The plan's text was corrected; the library already kept the first
+       point.
+     - ``Grid.Buf8LoadAxisReachesKitAxis`` (first load 1 fF, second
+       8 times 23.4 fF, last 2.4 pF, checked against the kit's axis).
+   * - M1
+     - The first magic_tap4, a 3 mm line as in the plan's prototype, had
+       1356 ohm of wire against sg13g2_buf_8's 353 ohm, 3.8 times and not
+       the 10 times the plan's table asks.
+     - serious
+     - The line is 9 mm, tapped at 1.5, 3, 6 and 9 mm.
+       ``scripts/magic_report`` fails when the typical ratio is under ten.
+     - ``reports/magic_nets.md`` (11.32 at tt, 14.54 at ff, 8.45 at ss).
+   * - M2
+     - A resistor of ``.res.ext`` that runs through a bend or a via has no
+       one layer, and its midpoint can lie off the wire.
+     - serious
+     - A label at every leg's end breaks the wire there. A resistor whose
+       midpoint lies on no paint or on two layers is refused with its line.
+     - ``Magic.MidpointOffThePaintOrALoopOrAGarbledLineFails``.
+   * - M3
+     - Magic saved the layout in lambda, half the internal units of the
+       ``.ext`` files, so every rnode of the first reading lay off the
+       paint.
+     - serious
+     - ``extract_net.tcl`` records ``tech lambda`` in the run's ``.done``
+       file, and the reader scales the layout by it and by any
+       ``magscale``. Every rnode on a wire must lie on paint.
+     - ``Magic.MagscaleOrLambdaGiveTheSameNet``.
+   * - M4
+     - magic_near_heavy's ``.res.ext`` carries 0.0055 aF and less on some
+       rnodes, where the plan says Magic leaves all capacitance on one node.
+     - minor
+     - The rnodes' capacitance is summed and reported, neither spread nor
+       added, and more than 0.1% of the net's total is refused.
+     - ``Magic.RnodeCapacitanceJustPastTheLimitIsRefused`` (10.1 aF taken,
+       10.2 aF refused on a 10150 aF net).
+   * - M5
+     - The ``.ext`` total of a net placed over LEF abstracts leaves out the
+       pins' own shapes, which Magic writes in each cell's ``.ext``, and
+       their coupling to the cells' other pins.
+     - minor
+     - Magic's total adds the pin nodes of each used cell, the merge
+       corrections and every coupling to another net, grounded at full
+       value and reported (1.2 to 2.8 fF a net in ``reports/magic_nets.md``).
+     - ``Magic.TwoSegmentWireSpreadsByLengthTimesTheLayersFigure`` (10000
+       aF of net, 150 aF of pins, -30 aF of merge, 20 aF of coupling and
+       10 aF to the substrate).
+
+The change then went to a reviewer who had no part in it, with the issue's
+requirements and the plan's section, who worked failing cases against the
+built code of commit 80d8dff (inputs edited from the generated files and
+small layouts of its own, each run through ``pecan magic-spef``). Its
+findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M6
+     - The reviewed commit had none of the required tests, and nothing read
+       the written SPEF back against Magic's figures.
+     - serious
+     - The tests below, and ``pecan magic-spef`` reads its SPEF back and
+       holds every sink's path resistance and the total to Magic's within
+       a millionth before it writes.
+     - ``Magic.*`` (17 tests), ``Magic.WrittenSpefKeepsMagicsPathResistanceAndTotal``
+       (a resistor 0.1% off and every capacitor 0.001% off are refused).
+   * - M7
+     - ``.gitignore`` hides ``*.spef``, so the Magic SPEFs were not
+       committed and ``make nets-sta`` failed on a fresh clone.
+     - serious
+     - The twelve SPEFs are added by name.
+     - The 2-core ``.ci/run`` on a fresh clone in the closing note.
+   * - M8
+     - A long straight resistor across an unlabelled via was taken for a
+       via (200 um of Metal3 and Metal4 got no capacitance), and with the
+       via off its midpoint 50 um of Metal3 was booked as Metal2.
+     - serious
+     - A resistor over a contact longer than twice the contact's size is
+       refused, and a wire resistor's two ends must lie on its midpoint's
+       layer or on a contact.
+     - ``Magic.LongResistorOverAViaOrABendOrTwoLayersIsRefused``.
+   * - M9
+     - An unlabelled jog passed the bend check, because the midpoint fell
+       on the jog's own tile, and the tile's height was read as a 50 um
+       width.
+     - serious
+     - The width is the tile's narrow side, and a resistor whose ends are
+       offset across its run by more than that width is refused.
+     - ``Magic.LongResistorOverAViaOrABendOrTwoLayersIsRefused``.
+   * - M10
+     - With the net's own ``node`` line deleted the SPEF held 0.87 fF where
+       Magic had 136.3 fF, and the run passed.
+     - serious
+     - Magic's total must lie within 0.9 to 1.1 times the wire's
+       capacitance by the rules' figures (0.988 to 1.013 on the four nets).
+     - ``Magic.SpreadFactorJustPastEitherBoundIsRefused`` (0.901 and 1.099
+       taken, 0.899 and 1.101 refused), ``Magic.MissingNodeOrMergeLineIsRefused``.
+   * - M11
+     - A second drawn net beside the wire, or one crossing it with 35 aF of
+       coupling, stops the run, because extresist then leaves the coupling
+       on the rnodes and the 0.1% limit refuses it.
+     - serious
+     - Not fixed: no net of this issue has a drawn neighbour, and the
+       coupled pair is the next part of the plan. The refusal names the
+       cause, and the ``plan:r3:magic_coupled`` row in ``signoff/pending``
+       says so.
+     - Open, listed.
+   * - M12
+     - The rnode limit was checked on a signed sum, so -5 fF and +5 fF
+       passed.
+     - minor
+     - The magnitudes are summed.
+     - ``Magic.RnodeCapacitanceOfEitherSignCounts``.
+   * - M13
+     - A deleted ``merge`` line silently dropped a cell pin from the net's
+       capacitance while the resistor tree still reached it.
+     - minor
+     - Every cell pin on the tree must be on the ``.ext`` net.
+     - ``Magic.MissingNodeOrMergeLineIsRefused``.
+   * - M14
+     - ``rscale`` and ``cscale`` could differ between ``.ext`` and
+       ``.res.ext``, and only the top cell's style was checked.
+     - minor
+     - The two files' scale lines must agree, and every used cell's
+       ``.ext`` must be of the asked style. A ``port`` line's layer is
+       still not checked against the rules.
+     - ``Magic.ScaleLinesThatDisagreeAreRefused``,
+       ``Magic.MissingNodeOrMergeLineIsRefused``.
+   * - M15
+     - When Magic stops (two ports crash extresist), the reader said only
+       that it could not read ``NET.done``.
+     - minor
+     - The message says that ``extract_net.tcl`` did not finish and points
+       at its log; ``magic/extract_nets`` names the log too.
+     - Read in the code, not tested.
+
+The reviewer found no fault in the capacitance split (Metal2 and Metal3 of
+equal length in the ratio 1.12487 of the hand calculation, and the ff and ss
+ratios), in Magic's total for magic_layers against a separate sum of its
+parts, in the resistances (88 mohm a square and 9 ohm a via), in the
+refusals of garbled scale lines, unknown layers, a missing or second port,
+a repeated name, a loop, no sink, a wrong ``tech_lambda`` and an L bend, or
+in OpenSTA's read of the twelve SPEFs. It did not check a receiver with two
+pins on the net, cells where extresist names rnodes inside the pin metal,
+or whether the abstracts' pin shapes are counted twice against the
+library's pin capacitance.

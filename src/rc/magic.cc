@@ -424,6 +424,9 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
   std::string mag_path = dir + "/" + cell_name + ".mag";
   std::string done_path = dir + "/" + cell_name + ".done";
   double internal_per_lambda = 0;
+  if (!fs::exists(done_path))
+    throw std::runtime_error("no " + done_path + ": magic/extract_net.tcl did not finish in " + dir +
+                             " (its log tells why)");
   {
     std::istringstream in(read_text_file(done_path));
     std::string line;
@@ -463,8 +466,12 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
     nodes.join(a, b);
   std::map<std::string, ExtCell> children;
   for (const auto &[child, instance] : top.uses) {
-    if (!children.count(child))
+    if (!children.count(child)) {
       children[child] = read_ext(dir + "/" + child + ".ext");
+      if (children[child].style != rules.style)
+        throw std::runtime_error(at(dir + "/" + child + ".ext", children[child].style_line) + ": extracted at style '" +
+                                 children[child].style + "', not " + rules.style);
+    }
     const ExtCell &used = children[child];
     instances.insert(instance);
     std::string prefix = instance + "/";
@@ -544,12 +551,13 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
       if (words.size() != 7)
         throw std::runtime_error(where + ": an rnode line gives name, R, C, position and type");
       double farads = number_at(words, 3, where, "the rnode's capacitance") * scale.cscale * 1e-18;
-      rnode_farads += farads;
+      rnode_farads += std::fabs(farads);
       if (rnode_farads > rnode_share_limit * net.magic_farads)
         throw std::runtime_error(where + ": the rnodes carry " + std::to_string(rnode_farads * 1e15) +
                                  " fF, more than " + std::to_string(rnode_share_limit * 100) + "% of the net's " +
                                  std::to_string(net.magic_farads * 1e15) +
-                                 " fF; PECAN spreads the net's capacitance itself");
+                                 " fF; PECAN spreads the net's capacitance itself and reads no coupling that "
+                                 "extresist puts on rnodes");
       rnodes.push_back({words[1], number_at(words, 4, where, "x"), number_at(words, 5, where, "y"), number});
       ++rnode_count[words[1]];
     } else if (words[0] == "resist") {
@@ -568,8 +576,8 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
   if (!scaled)
     throw std::runtime_error(at(res_path, number) + ": no scale line");
   net.rnode_farads = rnode_farads;
-  if (scale.lscale != top.scale.lscale)
-    throw std::runtime_error(res_path + ": lscale differs from " + ext_path + "'s");
+  if (scale.lscale != top.scale.lscale || scale.rscale != top.scale.rscale || scale.cscale != top.scale.cscale)
+    throw std::runtime_error(res_path + ": its scale line differs from " + ext_path + "'s");
   double um_per_unit = scale.lscale * 0.01;
 
   // A cell pin's rnodes are one node: the pin of the cell's netlist. Magic
@@ -670,6 +678,10 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
         !index.count(name) && node_farads.count(name))
       throw std::runtime_error(res_path + ": cell pin " + name + " of the net has no rnode");
   }
+  for (std::size_t k : pins)
+    if (!on_net(rnodes[k].name))
+      throw std::runtime_error(at(res_path, rnodes[k].line) + ": cell pin " + rnodes[k].name +
+                               " is on the resistor tree but not on the net of " + ext_path);
   if (pins.size() < 2)
     throw std::runtime_error(res_path + ": the net reaches " + std::to_string(pins.size()) +
                              " cell pins; a driver and at least one sink are needed");
@@ -719,6 +731,14 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
       continue;
     }
     if (via) {
+      // a contact under a long resistor is a layer change that no label split
+      const MagicRect *contact = *std::find_if(found.begin(), found.end(),
+                                               [&](const MagicRect *rect) { return rules.contacts.count(rect->type); });
+      double size = double(contact->x2 - contact->x1 + contact->y2 - contact->y1);
+      if (std::fabs(a.x - b.x) + std::fabs(a.y - b.y) > 2 * size)
+        throw std::runtime_error(at(res_path, res.line) + ": resistor " + res.a + " to " + res.b + " runs " +
+                                 std::to_string(length) + " um across a " + contact->type +
+                                 "; the layout needs a label at each layer change");
       ++net.vias;
       layer_of[r] = "via";
       continue;
@@ -734,8 +754,21 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
                                (types.empty() ? std::string("no paint") : named) + " of " + mag_path);
     }
     const MagicRect &rect = *found.front();
-    bool across = std::fabs(a.x - b.x) >= std::fabs(a.y - b.y);
-    double width = (across ? rect.y2 - rect.y1 : rect.x2 - rect.x1) * um_per_unit;
+    // the tile's narrow side is the wire's width, on a run and on a jog alike
+    double width_units = double(std::min(rect.x2 - rect.x1, rect.y2 - rect.y1));
+    double width = width_units * um_per_unit;
+    if (std::min(std::fabs(a.x - b.x), std::fabs(a.y - b.y)) > width_units)
+      throw std::runtime_error(at(res_path, res.line) + ": resistor " + res.a + " to " + res.b +
+                               " bends; the layout needs a label at each bend");
+    for (const ResNode *end : {&a, &b}) {
+      std::vector<const MagicRect *> at_end = under(end->x, end->y);
+      if (std::none_of(at_end.begin(), at_end.end(), [&](const MagicRect *other) {
+            return other->type == rect.type || rules.contacts.count(other->type);
+          }))
+        throw std::runtime_error(at(res_path, res.line) + ": resistor " + res.a + " to " + res.b + " lies on " +
+                                 rect.type + " at its midpoint but not at " + end->name +
+                                 "; the layout needs a label at each layer change");
+    }
     weight[r] = length * rules.wire_cap_per_um(rect.type, width) * 1e-18;
     layer_of[r] = rect.type;
     total_weight += weight[r];
@@ -747,6 +780,11 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
     throw std::runtime_error(res_path + ": no resistor of the net lies on a wire, so its capacitance has nowhere to go");
   net.rule_farads = total_weight;
   double factor = net.magic_farads / total_weight;
+  if (factor < spread_factor_low || factor > spread_factor_high)
+    throw std::runtime_error(ext_path + ": Magic's " + std::to_string(net.magic_farads * 1e15) + " fF is " +
+                             std::to_string(factor) + " times the wire's " + std::to_string(total_weight * 1e15) +
+                             " fF by the rules' figures, outside " + std::to_string(spread_factor_low) + " to " +
+                             std::to_string(spread_factor_high) + "; a line of the extraction is missing or wrong");
 
   // the network, driver first and the rest in the order found from it
   RcNetwork &network = net.network;

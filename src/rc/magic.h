@@ -55,6 +55,12 @@ std::vector<MagicRect> read_mag(const std::string &path, const MagicRules &rules
 // the .ext node's figure.
 constexpr double rnode_share_limit = 1e-3;
 
+// Magic's total against the wire's capacitance by the rules' figures: the
+// pins' shapes, the wire's ends and the couplings to other nets make up the
+// difference, so a factor outside these bounds means a line is missing or
+// misread.
+constexpr double spread_factor_low = 0.9, spread_factor_high = 1.1;
+
 // Scale of a .ext or .res.ext file: a resistance times rscale is in
 // milliohms, a capacitance times cscale in attofarads, a length times lscale
 // in centimicrons.

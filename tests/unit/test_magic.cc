@@ -234,11 +234,21 @@ TEST(Magic, GarbledOrMissingScaleLineFailsWithFileAndLine) {
 TEST(Magic, ResistanceScaleIsTheFilesOwn) {
   TempDir dir;
   Wire wire;
-  // resistances in units of 2 ohms
+  // resistances in units of 2 ohms in both files
   wire.replace("net.res.ext", "scale 1000 1 0.5", "scale 2000 1 0.5");
+  wire.replace("net.ext", "scale 1000 1 0.5", "scale 2000 1 0.5");
   wire.replace("net.res.ext", "\"p0\" \"a\" 44", "\"p0\" \"a\" 22");
   wire.replace("net.res.ext", "\"b\" \"c\" 22", "\"b\" \"c\" 11");
   EXPECT_NEAR(wire.read(dir).path_ohms.at("rcv1:A"), 2 * (9 + 22 + 9 + 11 + 9), 1e-9);
+}
+
+TEST(Magic, ScaleLinesThatDisagreeAreRefused) {
+  for (const char *line : {"scale 2000 1 0.5", "scale 1000 2 0.5", "scale 1000 1 1"}) {
+    TempDir dir;
+    Wire wire;
+    wire.replace("net.res.ext", "scale 1000 1 0.5", line);
+    expect_error([&] { wire.read(dir); }, {"net.res.ext", "scale line differs"});
+  }
 }
 
 TEST(Magic, UnknownLayerFailsWithFileAndLine) {
@@ -276,6 +286,90 @@ TEST(Magic, RnodeCapacitanceJustPastTheLimitIsRefused) {
     wire.replace("net.res.ext", "rnode \"a\" 0 0 20000", "rnode \"a\" 0 10.2 20000");
     expect_error([&] { wire.read(dir); }, {"net.res.ext:4:", "spreads the net's capacitance itself"});
   }
+}
+
+TEST(Magic, LongResistorOverAViaOrABendOrTwoLayersIsRefused) {
+  {
+    // one resistor from p0 to c over the via2: 150 um across a layer change
+    TempDir dir;
+    Wire wire;
+    wire.replace("net.res.ext", "resist \"p0\" \"a\" 44\nresist \"a\" \"b\" 9\nresist \"b\" \"c\" 22\n",
+                 "resist \"p0\" \"c\" 75\n");
+    wire.replace("net.mag", "rect 10000 0 10020 20", "rect 7250 0 7270 20");
+    wire.replace("net.res.ext", "rnode \"c\" 0 0 30020 20 0", "rnode \"c\" 0 0 29000 0 0");
+    wire.replace("net.ext", "equiv \"p0\" \"a\"", "equiv \"p0\" \"c\"");
+    wire.replace("net.res.ext", "rnode \"a\" 0 0 20000 0 0\nrnode \"b\" 0 0 20020 20 0\n", "");
+    expect_error([&] { wire.read(dir); }, {"net.res.ext:", "across a via2", "label at each layer change"});
+  }
+  {
+    // the same resistor with the via off its midpoint: Metal2 there, Metal3 at c
+    TempDir dir;
+    Wire wire;
+    wire.replace("net.res.ext", "resist \"p0\" \"a\" 44\nresist \"a\" \"b\" 9\nresist \"b\" \"c\" 22\n",
+                 "resist \"p0\" \"c\" 75\n");
+    wire.replace("net.res.ext", "rnode \"c\" 0 0 30020 20 0", "rnode \"c\" 0 0 29000 0 0");
+    wire.replace("net.ext", "equiv \"p0\" \"a\"", "equiv \"p0\" \"c\"");
+    wire.replace("net.res.ext", "rnode \"a\" 0 0 20000 0 0\nrnode \"b\" 0 0 20020 20 0\n", "");
+    expect_error([&] { wire.read(dir); }, {"net.res.ext:", "not at c", "label at each layer change"});
+  }
+  {
+    // b moved 80 units up beside a jog whose tile lies under the midpoint of
+    // b to c: that resistor no longer runs straight
+    TempDir dir;
+    Wire wire;
+    wire.replace("net.mag", "<< metal3 >>\nrect 10000 0 15020 20",
+                 "<< metal3 >>\nrect 10000 0 15020 20\nrect 10000 20 10020 60\nrect 12500 20 12520 60");
+    wire.replace("net.res.ext", "rnode \"b\" 0 0 20020 20 0", "rnode \"b\" 0 0 20000 100 0");
+    expect_error([&] { wire.read(dir); }, {"net.res.ext:", "bends"});
+  }
+}
+
+TEST(Magic, MissingNodeOrMergeLineIsRefused) {
+  {
+    // the net's own node line gone: Magic's total falls far below the wire's
+    TempDir dir;
+    Wire wire;
+    wire.replace("net.ext", "node \"p0\" 100 10000 0 0 m2 0 0\n", "");
+    expect_error([&] { wire.read(dir); }, {"net.ext", "times the wire's", "missing or wrong"});
+  }
+  {
+    // the receiver pin's merge gone: rcv1/A is on the tree but not on the net
+    TempDir dir;
+    Wire wire;
+    wire.replace("net.ext", "merge \"rcv1/A\" \"drv/Y\" -30 0 0\n", "");
+    expect_error([&] { wire.read(dir); }, {"net.res.ext:7:", "rcv1/A", "not on the net"});
+  }
+  {
+    TempDir dir;
+    Wire wire;
+    wire.replace("cellx.ext", "style ngspice()", "style ngspice(lrlc)");
+    expect_error([&] { wire.read(dir); }, {"cellx.ext:4:", "not ngspice()"});
+  }
+}
+
+TEST(Magic, SpreadFactorJustPastEitherBoundIsRefused) {
+  // the wire holds 10578.34 aF by the rules; the net's own node sets the factor
+  double rules = 100 * (18.180 * 0.2 + 2 * 34.798) + 50 * (11.994 * 0.2 + 2 * 31.352);
+  auto with_total = [&](double factor) {
+    TempDir dir;
+    Wire wire;
+    char node[96];
+    std::snprintf(node, sizeof node, "node \"p0\" 100 %.6f 0 0 m2 0 0", factor * rules - 150);
+    wire.replace("net.ext", "node \"p0\" 100 10000 0 0 m2 0 0", node);
+    return wire.read(dir).magic_farads;
+  };
+  EXPECT_NO_THROW(with_total(0.901));
+  EXPECT_NO_THROW(with_total(1.099));
+  expect_error([&] { with_total(0.899); }, {"outside 0.9"});
+  expect_error([&] { with_total(1.101); }, {"outside 0.9"});
+}
+
+TEST(Magic, RnodeCapacitanceOfEitherSignCounts) {
+  TempDir dir;
+  Wire wire;
+  wire.replace("net.res.ext", "rnode \"a\" 0 0 20000", "rnode \"a\" 0 -6 20000");
+  wire.replace("net.res.ext", "rnode \"b\" 0 0 20020", "rnode \"b\" 0 6 20020");
+  expect_error([&] { wire.read(dir); }, {"net.res.ext:5:", "spreads the net's capacitance itself"});
 }
 
 TEST(Magic, MidpointOffThePaintOrALoopOrAGarbledLineFails) {
