@@ -2102,7 +2102,8 @@ Found by the project's CI on the three-corner commits, after the review:
        ``MedianSpeedup*`` tests, and three solver benches run at once on
        two cores, each with two workers, which gave medians of 58.9, 62.7
        and 59.0, with one pair's wall time at 3.5 ms against 0.93 ms of
-       processor time.
+       processor time. In signoff's three runs of the 2-core ``.ci/run`` of
+       commit f875473 the medians were 63.9, 58.7 and 63.7.
 
 
 Release 3: nets extracted with Magic
@@ -2132,8 +2133,10 @@ The stage bench times the Magic nets at its corner beside the ten nets.
 magic_tap4 was drawn 9 mm long so that its wire (3996 ohm at tt) is 11.3
 times its driver's output resistance (353 ohm, sg13g2_buf_8, as
 ``make_nets`` takes it), and with the Thevenin driver it misses the stage
-bound at every corner, as the plan expected. In stage bench runs of commit
-80d8dff's successor at each corner on this machine the worst errors were:
+bound at every corner, as the plan expected. In signoff's stage bench runs
+of the 2-core ``.ci/run`` of commit f875473 on a fresh clone, whose reports
+are the committed ``reports/stage_bench.md`` and ``reports/magic_nets.md``,
+the worst errors were:
 
 .. list-table::
    :header-rows: 1
@@ -2258,7 +2261,9 @@ findings and what became of them:
        committed and ``make nets-sta`` failed on a fresh clone.
      - serious
      - The twelve SPEFs are added by name.
-     - The 2-core ``.ci/run`` on a fresh clone in the closing note.
+     - The 2-core ``.ci/run`` of commit f875473 on a fresh clone, whose
+       ``rebuilt`` check passed 39 of 39 items and whose OpenSTA read of
+       the Magic nets passed at the three corners.
    * - M8
      - A long straight resistor across an unlabelled via was taken for a
        via (200 um of Metal3 and Metal4 got no capacitance), and with the
