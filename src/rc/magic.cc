@@ -10,6 +10,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "rc/transient.h"
 #include "text/text.h"
 
 namespace pecan {
@@ -69,6 +70,10 @@ long integer_at(const std::vector<std::string> &words, std::size_t k, const std:
   if (value != std::floor(value) || std::fabs(value) > 1e15)
     throw std::runtime_error(where + ": " + what + " is not a whole number");
   return static_cast<long>(value);
+}
+
+bool same_scale(const MagicScale &a, const MagicScale &b) {
+  return a.rscale == b.rscale && a.cscale == b.cscale && a.lscale == b.lscale;
 }
 
 MagicScale read_scale(const std::vector<std::string> &words, const std::string &where) {
@@ -332,8 +337,7 @@ ExtCell read_ext(const std::string &path) {
     const std::string &key = words[0];
     if (key == "scale") {
       MagicScale scale = read_scale(words, where);
-      if (scaled && (scale.rscale != cell.scale.rscale || scale.cscale != cell.scale.cscale ||
-                     scale.lscale != cell.scale.lscale))
+      if (scaled && !same_scale(scale, cell.scale))
         throw std::runtime_error(where + ": a second scale line that differs from the first");
       cell.scale = scale;
       scaled = true;
@@ -541,7 +545,7 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
       continue;
     if (words[0] == "scale") {
       MagicScale read = read_scale(words, where);
-      if (scaled && (read.rscale != scale.rscale || read.cscale != scale.cscale || read.lscale != scale.lscale))
+      if (scaled && !same_scale(read, scale))
         throw std::runtime_error(where + ": a second scale line that differs from the first");
       scale = read;
       scaled = true;
@@ -576,7 +580,7 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
   if (!scaled)
     throw std::runtime_error(at(res_path, number) + ": no scale line");
   net.rnode_farads = rnode_farads;
-  if (scale.lscale != top.scale.lscale || scale.rscale != top.scale.rscale || scale.cscale != top.scale.cscale)
+  if (!same_scale(scale, top.scale))
     throw std::runtime_error(res_path + ": its scale line differs from " + ext_path + "'s");
   double um_per_unit = scale.lscale * 0.01;
 
@@ -641,7 +645,6 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
   std::queue<std::size_t> queue;
   queue.push(port_node->second);
   parent_res[port_node->second] = -1;
-  std::size_t edges = 0;
   while (!queue.empty()) {
     std::size_t k = queue.front();
     queue.pop();
@@ -649,7 +652,6 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
     for (std::size_t r : touching[k]) {
       if (parent_res[k] == static_cast<long>(r))
         continue;
-      ++edges;
       std::size_t other = index[resistors[r].a] == k ? index[resistors[r].b] : index[resistors[r].a];
       if (parent_res[other] != -2)
         throw std::runtime_error(at(res_path, resistors[r].line) + ": resistor " + resistors[r].a + " to " +
@@ -860,35 +862,15 @@ MagicNet read_magic_net(const std::string &dir, const std::string &cell_name, co
     for (const auto &[k, n] : network_index)
       if (n == sink)
         net.path_ohms[network.nodes[sink]] = from_driver[k];
-  (void)edges;
   return net;
 }
 
 void check_against_magic(const MagicNet &net, const RcNetwork &read_back, const std::string &origin) {
-  double farads = 0;
-  for (const GroundCapacitor &cap : read_back.capacitors)
-    farads += cap.farads;
+  double farads = total_capacitance(read_back);
   if (!(std::fabs(farads - net.magic_farads) <= 1e-6 * net.magic_farads))
     throw std::runtime_error(origin + ": total capacitance " + std::to_string(farads * 1e15) + " fF, Magic's " +
                              std::to_string(net.magic_farads * 1e15) + " fF");
-  std::vector<std::vector<std::pair<std::size_t, double>>> next(read_back.nodes.size());
-  for (const Resistor &res : read_back.resistors) {
-    next[res.a].push_back({res.b, res.ohms});
-    next[res.b].push_back({res.a, res.ohms});
-  }
-  std::vector<double> ohms(read_back.nodes.size(), -1);
-  std::queue<std::size_t> queue;
-  ohms[read_back.driver] = 0;
-  queue.push(read_back.driver);
-  while (!queue.empty()) {
-    std::size_t k = queue.front();
-    queue.pop();
-    for (auto [other, value] : next[k])
-      if (ohms[other] < 0) {
-        ohms[other] = ohms[k] + value;
-        queue.push(other);
-      }
-  }
+  std::vector<double> ohms = path_resistance(read_back);
   if (read_back.sinks.size() != net.path_ohms.size())
     throw std::runtime_error(origin + ": " + std::to_string(read_back.sinks.size()) + " sinks, Magic's net " +
                              std::to_string(net.path_ohms.size()));
@@ -919,10 +901,7 @@ std::string magic_spef(const MagicNet &net, const std::string &design, const std
   out << "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"" << design << "\"\n*DATE \"none\"\n*VENDOR \"PECAN\"\n"
       << "*PROGRAM \"pecan magic-spef\"\n*VERSION \"1\"\n*DESIGN_FLOW \"PIN_CAP NONE\"\n*DIVIDER /\n"
       << "*DELIMITER :\n*BUS_DELIMITER [ ]\n*T_UNIT 1 NS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n";
-  double total = 0;
-  for (const GroundCapacitor &cap : network.capacitors)
-    total += cap.farads;
-  out << "*D_NET " << network.name << " " << figure(total * 1e15) << "\n*CONN\n";
+  out << "*D_NET " << network.name << " " << figure(total_capacitance(network) * 1e15) << "\n*CONN\n";
   out << "*I " << network.nodes[network.driver] << " O\n";
   for (std::size_t sink : network.sinks)
     out << "*I " << network.nodes[sink] << " I\n";

@@ -67,12 +67,16 @@ void check_indices(const RcNetwork &net) {
     check(capacitor.node, "a capacitor");
 }
 
+}  // namespace
+
 double total_capacitance(const RcNetwork &net) {
   double farads = 0;
   for (const GroundCapacitor &capacitor : net.capacitors)
     farads += capacitor.farads;
   return farads;
 }
+
+namespace {
 
 void check_values(const RcNetwork &net) {
   for (const Resistor &resistor : net.resistors)
@@ -86,7 +90,8 @@ void check_values(const RcNetwork &net) {
     refuse(net, "no capacitance");
 }
 
-// Least resistance from the driver to every node, infinite where no resistor reaches.
+}  // namespace
+
 std::vector<double> path_resistance(const RcNetwork &net) {
   std::vector<std::vector<std::pair<std::size_t, double>>> neighbours(net.nodes.size());
   for (const Resistor &resistor : net.resistors) {
@@ -112,6 +117,8 @@ std::vector<double> path_resistance(const RcNetwork &net) {
   }
   return ohms;
 }
+
+namespace {
 
 std::vector<double> checked_paths(const RcNetwork &net) {
   check_indices(net);

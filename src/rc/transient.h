@@ -40,6 +40,13 @@ struct TransientResult {
   double half_step_error = 0;   // largest share, as for half_step_tolerance; 0 without the check
 };
 
+// The sum of the net's ground capacitors, F.
+double total_capacitance(const RcNetwork &net);
+
+// Least resistance from the driver to every node, infinite where no resistor
+// reaches; on a tree, each node's path resistance.
+std::vector<double> path_resistance(const RcNetwork &net);
+
 // Slowest-time-constant estimate: largest path resistance from the driver to
 // any node plus source_ohms, times the total capacitance.
 double time_scale(const RcNetwork &net, double source_ohms);

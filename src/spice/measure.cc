@@ -1,8 +1,5 @@
 #include "spice/measure.h"
 
-#include <cctype>
-#include <charconv>
-#include <cmath>
 #include <sstream>
 
 namespace pecan {
@@ -28,6 +25,5 @@ std::vector<Tagged> tagged_lines(const std::string &output, const std::string &t
   }
   return found;
 }
-
 
 }  // namespace pecan

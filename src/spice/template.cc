@@ -1,18 +1,11 @@
 #include "spice/template.h"
 
-#include <fcntl.h>
-#include <sys/stat.h>
-#include <unistd.h>
-
-#include <cerrno>
-#include <cstring>
 #include <filesystem>
 #include <set>
 #include <stdexcept>
 
 namespace pecan {
 
-namespace fs = std::filesystem;
 
 namespace {
 
@@ -69,8 +62,5 @@ std::string fill_template(const std::string &text,
       throw std::runtime_error(origin + ": value '" + name + "' is never used");
   return filled;
 }
-
-
-
 
 }  // namespace pecan

@@ -80,6 +80,12 @@ TEST(StageBench, ListedMagicNetLeavesTheGatedFigure) {
   std::reverse(rows.begin(), rows.end());
   EXPECT_EQ(pecan::worst_stage(rows).net, "line_mid");
 
+  // just past the bound still misses, so the row stands
+  rows = magic_rows();
+  rows[1].error = 1.001;
+  EXPECT_NO_THROW(pecan::apply_magic_pending(rows, "tt", "plan:stage:magic:tt:magic_tap4  x\n", "pending"));
+  EXPECT_FALSE(rows[1].gated);
+
   // a row of another corner leaves this corner's figure alone
   rows = magic_rows();
   pecan::apply_magic_pending(rows, "ff", "plan:stage:magic:tt:magic_tap4  1.2 of the bound\n", "pending");

@@ -288,28 +288,29 @@ TEST(Magic, RnodeCapacitanceJustPastTheLimitIsRefused) {
   }
 }
 
+// p0 to c as one 145 um resistor, with no node at the layer change
+void one_resistor_from_p0_to_c(Wire &wire) {
+  wire.replace("net.res.ext", "resist \"p0\" \"a\" 44\nresist \"a\" \"b\" 9\nresist \"b\" \"c\" 22\n",
+               "resist \"p0\" \"c\" 75\n");
+  wire.replace("net.res.ext", "rnode \"c\" 0 0 30020 20 0", "rnode \"c\" 0 0 29000 0 0");
+  wire.replace("net.ext", "equiv \"p0\" \"a\"", "equiv \"p0\" \"c\"");
+  wire.replace("net.res.ext", "rnode \"a\" 0 0 20000 0 0\nrnode \"b\" 0 0 20020 20 0\n", "");
+}
+
 TEST(Magic, LongResistorOverAViaOrABendOrTwoLayersIsRefused) {
   {
-    // one resistor from p0 to c over the via2: 150 um across a layer change
+    // the via2 under the midpoint of that resistor
     TempDir dir;
     Wire wire;
-    wire.replace("net.res.ext", "resist \"p0\" \"a\" 44\nresist \"a\" \"b\" 9\nresist \"b\" \"c\" 22\n",
-                 "resist \"p0\" \"c\" 75\n");
     wire.replace("net.mag", "rect 10000 0 10020 20", "rect 7250 0 7270 20");
-    wire.replace("net.res.ext", "rnode \"c\" 0 0 30020 20 0", "rnode \"c\" 0 0 29000 0 0");
-    wire.replace("net.ext", "equiv \"p0\" \"a\"", "equiv \"p0\" \"c\"");
-    wire.replace("net.res.ext", "rnode \"a\" 0 0 20000 0 0\nrnode \"b\" 0 0 20020 20 0\n", "");
+    one_resistor_from_p0_to_c(wire);
     expect_error([&] { wire.read(dir); }, {"net.res.ext:", "across a via2", "label at each layer change"});
   }
   {
     // the same resistor with the via off its midpoint: Metal2 there, Metal3 at c
     TempDir dir;
     Wire wire;
-    wire.replace("net.res.ext", "resist \"p0\" \"a\" 44\nresist \"a\" \"b\" 9\nresist \"b\" \"c\" 22\n",
-                 "resist \"p0\" \"c\" 75\n");
-    wire.replace("net.res.ext", "rnode \"c\" 0 0 30020 20 0", "rnode \"c\" 0 0 29000 0 0");
-    wire.replace("net.ext", "equiv \"p0\" \"a\"", "equiv \"p0\" \"c\"");
-    wire.replace("net.res.ext", "rnode \"a\" 0 0 20000 0 0\nrnode \"b\" 0 0 20020 20 0\n", "");
+    one_resistor_from_p0_to_c(wire);
     expect_error([&] { wire.read(dir); }, {"net.res.ext:", "not at c", "label at each layer change"});
   }
   {
@@ -322,6 +323,32 @@ TEST(Magic, LongResistorOverAViaOrABendOrTwoLayersIsRefused) {
     wire.replace("net.res.ext", "rnode \"b\" 0 0 20020 20 0", "rnode \"b\" 0 0 20000 100 0");
     expect_error([&] { wire.read(dir); }, {"net.res.ext:", "bends"});
   }
+}
+
+TEST(Magic, ViaAndBendLimitsJustPast) {
+  // the via2 square is 40 units a side, so a resistor over it may run 160
+  auto via_run = [](long from, long to) {
+    TempDir dir;
+    Wire wire;
+    wire.replace("net.res.ext", "rnode \"a\" 0 0 20000 0 0", "rnode \"a\" 0 0 " + std::to_string(from) + " 0 0");
+    wire.replace("net.res.ext", "rnode \"b\" 0 0 20020 20 0", "rnode \"b\" 0 0 " + std::to_string(to) + " 0 0");
+    return wire.read(dir).vias;
+  };
+  EXPECT_EQ(via_run(19920, 20080), 1);
+  expect_error([&] { via_run(19920, 20081); }, {"net.res.ext:10:", "across a via2"});
+
+  // the Metal3 wire is 40 units wide, so b to c may be offset by 40 across it
+  auto offset_run = [](long offset, bool widen) {
+    TempDir dir;
+    Wire wire;
+    wire.replace("net.res.ext", "rnode \"c\" 0 0 30020 20 0", "rnode \"c\" 0 0 30020 0 0");
+    wire.replace("net.res.ext", "rnode \"b\" 0 0 20020 20 0", "rnode \"b\" 0 0 20020 " + std::to_string(offset) + " 0");
+    if (widen)
+      wire.replace("net.mag", "<< metal3 >>\nrect 10000 0 15020 20", "<< metal3 >>\nrect 10000 0 15020 20\nrect 10000 20 10020 30");
+    return wire.read(dir).layers.at("metal3").length_um;
+  };
+  EXPECT_NEAR(offset_run(40, false), (10000 + 40) * 0.005, 1e-9);
+  expect_error([&] { offset_run(42, true); }, {"net.res.ext:11:", "bends"});
 }
 
 TEST(Magic, MissingNodeOrMergeLineIsRefused) {
