@@ -20,9 +20,9 @@ std::string kit_tech() {
   return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech";
 }
 
-// A straight wire in two segments written by hand: 100 um of Metal2 from the
-// port p0, a via2, then 50 um of Metal3, between a driver pin drv/Y and a
-// receiver pin rcv1/A (each reached through a via1).
+// A straight wire in two segments, its Magic files spelled out here: 100 um
+// of Metal2 from the port p0, a via2, then 50 um of Metal3, between a driver
+// pin drv/Y and a receiver pin rcv1/A (each reached through a via1).
 struct Wire {
   std::map<std::string, std::string> files;
 
@@ -119,7 +119,7 @@ TEST(Magic, TwoSegmentWireSpreadsByLengthTimesTheLayersFigure) {
   EXPECT_NEAR(net.grounded_coupling_farads, 20e-18, 1e-24);
   EXPECT_EQ(net.grounded_couplings, 1);
 
-  // by hand: 100 um x 73.232 aF/um on Metal2 and 50 um x 65.1028 aF/um on
+  // the hand calculation: 100 um x 73.232 aF/um on Metal2 and 50 um x 65.1028 aF/um on
   // Metal3, scaled to the total, half of each to either end
   double metal2 = 100 * (18.180 * 0.2 + 2 * 34.798), metal3 = 50 * (11.994 * 0.2 + 2 * 31.352);
   double scale = 10150 / (metal2 + metal3);
