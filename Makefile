@@ -138,7 +138,7 @@ magic-nets: build
 	  --out $(BUILD)/magic_nets --work $(BUILD)/magic --corners "$(CORNERS)" --jobs $(JOBS)
 
 # The planted test needs the written library, so it runs here and not under ctest.
-nets-sta: lib magic-nets
+nets-sta: lib
 	@$(foreach corner,$(CORNERS),$(STEP) "OpenSTA reads the test nets at $(corner)" tests/cases/nets/sta_read \
 	  $(BUILD)/lib/$(LIB_$(corner)) $(BUILD)/nets/$(corner) $(PECAN) &&) true
 	@$(foreach corner,$(CORNERS),$(STEP) "OpenSTA reads the Magic nets at $(corner)" tests/cases/nets/sta_read \
