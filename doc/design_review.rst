@@ -2134,9 +2134,11 @@ magic_tap4 was drawn 9 mm long so that its wire (3996 ohm at tt) is 11.3
 times its driver's output resistance (353 ohm, sg13g2_buf_8, as
 ``make_nets`` takes it), and with the Thevenin driver it misses the stage
 bound at every corner, as the plan expected. In signoff's stage bench runs
-of the 2-core ``.ci/run`` of commit f875473 on a fresh clone, whose reports
-are the committed ``reports/stage_bench.md`` and ``reports/magic_nets.md``,
-the worst errors were:
+of the 2-core ``.ci/run`` of commit f875473 on a fresh clone the worst
+errors were as below. The committed ``reports/stage_bench.md`` and
+``reports/magic_nets.md`` come from the later 8-core ``.ci/run`` of the
+commit that reworded their text, which gave the same errors and differs
+from the first only in the extraction times.
 
 .. list-table::
    :header-rows: 1

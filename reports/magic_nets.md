@@ -6,20 +6,20 @@ Each net is drawn by `tests/cases/magic_nets/make_magic_nets`, extracted by Magi
 
 | net | corner | style | wire R (ohm) | C (fF) | coupling grounded (fF) | driver Rd (ohm) | R / Rd | vias | extraction (s) | stage error | gated |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| magic_tap4 | tt | `ngspice()` | 3995.6 | 669.39 | 2.528 | 352.9 | 11.32 | 6 | 0.4 | 2.881 | no, listed |
-| magic_htree | tt | `ngspice()` | 176.9 | 57.52 | 1.419 | 3714.4 | 0.05 | 7 | 0.4 | 0.107 | yes |
-| magic_layers | tt | `ngspice()` | 934.1 | 136.30 | 0.755 | 2869.1 | 0.33 | 3 | 0.6 | 0.508 | yes |
-| magic_near_heavy | tt | `ngspice()` | 471.2 | 77.38 | 1.212 | 2869.1 | 0.16 | 5 | 0.3 | 0.134 | yes |
-| magic_tap4 | ff | `ngspice(lrlc)` | 3309.6 | 606.72 | 2.244 | 227.7 | 14.54 | 6 | 0.4 | 2.267 | no, listed |
-| magic_htree | ff | `ngspice(lrlc)` | 136.9 | 52.07 | 1.257 | 2365.8 | 0.06 | 7 | 0.3 | 0.155 | yes |
-| magic_layers | ff | `ngspice(lrlc)` | 760.1 | 123.41 | 0.673 | 1732.2 | 0.44 | 3 | 0.6 | 0.570 | yes |
-| magic_near_heavy | ff | `ngspice(lrlc)` | 385.9 | 70.12 | 1.076 | 1732.2 | 0.22 | 5 | 0.3 | 0.172 | yes |
+| magic_tap4 | tt | `ngspice()` | 3995.6 | 669.39 | 2.528 | 352.9 | 11.32 | 6 | 0.5 | 2.881 | no, listed |
+| magic_htree | tt | `ngspice()` | 176.9 | 57.52 | 1.419 | 3714.4 | 0.05 | 7 | 0.5 | 0.107 | yes |
+| magic_layers | tt | `ngspice()` | 934.1 | 136.30 | 0.755 | 2869.1 | 0.33 | 3 | 0.8 | 0.508 | yes |
+| magic_near_heavy | tt | `ngspice()` | 471.2 | 77.38 | 1.212 | 2869.1 | 0.16 | 5 | 0.5 | 0.134 | yes |
+| magic_tap4 | ff | `ngspice(lrlc)` | 3309.6 | 606.72 | 2.244 | 227.7 | 14.54 | 6 | 0.6 | 2.267 | no, listed |
+| magic_htree | ff | `ngspice(lrlc)` | 136.9 | 52.07 | 1.257 | 2365.8 | 0.06 | 7 | 0.6 | 0.155 | yes |
+| magic_layers | ff | `ngspice(lrlc)` | 760.1 | 123.41 | 0.673 | 1732.2 | 0.44 | 3 | 0.9 | 0.570 | yes |
+| magic_near_heavy | ff | `ngspice(lrlc)` | 385.9 | 70.12 | 1.076 | 1732.2 | 0.22 | 5 | 0.4 | 0.172 | yes |
 | magic_tap4 | ss | `ngspice(hrhc)` | 4695.6 | 731.26 | 2.818 | 555.9 | 8.45 | 6 | 0.5 | 3.391 | no, listed |
 | magic_htree | ss | `ngspice(hrhc)` | 244.9 | 62.92 | 1.585 | 6436.4 | 0.04 | 7 | 0.3 | 0.127 | yes |
-| magic_layers | ss | `ngspice(hrhc)` | 1150.1 | 149.20 | 0.838 | 4477.5 | 0.26 | 3 | 0.6 | 0.440 | yes |
+| magic_layers | ss | `ngspice(hrhc)` | 1150.1 | 149.20 | 0.838 | 4477.5 | 0.26 | 3 | 0.7 | 0.440 | yes |
 | magic_near_heavy | ss | `ngspice(hrhc)` | 570.4 | 84.55 | 1.351 | 4477.5 | 0.13 | 5 | 0.3 | 0.099 | yes |
 
-Per micron, each layer's resistance (with the vias that Magic lumps into the same resistor) and the capacitance spread on it, against the technology LEF's values for a wire of the LEF's width, which the ten hand-written nets use.
+Per micron, each layer's resistance (with the vias that Magic lumps into the same resistor) and the capacitance spread on it, against the technology LEF's values for a wire of the LEF's width, which the ten LEF-valued nets of tests/cases/nets use.
 
 | net | corner | layer | length (um) | Magic R (ohm/um) | LEF R (ohm/um) | Magic C (fF/um) | LEF C (fF/um) |
 |---|---|---|---|---|---|---|---|
