@@ -355,6 +355,12 @@ Findings on the input capacitance
        ones), nearly all of it the waveform share (-19.8 ps of -19.1 ps).
        Driver waveforms and CCS receivers are not built:
        ``plan:r3:driver_waveform``, ``plan:r3:ccs_receivers``.
+   * - L3
+     - The documents stated only ramp-fed stages. Fed by sg13g2_inv_1,
+       sg13g2_buf_8 timed 15.8% fast on line_short at ss.
+     - serious
+     - Stated in ``plan:r3:driver_waveform`` and the README.
+     - A single rerun of the stage decks, not committed.
 
 Second reading of the plan
 --------------------------

@@ -14,7 +14,7 @@ PECAN, the Pi-model Effective Capacitance ANalyser, characterises SG13G2 standar
 | `build/pecan stage --lib LIB --verilog NET.v --spef NET.spef --input-transition 50ps` | times one stage for both input edges: the arc of the driver's tied side state, the net's pi model, Ceff, Rd, the pin delay and every sink's delay and slew |
 | `make pi-playback` | the pi playback bench, which `signoff run` calls as its `[[bench]]`. Each test net's transistor driver drives the net's pi model and, in a separate run, the full tree on both input edges. It prints `largest_delay_difference_pct` and `largest_slew_difference_pct`, which two stretch rows show without a limit because the plan sets no bound, and writes its report into `SIGNOFF_DIR` or `$(BUILD)/bench` |
 | `make ceff-playback` | the Ceff playback bench, which `signoff run` calls as its `[[bench]]`. PECAN times every test net as a stage at the template's middle transition, and each net's transistor driver drives a capacitor of PECAN's Ceff and, in a separate run, the full tree, on both input edges. It prints `largest_delay_difference_pct` and `largest_slew_difference_pct` for two stretch rows without a limit, and writes `ceff_playback.md` and `stage_delay.md` |
-| `make stage-bench` | the stage bench, which `signoff run` calls as its `[[bench]]`: every test net, and every Magic net at the corner's own extraction, at the template's first, middle and last input transitions and both input edges, in ngspice with the kit's transistor driver and receivers, against PECAN and against OpenSTA's `dmp_ceff_elmore` and `arnoldi`. It prints `stage_error` (PECAN's worst error as a share of the larger of 5% and 2 ps, the accuracy gate), `stage_error_dmp` and `stage_error_arnoldi`, and writes `stage_bench.md`; a Magic net whose worst error is over the bound stands in `signoff/pending` as `plan:stage:magic:CORNER:NET` with its error and is left out of `stage_error`, and a listed net that meets the bound stops the bench until its row goes |
+| `make stage-bench` | the stage bench, which `signoff run` calls as its `[[bench]]`: every test net, and every Magic net at the corner's own extraction, at the template's first, middle and last input transitions and both input edges, in ngspice with the kit's transistor driver, fed an ideal ramp, and receivers, against PECAN and against OpenSTA's `dmp_ceff_elmore` and `arnoldi`. It prints `stage_error` (PECAN's worst error as a share of the larger of 5% and 2 ps, the accuracy gate), `stage_error_dmp` and `stage_error_arnoldi`, and writes `stage_bench.md`; a Magic net whose worst error is over the bound stands in `signoff/pending` as `plan:stage:magic:CORNER:NET` with its error and is left out of `stage_error`, and a listed net that meets the bound stops the bench until its row goes. A stage whose driver is fed by a real cell's edge is outside this bench and stands as `plan:r3:driver_waveform` |
 | `make path-bench` | the path bench, which `signoff run` calls as its `[[bench]]`: the five-stage path of `tests/cases/path` at the template's first, middle and last input transitions and both input edges, in ngspice at transistor level, in PECAN stage by stage and in OpenSTA. It prints `path_error` (PECAN's, the accuracy gate) and `path_error_opensta` as shares of the 10% bound, and writes `path.md` |
 | `make sdf-check` | writes PECAN's SDF of the path, has OpenSTA read it with `read_sdf` and fails on any warning or on a path delay that differs from PECAN's past the SDF's rounding; part of `make check` |
 | `make kit-sweep` | characterises every single-output combinational cell of the kit at tt, each in its own folder under `build/kit-sweep/`, runs signoff's `arcs` check on all that were built, and writes `reports/kit_sweep.md` with each cell's cost, arcs items and failures; a score that CI does not run |
